@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/slice.toml
 PYTHON ?= python3
 
-.PHONY: lane test unit signoff pending budget corners-lane
+.PHONY: lane test unit signoff pending budget corners-lane corners-crossed
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
@@ -28,5 +28,26 @@ corners-lane:
 	  $(SIGNOFF) sim $(CONFIG) lane --corner $$corner > runs/lane_$$corner.log 2>&1 || true; \
 	done
 
+# each block's shortest bench once at the crossings that the ranges allow, outside CI; logs go to runs/crossed/
+# signoff sim refuses a parameter that a deck's own text never uses, and the serializer, receiver and driver decks
+# take cap_spread only through their cells, so those three run the passive crossings with res_spread alone.
+CROSSED_BENCHES ?= serializer driver receiver deskew
+CAP_SILENT_DECKS := serializer receiver driver
+CROSSINGS := slow_cold:ss:temp=0 fast_hot_low:ff:vdd=0.665,temp=105 \
+	slow_low_passives:ss:res_spread=0.85,cap_spread=0.85 fast_high_passives:ff:res_spread=1.15,cap_spread=1.15
+
+corners-crossed:
+	mkdir -p runs/crossed
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	  for bench in $(CROSSED_BENCHES); do \
+	    case " $(CAP_SILENT_DECKS) " in *" $$bench "*) used=$$(echo $$settings | sed 's/,*cap_spread=[^,]*//');; *) used=$$settings;; esac; \
+	    at=$$(echo $$used | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at --out build/crossed/$${bench}_$$name \
+	      > runs/crossed/$${bench}_$$name.log 2>&1 || echo "$$bench at $$name failed" >> runs/crossed/failed.txt; \
+	  done; \
+	done
+
 include channel/Makefile.inc
 include benches/cosim/Makefile.inc
+include model/Makefile.inc

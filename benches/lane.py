@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane of the slice at one corner, run by signoff as the command bench `lane`."""
-import os
 import pathlib
-import subprocess
+import resource
 import sys
 
 import numpy as np
@@ -10,208 +9,35 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from benches import clock_path  # noqa: E402
+from benches.slice_netlist import (  # noqa: E402
+    DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, crossings,
+    includes, initial_conditions, mean_level, nrz_points, prbs7, pwl, rail_levels, read_run, supplies,
+    transmit_clocks)
+from benches import slice_netlist  # noqa: E402
+from benches.lane_logic import icarus  # noqa: E402
+from model import lane_model, measure  # noqa: E402
 
-UI = 62.5e-12
-WORD = 1e-9
-SIM_END = 29e-9
 MEASURE_START = 4e-9
-WINDOW_START = 9e-9
-LANES = 17
-DATA_LANES = 16
 SETTLE = 1.0e-9
-CLOCK_PATH_END = 6e-9
-NGSPICE_TIMEOUT = 50 * 60   # one ngspice run; the tt lane deck took 38 minutes beside the other CI benches, and signoff gives the whole bench 60
-TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+RECEIVE_PHASE = 370e-12
+STABLE_WINDOW = 10e-12
+BRIDGE_DELAY = 1e-12
+DRAIN = 5e-9
+SIM_END = 22e-9
+CLOCK_PATH_END = 5e-9
+CLOCK_SETTLED = 3.75e-9
+NGSPICE_TIMEOUT = 35 * 60   # one ngspice run; the lane deck takes about 20 CPU minutes, and signoff gives the bench 45
+TABLE_CODES = (0, 16, 32, 48, 63)
+REPLAY_TILES = 3
 
-# bias currents pushed into each ibias pin, nominal at res_spread = 1
-BIAS = {
-    "cml_mux": 30e-6,
-    "cml_driver": 100e-6,
-    "clock_receiver": 100e-6,
-    "reference_ladder": 20e-6,
-}
-
-# bench stimulus levels
-EDGE = 15e-12
-CLOCK_SOURCE_OHM = 200
-DATA_SOURCE_OHM = 1000
 AGGRESSOR_SEEDS = (0x35, 0x5a)
-
-
-class Corner:
-    def __init__(self):
-        self.name = require("SIGNOFF_CORNER")
-        self.vdd = float(require("SIGNOFF_VDD"))
-        self.res_spread = float(require("SIGNOFF_RES_SPREAD"))
-        self.cap_spread = float(require("SIGNOFF_CAP_SPREAD"))
-        self.rx_rail_offset = float(require("SIGNOFF_RX_RAIL_OFFSET"))
-        self.wire = float(require("SIGNOFF_WIRE"))
-        self.header = pathlib.Path(require("SIGNOFF_HEADER"))
-        self.netlist = pathlib.Path(require("SIGNOFF_NETLIST"))
-        self.folder = pathlib.Path(require("SIGNOFF_DIR"))
-
-
-def require(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise SystemExit(f"lane: {name} is not set")
-    return value
+AGGRESSOR_BITS = int(SIM_END / UI) + 2
+DECK_FILES = ("channel/channel_long.sp", clock_path.CHANNEL_FILE)
 
 
 def run_ngspice(deck_path, log_path, marker):
-    """Run one deck in its folder; an error line or a missing end marker is a failed simulation.
-
-    A run that stops on a too small time step is run once more with the other integration
-    method, because gear and trapezoidal integration have each stopped this way at points
-    where the other passed. Both logs are kept.
-    """
-    try:
-        return run_once(deck_path, log_path, marker)
-    except TimestepTooSmall as failure:
-        text = deck_path.read_text()
-        if "option method=gear" not in text:
-            raise SystemExit(str(failure)) from None
-        retry = deck_path.with_name(deck_path.stem + "_trap.sp")
-        retry.write_text(text.replace("option method=gear", "option method=trap"))
-        try:
-            return run_once(retry, log_path.with_name(log_path.stem + "_trap.log"), marker)
-        except TimestepTooSmall as second:
-            raise SystemExit(f"{failure}; {second}") from None
-
-
-class TimestepTooSmall(Exception):
-    pass
-
-
-def run_once(deck_path, log_path, marker):
-    folder = deck_path.parent
-    osdi = pathlib.Path(require("PDK_ROOT")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"lane: ngspice timed out on {deck_path.name}, see {log_path}") from None
-    text = log_path.read_text(errors="replace")
-    lowered = text.lower()
-    if "timestep too small" in lowered:
-        raise TimestepTooSmall(f"lane: ngspice stopped on a too small time step in {deck_path.name}, see {log_path}")
-    if result.returncode != 0 or marker not in text:
-        raise SystemExit(f"lane: ngspice failed on {deck_path.name}, see {log_path}")
-    for bad in ("error", "simulation interrupted", "aborted"):
-        if bad in lowered:
-            raise SystemExit(f"lane: ngspice reported '{bad}' in {log_path}")
-    return text
-
-
-def read_run(path, count, end):
-    """wrdata output of a run, which must reach the end of its transient."""
-    t, vectors = measure.read_wrdata(path, count)
-    if t[-1] < end * (1 - 1e-6):
-        raise SystemExit(f"lane: {path} stops at {t[-1]:.3e} s, before {end:.3e} s")
-    return t, vectors
-
-
-def prbs7(seed, count):
-    state = seed & 0x7f
-    if state == 0:
-        raise ValueError("prbs7 seed must be non-zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7f
-        bits.append(new)
-    return bits
-
-
-def pwl(points):
-    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
-
-
-def nrz_points(values, start, period, edge):
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            t = start + index * period
-            points += [(t - edge / 2, values[index - 1]), (t + edge / 2, values[index])]
-    return points
-
-
-def clock_source(name, node, ref, period, vdd, invert=False, delay=0.0):
-    low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    return (f"v{name} {node}_src {ref} pulse({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-            f"{period / 2 - EDGE:.4e} {period:.4e})\n"
-            f"r{name} {node}_src {node} {CLOCK_SOURCE_OHM}\n")
-
-
-def supplies(corner):
-    rx_vdd = corner.vdd + corner.rx_rail_offset
-    return f"""
-* sending die supply, one lane's share of the bumps and decap
-vplane_tx plane_vdd_tx 0 {corner.vdd}
-xbumps_tx plane_vdd_tx 0 vdd_tx vss_tx package_bumps share={{1/{LANES}}}
-xdecap_tx vdd_tx vss_tx decap share={{1/{LANES}}}
-vsense_tx_data vdd_tx vdd_tx_data 0
-vsense_tx_clock vdd_tx vdd_tx_clock 0
-
-* receiving die supply
-vplane_rx plane_vdd_rx 0 {rx_vdd}
-xbumps_rx plane_vdd_rx 0 vdd_rx vss_rx package_bumps share={{1/{LANES}}}
-xdecap_rx vdd_rx vss_rx decap share={{1/{LANES}}}
-vsense_rx_data vdd_rx vdd_rx_data 0
-vsense_rx_clock vdd_rx vdd_rx_clock 0
-vsense_rx_other vdd_rx vdd_rx_other 0
-"""
-
-
-def bias_sources(corner, names):
-    lines = ["* bias currents, bandgap over an on-die resistor"]
-    for instance, cell, rail in names:
-        value = BIAS[cell] / corner.res_spread
-        lines.append(f"ibias_{instance} {rail} ibias_{instance} {value:.4e}")
-    return "\n".join(lines) + "\n"
-
-
-def transmit_clocks(corner):
-    vdd = corner.vdd
-    text = "* sending die clocks, aligned rising edges\n"
-    text += clock_source("clk8", "clk8", "vss_tx", 2 * UI, vdd)
-    text += clock_source("clk8n", "clk8n", "vss_tx", 2 * UI, vdd, invert=True)
-    text += clock_source("clk4", "clk4", "vss_tx", 4 * UI, vdd)
-    text += clock_source("clk4b", "clk4b", "vss_tx", 4 * UI, vdd, invert=True)
-    text += clock_source("clk2", "clk2", "vss_tx", 8 * UI, vdd)
-    text += clock_source("clk2b", "clk2b", "vss_tx", 8 * UI, vdd, invert=True)
-    return text
-
-
-def clock_lane_transmit():
-    return """
-* forwarded clock lane, sending die
-xclock_mux vdd_tx_clock vss_tx clk8 clk8n ibias_clock_mux cmainp cmainn cpostp cpostn vdd_tx_clock vss_tx cml_mux
-xclock_driver cmainp cmainn cpostp cpostn vdd_tx_clock ibias_clock_driver clock_tx_pad vdd_tx_clock vss_tx cml_driver
-xclock_tx_pad clock_tx_pad vdd_tx vss_tx pad
-"""
-
-
-def clock_lane_receive(code, own_rail="vdd_rx_data"):
-    bits = " ".join(own_rail if (code >> bit) & 1 else "vss_rx" for bit in range(6))
-    return f"""
-* forwarded clock lane, receiving die
-xclock_rx_pad clock_rx_pad vdd_rx vss_rx pad
-xclock_term clock_rx_pad vdd_rx_clock vdd_rx_clock vss_rx rx_termination
-xclock_receiver clock_rx_pad ibias_clock_receiver rclk8 rclk8b vdd_rx_clock vss_rx clock_receiver
-
-* spines to the seventeen deskew lines
-xspine rclk8 spine_out vss_rx spine
-xspine_b rclk8b spine_b_out vss_rx spine
-xspine_b_end spine_b_out spine_b_end vdd_rx_other vss_rx deskew_line_input
-cspine_b_end spine_b_end vss_rx {{0.15f*cap_spread*wire}}
-
-* own deskew line
-xdeskew spine_out {bits} clkout clkoutb phase {own_rail} vss_rx deskew_line
-"""
+    return slice_netlist.run_ngspice(deck_path, log_path, marker, NGSPICE_TIMEOUT)
 
 
 def data_lane_transmit():
@@ -262,126 +88,27 @@ def aggressors(corner, launch, count):
     return text
 
 
-def channels():
-    return """
-* package channels, 20 mm
-xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 channel_long
-xclock_channel clock_tx_pad clock_rx_pad 0 channel_clock_long
-"""
-
-
-def initial_conditions(corner, nodes):
-    """Rails, pads and slow nodes start at their working levels, because the transient starts
-    from these values (uic): the dividers and latches of a lane have no single operating point."""
-    tx, rx = corner.vdd, corner.vdd + corner.rx_rail_offset
-    levels = {"vdd_tx": tx, "vdd_tx_data": tx, "vdd_tx_clock": tx,
-              "xbumps_tx.vdd_bump": tx, "xbumps_rx.vdd_bump": rx, "xdecap_tx.plate": tx, "xdecap_rx.plate": rx,
-              "vdd_rx": rx, "vdd_rx_data": rx, "vdd_rx_clock": rx, "vdd_rx_other": rx,
-              "vref": rx - 0.1, "xclock_receiver.average": rx - 0.1,
-              "xspine.lanes": rx, "xspine_b.lanes": rx,
-              "tx_pad": tx - 0.1, "rx_pad": rx - 0.1, "clock_tx_pad": tx - 0.1, "clock_rx_pad": rx - 0.1,
-              "aggressor1_tx": tx - 0.1, "aggressor1_rx": rx - 0.1,
-              "aggressor2_tx": tx - 0.1, "aggressor2_rx": rx - 0.1}
-    chosen = " ".join(f"v({node})={levels[node]:.4f}" for node in nodes if node in levels)
-    return f".ic {chosen}\n"
-
-
-def channel_initial_conditions(path, instance, level):
-    """Every capacitor node of a channel instance at the line's mean level.
-
-    From zero the line's skin branches take several nanoseconds to settle, which a short
-    run cannot afford, so its shunt capacitors start charged.
-    """
-    lines = [line.split() for line in path.read_text().splitlines()]
-    subcircuits = {}
-    current = None
-    for fields in lines:
-        if fields and fields[0].lower() == ".subckt":
-            current = fields[1]
-            subcircuits[current] = {"ports": [f for f in fields[2:] if "=" not in f], "body": []}
-        elif fields and fields[0].lower() == ".ends":
-            current = None
-        elif fields and current and not fields[0].startswith("*"):
-            subcircuits[current]["body"].append(fields)
-    top = next(name for name in subcircuits if not name.endswith(("_series", "_shunt")))
-
-    nodes = []
-    ports = set(subcircuits[top]["ports"])
-    for fields in subcircuits[top]["body"]:
-        master = next((f for f in fields[1:] if f in subcircuits), None)
-        if master is None or not master.endswith("_shunt"):
-            continue
-        connections = fields[1:fields.index(master)]
-        nodes += [f"{instance}.{node}" for node in connections if node not in ports and node != "gnd"]
-        inner_ports = set(subcircuits[master]["ports"])
-        for element in subcircuits[master]["body"]:
-            if element[0][0].lower() == "c":
-                nodes += [f"{instance}.{fields[0]}.{node}" for node in element[1:3]
-                          if node not in inner_ports]
-    if not nodes:
-        raise SystemExit(f"lane: no capacitor nodes found in {path}")
-    entries = sorted(set(nodes))
-    return "".join(f".ic v({node})={level:.4f}\n" for node in entries)
-
-
-CLOCK_PATH_NODES = ("xbumps_tx.vdd_bump", "xbumps_rx.vdd_bump", "xdecap_tx.plate", "xdecap_rx.plate",
-                    "vdd_tx", "vdd_tx_data", "vdd_tx_clock", "vdd_rx", "vdd_rx_data", "vdd_rx_clock",
-                    "vdd_rx_other", "vref", "xclock_receiver.average", "xspine.lanes", "xspine_b.lanes",
-                    "clock_tx_pad", "clock_rx_pad")
-LANE_NODES = CLOCK_PATH_NODES + ("tx_pad", "rx_pad", "aggressor1_tx", "aggressor1_rx",
-                                 "aggressor2_tx", "aggressor2_rx")
-
-
-def includes(corner):
-    files = [corner.header, corner.netlist, ROOT / "channel/channel_long.sp",
-             ROOT / "channel/channel_clock_long.sp", ROOT / "channel/package.sp", ROOT / "benches/spine.sp"]
-    for path in files:
-        if not path.exists():
-            raise SystemExit(f"lane: missing {path}")
-    return "".join(f".include {path}\n" for path in files)
-
-
-def crossings(t, v, level, rising=None, after=0.0):
-    """Interpolated times at which v crosses level; rising True, False or None for both."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    times = []
-    for i in index:
-        if rising is True and not above[i + 1]:
-            continue
-        if rising is False and above[i + 1]:
-            continue
-        fraction = (level - v[i]) / (v[i + 1] - v[i])
-        time = t[i] + fraction * (t[i + 1] - t[i])
-        if time >= after:
-            times.append(time)
-    return np.array(times)
-
-
 def clock_path_deck(corner):
     """Clock lane at code 0 with the real loads, for the launch time and the fixed clock delay."""
-    return (f"lane clock path at {corner.name}\n" + includes(corner) + supplies(corner)
-            + bias_sources(corner, [("clock_mux", "cml_mux", "vdd_tx_clock"),
-                                    ("clock_driver", "cml_driver", "vdd_tx_clock"),
-                                    ("clock_receiver", "clock_receiver", "vdd_rx_clock"),
-                                    ("ladder", "reference_ladder", "vdd_rx_data")])
-            + transmit_clocks(corner) + clock_lane_transmit()
-            + "xclock_channel clock_tx_pad clock_rx_pad 0 channel_clock_long\n"
-            + clock_lane_receive(0)
-            + channel_initial_conditions(ROOT / "channel/channel_clock_long.sp", "xclock_channel", corner.vdd - 0.1)
+    levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": corner.rx_vdd - 0.1}
+    return (f"lane clock path at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
+            + bias_sources(corner, clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data")])
+            + transmit_clocks(corner) + clock_path.TRANSMIT + clock_path.CHANNEL
+            + clock_path.receive(0)
+            + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
             + """
 * the lane's own slicers and demux as the deskew line's load
 xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
 xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
 xslicer_odd vref vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk2 vdd_rx_data vss_rx demux2to8
-""" + initial_conditions(corner, CLOCK_PATH_NODES) + f"""
+""" + demux_loads() + initial_conditions(levels) + f"""
 .control
 set norefvalue
 option noinit
 option method=gear
 tran 1p {CLOCK_PATH_END:.4e} 0 2p uic
-wrdata clock_path.txt v(clk8) v(clock_tx_pad) v(clock_rx_pad) v(spine_out) v(clkout) v(vdd_rx) v(vss_rx)
+wrdata clock_path.txt v(clk8) v(clock_tx_pad) v(clock_rx_pad) v(spine_east_tap9) v(clkout) v(vdd_rx) v(vss_rx)
 echo clock path done
 .endc
 .end
@@ -390,8 +117,8 @@ echo clock path done
 
 def deskew_table_deck(corner, replay):
     """Deskew lines on a replay of the spine's output, one for each code of TABLE_CODES."""
-    text = f"lane deskew table at {corner.name}\n" + includes(corner)
-    rx_vdd = corner.vdd + corner.rx_rail_offset
+    text = f"lane deskew table at {corner.name}\n" + includes(corner, *DECK_FILES)
+    rx_vdd = corner.rx_vdd
     text += f"vrail vdd_rx 0 {rx_vdd}\nvground vss_rx 0 0\n"
     text += f"vreplay spine_out vss_rx pwl({replay})\n"
     for code in TABLE_CODES:
@@ -417,63 +144,48 @@ def replay_end(replay):
     return float(replay.split()[-2])
 
 
-def build_cosim(folder):
-    sources = [ROOT / "rtl/prbs_gen.sv", ROOT / "rtl/ser16to8.sv", ROOT / "rtl/des8to16.sv",
-               ROOT / "benches/cosim/lane_tx.sv", ROOT / "benches/cosim/lane_rx.sv",
-               ROOT / "benches/cosim/lane_cosim.sv"]
-    target = folder / "lane_cosim.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "lane_cosim", "-o", str(target)]
-                            + [str(path) for path in sources], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"lane: iverilog failed\n{result.stdout}{result.stderr}")
-    return target
+def transmit_logic(folder, vvp):
+    """prbs_gen and ser16to8 on the sending die's word clock and clk2.
+
+    The clocks rise 1 ps after the bench's sources cross mid-rail, as an adc bridge sensed
+    them, and the bits leave 1 ps later, as d_cosim handed them to the dac bridges.
+    """
+    clock_delay = EDGE / 2 + BRIDGE_DELAY
+    return icarus.transmit(vvp, folder, clock_delay=clock_delay, reset_end=SETTLE + clock_delay, stop=SIM_END)
 
 
-def logic(corner, vvp, receive_phase):
-    vdd = corner.vdd
-    rx_vdd = corner.vdd + corner.rx_rail_offset
-    transmit = " ".join(f"txq{bit}" for bit in reversed(range(8)))
-    drives = " ".join(f"txs{bit}" for bit in reversed(range(8)))
-    received = " ".join(f"rxd{bit}" for bit in reversed(range(8)))
-    sensed = " ".join(f"rxq{bit}" for bit in reversed(range(8)))
-    text = f"""
-* logic of both dies in one Icarus co-simulation
-.model tx_sense adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
-.model rx_sense adc_bridge(in_low={rx_vdd / 2:.4f} in_high={rx_vdd / 2:.4f} rise_delay=1p fall_delay=1p)
-.model tx_drive dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=15p t_fall=15p)
-.model lane_logic d_cosim(simulation="ivlng" sim_args=["{vvp}" "+tx_words:tx_words.txt" "+rx_words:rx_words.txt"] delay=1p)
-
-vword_tx word_tx 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})
-vword_rx word_rx 0 pulse(0 {rx_vdd} {receive_phase:.4e} {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})
-vreset reset 0 pwl(0 {vdd} {SETTLE:.4e} {vdd} {SETTLE + EDGE:.4e} 0)
-asense_tx [word_tx clk2_src reset] [word_tx_d clk2_d reset_d] tx_sense
-asense_rx [{received} rclk2 word_rx] [{sensed} rclk2_d word_rx_d] rx_sense
-alogic [word_tx_d clk2_d reset_d {sensed} rclk2_d word_rx_d reset_d] [{transmit} word_valid fifo_error] lane_logic
-adrive [{transmit}] [{drives}] tx_drive
-"""
+def demux_loads():
+    text = "* des8to16 inputs as the demux's load\n"
     for bit in range(8):
-        text += f"rdrive{bit} txs{bit} txd{bit} {DATA_SOURCE_OHM}\n"
-    return text
+        text += f"cload_rxd{bit} rxd{bit} vss_rx {{1f*cap_spread}}\n"
+    return text + "cload_rclk2 rclk2 vss_rx {4f*cap_spread}\n"
 
 
-def lane_deck(corner, vvp, code, launch, receive_phase):
-    aggressor_bits = int(SIM_END / UI) + 2
-    saves = ("v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) "
-             "i(vsense_tx_data) i(vsense_tx_clock) i(vsense_rx_data) i(vsense_rx_clock)")
-    return (f"lane at {corner.name}\n" + includes(corner) + supplies(corner)
+LANE_SAVES = ("v(tx_pad) v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) "
+              "i(vsense_tx_data) i(vsense_tx_clock) i(vsense_rx_data) i(vsense_rx_clock) v(rclk2) "
+              + " ".join(f"v(rxd{bit})" for bit in range(8)))
+
+
+def lane_deck(corner, code, launch, transmit_times, transmit_groups):
+    saves = LANE_SAVES
+    tx, rx = corner.vdd, corner.rx_vdd
+    levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": rx - 0.1,
+              "tx_pad": tx - 0.1, "rx_pad": rx - 0.1, "aggressor1_tx": tx - 0.1, "aggressor1_rx": rx - 0.1,
+              "aggressor2_tx": tx - 0.1, "aggressor2_rx": rx - 0.1}
+    return (f"lane at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
             + bias_sources(corner, [("data_mux", "cml_mux", "vdd_tx_data"),
                                     ("data_driver", "cml_driver", "vdd_tx_data"),
-                                    ("clock_mux", "cml_mux", "vdd_tx_clock"),
-                                    ("clock_driver", "cml_driver", "vdd_tx_clock"),
-                                    ("clock_receiver", "clock_receiver", "vdd_rx_clock"),
-                                    ("ladder", "reference_ladder", "vdd_rx_data")])
-            + transmit_clocks(corner) + logic(corner, vvp, receive_phase)
-            + data_lane_transmit() + clock_lane_transmit() + channels()
-            + aggressors(corner, launch, aggressor_bits)
-            + data_lane_receive() + clock_lane_receive(code)
-            + initial_conditions(corner, LANE_NODES)
+                                    ("ladder", "reference_ladder", "vdd_rx_data")] + clock_path.BIASES)
+            + transmit_clocks(corner)
+            + icarus.source_lines(transmit_times, transmit_groups, corner.vdd, DATA_SOURCE_OHM)
+            + data_lane_transmit() + clock_path.TRANSMIT
+            + "xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 channel_long\n"
+            + clock_path.CHANNEL
+            + aggressors(corner, launch, AGGRESSOR_BITS)
+            + data_lane_receive() + demux_loads() + clock_path.receive(code)
+            + initial_conditions(levels)
             + channel_initial_conditions(ROOT / "channel/channel_long.sp", "xchannel", corner.vdd - 0.1)
-            + channel_initial_conditions(ROOT / "channel/channel_clock_long.sp", "xclock_channel", corner.vdd - 0.1)
+            + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
             + f"""
 .control
 set norefvalue
@@ -488,18 +200,14 @@ echo lane done
 """)
 
 
-def mean_level(t, v, start):
-    keep = t >= start
-    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-
-
 def choose_code(corner, folder):
     """Deskew code that puts the sampling edges half a UI after the data transitions.
 
     The forwarded clock pad crosses its mean where the data pad changes, because both lanes
     leave the same mux and driver and cross the same length of line. The clock path is run
-    once at code 0 with its real loads, and the line's extra delay for every code comes from
-    sixty-four copies of the line driven by a replay of the spine's own output.
+    once at code 0 with its real loads. The line's extra delay comes from copies of the line at
+    the codes of TABLE_CODES, driven by a replay of the spine's own output, and is interpolated
+    between them.
     """
     path_folder = folder / "clock_path"
     path_folder.mkdir(exist_ok=True)
@@ -509,7 +217,7 @@ def choose_code(corner, folder):
     t, (clk8, tx_pad, rx_pad, spine, clkout, vdd_rx, vss_rx) = read_run(
         path_folder / "clock_path.txt", 7, CLOCK_PATH_END)
 
-    settled = 4.0e-9
+    settled = CLOCK_SETTLED
     tx_edges = crossings(t, tx_pad, mean_level(t, tx_pad, settled), after=settled)
     rx_edges = crossings(t, rx_pad, mean_level(t, rx_pad, settled), after=settled)
     rail = mean_level(t, vdd_rx - vss_rx, settled)
@@ -525,11 +233,19 @@ def choose_code(corner, folder):
     phase_code0 = float(np.median(phases))
 
     # replay of the spine output once settled, shifted to start at zero
+    # The settled piece is a whole number of clock periods, so it is repeated: at ss with wire = 2
+    # a line at code 63 has not reached a steady edge within one piece.
     keep = t >= settled
     replay_t = t[keep] - t[keep][0]
     replay_v = spine[keep]
+    span = CLOCK_PATH_END - settled
+    if abs(span / (2 * UI) - round(span / (2 * UI))) > 1e-6:
+        raise SystemExit("lane: the replayed piece of the clock path is not a whole number of periods")
     step = max(1, replay_t.size // 3000)
-    replay = pwl(zip(replay_t[::step], replay_v[::step]))
+    piece_t, piece_v = replay_t[::step], replay_v[::step]
+    tiled_t = np.concatenate([piece_t] + [piece_t[1:] + tile * span for tile in range(1, REPLAY_TILES)])
+    tiled_v = np.concatenate([piece_v] + [piece_v[1:]] * (REPLAY_TILES - 1))
+    replay = pwl(zip(tiled_t, tiled_v))
 
     table_folder = folder / "deskew_table"
     table_folder.mkdir(exist_ok=True)
@@ -537,12 +253,12 @@ def choose_code(corner, folder):
     deck.write_text(deskew_table_deck(corner, replay))
     run_ngspice(deck, table_folder / "deskew_table.log", "deskew table done")
     t, vectors = read_run(table_folder / "deskew_table.txt", len(TABLE_CODES) + 1, replay_end(replay))
-    rx_vdd = corner.vdd + corner.rx_rail_offset
+    rx_vdd = corner.rx_vdd
     period = 2 * UI
     inputs = crossings(t, vectors[0], mean_level(t, vectors[0], 0.0), rising=True, after=0.2e-9)
     measured = []
     for index, code in enumerate(TABLE_CODES):
-        edges = crossings(t, vectors[index + 1], rx_vdd / 2, rising=True, after=0.6e-9)
+        edges = crossings(t, vectors[index + 1], rx_vdd / 2, rising=True, after=span)
         if len(edges) < 3 or np.any(np.abs(np.diff(edges) - period) > 0.2 * period):
             raise SystemExit(f"lane: deskew line at code {code} does not pass the clock")
         # the clock path is still drifting a little, so every line is read at the same late edges
@@ -563,34 +279,51 @@ def choose_code(corner, folder):
     return code, launch, float(phases[code]), float(delays[-1])
 
 
+def cpu_seconds(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = Corner()
     folder = corner.folder
-    vvp = build_cosim(folder)
+    transmit_vvp, receive_vvp = icarus.build(folder)
 
     code, launch, phase, line_range = choose_code(corner, folder)
     print(f"deskew_code = {code}")
     print(f"sampling_phase_ps = {phase * 1e12:.2f}")
     print(f"deskew_range_in_lane_ps = {line_range * 1e12:.2f}")
 
+    # sending logic, then the transistor deck on its bits
     lane_folder = folder / "lane"
     lane_folder.mkdir(exist_ok=True)
+    sent_lines, transmit_times, transmit_groups = transmit_logic(lane_folder, transmit_vvp)
     deck = lane_folder / "lane.sp"
-    deck.write_text(lane_deck(corner, vvp, code, launch, receive_phase=370e-12))
+    deck.write_text(lane_deck(corner, code, launch, transmit_times, transmit_groups))
+    before = cpu_seconds()
     run_ngspice(deck, lane_folder / "lane.log", "lane done")
+    deck_cpu = cpu_seconds() - before
+    t, vectors = read_run(lane_folder / "lane.txt", 22, SIM_END)
+    (tx_pad, rx_pad, vref, clkout, clock_rx_pad, vdd_tx, vss_tx, vdd_rx, vss_rx,
+     i_tx_data, i_tx_clock, i_rx_data, i_rx_clock, rclk2) = vectors[:14]
 
-    # bits
-    sent_lines = (lane_folder / "tx_words.txt").read_text().splitlines()
-    received_lines = (lane_folder / "rx_words.txt").read_text().splitlines()
-    sent = measure.read_words(sent_lines)
-    received = measure.read_words(received_lines)
-    early = sum(1 for line in received_lines if line.strip() and float(line.split()[0]) * 1e-12 < WINDOW_START)
-    comparison = measure.compare_bits(sent, received, skip=16 * early, min_bits=254)
+    # demux outputs at the lane's own clk2, then des8to16 on the bits read
+    try:
+        groups = measure.read_at_edges(t, vectors[14:22], rclk2, corner.rx_vdd / 2, window=STABLE_WINDOW,
+                                       end=SIM_END, min_edges=int((SIM_END - MEASURE_START) / (8 * UI)) - 2)
+    except ValueError as error:
+        raise SystemExit(f"lane: demux2to8 outputs: {error}") from None
+    icarus.write_received(lane_folder / "rx_groups.txt", groups, MEASURE_START)
+    received_lines = icarus.receive(receive_vvp, lane_folder, clock_phase=RECEIVE_PHASE + EDGE / 2,
+                                    reset_end=SETTLE + EDGE / 2, drain=DRAIN)
+    try:
+        sent = measure.read_words(sent_lines)
+        received, unstable, skip = icarus.read_received(received_lines)
+        comparison = measure.compare_marked_bits(sent, received, unstable, skip=skip, min_bits=254)
+    except ValueError as error:
+        raise SystemExit(f"lane: bit comparison: {error}") from None
 
     # waveforms
-    t, (rx_pad, vref, clkout, clock_rx_pad, vdd_tx, vss_tx, vdd_rx, vss_rx,
-        i_tx_data, i_tx_clock, i_rx_data, i_rx_clock) = read_run(lane_folder / "lane.txt", 12, SIM_END)
-
     keep = t >= MEASURE_START
     origin, latencies = coarse_alignment(t[keep], rx_pad[keep], sent)
     eye = measure.search_eye(t[keep], rx_pad[keep], UI, sent, origin, latencies)
@@ -609,6 +342,7 @@ def main():
                                      measure.Rail("receiving", t, vdd_rx, vss_rx)], MEASURE_START, SIM_END)
 
     print(f"latency_bits = {comparison.latency}")
+    print(f"unstable_bits = {int(np.count_nonzero(unstable[skip:]))}")
     print(f"eye_centre_ps = {eye.centre_ps:.2f}")
     print(f"rail_ripple_die = {0 if ripple.die == 'sending' else 1}")
     print(f"errors = {comparison.errors}")
@@ -616,6 +350,36 @@ def main():
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"rail_ripple_mv = {ripple.mv:.2f}")
+    print(f"cpu_s_per_bit = {deck_cpu / (SIM_END / UI):.3f}")
+
+    model_eye = model_eye_height(corner, folder, t[keep], tx_pad[keep], sent, launch, eye.start)
+    print(f"model_eye_height_mv = {model_eye:.2f}")
+    print(f"model_eye_error_pct = {100 * abs(model_eye - eye.height_mv) / eye.height_mv:.2f}")
+    print(f"bench_cpu_min = {(cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)) / 60:.2f}")
+
+
+def model_eye_height(corner, folder, t, tx_pad, sent, launch, start):
+    """Model eye of the bits and aggressors that the transistor deck carried.
+
+    Aggressor bit k left its pad at launch + k UI, so the lead is read from the time at which
+    the victim's bit 0 starts at the sending pad, which the eye alignment there gives. The
+    victim's bits that reach the slicer before the transistor eye's window are left out of the
+    model's eye as well.
+    """
+    origin, latencies = coarse_alignment(t, tx_pad, sent)
+    sending = measure.search_eye(t, tx_pad, UI, sent, origin, latencies)
+    offset = (sending.start - launch) / UI
+    lead = int(round(offset))
+    skip = max(0, int(np.ceil((MEASURE_START - start) / UI)))
+    if abs(offset - lead) > 0.25 or lead < 0 or skip >= AGGRESSOR_BITS - lead:
+        raise SystemExit(f"lane: victim bit 0 starts {offset:.2f} UI after the aggressors' first bit")
+    victim = sent[:AGGRESSOR_BITS - lead]
+    aggressor_bits = [prbs7(seed, AGGRESSOR_BITS) for seed in AGGRESSOR_SEEDS]
+    try:
+        return lane_model.predict_long_eye(corner, folder / "model", victim, aggressor_bits, skip=skip,
+                                           aggressor_lead=lead)
+    except ValueError as error:
+        raise SystemExit(f"lane: model eye: {error}") from None
 
 
 def plot_eye(path, t, v, origin, eye, corner):

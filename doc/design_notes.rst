@@ -73,7 +73,7 @@ Lane stopped on a too small time step
    With trapezoidal integration the lane deck stopped at 12.006 ns at tt and at 14.2 ns at ff with a time step of 2.5e-24 s and no recorded cause, just after a word-clock event of the co-simulation. A finer time precision in the Verilog (1 fs) stopped at exactly the same time. The lane decks integrate with gear, which passed that point.
 
 Lane bench past its time-out in CI
-   In one clean-clone run of ``.ci/run`` the tt lane had not finished after the 40 minutes that ``signoff/slice.toml`` gave it; the run before had finished in 35 beside the same benches. Its 29 ns lane deck alone takes over 30 CPU minutes on this machine. The cause of the cost is the d_cosim instance: with an XSPICE device in the deck ngspice cuts ``trtol`` from 7 to 1, and the deck then takes about 0.7 ps a time point, most of it in device evaluation. The bench now has 60 minutes and each ngspice run 50, and the next clean-clone run passed in about 50 minutes (runs/ci.txt).
+   In one clean-clone run of ``.ci/run`` the tt lane had not finished after the 40 minutes that ``signoff/slice.toml`` gave it; the run before had finished in 35 beside the same benches. Its 29 ns lane deck alone takes over 30 CPU minutes on this machine. The cause of the cost is the d_cosim instance: with an XSPICE device in the deck ngspice cuts ``trtol`` from 7 to 1, and the deck then takes about 0.7 ps a time point, most of it in device evaluation. The bench then had 60 minutes and each ngspice run 50. The logic now runs in Icarus before and after the transistor deck, which holds no XSPICE device (see Lane deck cost below).
 
    ``set xtrtol=7`` with KLU was tried and not taken (``signoff sim signoff/slice.toml lane`` at tt and ss, schematic). It cut a 3 ns piece of the deck from 258 to 121 s, but a whole lane deck ran about 20 to 26 minutes beside three others, the eye moved by 1 to 2% (57.93 to 56.95 mV at tt with wire = 2, 48.47 to 48.00 mV at ss with wire = 1), and at tt with wire = 1 gear stopped on a too small time step at 16.2 ns, so the trapezoidal retry made that run longer than before. KLU alone saved 11%, and in the clock-path deck it refused an initial condition (``The needed element doesn't exist in the matrix``). CI still takes longer than the 30 minutes it aims at; this is listed in ``signoff/pending``.
 
@@ -84,9 +84,88 @@ Slow start of the 20 mm line
    From zero the skin branches of the line (0.24 nH against 0.08 ohm, about 3 ns) let the pad means drift for several nanoseconds, and the clock receiver's averaging node (1 ns) lagged behind them. The lane decks start every capacitor node of both channels at the line's mean level, and the clock-path run that sets the deskew code measures from 4 ns on.
 
 Clock receiver at ss and with doubled wire loads
-   After 20 mm the forwarded clock at the receiving pad swings only about 95 mV at ss (the channel loses 7 dB at 8 GHz), not the 200 mV that the clock receiver was first sized for. Its AC-coupled CML-to-CMOS stage then reaches only about 0.4 V at ss, and the spine output swings 0.2 to 0.4 V, so the clock path starts late or not at all at ss and with wire = 2. This is open and listed in ``signoff/pending``.
-
-   A rework of the clock path passed the deskew bench at every corner and wire load but ss with wire = 2, and was not taken because it had not run in the lane. It widens the spine to 0.8 um strapped on M8 and M9 (217 ohm and 329 fF a millimetre), drives it with 150 and 120 fins, AC-couples the deskew line's input onto a replica trip point with three gain stages, and moves the line's load enables onto the gates. At ss with wire = 2 only about 30 mV still reaches the end of the spine, and the input stage runs at 60 to 66% duty until the loaded line swallows the short half-period. A differential spine into the deskew line would address this, but ``deskew_line`` has one clock port.
+   After 20 mm the forwarded clock at the receiving pad swings only about 95 mV at ss (the channel loses 7 dB at 8 GHz), not the 200 mV that the first clock receiver was sized for, and the unrepeated 1 mm spine then left the clock path late or silent at ss with wire = 2. The receiver is now a limiting CML amplifier with a 256-fin input pair and two further CML stages, and each phase reaches the lanes through two repeated half-spines (``clock_spine``). The lane and deskew benches pass at ss with wire = 2 (``runs/lane_ss.txt``, ``runs/deskew_ss.txt``).
 
 Clock-path stages with a DC-coupled CMOS input
    Inverters DC-coupled to the CML output tripped below the middle of its swing and gave 31% duty at tt and no toggling at ss (deskew bench). The CML-to-CMOS step is AC-coupled onto a replica trip point, with a large leak so that a silent pad still gives a logic level.
+
+Lane deck cost without XSPICE
+   With the logic moved out of the deck, the lane deck still costs 3.2 to 3.9 CPU seconds a simulated bit against the 1.5 budgeted (``runs/lane_*.txt``). It holds 1459 BSIM-CMG instances (the 26-stage deskew line and four loaded half-spines among them), and about 80 % of the time goes into evaluating them. Trapezoidal integration saved 4 % and dropping the 2 ps cap on the time step stopped the deck at 0.36 ns (``runs/attempts/lane_cpu_s_per_bit_1.txt`` and ``_2.txt``). The budget is open in ``signoff/pending``.
+
+Slow clock start in the lane
+   The sending clock lane takes about 2.7 ns before ``clkout`` toggles, because the 200 fF bias capacitor in ``cml_driver`` charges from 0 V under ``uic``. The model's decks start that node at its working level, and the lane's decks could do the same to shorten both runs.
+
+Clock path
+----------
+
+Spine lost its duty cycle at ss with wire = 2
+   With 80 and 64 fin repeaters the taps swung 0.04 to 0.63 V with edges near half a period, and the spine doubled any duty error between its input and tap9 (49.6 to 46.6 %). The repeaters' output stages are now 120 and 96 fins, the taps swing 0.01 to 0.65 V and an error grows only 1.27 times.
+
+Spine repeaters shortened the high time
+   With equal p and n fins each repeater shortened the high time by 2 to 5 % at ss, because a p fin carries 0.74 of an n fin's current there (0.84 at ff). A p to n ratio of 1.25 carries the duty cycle along the spine unchanged.
+
+Receiver first stage too slow
+   A 192-fin pair on 300 µA had about unity gain at 8 GHz at ss, so the CML-to-CMOS step saw a 0.2 V swing and its replica's mismatch set the spread of the duty cycle. The pair is now 256 fins on 500 µA into 0.8 kΩ, with a third CML stage and a larger replica and inverters.
+
+Mismatch runs started disturbed
+   Under ``uic`` the devices' internal nodes take no initial condition, so at the start the rails collapse to about 0.2 V for under a picosecond. This kicked the averaged threshold by 12 to 20 mV and the duty cycle drifted for over 1.5 ns. The ``clock_mismatch`` bench starts from the saved state of a settling run and alters each seed's thresholds between slots of one ngspice run, and the averaging and AC-coupling time constants are shorter (0.2 and 0.12 ns).
+
+Slow start of the clock line
+   The 20 mm line's skin branches take about 3 ns to carry the DC current, and the pad's mean falls 30 to 60 mV meanwhile. The averaged threshold lags that drift and moves the duty cycle by about 0.7 % a millivolt. The settling run removes it for the mismatch bench; the lane and deskew decks still start with the line flat.
+
+Clock path stopped on a too small time step at ff
+   The clock-path deck stopped at ff at 0.97 and 1.48 ns with ngspice naming ``xbumps_rx.vdd_bump``. The rail current showed no step, but ``clk8`` and ``clk8b`` were kicked 26 mV past the rails within 2 ps through the output inverters' gate-drain capacitance, because those nets carried only two repeater gates and no wire. With a 0.25 ps time step the same deck passed. Each half-spine now has its 25 µm feed from the receiver modelled (10.8 ohm and 5.3 fF), and the deck passes with gear at every corner with the kit's tolerances. Slower pre-drivers also removed the stop, so the evidence for the cause is indirect.
+
+Feed moved the duty cycle
+   The feed's load on a 48-fin p driver raised the duty cycle at ss by about 3.6 %. Output inverters of 40 and 24 fins brought it back to 50.1 to 50.2 % without mismatch. The longer deskew line later moved the worst seed at ss with wire = 2 to 53.3 %, and 38-fin p devices bring it to 52.8 % (``runs/clock_mismatch_ss.txt``).
+
+Deskew line
+-----------
+
+Range under 2 UI
+   The 18-stage line gave 107 ps at tt and 103 ps at ff in a deck of the line alone. The line now has 26 stages with the same binary and thermometer loads, which gives 145 to 163 ps on the deskew bench (``runs/deskew_*.txt``).
+
+Thermometer enables settled late
+   With 26 stages the NOR and NAND gates that drive the segment enables had a fan-out of 16, and the first sweep at tt gave steps of 0.52 and 4.69 ps around codes 16 and 48, over the 4 ps row. Every enable driver is now a quarter of the buffer that it drives, and the bench waits 30 ps after each code change. The steps at tt are now 2.1 to 3.1 ps.
+
+Last stage held by the phase splitter
+   At ss with wire = 2 and above code 59 the last stage stopped crossing, so no edge reached ``clkout``. The splitter's keepers, seen through its pass gate, loaded the slow last stage. An unloaded 4-fin inverter pair now sits between the last stage and the splitter.
+
+Duty cycle at the top codes at ss
+   At ss each stage's rising output takes about 22 ps at the top codes against about 15 ps falling, and the edges of the fully loaded line come close to half a clock period. The duty cycle at ``clkout`` rises from 53 % at code 0 to 55.3 % with wire = 1 and 62.9 % with wire = 2 at the top codes (``runs/deskew_ss.txt``). This is open (own row ``deskew_clock_duty``). Stronger stage PMOS devices are the likely mend, at some cost in range, and have not been run.
+
+Slicer
+------
+
+Slicer offset set by the latch
+   The first slicer's offset sigma over 32 seeds was 7 to 10 mV, set mostly by the 6-fin lvt latch NMOS pair, whose mismatch reached the input at 3.7 mV a device. The share of a lvt latch device's mismatch that reaches the input grows about as the square root of its fins, so more lvt fins barely helped. A 24-fin slvt latch pair with an slvt tail, 12-fin latch PMOS devices and 4-fin precharge devices give 4.8, 4.9 and 5.1 mV at tt, ss and ff with no loss of speed (``runs/slicer_*.txt``, ``runs/receiver_*.txt``). The input pair sets most of what is left.
+
+Shared reference drifting in the slicer bench
+   The kickback of 33 slicers on one ladder moves ``vref`` by 7 to 10 mV, which pushed the first fine ramps off their flip points. Every level is now taken against the measured reference at each clock edge, and the fine ramp follows the drift seen in the coarse ramp.
+
+Slicer decisions read too early
+   Reading the slicer output 40 ps after its clock edge gave 65 false errors at ss, because decisions near the threshold resolve later. The output latch holds through precharge, so the bench reads 110 ps after the edge.
+
+Aperture inflated by the pad
+   With 150 fF on the slicer input the step measurement gave 18 to 21 ps, most of it the pad's RC. The aperture run drives the input and reference behind 50 Ω with no pad, which gives 4.5 to 6 ps.
+
+Short-mode eye at ss
+   The channel bench gives 68.5 mV at ss against the 80 mV row. Taking one impairment away at a time gives 86.7 mV with the aggressors quiet (crosstalk takes 18 mV), 72.2 mV on ideal rails (rail bounce takes 4 mV) and 68.6 mV without the slicers on the pad. A fit of the quiet run gives a main cursor of 154 mV of the 200 mV swing and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps. Three changes to ``cml_driver`` gave 66.5 to 69.2 mV and were not taken (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). This is open; a receive CTLE is the next change to the architecture.
+
+Model
+-----
+
+Short-mode steps timed from the wrong crossing
+   Steps timed from the sending pad's half-swing crossing collapsed the short-mode eye to 19.5 mV, because an open line holds that pad at half swing until the reflection returns. Steps are timed from the quarter-swing crossing, with the falling edge a whole number of UI later.
+
+Clock deck did not toggle
+   Under ``uic`` the new block rails started at 0 V and kicked the clock receiver's averaging node to 1.28 V. Every sensed rail now has an initial condition.
+
+Driver bias start-up in the model
+   The driver's 200 fF bias took about 1 ns to charge, and an operating point of the whole deck fails because of the latches. A separate run of the driver alone sets the bias node's initial condition.
+
+Drift in the superposition
+   Unequal settled rise and fall steps made the superposed eye drift. A ramp correction over the transistor record removes it; the same ramp applied over the extended record was wrong (44 mV in place of 56 mV).
+
+Clock ripple in the steps
+   With the clock lane in the step decks, its ripple is folded out of the step records and added back once, at its phase to the data.

@@ -21,7 +21,7 @@ Architecture findings
      - A one-lane share of the supply network (17 x 12.5 pH with 100 pF / 17) resonates at 4.5 GHz with a Q of 13 to 66. In long mode the sending die's bump current moves by 4 to 8 mA a lane with the data, and PRBS7 rings the rail by 120 to 190 mV peak to peak, which moves a 200 ps CMOS clock path by about 40 ps.
      - serious
      - Eight VDD and eight VSS bumps a die, and a decap block of 1 nF with 0.08 ohm in series, so the loop resonates near 2 GHz and is damped at its characteristic impedance. The constant-current claim is limited to the sum of both dies in long mode.
-     - ``make channel-check`` prints the supply impedance of the package with the decap (AC run): 0.113 ohm peak at 2.4 GHz for the slice. The lane bench prints ``rail_ripple_mv`` (17.2 mV at tt, row ``rail_ripple_lane``). The driver bench's ripple figure (row ``rail_ripple_driver``) is open.
+     - ``make channel-check`` prints the supply impedance of the package with the decap (AC run): 0.113 ohm peak at 2.4 GHz for the slice. The lane bench prints ``rail_ripple_mv`` (row ``rail_ripple_lane``) and the driver bench its own (row ``rail_ripple_driver``).
    * - R2
      - The deskew range exceeds 1 UI at tt and ss. The eye passes twice, one UI apart, so the first and last passing codes average to a code on the crossing.
      - serious
@@ -31,7 +31,7 @@ Architecture findings
      - ``demux2to8`` handed data from the deskewed clock to a common ``clk4``. The deskewed edge moves by up to 170 ps over the codes at ss, so no fixed edge catches every code.
      - serious
      - ``demux2to8`` divides its own deskewed clock, and ``des8to16`` crosses into the die's word clock through a FIFO.
-     - ``demux2to8`` has its own dividers and ``des8to16`` its FIFO (lane bench). The sweep of all 64 codes through ``demux2to8`` (row ``deskew_demux``) is open.
+     - ``demux2to8`` has its own dividers and ``des8to16`` its FIFO (lane bench). The deskew bench sweeps all 64 codes through ``demux2to8`` with no error at every corner (row ``deskew_demux``).
    * - R4
      - PRBS7 repeats every 127 bits and 128 = 1 (mod 127), so a lane five bits late locks with no errors at every slip and goes active misaligned.
      - serious
@@ -41,7 +41,7 @@ Architecture findings
      - Every receiving-die clock came from the forwarded clock, so a silent clock pad gave no edges and no time-out. A long-to-short change gives runt pulses with about 7 mV of overdrive.
      - serious
      - The receiving die's logic runs on its own word clock, the forwarded clock is detected by counting, ``clock_receiver`` has about 10 mV of hysteresis, and the forwarded domain is held in reset after a mode change.
-     - The deskew bench drives ``clock_receiver`` with a silent pad and prints ``silent_toggles`` (must be 0). Clock detection and mode-change cases are open with the logic.
+     - A silent pad holds ``clk8`` and the far spine tap at a rail at every corner in a step deck that is not committed (``doc/clock_path.rst``). The hysteresis is about ±2.5 mV at tt and ±1.5 mV at ff, under the 10 mV aimed at, and is open (``clock_receiver_hysteresis``). Clock detection and mode-change cases are open with the logic.
    * - R6
      - A linear estimate of the long-mode eye at ss gives 51 mV clean, 41 mV with two aligned -30 dB aggressors and 34 mV with 40 fF of receive loading and 25 ps edges, against 40 mV. One coupled line cannot give -30 dB far-end crosstalk at both lengths.
      - serious
@@ -51,17 +51,17 @@ Architecture findings
      - The short-mode eye at ss: 57.5 ohm on a 50 ohm open line arrives at 93% with steps every 156 ps, 89 mV before crosstalk and 70 mV with aggressors at their worst phase, against 80 mV.
      - serious
      - The same pad and edge budgets, aggressors launched on the victim's clock, and a worst-phase sweep in the model.
-     - Open: row ``eye_short`` (driver-and-channel bench) and the model's aggressor-phase sweep are not built.
+     - Row ``eye_short`` on the driver-and-channel bench, which misses at ss (see R17). The model sweeps the aggressors' phase and reports the worst eye.
    * - R8
      - ``clock_receiver`` was loaded by one lane and 0.3 fF, so doubling the wire loads tested nothing. A spine across 17 lanes carries 100 fF or more.
      - serious
      - A spine of 1 mm on the top metals as a ten-section RC ladder from the technology LEF, scaled by ``wire``, loaded by 16 copies of the deskew line's input stage.
-     - The lane and deskew benches carry the spine with its 16 loads. Rows with ``wire = 2`` run the lane with doubled wire loads.
+     - Superseded by R12: the lane and deskew benches carry four repeated half-spines with every tap loaded. Rows with ``wire = 2`` run them with doubled wire loads.
    * - R9
      - Six lane runs of about 10 minutes, six model runs, a flow of 5 to 26 minutes and faults that rerun their rows at every corner do not fit 30 minutes of CI.
      - moderate
      - Faults aimed at the driver, deskew, slicer and model rows, the flow on 4 cores with a budget of 8,000 cells, and a table of measured bench times in the README.
-     - README bench time table. CI takes about 50 minutes, the lane being the long pole, and is listed as ``ci_time`` in ``signoff/pending``. Faults and the flow are open.
+     - README bench time table and ``runs/ci.txt``. The benches add up to more than the 240 CPU minutes budgeted, which is listed as ``ci_time`` in ``signoff/pending``. Faults and the flow are open.
    * - R10
      - The locked corners spread both dies alike. A sending die at +15% and a receiving die at -15% put the long-mode centre 15 to 21 mV away from the reference.
      - moderate
@@ -99,4 +99,74 @@ Second reading of the plan
      - With a deskew range between 1 and 2 UI the phase flag may toggle once, which gives no period. Passing codes 0 to 25 and 38 to 63 with one toggle at code 30 fit both a 1.0 UI and a 1.66 UI table, and no choice of code is within 0.1 UI of a centre for both.
      - serious
      - A deskew range of just over 2 UI at every corner, with steps of 4 ps or less, and a search table range to match.
-     - Open. The lane's own deskew table gives 107 ps at tt and 117 ps at ss with wire = 1 (lane runs in ``runs/``), under 2 UI, and ff is not measured with the landed cells. The line and the search are listed in ``signoff/pending``.
+     - The line is over 2 UI at every corner (see R15, own row ``deskew_range_two_ui``). The search is open with the logic.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as at a design review: its netlists, its benches, the CI record and the eye at tt, with the driver bench rerun at ss and the link budget and channel check rerun at tt and ss. No circuit was changed in that reading. A reviewer who had no part in the plan then read the specification, the plan with R12 to R17 and the blocks as built, hunting faults at the corners, at mode changes and in training, by reading and arithmetic only (R18 to R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - After 20 mm the forwarded clock reaches the receiving pad at about 95 mV peak to peak at ss, while ``clock_receiver`` was sized for 200 mV. The unrepeated 1 mm spine (996 ohm and 485 fF at ss with wire = 2) has an RC/2 of about 240 ps against the 125 ps clock period, so the clock did not reach the deskew line at ss with wire = 2. The deskew bench fed an ideal 200 mV clock at the pad and passed where the lane failed.
+     - serious
+     - ``clock_receiver`` is a limiting CML amplifier for the attenuated clock (a 256-fin pair on 500 µA with a latch for hysteresis, two more CML stages and an AC-coupled CML-to-CMOS stage), and each phase reaches the lanes through two repeated 0.5 mm ``clock_spine`` cells with three repeaters and nine taps 55.6 µm apart. The deskew bench takes its clock from the clock lane's own ``cml_mux`` and ``cml_driver`` through the 20 mm clock channel.
+     - Lane rows ``prbs``, ``prbs_bits`` and ``eye_long`` at tt, ss and ff with wire = 1 and 2, and the deskew rows at the same corners (CI run in ``runs/ci.txt``).
+   * - R13
+     - The lane deck cost 4 to 6 CPU seconds a simulated bit, because the d_cosim instance made ngspice cut ``trtol`` to 1. With all six lane runs working, CI would pass its landing limit.
+     - serious
+     - ``prbs_gen`` and ``ser16to8`` run in Icarus before the deck and feed ``mux8to2`` as PWL sources with 15 ps edges behind 1 kΩ. ``demux2to8``'s outputs are read at the lane's own clk2 edges with a ±10 ps stability window, and ``des8to16`` runs in Icarus on the bits read. The deck holds no XSPICE device and the lane prints ``cpu_s_per_bit``.
+     - ``tests/test_demux_reading.py`` and ``tests/test_lane_logic.py``. The deck costs 3.2 to 3.9 CPU seconds a bit against the 1.5 budget, which is open (``lane_cpu_per_bit``).
+   * - R14
+     - At ff the clock-path deck stopped on a too small time step (gear at 1.48 ns, trapezoidal at 1.9 ns), so no ff figure of the lane existed.
+     - serious
+     - The stop was reproduced with the new clock cells. The rail current showed no step, but ``clk8`` and ``clk8b`` were kicked 26 mV past the rails within 2 ps through the output inverters' gate-drain capacitance, because those nets carried two repeater gates and no wire. Each half-spine now has its 25 µm feed from the receiver modelled (10.8 ohm and 5.3 fF, scaled by ``wire`` and the spreads), and the clock-path deck runs to its end with gear at every corner and wire load.
+     - Lane rows at ff with wire = 1 and 2 (CI run in ``runs/ci.txt``). The evidence for the cause is indirect: two different mends (the feed, or slower pre-drivers) each remove the stop.
+   * - R15
+     - The deskew range was 107 ps at tt and 117 ps at ss with wire = 1, under 2 UI. With one phase toggle in range, the passing codes fit two different codes a UI and the middle of a run can sit 0.2 UI from the eye's centre.
+     - serious
+     - ``deskew_line`` has 26 loaded stages, enable drivers a quarter of the buffers they drive, and an unloaded inverter pair ahead of the phase splitter. The range is 145 to 163 ps (2.3 to 2.6 UI) with steps of 3.4 ps or less.
+     - Own row ``deskew_range_two_ui`` (at least 2.08 UI at ff) and rows ``deskew_range``, ``deskew_step``, ``deskew_monotonic`` and ``deskew_demux`` at every corner.
+   * - R16
+     - In short mode the pad's levels follow the sending rail and the reference the receiving rail, so the rail offset of ±10 mV puts the threshold 10 mV off the centre. With opposite resistor spreads the long-mode error reaches 15 to 21 mV.
+     - serious
+     - ``reference_ladder`` gets a trim port and training sets it (superseded by R18).
+     - Open: the trim and training are not built (``reference_trim`` in ``signoff/pending``).
+   * - R17
+     - The link budget by peak distortion gave a short-mode eye of 49.2 mV at ss with the aggressors in step, against the 80 mV row, and the driver-and-channel bench was not built.
+     - moderate
+     - The driver-and-channel bench (``channel``) is built: short mode from ``mux8to2`` through the 6 mm coupled channel into the two slicers, with both aggressors. It gives 94 mV at tt and 121 mV at ff but 68.5 mV at ss. Three changes to ``cml_driver`` moved it by −2 to +0.6 mV, and the analysis puts the loss in the line, its open end, the source impedance at ss, the pads and the crosstalk.
+     - Row ``eye_short``, open at ss with three recorded attempts (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). A receive CTLE is the next change to the architecture and has not been reviewed. The model reports both eyes at the aggressors' worst phase.
+   * - R18
+     - A trim of ±20 mV passes every eye over 40 mV at every tap, so its middle is the untrimmed tap. With opposite spreads at ss the long-mode centre sits 24.5 mV off, and a 40 mV eye run before the trim passes at no code.
+     - serious
+     - Trim taps from 0 to 200 mV below the rail (41 taps), a coarse sweep before the deskew search and a fine sweep after, taking the middle only when both eye edges were found.
+     - Open: the trim port and the training logic are not built (``reference_trim``).
+   * - R19
+     - The counter that detects the forwarded clock lived in the domain held in reset, so every mode change on a working link ended failed.
+     - serious
+     - A free-running counter on the lane's clk2 outside the held reset, its Gray count synchronised into the word clock.
+     - Open: the training logic is not built (``block_logic``).
+   * - R20
+     - The 8-fin input pair of ``clock_receiver`` has 5.0 mV sigma of offset, which moves the high time of the 95 mV ss clock by 3.4% of the period at 1 sigma. Both edges sample data, so one slicer samples off its eye.
+     - serious
+     - The input pair of ``clock_receiver`` is 256 fins a side (0.9 mV sigma of offset), and the p to n ratio of the spine repeaters (1.25) carries the duty cycle along the spine unchanged.
+     - Bench ``clock_mismatch`` at ss with 32 fixed seeds and own rows ``clock_duty_min``, ``clock_duty_max`` and ``clock_duty_seeds``. The deskew line itself moves the duty cycle at its top codes at ss, which own row ``deskew_clock_duty`` shows and which is open.
+   * - R21
+     - Training at 0.735 V and 0 °C and running at 0.665 V and 105 °C moves a 200 ps clock path by about 40 ps, and recentring near an end of the line has no headroom.
+     - serious
+     - Training takes the eye centre nearest the middle of the line; recentring moves by single codes and, near an end, by exactly one clock period with a two-bit slip in ``des8to16``.
+     - Open: the training logic is not built (``recalibration``).
+   * - R22
+     - The eye measurement takes the best phase, so ``model_eye_error_pct`` cannot see a model whose sampling instant is 0.3 UI wrong, while the lane runs on the model's codes.
+     - serious
+     - The lane prints its sampling instant on transistors against its eye's centre at its codes, the model its prediction, and an own row holds the two within 0.1 UI.
+     - Open: the lane does not yet print its sampling instant against the model's prediction (``sampling_instant``).

@@ -6,21 +6,32 @@ The lane bench (``benches/lane.py``, bench ``lane`` of ``signoff/slice.toml``) c
 Circuit
 -------
 
-The sending die's logic (``prbs_gen`` and ``ser16to8``) and the receiving die's ``des8to16`` run in one Icarus co-simulation through d_cosim. The eight data bits leave it through bridges with 15 ps edges and 1 kΩ of source impedance into ``mux8to2``. The data lane is ``mux8to2``, ``cml_mux``, ``cml_driver`` and ``pad``, the 20 mm coupled channel, then ``pad``, ``rx_termination``, two ``strongarm`` slicers on ``reference_ladder`` and ``demux2to8``. The clock lane is a ``cml_mux`` with its inputs tied high and low, its own ``cml_driver`` and ``pad``, the uncoupled 20 mm clock line, ``pad``, ``rx_termination`` and ``clock_receiver``, which drives two spines (``benches/spine.sp``), each loaded by sixteen copies of the deskew line's input stage, and the lane's own ``deskew_line``.
+The data lane is ``mux8to2``, ``cml_mux``, ``cml_driver`` and ``pad``, the 20 mm coupled channel, then ``pad``, ``rx_termination``, two ``strongarm`` slicers on ``reference_ladder`` and ``demux2to8``. Each output of ``demux2to8`` carries 1 fF and its ``clk2`` output 4 fF, as the inputs of ``des8to16``. The clock lane (``benches/clock_path.py``) is a ``cml_mux`` with its inputs tied high and low, its own ``cml_driver`` and ``pad``, the uncoupled 20 mm clock line, ``pad``, ``rx_termination`` and ``clock_receiver``, which drives four half-spines of ``clock_spine``. Every tap of the spines carries a copy of the deskew line's input stage, and the lane under test has its own ``deskew_line`` at the ninth tap of the east spine.
 
 Each die is fed from the shared plane through a seventeenth of its bumps and decap (``channel/package.sp`` and ``decap``), and the receiving plane sits ``rx_rail_offset`` from the sending one. The sending die's 8, 4 and 2 GHz clocks are rail-to-rail pulses with 15 ps edges behind 200 Ω, and the bias currents are ideal sources of their nominal value divided by ``res_spread``. The two aggressors are PRBS7 sources with other seeds behind 50 Ω, at the long-mode pad levels of the victim, with 15 ps edges launched on the victim's own bit boundaries, and are terminated at the far end like the victim.
 
 The dividers and latches of the lane have no single operating point, so the transient starts from initial conditions. The rails, bump nodes, decap plates, pads, reference, clock receiver's averaging node and every capacitor node of both channels start at their working levels. Integration is gear.
 
+Logic
+-----
+
+The transistor deck holds no XSPICE device. Any XSPICE device (a d_cosim instance or a bridge) makes ngspice cut ``trtol`` from 7 to 1, and the first lane deck, which ran the logic in d_cosim, cost about 5 CPU seconds a simulated bit. The logic therefore runs in Icarus before and after the deck (``benches/lane_logic/``).
+
+Before the deck, ``prbs_gen`` and ``ser16to8`` run on the sending die's word clock and ``clk2``, whose rising edges are placed where the bench's clock sources cross mid-rail, 8.5 ps after each period starts (half the 15 ps edge and the 1 ps of the former bridge). Each group of eight bits that ``ser16to8`` puts out enters ``mux8to2`` through a PWL source behind 1 kΩ that ramps over 15 ps from 1 ps after its ``clk2`` edge. These are the times at which the bridges of the co-simulated deck gave the bits, and the two agree within 12 mV at every sample of a 6 ns run without transistors.
+
+After the deck, the outputs ``rxd0`` to ``rxd7`` of ``demux2to8`` are read at every rising edge of the lane's own ``clk2`` (``rclk2``), at half the receiving rail. A bit whose output crosses half the rail within 10 ps either side of the edge is marked unstable. ``des8to16`` then runs on the bits read, with ``rclk2`` at the edges found and the receiving die's word clock at its own phase (377.5 ps after each period starts). Two more copies of ``des8to16`` carry each bit's unstable mark and whether it was read after 4 ns, so every word that leaves the FIFO has both flags beside it. The clocks run on for 5 ns after the last edge so that the FIFO empties.
+
 Deskew code
 -----------
 
-Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock lane alone is run for 6 ns with the lane's real loads at code 0, and from 4 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from that run is then replayed into deskew lines at codes 0, 8, 16 to 56 and 63, and the delays of the other codes are interpolated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
+Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns) is then replayed into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
+
+With the 18-stage line at tt, five codes on a 1.25 ns replay gave the delays of nine codes (0, 8 to 56 and 63, on a 2 ns replay) within 0.3 ps, against a step of 1.7 ps a code. With the 26-stage line at ss (2.6 ps a code), three codes (0, 32 and 63) would miss codes 16 and 48 by up to 1.4 ps, and a 1.0 ns replay would move code 63 by 1.2 ps, so five codes and 1.25 ns are kept.
 
 Figures
 -------
 
-The lane deck runs 29 ns. The logic is held in reset for the first nanosecond.
+The lane deck runs 22 ns (352 bits). The logic is held in reset for the first nanosecond, and every figure is taken from 4 ns on, so 288 bits are read and at least 254 of them compared.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +39,106 @@ The lane deck runs 29 ns. The logic is held in reset for the first nanosecond.
    * - figure
      - how it is measured
    * - ``errors``, ``bits``
-     - The words that ``ser16to8`` took and the words that left the FIFO of ``des8to16`` are written by the co-simulation. Received words that left the FIFO before 9 ns are skipped as pipeline fill, and every later received bit is compared with the sent stream at the latency that gives the fewest errors.
+     - Bits read at ``rclk2`` edges from 4 ns on are compared, after ``des8to16``, with the words that ``ser16to8`` took, at the latency that gives the fewest errors. A bit that differs or is marked unstable counts as one error. At least 254 bits must be compared.
    * - ``eye_height_mv``
      - Eye at the receiving pad (the slicer input) from 4 ns to the end, 0.5 UI wide, every sample counted on its own bit, at the bit alignment that opens it most.
    * - ``energy_pj``
-     - Energy delivered from 4 ns to the end into both dies' data-lane blocks (termination and reference included) and a sixteenth of both dies' clock-lane blocks, divided by the data bits in that time. The sending die's clock sources and the other lanes' deskew input stages are not counted.
+     - Energy delivered from 4 ns to the end into both dies' data-lane blocks (termination and reference included) and a sixteenth of both dies' clock-lane blocks, divided by the data bits in that time. The sending die's clock sources, the bit sources and the other lanes' deskew input stages are not counted.
    * - ``rail_ripple_mv``
      - Worst peak-to-peak of vdd minus vss of either die from 4 ns to the end.
+   * - ``model_eye_height_mv``, ``model_eye_error_pct``
+     - Long-mode eye of the model (``model.lane_model.predict_long_eye``, which characterises the corner's blocks in the run folder's ``model`` folder) on the bits that ``ser16to8`` sent and the aggressors' bits, with the aggressors' lead read from the sending pad, and its error against ``eye_height_mv`` in percent of it. The victim's bits that reach the slicer before 4 ns are left out of the model's eye.
+   * - ``cpu_s_per_bit``
+     - CPU time of the lane deck's ngspice run (``getrusage`` of the child), divided by the 352 bits that the deck simulates.
 
-The bench also prints the chosen code, its sampling phase and the deskew range that it measured. It writes ``eye.png`` in its run folder. It exits non-zero when any simulation stops early or reports an error, or when a file or figure is missing.
+The bench also prints the chosen code, its sampling phase, the deskew range that it measured, the latency, the number of unstable bits and the CPU minutes of the whole bench (``bench_cpu_min``). It writes ``eye.png`` in its run folder. It exits non-zero when any simulation stops early or reports an error, when ``des8to16`` flags a FIFO error, or when a file, an output, a clock edge or a figure is missing.
 
-A run at tt costs about 10 minutes for the clock path and the deskew table and over 30 CPU minutes for the lane deck, which ngspice integrates with ``trtol`` cut to 1 because of the d_cosim instance. signoff gives the bench 60 minutes and the bench gives each ngspice run 50. The bits are those simulated and compared, and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+The bits are those simulated and compared, and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+
+Results
+-------
+
+Each corner was run with ``signoff sim signoff/slice.toml lane --corner CORNER --at wire=W`` on schematic netlists, and the printed figures are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. The clock path's netlists were being reworked while these runs were made, so the runs name the version that each one used. Every run read its demux outputs at least 167 ps from the nearest ``rclk2`` edge, so no bit came near the 10 ps window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wire
+     - code
+     - errors in bits
+     - eye (mV)
+     - energy (pJ)
+     - ripple (mV)
+     - model error (%)
+     - CPU s a bit
+     - bench CPU min
+   * - tt
+     - 1
+     - 13
+     - 0 in 288
+     - 57.29
+     - 0.593
+     - 17.28
+     - not run
+     - 3.39
+     - 26.0
+   * - tt
+     - 2
+     - 17
+     - 0 in 288
+     - 57.18
+     - 0.603
+     - 17.28
+     - 5.04
+     - 3.58
+     - 28.1
+   * - ss
+     - 1
+     - 38
+     - 0 in 280
+     - 47.82
+     - 0.475
+     - 15.71
+     - 8.87
+     - 3.18
+     - 24.3
+   * - ss
+     - 2
+     - 13
+     - 0 in 280
+     - 47.91
+     - 0.480
+     - 15.71
+     - 8.66
+     - 3.48
+     - 26.3
+   * - ff
+     - 1
+     - 17
+     - 0 in 280
+     - 58.90
+     - 0.750
+     - 17.69
+     - 11.72
+     - 3.92
+     - 29.8
+   * - ff
+     - 2
+     - 55
+     - 0 in 280
+     - 58.50
+     - 0.769
+     - 16.58
+     - 10.61
+     - 3.72
+     - 29.0
+
+At ff with wire = 1 the clock-path run stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``benches/slice_netlist.py`` makes. With the reworked clock receiver (ff with wire = 2) every deck passed with gear.
+
+Cost
+----
+
+At tt with wire = 1 the clock-path run took 2.8 minutes, the deskew table 3.3 minutes and the lane deck 20.0 minutes of CPU time (3.39 CPU seconds a simulated bit), and the whole bench 26 CPU minutes. The model adds about one CPU minute, and the whole bench took 24 to 30 CPU minutes at every corner, so the six lane runs of CI take about 165 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
+
+signoff gives the bench 45 minutes, and each ngspice run 35.

@@ -340,3 +340,69 @@ def read_wrdata(path, count):
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not rise strictly")
     return time, table[:, 1::2].T.copy()
+
+
+# demux outputs at the lane clock
+
+class Groups(NamedTuple):
+    times: object
+    bits: object
+    unstable: object
+
+
+def read_at_edges(t, outputs, clock, threshold, *, window, end, width=8, min_edges=1):
+    """Each output's bit at every rising crossing of clock through threshold.
+
+    A bit whose output crosses the threshold within `window` either side of the edge is
+    marked unstable. Edges too close to either end of the trace to see their whole window
+    are left out. The trace must reach `end`.
+    """
+    t, clock = _trace(t, clock, "clock")
+    outputs = list(outputs)
+    if len(outputs) != width:
+        raise ValueError(f"expected {width} outputs, got {len(outputs)}")
+    values = [_trace(t, output, f"output {index}")[1] for index, output in enumerate(outputs)]
+    if not (np.isfinite(threshold) and np.isfinite(window) and window >= 0):
+        raise ValueError(f"threshold and window must be finite, window not negative: {threshold!r}, {window!r}")
+    if t[-1] < end:
+        raise ValueError(f"the trace stops at {t[-1]:.4e} s, before {end:.4e} s")
+
+    edges = _rising(t, clock, threshold)
+    edges = edges[(edges - window >= t[0]) & (edges + window <= t[-1])]
+    if edges.size < min_edges:
+        raise ValueError(f"{edges.size} clock edges, fewer than {min_edges}")
+
+    bits = np.empty((edges.size, width), dtype=np.int8)
+    unstable = np.zeros((edges.size, width), dtype=bool)
+    for index, v in enumerate(values):
+        bits[:, index] = np.interp(edges, t, v) > threshold
+        moves = _crossings(t, v, threshold)
+        if moves.size:
+            nearest = np.abs(edges[:, None] - moves[None, :]).min(axis=1)
+            unstable[:, index] = nearest <= window
+    return Groups(edges, bits, unstable)
+
+
+def _crossings(t, v, level):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def _rising(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def compare_marked_bits(sent, received, unstable, *, skip, min_bits):
+    """compare_bits, with every compared bit that was marked unstable counted as an error too."""
+    unstable = _bit_array(unstable, "unstable")
+    received = _bit_array(received, "received")
+    if unstable.size != received.size:
+        raise ValueError(f"{unstable.size} unstable marks for {received.size} received bits")
+    result = compare_bits(sent, received, skip=skip, min_bits=min_bits)
+    sent = _bit_array(sent, "sent")
+    aligned = sent[skip - result.latency: skip - result.latency + result.bits]
+    wrong = (received[skip:] != aligned) | (unstable[skip:] == 1)
+    return Comparison(int(np.count_nonzero(wrong)), result.bits, result.latency)

@@ -7,7 +7,8 @@ M2 gain entry vss vss nmos_lvt L=20n nfin=3
 M3 line0 gain vdd vdd pmos_lvt L=20n nfin=3 $ two gain stages lift 40 mV from a long spine at ss
 M4 line0 gain vss vss nmos_lvt L=20n nfin=3
 
-* loaded line, eighteen stages
+* loaded line, twenty-six stages
+* Eighteen stages gave 107 ps at tt and 103 ps at ff; twenty-six give 145 ps at ff and 156 ps at ss with wire = 2.
 xstage1 line0 line1 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage2 line1 line2 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage3 line2 line3 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
@@ -26,13 +27,29 @@ xstage15 line14 line15 load0 load1 load2 load3 segment1 segment2 segment3 vdd vs
 xstage16 line15 line16 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage17 line16 line17 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage18 line17 line18 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage19 line18 line19 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage20 line19 line20 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage21 line20 line21 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage22 line21 line22 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage23 line22 line23 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage24 line23 line24 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage25 line24 line25 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+xstage26 line25 line26 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
+
+* unloaded pair between the line and the splitter
+* At ss with wire = 2 the keepers, seen through the pass gate, held back the slow last stage above code 59 until
+* its edges no longer crossed; the pair gives the splitter a sharp edge and the last stage a gate load like the others.
+M69 tail_n line26 vdd vdd pmos_lvt L=20n nfin=4
+M70 tail_n line26 vss vss nmos_lvt L=20n nfin=4
+M71 tail tail_n vdd vdd pmos_lvt L=20n nfin=4
+M72 tail tail_n vss vss nmos_lvt L=20n nfin=4
 
 * phase splitter
 * The pass gate stands in for the inverter delay of the other branch, and the keepers pull the crossings together.
-M5 split_b line18 vdd vdd pmos_lvt L=20n nfin=2
-M6 split_b line18 vss vss nmos_lvt L=20n nfin=2
-M7 line18 vdd split_a vss nmos_lvt L=20n nfin=2
-M8 line18 vss split_a vdd pmos_lvt L=20n nfin=2
+M5 split_b tail vdd vdd pmos_lvt L=20n nfin=2
+M6 split_b tail vss vss nmos_lvt L=20n nfin=2
+M7 tail vdd split_a vss nmos_lvt L=20n nfin=2
+M8 tail vss split_a vdd pmos_lvt L=20n nfin=2
 M9 split_a split_b vdd vdd pmos_lvt L=20n nfin=1 $ 1 fin keepers, weak against the branches
 M10 split_a split_b vss vss nmos_lvt L=20n nfin=1
 M11 split_b split_a vdd vdd pmos_lvt L=20n nfin=1
@@ -67,7 +84,8 @@ M35 phase slave vdd vdd pmos_lvt L=20n nfin=2
 M36 phase slave vss vss nmos_lvt L=20n nfin=2
 
 * load enables, high switches a load in
-* Each buffer has about one fin for fourteen switch fins, so every enable settles alike after a code change.
+* Each buffer has one fin for twenty-six switch fins and a driver a quarter of its size, so every enable
+* settles alike after a code change.
 M37 code0_bar code0 vdd vdd pmos_lvt L=20n nfin=1
 M38 code0_bar code0 vss vss nmos_lvt L=20n nfin=1
 M39 load0 code0_bar vdd vdd pmos_lvt L=20n nfin=1
@@ -76,30 +94,30 @@ M41 code1_bar code1 vdd vdd pmos_lvt L=20n nfin=1
 M42 code1_bar code1 vss vss nmos_lvt L=20n nfin=1
 M43 load1 code1_bar vdd vdd pmos_lvt L=20n nfin=2
 M44 load1 code1_bar vss vss nmos_lvt L=20n nfin=2
-M45 code2_bar code2 vdd vdd pmos_lvt L=20n nfin=1
-M46 code2_bar code2 vss vss nmos_lvt L=20n nfin=1
+M45 code2_bar code2 vdd vdd pmos_lvt L=20n nfin=2
+M46 code2_bar code2 vss vss nmos_lvt L=20n nfin=2
 M47 load2 code2_bar vdd vdd pmos_lvt L=20n nfin=4
 M48 load2 code2_bar vss vss nmos_lvt L=20n nfin=4
-M49 code3_bar code3 vdd vdd pmos_lvt L=20n nfin=2
-M50 code3_bar code3 vss vss nmos_lvt L=20n nfin=2
+M49 code3_bar code3 vdd vdd pmos_lvt L=20n nfin=4
+M50 code3_bar code3 vss vss nmos_lvt L=20n nfin=4
 M51 load3 code3_bar vdd vdd pmos_lvt L=20n nfin=8
 M52 load3 code3_bar vss vss nmos_lvt L=20n nfin=8
 
 * upper two bits to three equal segments
-M53 nor_stack code5 vdd vdd pmos_lvt L=20n nfin=4
-M54 nor_out code4 nor_stack vdd pmos_lvt L=20n nfin=4
-M55 nor_out code4 vss vss nmos_lvt L=20n nfin=2
-M56 nor_out code5 vss vss nmos_lvt L=20n nfin=2
-M57 segment1 nor_out vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins, 224 switch fins
+M53 nor_stack code5 vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins in series, as strong as the 8-fin pull-down
+M54 nor_out code4 nor_stack vdd pmos_lvt L=20n nfin=16
+M55 nor_out code4 vss vss nmos_lvt L=20n nfin=8 $ 8 fins, a quarter of the segment buffer's gate
+M56 nor_out code5 vss vss nmos_lvt L=20n nfin=8
+M57 segment1 nor_out vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins, 416 switch fins
 M58 segment1 nor_out vss vss nmos_lvt L=20n nfin=16
-M59 code5_bar code5 vdd vdd pmos_lvt L=20n nfin=4
-M60 code5_bar code5 vss vss nmos_lvt L=20n nfin=4
+M59 code5_bar code5 vdd vdd pmos_lvt L=20n nfin=8
+M60 code5_bar code5 vss vss nmos_lvt L=20n nfin=8
 M61 segment2 code5_bar vdd vdd pmos_lvt L=20n nfin=16
 M62 segment2 code5_bar vss vss nmos_lvt L=20n nfin=16
-M63 nand_out code4 vdd vdd pmos_lvt L=20n nfin=2
-M64 nand_out code5 vdd vdd pmos_lvt L=20n nfin=2
-M65 nand_out code4 nand_stack vss nmos_lvt L=20n nfin=4
-M66 nand_stack code5 vss vss nmos_lvt L=20n nfin=4
+M63 nand_out code4 vdd vdd pmos_lvt L=20n nfin=8
+M64 nand_out code5 vdd vdd pmos_lvt L=20n nfin=8
+M65 nand_out code4 nand_stack vss nmos_lvt L=20n nfin=16
+M66 nand_stack code5 vss vss nmos_lvt L=20n nfin=16
 M67 segment3 nand_out vdd vdd pmos_lvt L=20n nfin=16
 M68 segment3 nand_out vss vss nmos_lvt L=20n nfin=16
 
@@ -107,6 +125,8 @@ M68 segment3 nand_out vss vss nmos_lvt L=20n nfin=16
 centry entry vss {0.15f*cap_spread*wire}
 cgain gain vss {0.15f*cap_spread*wire}
 cline0 line0 vss {0.15f*cap_spread*wire}
+ctail_n tail_n vss {0.15f*cap_spread*wire}
+ctail tail vss {0.15f*cap_spread*wire}
 csplit_a split_a vss {0.15f*cap_spread*wire}
 csplit_b split_b vss {0.15f*cap_spread*wire}
 cdata data vss {0.15f*cap_spread*wire}

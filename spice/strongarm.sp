@@ -1,7 +1,7 @@
 .subckt strongarm in vref clk q qb vdd vss
 
 * clocked tail
-M1 tail clk vss vss nmos_lvt L=20n nfin=12 $ 10 mV resolves 44 ps after clk at ss
+M1 tail clk vss vss nmos_slvt L=20n nfin=12 $ slvt, 10 mV resolves 43 ps after clk at ss
 
 * input pair
 * nmos pair because the inputs sit about 100 mV below the rail
@@ -9,16 +9,18 @@ M2 xn in tail vss nmos_lvt L=20n nfin=24 $ 24 fins, offset sigma 2 mV a device, 
 M3 xp vref tail vss nmos_lvt L=20n nfin=24 $ matches the in side
 
 * regenerative latch
-M4 sn sr xn vss nmos_lvt L=20n nfin=6
-M5 sr sn xp vss nmos_lvt L=20n nfin=6
-M6 sn sr vdd vdd pmos_lvt L=20n nfin=4
-M7 sr sn vdd vdd pmos_lvt L=20n nfin=4
+* An lvt latch pair passes its threshold mismatch to the input almost undivided at any fin count (3.7 mV
+* a device at 6 fins, 3.0 mV at 24). With the latch pair and the tail in slvt it is 1.6 mV at 24 fins.
+M4 sn sr xn vss nmos_slvt L=20n nfin=24 $ 24 fins slvt, 1.6 mV at the input a device
+M5 sr sn xp vss nmos_slvt L=20n nfin=24 $ matches M4
+M6 sn sr vdd vdd pmos_lvt L=20n nfin=12 $ 12 fins, 0.7 mV at the input a device
+M7 sr sn vdd vdd pmos_lvt L=20n nfin=12 $ matches M6
 
 * precharge while clk is low
-M8 sn clk vdd vdd pmos_lvt L=20n nfin=2
-M9 sr clk vdd vdd pmos_lvt L=20n nfin=2
-M10 xn clk vdd vdd pmos_lvt L=20n nfin=2 $ clears the pair drains so no decision is remembered
-M11 xp clk vdd vdd pmos_lvt L=20n nfin=2
+M8 sn clk vdd vdd pmos_lvt L=20n nfin=4 $ 4 fins, resets the larger latch in the low half of clk
+M9 sr clk vdd vdd pmos_lvt L=20n nfin=4
+M10 xn clk vdd vdd pmos_lvt L=20n nfin=4 $ clears the pair drains so no decision is remembered
+M11 xp clk vdd vdd pmos_lvt L=20n nfin=4
 
 * output buffers
 * Both latch outputs dip well below vdd/2 before they part, so a NAND latch on them would load the

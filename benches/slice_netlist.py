@@ -1,0 +1,262 @@
+"""Pieces of the slice's transistor decks that the lane, deskew and block benches share."""
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+UI = 62.5e-12
+WORD = 1e-9
+LANES = 17
+DATA_LANES = 16
+
+# bias currents pushed into each ibias pin, nominal at res_spread = 1
+BIAS = {
+    "cml_mux": 30e-6,
+    "cml_driver": 100e-6,
+    "clock_receiver": 100e-6,
+    "reference_ladder": 20e-6,
+}
+
+# bench stimulus
+EDGE = 15e-12
+CLOCK_SOURCE_OHM = 200
+DATA_SOURCE_OHM = 1000
+
+
+class Corner:
+    def __init__(self):
+        self.name = require("SIGNOFF_CORNER")
+        self.vdd = float(require("SIGNOFF_VDD"))
+        self.res_spread = float(require("SIGNOFF_RES_SPREAD"))
+        self.cap_spread = float(require("SIGNOFF_CAP_SPREAD"))
+        self.rx_rail_offset = float(require("SIGNOFF_RX_RAIL_OFFSET"))
+        self.wire = float(require("SIGNOFF_WIRE"))
+        self.header = pathlib.Path(require("SIGNOFF_HEADER"))
+        self.netlist = pathlib.Path(require("SIGNOFF_NETLIST"))
+        self.folder = pathlib.Path(require("SIGNOFF_DIR"))
+
+    @property
+    def rx_vdd(self):
+        return self.vdd + self.rx_rail_offset
+
+
+def require(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+class TimestepTooSmall(Exception):
+    pass
+
+
+def run_ngspice(deck_path, log_path, marker, timeout):
+    """Run one deck in its folder; an error line or a missing end marker is a failed simulation.
+
+    A run that stops on a too small time step is run once more with the other integration
+    method, because gear and trapezoidal integration have each stopped this way at points
+    where the other passed. Both logs are kept.
+    """
+    try:
+        return run_once(deck_path, log_path, marker, timeout)
+    except TimestepTooSmall as failure:
+        text = deck_path.read_text()
+        if "option method=gear" not in text:
+            raise SystemExit(str(failure)) from None
+        retry = deck_path.with_name(deck_path.stem + "_trap.sp")
+        retry.write_text(text.replace("option method=gear", "option method=trap"))
+        try:
+            return run_once(retry, log_path.with_name(log_path.stem + "_trap.log"), marker, timeout)
+        except TimestepTooSmall as second:
+            raise SystemExit(f"{failure}; {second}") from None
+
+
+def run_once(deck_path, log_path, marker, timeout):
+    folder = deck_path.parent
+    osdi = pathlib.Path(require("PDK_ROOT")) / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"ngspice timed out on {deck_path.name}, see {log_path}") from None
+    text = log_path.read_text(errors="replace")
+    lowered = text.lower()
+    if "timestep too small" in lowered:
+        raise TimestepTooSmall(f"ngspice stopped on a too small time step in {deck_path.name}, see {log_path}")
+    if result.returncode != 0 or marker not in text:
+        raise SystemExit(f"ngspice failed on {deck_path.name}, see {log_path}")
+    for bad in ("error", "simulation interrupted", "aborted"):
+        if bad in lowered:
+            raise SystemExit(f"ngspice reported '{bad}' in {log_path}")
+    return text
+
+
+def read_run(path, count, end):
+    """wrdata output of a run, which must reach the end of its transient."""
+    from model import measure
+
+    t, vectors = measure.read_wrdata(path, count)
+    if t[-1] < end * (1 - 1e-6):
+        raise SystemExit(f"{path} stops at {t[-1]:.3e} s, before {end:.3e} s")
+    return t, vectors
+
+
+def prbs7(seed, count):
+    state = seed & 0x7f
+    if state == 0:
+        raise ValueError("prbs7 seed must be non-zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7f
+        bits.append(new)
+    return bits
+
+
+def pwl(points):
+    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+
+
+def nrz_points(values, start, period, edge):
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            t = start + index * period
+            points += [(t - edge / 2, values[index - 1]), (t + edge / 2, values[index])]
+    return points
+
+
+def clock_source(name, node, ref, period, vdd, invert=False, delay=0.0):
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    return (f"v{name} {node}_src {ref} pulse({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{period / 2 - EDGE:.4e} {period:.4e})\n"
+            f"r{name} {node}_src {node} {CLOCK_SOURCE_OHM}\n")
+
+
+def supplies(corner):
+    return f"""
+* sending die supply, one lane's share of the bumps and decap
+vplane_tx plane_vdd_tx 0 {corner.vdd}
+xbumps_tx plane_vdd_tx 0 vdd_tx vss_tx package_bumps share={{1/{LANES}}}
+xdecap_tx vdd_tx vss_tx decap share={{1/{LANES}}}
+vsense_tx_data vdd_tx vdd_tx_data 0
+vsense_tx_clock vdd_tx vdd_tx_clock 0
+
+* receiving die supply
+vplane_rx plane_vdd_rx 0 {corner.rx_vdd}
+xbumps_rx plane_vdd_rx 0 vdd_rx vss_rx package_bumps share={{1/{LANES}}}
+xdecap_rx vdd_rx vss_rx decap share={{1/{LANES}}}
+vsense_rx_data vdd_rx vdd_rx_data 0
+vsense_rx_clock vdd_rx vdd_rx_clock 0
+vsense_rx_other vdd_rx vdd_rx_other 0
+"""
+
+
+def bias_sources(corner, names):
+    """names: (instance, cell, rail) for each ibias pin; the source pushes into ibias_<instance>."""
+    lines = ["* bias currents, bandgap over an on-die resistor"]
+    for instance, cell, rail in names:
+        value = BIAS[cell] / corner.res_spread
+        lines.append(f"ibias_{instance} {rail} ibias_{instance} {value:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def transmit_clocks(corner):
+    vdd = corner.vdd
+    text = "* sending die clocks, aligned rising edges\n"
+    text += clock_source("clk8", "clk8", "vss_tx", 2 * UI, vdd)
+    text += clock_source("clk8n", "clk8n", "vss_tx", 2 * UI, vdd, invert=True)
+    text += clock_source("clk4", "clk4", "vss_tx", 4 * UI, vdd)
+    text += clock_source("clk4b", "clk4b", "vss_tx", 4 * UI, vdd, invert=True)
+    text += clock_source("clk2", "clk2", "vss_tx", 8 * UI, vdd)
+    text += clock_source("clk2b", "clk2b", "vss_tx", 8 * UI, vdd, invert=True)
+    return text
+
+
+def includes(corner, *extra):
+    files = [corner.header, corner.netlist, ROOT / "channel/package.sp"] + [ROOT / name for name in extra]
+    for path in files:
+        if not path.exists():
+            raise SystemExit(f"missing {path}")
+    return "".join(f".include {path}\n" for path in files)
+
+
+# rails, bumps and decap plates at their working levels
+def rail_levels(corner):
+    tx, rx = corner.vdd, corner.rx_vdd
+    return {"vdd_tx": tx, "vdd_tx_data": tx, "vdd_tx_clock": tx,
+            "xbumps_tx.vdd_bump": tx, "xbumps_rx.vdd_bump": rx, "xdecap_tx.plate": tx, "xdecap_rx.plate": rx,
+            "vdd_rx": rx, "vdd_rx_data": rx, "vdd_rx_clock": rx, "vdd_rx_other": rx}
+
+
+def initial_conditions(levels):
+    """.ic line for nodes and levels; the transient starts from these values (uic), because
+    the dividers and latches of a lane have no single operating point."""
+    chosen = " ".join(f"v({node})={level:.4f}" for node, level in levels.items())
+    return f".ic {chosen}\n"
+
+
+def channel_initial_conditions(path, instance, level):
+    """Every capacitor node of a channel instance at the line's mean level.
+
+    From zero the line's skin branches take several nanoseconds to settle, which a short
+    run cannot afford, so its shunt capacitors start charged.
+    """
+    lines = [line.split() for line in path.read_text().splitlines()]
+    subcircuits = {}
+    current = None
+    for fields in lines:
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1]
+            subcircuits[current] = {"ports": [f for f in fields[2:] if "=" not in f], "body": []}
+        elif fields and fields[0].lower() == ".ends":
+            current = None
+        elif fields and current and not fields[0].startswith("*"):
+            subcircuits[current]["body"].append(fields)
+    top = next(name for name in subcircuits if not name.endswith(("_series", "_shunt")))
+
+    nodes = []
+    ports = set(subcircuits[top]["ports"])
+    for fields in subcircuits[top]["body"]:
+        master = next((f for f in fields[1:] if f in subcircuits), None)
+        if master is None or not master.endswith("_shunt"):
+            continue
+        connections = fields[1:fields.index(master)]
+        nodes += [f"{instance}.{node}" for node in connections if node not in ports and node != "gnd"]
+        inner_ports = set(subcircuits[master]["ports"])
+        for element in subcircuits[master]["body"]:
+            if element[0][0].lower() == "c":
+                nodes += [f"{instance}.{fields[0]}.{node}" for node in element[1:3]
+                          if node not in inner_ports]
+    if not nodes:
+        raise SystemExit(f"no capacitor nodes found in {path}")
+    entries = sorted(set(nodes))
+    return "".join(f".ic v({node})={level:.4f}\n" for node in entries)
+
+
+def crossings(t, v, level, rising=None, after=0.0):
+    """Interpolated times at which v crosses level; rising True, False or None for both."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    for i in index:
+        if rising is True and not above[i + 1]:
+            continue
+        if rising is False and above[i + 1]:
+            continue
+        fraction = (level - v[i]) / (v[i + 1] - v[i])
+        time = t[i] + fraction * (t[i + 1] - t[i])
+        if time >= after:
+            times.append(time)
+    return np.array(times)
+
+
+def mean_level(t, v, start):
+    keep = t >= start
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))

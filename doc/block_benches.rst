@@ -1,0 +1,177 @@
+Driver, channel and slicer benches
+==================================
+
+Three block benches sit beside the lane bench. The driver bench holds the driver's return loss and supply current, the channel bench gives the short-mode eye, and the slicer bench gives the slicer's offset, aperture and noise. All three are run by signoff at each locked corner, and every figure that they print is from schematic simulation.
+
+Driver bench
+------------
+
+``benches/driver.sp`` is a plain deck with a post script, ``benches/driver_words.py``. ``cml_driver`` drives its ``pad`` from a seventeenth of the sending die's bumps and decap. Its inputs are PWL sources with 15 ps edges behind 100 Ω, swinging 0.3 V below the rail, and the post pair gets the same bits one UI later. The far termination (``rx_termination`` on an ideal receiving rail) sits straight on the pad in place of the line, and is switched off in short mode. A forwarded clock lane (``cml_mux`` on 1 and 0 into its own ``cml_driver``) shares the bumps, on its own current meter.
+
+The deck runs three pairs of analyses in turn, one of each pair in each mode.
+
+#. A transient of a repeated 10-bit pattern gives the pad levels, edges, delay, tail current, headroom and power.
+#. An AC run, with the far end lifted, gives the return loss against 50 Ω up to 8 GHz and the pad capacitance at 8 GHz.
+#. A transient of 17.2 ns with PRBS7 (from all ones, repeated every 127 bits) gives the supply currents and rails, written to ``driver_prbs_long.txt`` and ``driver_prbs_short.txt``.
+
+The PRBS sources stay disconnected (1 TΩ) until the third step, so the first two see exactly the circuit that they always saw.
+
+The post script averages each current over sixteen words of 1 ns from 1.02 ns on (1 ns of start-up, then the 7.5 ps input edge centre and the driver's delay).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``supply_deviation_long_pct``
+     - Long mode. The driver's bump current (the bump less the clock lane's own meter) plus the far termination's current, averaged over each word. The worst distance of a word from the mean of the sixteen, in % of that mean.
+   * - ``supply_deviation_short_pct``
+     - Short mode. The driver's bump current alone, as above.
+   * - ``near_bump_deviation_long_pct``
+     - Long mode. The driver's bump current alone, as above (reported).
+   * - ``rail_ripple_mv``
+     - Peak-to-peak of the sending die's vdd less vss over the sixteen words, worst mode. The per-mode figures are printed beside it.
+   * - ``return_loss_long_db``, ``return_loss_short_db``
+     - Worst return loss from 0.1 to 8 GHz in 80 points.
+
+Note that the clock lane in this bench is a whole lane on one lane's share of the bumps, where the slice has a seventeenth of one, so the ripple is an upper bound.
+
+Channel bench
+-------------
+
+``benches/channel.py`` (bench ``channel``) is the short-mode data lane from the serialiser to the slicers: ``mux8to2``, ``cml_mux``, ``cml_driver`` with ``long`` low, ``pad``, the 6 mm coupled channel (``channel/channel_short.sp``), ``pad``, ``rx_termination`` switched off, and two ``strongarm`` slicers on the unterminated receiving pad, referenced to ``reference_ladder``. Each slicer output carries 1 fF of ``demux2to8`` input. The slicer clocks are 8 GHz pulses with 15 ps edges behind 200 Ω, on opposite edges.
+
+Both dies are fed as in the lane bench (a seventeenth of the bumps and decap each). PRBS7 from all ones enters ``mux8to2`` as eight PWL sources with 15 ps edges behind 1 kΩ, ``d0`` first on the line, each word changing 25 to 40 ps after a ``clk2`` rising edge. The two aggressors are PRBS7 with seeds 0x35 and 0x5a behind 50 Ω at the short-mode pad levels (0 and 200 mV below the sending rail), with 15 ps edges launched on the victim's own bit boundaries, and their far ends are open with 150 fF of pad each.
+
+The bench runs twice. A 3.5 ns run with the aggressors held at their mean gives the phase of the data transitions at both pads (the circular mean of their crossings of their own mean from 1.5 ns on). The launch phase sets the aggressors' edges and the arrival phase plus half a UI sets the slicers' clock edges. The second run lasts 18.75 ns with the aggressors switching. Both start from initial conditions with the rails, bump nodes, decap plates, pads, reference and every capacitor node of the channel at their working levels, and integrate with gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``eye_height_mv``
+     - Eye at the receiving pad (the slicer input) from 2.5 ns to the end, 0.5 UI wide, at the bit alignment that opens it most, measured by ``model.measure.search_eye`` as in the lane bench. At least 254 bits must be covered.
+   * - ``bits``
+     - Whole UIs in the eye window (260).
+   * - ``slicer_errors``, ``slicer_decisions``
+     - Each slicer's output read 110 ps after its clock edge and compared with the bit that the eye's alignment places at that edge (reported).
+   * - ``rail_ripple_tx_mv``
+     - Peak-to-peak of the sending die's vdd less vss over the eye window (reported).
+
+Slicer bench
+------------
+
+``benches/slicer.py`` (bench ``slicer``) takes ``strongarm`` from the netlist that signoff hands it and writes 32 copies, one for each seed from 1 to 32. In each copy every transistor gets a threshold shift ``delvtrand`` drawn from a normal distribution of 10 mV/√nfin sigma, by numpy's default generator on the copy's seed, in netlist order. The nominal cell is run beside them.
+
+Every slicer has its own input (a ramp source behind 50 Ω with 150 fF of pad) and its own 200 Ω from one 8 GHz clock, and all 33 share one ``reference_ladder`` at its nominal tap. The ladder starts from its own operating point. The kickback of 33 slicers moves the shared reference by several millivolts, so every level is taken as the input less the reference just before each clock edge. The input is held for 80 ps around each edge and each output is read 110 ps after it.
+
+#. A coarse ramp from 40 mV below to 40 mV above the nominal tap in 2 mV steps gives each slicer's threshold to within 1 mV.
+#. A fine ramp of ±2.5 mV about each slicer's coarse threshold, riding on the reference's drift from the coarse run, goes up and back down in 0.25 mV steps. The threshold is the midpoint between the rising and falling flips, and their difference is the hysteresis.
+#. Nominal slicers, with input and reference each behind its own 50 Ω and no pad so that the window is the slicer's own, see a step with 5 ps edges at a time swept over ±15 ps about the clock edge in 0.5 ps steps. One set steps from 18 mV below to 2 mV above the reference and the other from 2 mV below to 18 mV above. The first wins only when it arrives within the first 10% of the slicer's sampling window and the second unless it arrives after 90% of it, so the difference of the two flip times is the 10 to 90% width of the window.
+#. An operating point of the input pair and clocked tail, with the drains at the rail and the gates at the reference, gives the input devices' gm.
+
+A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``offset_worst_mv``
+     - Largest magnitude of the 32 seeds' thresholds, untrimmed. A threshold is the input less the reference at which the decision flips, positive when the input must stand above the reference.
+   * - ``offset_sigma_mv``
+     - Sample standard deviation of the 32 thresholds.
+   * - ``aperture_ps``
+     - 10 to 90% width of the sampling window, to the 0.5 ps step of the sweep.
+   * - ``aperture_centre_ps``
+     - Middle of that window after the clock pin's mid-rail crossing (reported).
+   * - ``noise_mv_rms``
+     - An estimate, not a simulation: the integration-phase noise √(4kTγ/(gm·T)) with γ = 1, gm from the operating point and T the boxcar width of the measured window (aperture / 0.8). ngspice's devices are noiseless in a transient run, and a StrongARM has no operating point for a ``.noise`` run.
+
+The bench also prints the nominal cell's threshold, the mean of the seeds and the worst hysteresis.
+
+Results
+-------
+
+Schematic, ``signoff sim signoff/slice.toml BENCH --corner C`` (``--at wire=1`` for the command benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - ``driver.return_loss_long_db``
+     - 14.28
+     - 12.25
+     - 15.25
+     - at least 10
+   * - ``driver.return_loss_short_db``
+     - 14.31
+     - 12.27
+     - 15.30
+     - at least 10
+   * - ``driver.supply_deviation_long_pct``
+     - 0.76
+     - 0.60
+     - 0.88
+     - at most 15
+   * - ``driver.supply_deviation_short_pct``
+     - 0.28
+     - 0.31
+     - 0.25
+     - at most 15
+   * - ``driver.near_bump_deviation_long_pct``
+     - 7.01
+     - 6.51
+     - 7.24
+     - reported
+   * - ``driver.rail_ripple_mv`` (long, short)
+     - 14.3, 11.3
+     - 14.0, 11.0
+     - 13.3, 10.6
+     - reported
+   * - ``channel.eye_height_mv``
+     - 94.5
+     - 68.5
+     - 120.8
+     - at least 80
+   * - ``channel.rail_ripple_tx_mv``
+     - 11.2
+     - 9.9
+     - 12.0
+     - reported
+   * - ``slicer.offset_worst_mv``
+     - 11.0
+     - 11.1
+     - 12.1
+     - reported
+   * - ``slicer.offset_sigma_mv``
+     - 4.78
+     - 4.92
+     - 5.14
+     - reported
+   * - ``slicer.aperture_ps``
+     - 5.0
+     - 6.0
+     - 5.0
+     - reported
+   * - ``slicer.aperture_centre_ps``
+     - 2.5
+     - 3.3
+     - 1.2
+     - reported
+   * - ``slicer.noise_mv_rms`` (estimate)
+     - 1.13
+     - 1.49
+     - 0.97
+     - reported
+
+The channel bench covers 260 bits at each corner with no slicer decision in error. These bits prove no low error rate, because ngspice's devices are noiseless in a transient run.
+
+The short-mode eye misses its 80 mV row at ss. Runs of the same bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). A receive CTLE ahead of the slicers is the next change to the architecture.
+
+The slicer's offset was first set mostly by the latch's 6-fin lvt NMOS pair. A run at tt with one device at a time shifted by its own sigma gave 3.7 mV at the input for each of them, against 2.0 mV for each 24-fin input device, and the 32 seeds gave 7.1 mV of sigma at tt and 10.0 mV at ff. The share of a lvt latch device's mismatch that reaches the input grows about as the square root of its fins, so more lvt fins barely help (3.0 mV a device at 24 fins). The latch pair is now 24 slvt fins with an slvt tail, which gives 1.5 to 1.6 mV a device, and the 32 seeds give 4.8, 4.9 and 5.1 mV at tt, ss and ff (``runs/slicer_tt.txt`` and the others, schematic). The input pair sets most of what is left: these 32 seeds give it alone 3.6 mV, against 2.9 mV for the population.

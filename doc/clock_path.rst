@@ -1,0 +1,98 @@
+Forwarded clock path
+====================
+
+The forwarded clock leaves the sending die as a cml_mux with its data inputs held at the rails, driven by its own cml_driver through the 20 mm clock channel. At the receiving pad it swings about 95 mV at ss around VDD − 90 mV. ``clock_receiver`` turns it into two CMOS phases, ``clk8`` and ``clk8b``, and each phase is carried both ways along the slice by a ``clock_spine``. Both edges of the clock sample data, so the duty cycle at the deskew line's output is held to 50 ± 3 % at the worst of 32 mismatch seeds at ss. ``benches/clock_path.py`` builds the clock lane for the lane, deskew and clock_mismatch benches.
+
+clock_receiver
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``pad``
+     - receiving clock pad
+   * - ``ibias``
+     - 100 µA bias current in, divided by ``res_spread``
+   * - ``clk8``, ``clk8b``
+     - CMOS phases, each driving two half-spines
+   * - ``vdd``, ``vss``
+     - receiving rail
+
+The threshold is the pad's own average through 4 kΩ and 50 fF (0.2 ns), so the receiver follows the pad's level in either mode and needs no reference. The ripple on the average is in quadrature with the clock and moves both edges alike. The first stage is a limiting CML pair of 256 fins a side on 500 µA, which keeps the offset at 0.9 mV sigma. A cross-coupled pair of 16 fins on 80 µA gives the first stage hysteresis, so a silent pad leaves the output at a defined level. Two further CML stages of 32 fins on 400 µA bring the signal to about 0.25 V pk-pk at ss. The third stage is AC-coupled (30 fF into 4 kΩ, 0.12 ns) onto inverters whose trip point is set by a replica of the same ratio, and a weak leak from the CML levels holds the inverters at a logic level when the pad is silent. Cross-coupled keepers pull the two phases together, and inverters of 38 to 24 fins drive the feeds of two half-spines each. The p to n ratio of the output inverters centres the duty cycle at the deskew line's output at ss. The deskew line's input stage pulls the duty cycle of its input towards 50 % and then shifts it by about −2.5 % at ss with wire = 2, so the receiver's output runs slightly above 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hysteresis (step at the pad that flips the output)
+   * - tt, wire = 1
+     - ±2.5 mV
+   * - ss, wire = 2
+     - ±4.5 mV
+   * - ff, wire = 2
+     - ±1.5 mV
+
+The hysteresis was found in a scratch deck that steps the pad, behind 50 Ω and 150 fF, by growing amounts from its mean and back. With the pad held still for 4 ns, ``clk8`` and the far tap stay at the rail at every corner. The window follows the first stage's transconductance and falls with temperature, so it is below the 10 mV aimed at at tt and ff.
+
+clock_spine
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``in``
+     - one clock phase from clock_receiver
+   * - ``tap1`` to ``tap9``
+     - lane taps 55.6 µm apart, ``tap9`` at the far end
+   * - ``vdd``, ``vss``
+     - receiving rail
+
+A feed of 25 µm of the same wire joins the receiver's output to the first repeater. It gives the receiver's output net its real load, and without it the lane's clock-path deck stopped on a too small time step at ff. Each half-spine is 0.5 mm of the top metal pair (M8 and M9 strapped, 0.4 µm wide), with 0.433 Ω/µm and 0.211 fF/µm from the platform's OpenRCX rules, because the technology LEF gives no resistance or capacitance. The wire is nine sections of 55.6 µm, each a π of 24.1 Ω and twice 5.86 fF, scaled by ``wire`` and the corner spreads. Three non-inverting repeaters, 167 µm apart, drive three sections each. A repeater is an inverter of 30 to 24 fins into one of 120 to 96 fins. The p devices are 1.25 times the n devices, because a p fin carries about 0.74 of an n fin's current at ss and 0.84 at ff, and this ratio carries the duty cycle along the spine unchanged at ss with wire = 2. The wire is kept at 0.4 µm, because at this length the driver resistance dominates the delay and a wider wire adds capacitance and power.
+
+The output stage is sized for full swing at every tap at ss with wire = 2, where a section with its taps is about 100 fF. With 80 to 64 fins the far taps swung 0.04 to 0.63 V at ss with wire = 2 and the spine doubled any duty-cycle error between its input and tap9. With 120 to 96 fins the taps swing 0.01 to 0.65 V and a duty-cycle error grows by 1.27 along the spine. This costs about 0.7 mW a half-spine at tt with wire = 1, of which the wire alone takes 0.41 mW.
+
+Mismatch bench
+--------------
+
+``benches/clock_mismatch.py`` (bench ``clock_mismatch``) runs at ss and prints ``duty_cycle_min_pct``, ``duty_cycle_max_pct`` and ``seeds``. Its deck is the clock lane of ``benches/clock_path.py`` with the lane's slicers on the deskew line's outputs, code 0. The supplies, bumps and decap are the lane's.
+
+Every device of clock_receiver, of the three repeaters of spine east and of the lane's deskew line input, gain stages, phase splitter and output inverters gets a threshold shift ``delvtrand`` of 10 mV over the square root of its fin count, drawn from a generator seeded by the seed number (seeds 1 to 32). The other spines, the other lanes' input stages and the deskew line's stages carry none.
+
+The 20 mm line needs several nanoseconds to settle from rest, and the receiver's threshold follows the pad's mean late enough to move the duty cycle by a percent while it does. A first run of the sending lane, the pads, clock_receiver and the four unloaded half-spines runs 8 ns and writes every node voltage and inductor current at its end. The second run starts the whole deck from that state, runs 1.5 ns without mismatch and then gives each seed a slot of 1.125 ns. Between slots the run pauses, ``alter`` sets every device's ``delvtrand`` for the next seed, and the run resumes, so no seed pays for the line's settling. The duty cycle of each slot is measured at ``clkout`` against half the receiving rail over the whole periods of its last 0.5 ns. A slot without mismatch comes first and another last, and both are printed to show any drift. The bench fails when either run reports an error, a pause is missing, the trace ends early or a slot has fewer than three whole periods.
+
+Results
+-------
+
+Schematic, ``signoff sim signoff/slice.toml clock_mismatch --corner ss`` with the 26-stage deskew line and 38-fin p devices in the receiver's output inverters (``runs/clock_mismatch_ss.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - duty_cycle_min_pct
+     - duty_cycle_max_pct
+   * - 1
+     - 49.70
+     - 52.04
+   * - 2
+     - 49.42
+     - 52.83
+
+With 40-fin p devices the same run gave 53.33 % at wire = 2, over the 53 % row, after the deskew line gained its last stages (``runs/attempts/clock_duty_max_1.txt``). The margin at wire = 2 is 0.17 %, which is less than the settling uncertainty described below.
+
+Each run took about 11.8 CPU minutes on a machine loaded by other runs, above the 8 CPU minutes that the bench aims at.
+
+The lane's clock-path deck (``clock_path_deck`` of ``benches/lane.py``, code 0, gear) runs to its end at tt, ss and ff with wire = 1 and 2. The taps that it records (tap1 and tap9 of spine east, tap9 of spine west_b) swing within 20 mV of both rails at every corner. At tt with wire = 1 the receiving clock rail (clock_receiver and the four half-spines) draws 5.2 mW, of which about 2.8 mW is the spines.
+
+Known limits
+------------
+
+A slot's duty cycle at wire = 2 still moves by up to 0.7 % between a window that starts 0.5 ns and one that starts 0.625 ns into the slot, because the receiver's AC coupling and the latency of the spine and the line delay the settling. The figures therefore carry an uncertainty of a few tenths of a percent.
+
+A half-spine takes about 0.71 mW at tt with wire = 1, above the 0.5 mW budgeted, because full swing at ss with wire = 2 needs the larger repeaters.
+
+The hysteresis is below the 10 mV aimed at at tt and ff (see above).

@@ -1,0 +1,63 @@
+Deskew bench
+============
+
+The deskew bench (``benches/deskew.py``, bench ``deskew`` in ``signoff/slice.toml``) measures the lane's deskew line on the forwarded clock as the lane receives it, and sends data through both slicers and demux2to8 at every code. It is a command bench and runs one ngspice deck at each corner and wire load.
+
+Circuit
+-------
+
+The deck holds the whole forwarded clock lane of ``benches/clock_path.py``: the sending die's cml_mux and cml_driver on the bench's 8 GHz clock, its pad, the 20 mm clock channel, the receiving pad with rx_termination, clock_receiver and the four clock_spine halves with an input stage of a deskew line at every tap. The lane under test is the deskew_line at tap9 of spine east. Supplies, bumps and decap are the lane's, and the line runs from its own sensed branch of the receiving rail. The transient starts from the working levels of the rails, pads, receiver and channel (uic), as the lane deck does.
+
+Each clkout phase drives a strongarm slicer and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The slicers take a bench pattern and a bench reference 100 mV below the receiving rail behind 1 kΩ and 1 pF. The pattern is PRBS7, 50 mV either side of the reference with 15 ps edges, behind 50 Ω into a pad. It holds until the first code change and then changes with the codes, one bit for each code.
+
+Code sweep
+----------
+
+The six code bits come from sources with 15 ps edges behind 1 kΩ. The clock reaches the line about 1.2 ns into the run at tt and 1.7 ns at ss with wire = 2, and its period settles within 1 ns more. Code 0 holds until 2.6 ns, and every later code holds for 3.5 UI (218.75 ps). Code 63 holds 16 UI longer, so that its bits leave demux2to8 before the run ends at 17.6 ns. Code 0 is measured from 2.3 ns, and code 63 over its first 3.5 UI like the other codes.
+
+At code 63 an edge takes more than three clock periods to pass the line, so a window long enough for one edge to pass it whole would double the run. The line is therefore read at the output of every stage (``line0`` to ``line26``), after the pair that follows the last stage (``tail``) and at clkout. A stage counts for a code when the edge left the output of the stage before it at least 30 ps after the change, and reached its own output before the next change. The loads that the stage drives and the edge that it receives then saw that code alone. The delay at a code is the sum of its stage delays, each the mean over the edges that qualify. Two stages take at most 50 ps (ss with wire = 2, code 63), so every window holds such an edge whatever the clock's phase.
+
+The rising edges at line0 give the delay figures. The falling edges give a second delay, and the duty cycle at clkout is the high time at line0 moved by the difference of the two.
+
+Data check
+----------
+
+The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data and reference nodes, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 2.2 ns on, and the eight samples before that only fill the first word.
+
+Figures
+-------
+
+======================== ===== ===============================================================
+figure                   unit  meaning
+======================== ===== ===============================================================
+range_ps                 ps    delay at code 63 less the delay at code 0
+max_step_ps              ps    largest delay step between adjacent codes
+min_step_ps              ps    smallest delay step between adjacent codes
+range_ui                       range_ps over 62.5 ps
+demux_errors             bits  wrong demux2to8 output bits over all codes
+demux_bits                     judged bits compared at demux2to8's outputs
+demux_latency_bits             samples between the last sample of a word and its clk2 edge
+clock_duty_pct           %     duty cycle at clkout, the code farthest from 50%
+delay_code0_ps           ps    line0 to clkout at code 0
+line_power_code63_mw     mW    deskew_line supply power at code 63
+cpu_s                    s     CPU time of the ngspice run
+======================== ===== ===============================================================
+
+The bench exits with an error, and prints no figure, when ngspice fails or stops early, when the clock at line0 is missing or not periodic (the clock does not get through clock_receiver and the spine), when a code has no edge through a segment, or when a code has no judged bit on a slicer.
+
+Results
+-------
+
+Schematic netlists, from ``signoff sim signoff/slice.toml deskew`` at each corner (runs/deskew_tt.txt, runs/deskew_ss.txt, runs/deskew_ff.txt). The typical corner with wire = 2 was not run with this line.
+
+====== ==== ======== ======== =========== =========== ============ ========= ===== ============
+corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty %    CPU s line mW at 63
+====== ==== ======== ======== =========== =========== ============ ========= ===== ============
+tt     1    151.87   2.430    2.977       1.917       0 of 211     48.94     430   0.429
+ss     1    163.45   2.615    3.225       1.760       0 of 215     55.29     437   0.323
+ss     2    156.29   2.501    3.378       0.855       0 of 213     62.91     579   0.338
+ff     1    145.44   2.327    3.033       1.706       0 of 217     48.18     667   0.581
+ff     2    146.13   2.338    2.742       1.848       0 of 211     51.49     419   0.601
+====== ==== ======== ======== =========== =========== ============ ========= ===== ============
+
+At ss with wire = 2 the steps fall from about 2.5 ps to 0.86 ps over the top codes and the duty cycle at clkout rises from 53% at code 0 to 62.9% at the top codes, because each stage's rising output takes about 22 ps there against 15 ps falling, and the edges of the fully loaded line come close to half a clock period. The run costs 420 to 670 CPU seconds, over the 8 minutes that a CI bench is budgeted, because the whole clock lane, the line, both slicers and demux2to8 run for 17.6 ns at 25 to 38 CPU seconds a nanosecond.

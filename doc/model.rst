@@ -1,0 +1,85 @@
+Real-number model of the slice
+==============================
+
+The model in ``model/`` computes the lane's eyes, energy and timing margin at one corner from short transistor and passive runs of the blocks at that corner. It reads the kit header and the cell netlists that signoff hands a command bench (``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``), characterises the blocks in the run folder, and then builds the link with superposition. No result is carried from one run to the next, so every run characterises again.
+
+Characterisation
+----------------
+
+Every deck runs ngspice with one thread and is checked for its end marker, and a run that fails stops the bench with a non-zero exit. The decks of one corner took 207 CPU seconds at tt, 164 at ss and 169 at ff. The transistor decks start from ``uic`` with the rails, pads, reference and channel nodes at their working levels, and with the driver's bias nodes at the operating point that the bias run gives, because the driver's 200 fF bias capacitor takes about a nanosecond to charge from zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - result
+   * - ``bias``
+     - cml_driver alone, inputs held, operating point
+     - driver bias node level
+   * - ``step_long``, ``step_short``
+     - cml_mux, cml_driver and pads through the mode's channel into rx_termination, reference_ladder and two strongarm slicers, with the forwarded clock lane's cml_mux, cml_driver, clock channel and termination on one lane's share of both dies' bumps and decap; cml_mux inputs behind 1 kΩ with 15 ps edges (zeros, 20 UI of ones, zeros)
+     - rising and falling steps of the receiving pad, of the pad against the receiving rail and of the sending rail against the receiving rail, 1.1 ns long, and the clock lane's periodic ripple on each
+   * - ``passive_long``, ``passive_short``
+     - three copies of the channel with 50 Ω sources, pad capacitance and the mode's far ends; a unit step on the victim, on aggressor 1 and on aggressor 2
+     - the victim's slow tail to 6 ns and each aggressor's far-end crosstalk step
+   * - ``energy``
+     - the whole short-mode data lane from mux8to2 to demux2to8 through the 6 mm channel, PRBS7 into mux8to2, slicer clocks from the bench
+     - supply energy of each block over 8 bits, one clk2 period
+   * - ``clock``
+     - the short-mode forwarded clock lane: cml_mux, cml_driver, 6 mm clock channel, clock_receiver, four loaded clock_spines and the lane's deskew_line at code 32
+     - supply energy of the sending clock lane, the receiving clock lane and the deskew line
+
+The clock lane's supply current is periodic at clk8, so its ripple is folded over one clock period from two stretches of steady data (each detrended through its periods' means), taken out of the records and kept apart. The steps are timed from the rising edge's quarter-swing crossing at the sending pad. An open line in short mode holds the sending pad at half swing until its reflection returns, so the half-swing crossing is not a usable time reference. The falling edge is timed a whole number of UI later, because both edges leave on clk8.
+
+Eyes
+----
+
+A bit stream is built at the slicer input by adding one rising or falling step for each change of the victim's bits, launched one UI apart at the sending pad. The line of a 3 ns run is still settling from its initial state, and that drift ends the two records a few mV apart. Each record is therefore corrected by a ramp over its length so that both settle to one swing, because a stream of unequal steps would drift without bound. The transistor step is then carried past 1.1 ns by the passive channel's tail, scaled to the step's amplitude at the joint. The aggressors are the lane bench's: PRBS7 with seeds 0x35 and 0x5a, Thevenin sources behind 50 Ω at the victim's pad levels, 15 ps edges, their edges on the victim's launch edges. Their far-end crosstalk steps are added for each change of their source levels.
+
+The slicer input is the pad against the receiving rail, which the reference follows through its decoupling, so both dies' supply bounce enters the eye through the step runs. The one-lane share of the bumps and decap in those runs stands for all 17 lanes switching with the victim's data, as in the lane bench. The clock lane's ripple is added once, at the phase it had to the data's launch edges. mux8to2 is not in the step runs, so its clk2 ripple is not carried. The model prints the sending rail against the receiving rail by the same superposition (``rail_difference_long_mv``). The victim is PRBS7 from seed 0x7f, as prbs_gen sends it, over three periods. The eye is measured over the last two periods with ``model.measure.search_eye`` at 0.5 UI width, as the lane bench measures its transistor eye. A second eye sweeps each aggressor independently over eight phases of a UI and reports the smallest.
+
+Timing margin
+-------------
+
+The timing margin is the eye width at a bit error rate of 1e-12 in the worse mode, with the aggressors on the victim's clock. At each of 128 phases the lowest one and the highest zero are taken after a 5 ps aperture average. A phase passes when its opening about the threshold clears the slicer offset and Q times the noise, with the threshold at the middle of the widest opening, where training trims the reference. The longest run of passing phases is then reduced by the sampling clock's deterministic jitter and by Q times its random jitter on each side. ngspice's transient is noiseless, so the noise and jitter are assumed and printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+     - basis
+   * - Q at 1e-12
+     - 7.03
+     -
+   * - noise at the slicer input
+     - 1.0 mV rms
+     - assumed
+   * - slicer offset
+     - 8.7 mV + 2.5 mV
+     - 3σ of a 24-fin pair at 10 mV/√fins, and half a 5 mV trim tap
+   * - random jitter of the sampling clock
+     - 0.5 ps rms
+     - assumed, the part that the forwarded clock does not track
+   * - duty-cycle error
+     - 3.75 ps
+     - 3% of the 125 ps clock period
+   * - deskew quantisation
+     - 4 ps
+     - largest step allowed
+
+Energy
+------
+
+``energy_short_pj`` is the short-mode energy per data bit at both ends. It sums the data lane's mux8to2, cml_mux, cml_driver (pull-up and dummy included), reference_ladder, both strongarm slicers, demux2to8 and the lane's own deskew_line, and adds a sixteenth of the forwarded clock lane (its cml_mux and cml_driver on the sending die, its clock_receiver and four clock_spines on the receiving die). Bias currents are counted on the block's own rail. The reference ladder is counted whole for each lane, although 17 lanes share it. The input stages that the other lanes hang on the spines, and the RTL logic, are not counted.
+
+Parameters
+----------
+
+Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the assumed slicer, clock and deskew figures and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
+
+Lane hook
+---------
+
+``model.lane_model.predict_long_eye(corner, folder, victim_bits, aggressor_bits)`` runs the long-mode decks of the corner in ``folder`` and returns the model's long-mode eye height in mV for the given streams. It measures the receiving pad against ground, as the lane bench does, and launches aggressor bit k on the same edge as victim bit k.

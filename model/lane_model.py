@@ -1,0 +1,59 @@
+"""Real-number lane built from a corner's characterisation: edge responses, eyes and the lane hook."""
+import numpy as np
+
+from model import eye
+from model.characterise import characterise
+
+UI = eye.UI
+
+
+def link_of(characterisation, mode, signal="slicer"):
+    """Link of one mode; signal is `slicer` (pad against the receiving rail, which vref follows)
+    or `pad` (pad against ground, as the lane bench measures it)."""
+    data = characterisation["modes"][mode]
+    if signal not in data["responses"]:
+        raise ValueError(f"no {signal!r} responses in the {mode} characterisation")
+    responses = data["responses"][signal]
+    passive = data["passive"]
+    rise, fall = eye.balance(data["tau"], responses["rise"], responses["fall"])
+    tau, rise = eye.extend_step(data["tau"], rise, passive["victim_tau"], passive["victim"])
+    _, fall = eye.extend_step(data["tau"], fall, passive["victim_tau"], passive["victim"])
+    return eye.Link(mode, tau, rise, fall, responses["low"], passive["crosstalk_tau"], passive["crosstalk"],
+                    responses["ripple"])
+
+
+def rail_difference(characterisation, mode, victim):
+    """Sending rail against the receiving rail over the stream, by the same superposition."""
+    data = characterisation["modes"][mode]
+    responses = data["responses"]["rails"]
+    victim = np.asarray(victim)
+    t = np.arange(0.0, (victim.size + 4) * UI, eye.STEP)
+    rise, fall = eye.balance(data["tau"], responses["rise"], responses["fall"])
+    ripple = eye.periodic(responses["ripple"])
+    v = eye.ripple_wave(ripple, t - UI) + eye.superpose(eye.victim_deltas(victim), UI, UI, data["tau"], rise,
+                                                         fall, t)
+    return t, v
+
+
+def predict_long_eye(corner, folder, victim_bits, aggressor_bits, skip=16, aggressor_lead=0):
+    """Model eye height in mV, long mode, 0.5 UI wide on the receiving pad against ground.
+
+    The long-mode decks of the corner run in folder. aggressor_bits holds the two aggressors'
+    streams, and aggressor bit k + aggressor_lead leaves its pad on the same clock edge as
+    victim bit k. The bits before the first are taken as the first held, and the first `skip`
+    bits are left out of the eye.
+    """
+    if len(aggressor_bits) != 2:
+        raise ValueError("two aggressor streams are needed")
+    if isinstance(aggressor_lead, bool) or not isinstance(aggressor_lead, int) or aggressor_lead < 0:
+        raise ValueError(f"aggressor_lead must be a whole number of bits, 0 or more, got {aggressor_lead!r}")
+    victim = np.asarray(victim_bits)
+    streams = []
+    for stream in aggressor_bits:
+        if len(stream) < victim.size + aggressor_lead:
+            raise ValueError("each aggressor stream must cover the victim's bits after its lead")
+        streams.append(np.asarray(stream)[aggressor_lead:aggressor_lead + victim.size])
+    folder.mkdir(parents=True, exist_ok=True)
+    characterisation = characterise(corner, folder, modes=("long",), energy=False)
+    link = link_of(characterisation, "long", signal="pad")
+    return link.eye(victim, streams, (0.0, 0.0), skip=skip).height_mv

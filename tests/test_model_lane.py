@@ -1,0 +1,77 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import bench, eye, lane_model
+
+UI = eye.UI
+STEP = eye.STEP
+
+
+def characterisation(swing=0.1, first=0.75, crosstalk=0.0):
+    """A corner's characterisation as the decks give it: a staircase step on the receiving pad,
+    the slicer and the rails, a passive tail that is already flat, and crosstalk steps."""
+    tau = np.arange(-0.1e-9, 1.1e-9, STEP)
+    step = swing * (first * np.clip(tau / 1e-12, 0, 1) + (1 - first) * np.clip((tau - UI) / 1e-12, 0, 1))
+    passive_tau = np.arange(-0.1e-9, 8e-9, STEP)
+    flat = np.clip(passive_tau / 1e-12, 0, 1)
+    coupled = crosstalk * (np.clip(passive_tau / 1e-12, 0, 1) - np.clip((passive_tau - UI) / 1e-12, 0, 1))
+    responses = {name: {"rise": step, "fall": step, "low": -0.15, "high": -0.05,
+                        "ripple": np.zeros(int(round(2 * UI / STEP)))}
+                 for name in ("pad", "slicer", "rails")}
+    return {"modes": {"long": {"tau": tau, "responses": responses,
+                               "passive": {"victim_tau": passive_tau, "victim": flat,
+                                           "crosstalk_tau": passive_tau, "crosstalk": [coupled, coupled]}}}}
+
+
+def test_link_of_a_known_staircase_gives_its_eye():
+    link = lane_model.link_of(characterisation(), "long")
+    victim, aggressors = bench.patterns()
+    found = link.eye(victim, aggressors, skip=127)
+    # ones after a zero at 75 mV, zeros after a one at 25 mV
+    assert found.height_mv == pytest.approx(50.0, abs=0.5)
+
+
+def test_link_of_the_pad_signal_and_crosstalk():
+    link = lane_model.link_of(characterisation(crosstalk=0.01), "long", signal="pad")
+    victim, aggressors = bench.patterns()
+    found = link.eye(victim, aggressors, skip=127)
+    # long-mode aggressor source steps reach 400 mV, so each of the two couples up to 4 mV
+    assert 33.0 < found.height_mv < 50.0
+    with pytest.raises(ValueError):
+        lane_model.link_of(characterisation(), "long", signal="ground")
+
+
+def test_predict_long_eye_refuses_a_missing_aggressor_before_any_run(tmp_path):
+    with pytest.raises(ValueError):
+        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40])
+    with pytest.raises(ValueError):
+        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 10])
+    with pytest.raises(ValueError):
+        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 40], aggressor_lead=1)
+    with pytest.raises(ValueError):
+        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 41, [0, 1] * 41], aggressor_lead=-1)
+
+
+def test_patterns_are_the_lanes_prbs7():
+    victim, aggressors = bench.patterns()
+    # x^7 + x^6 + 1 from all ones, as prbs_gen sends it
+    assert victim[:14] == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert victim[:127] == victim[127:254]
+    assert sum(victim[:127]) == 64
+    assert len(aggressors) == 2 and aggressors[0] != aggressors[1]
+
+
+def test_pulse_taps_of_a_staircase():
+    tau = np.arange(-0.1e-9, 1e-9, STEP)
+    step = 0.1 * (0.75 * np.clip(tau / 1e-12, 0, 1) + 0.25 * np.clip((tau - UI) / 1e-12, 0, 1))
+    taps = bench.pulse_taps(tau, step, 0.0, before=1, after=2)
+    assert taps == pytest.approx([0.0, 0.075, 0.025, 0.0], abs=1e-6)
+
+
+def test_assumptions_state_every_noise_and_jitter_term():
+    assumed = bench.assumptions()
+    for name in ("noise_rms_v", "rj_rms_s", "offset_v", "aperture_s", "dj_pp_s"):
+        assert assumed[name] > 0
+    assert assumed["dj_pp_s"] == pytest.approx(0.03 * 125e-12 + 4e-12)
