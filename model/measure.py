@@ -337,9 +337,17 @@ def read_wrdata(path, count):
     time = table[:, 0]
     if np.any(table[:, 2::2] != time[:, None]):
         raise ValueError(f"{path}: the vectors do not share one time scale")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not rise strictly")
-    return time, table[:, 1::2].T.copy()
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time falls")
+
+    # wrdata prints nine digits, so two points a fraction of a femtosecond apart at a breakpoint
+    # can print with one time; the later of them is kept
+    keep = np.append(steps > 0, True)
+    table = table[keep]
+    if len(table) < 2:
+        raise ValueError(f"{path}: fewer than two distinct times")
+    return table[:, 0].copy(), table[:, 1::2].T.copy()
 
 
 # demux outputs at the lane clock

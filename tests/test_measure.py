@@ -418,6 +418,27 @@ def test_wrdata_missing_file_raises():
         read_wrdata(CASES / "absent.txt", 2)
 
 
+def test_wrdata_time_printed_twice_keeps_the_later_point(tmp_path):
+    rows = (CASES / "pwl_rc.txt").read_text().splitlines()
+    fields = rows[6].split()
+    later = [fields[0], "0.123", fields[0], "0.456"]
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(rows[:7] + ["  ".join(later)] + rows[7:]) + "\n")
+    time, values = read_wrdata(path, 2)
+    plain_time, plain_values = read_wrdata(CASES / "pwl_rc.txt", 2)
+    assert np.array_equal(time, plain_time)
+    assert values[0][6] == 0.123 and values[1][6] == 0.456
+    assert np.array_equal(np.delete(values, 6, axis=1), np.delete(plain_values, 6, axis=1))
+
+
+def test_wrdata_of_one_time_printed_twice_raises(tmp_path):
+    rows = (CASES / "pwl_rc.txt").read_text().splitlines()
+    path = tmp_path / "single.txt"
+    path.write_text("\n".join([rows[3], rows[3]]) + "\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, 2)
+
+
 @pytest.mark.parametrize("edit", [
     lambda rows: rows[:-1] + [" ".join(rows[-1].split()[:3])],
     lambda rows: rows[:5] + [rows[5].replace("e-", "e-x", 1)] + rows[6:],
