@@ -94,7 +94,7 @@ The bench also prints the nominal cell's threshold, the mean of the seeds and th
 Results
 -------
 
-Schematic, ``signoff sim signoff/slice.toml BENCH --corner C`` (``--at wire=1`` for the command benches).
+Schematic, from the clean-clone CI run recorded in ``runs/ci.txt``. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, and 67.2 mV with the cells and the resized slicer.
 
 .. list-table::
    :header-rows: 1
@@ -135,9 +135,9 @@ Schematic, ``signoff sim signoff/slice.toml BENCH --corner C`` (``--at wire=1`` 
      - 13.3, 10.6
      - reported
    * - ``channel.eye_height_mv``
-     - 94.5
-     - 68.5
-     - 120.8
+     - 94.0
+     - 67.2
+     - 120.2
      - at least 80
    * - ``channel.rail_ripple_tx_mv``
      - 11.2
@@ -160,18 +160,18 @@ Schematic, ``signoff sim signoff/slice.toml BENCH --corner C`` (``--at wire=1`` 
      - 5.0
      - reported
    * - ``slicer.aperture_centre_ps``
+     - 1.4
      - 2.5
-     - 3.3
-     - 1.2
+     - 0.8
      - reported
    * - ``slicer.noise_mv_rms`` (estimate)
-     - 1.13
-     - 1.49
-     - 0.97
+     - 1.12
+     - 1.40
+     - 0.92
      - reported
 
 The channel bench covers 260 bits at each corner with no slicer decision in error. These bits prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
-The short-mode eye misses its 80 mV row at ss. Runs of the same bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). A receive CTLE ahead of the slicers is the next change to the architecture.
+The short-mode eye misses its 80 mV row at ss. Runs of the first version of the bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). A receive CTLE ahead of the slicers is the next change to the architecture.
 
 The slicer's offset was first set mostly by the latch's 6-fin lvt NMOS pair. A run at tt with one device at a time shifted by its own sigma gave 3.7 mV at the input for each of them, against 2.0 mV for each 24-fin input device, and the 32 seeds gave 7.1 mV of sigma at tt and 10.0 mV at ff. The share of a lvt latch device's mismatch that reaches the input grows about as the square root of its fins, so more lvt fins barely help (3.0 mV a device at 24 fins). The latch pair is now 24 slvt fins with an slvt tail, which gives 1.5 to 1.6 mV a device, and the 32 seeds give 4.8, 4.9 and 5.1 mV at tt, ss and ff (``runs/slicer_tt.txt`` and the others, schematic). The input pair sets most of what is left: these 32 seeds give it alone 3.6 mV, against 2.9 mV for the population.

@@ -92,6 +92,9 @@ Clock-path stages with a DC-coupled CMOS input
 Lane deck cost without XSPICE
    With the logic moved out of the deck, the lane deck still costs 3.2 to 3.9 CPU seconds a simulated bit against the 1.5 budgeted (``runs/lane_*.txt``). It holds 1459 BSIM-CMG instances (the 26-stage deskew line and four loaded half-spines among them), and about 80 % of the time goes into evaluating them. Trapezoidal integration saved 4 % and dropping the 2 ps cap on the time step stopped the deck at 0.36 ns (``runs/attempts/lane_cpu_s_per_bit_1.txt`` and ``_2.txt``). The budget is open in ``signoff/pending``.
 
+Repeated time in a wrdata file
+   In a clean-clone CI run the deskew bench at ss with wire = 1 stopped on its own check that time rises strictly. ngspice had placed two points a fraction of a femtosecond apart at a breakpoint, and wrdata prints nine digits, so both carried one time. The reader now keeps the later of two points printed with one time and still fails on time that falls (``tests/test_measure.py``).
+
 Slow clock start in the lane
    The sending clock lane takes about 2.7 ns before ``clkout`` toggles, because the 200 fF bias capacitor in ``cml_driver`` charges from 0 V under ``uic``. The model's decks start that node at its working level, and the lane's decks could do the same to shorten both runs.
 

@@ -24,7 +24,7 @@ After the deck, the outputs ``rxd0`` to ``rxd7`` of ``demux2to8`` are read at ev
 Deskew code
 -----------
 
-Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns) is then replayed into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
+Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns, ten clock periods) is then replayed three times over into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. At ss with wire = 2 a line at code 63 has not reached a steady edge within one replayed piece, which is why the piece is repeated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
 
 With the 18-stage line at tt, five codes on a 1.25 ns replay gave the delays of nine codes (0, 8 to 56 and 63, on a 2 ns replay) within 0.3 ps, against a step of 1.7 ps a code. With the 26-stage line at ss (2.6 ps a code), three codes (0, 32 and 63) would miss codes 16 and 48 by up to 1.4 ps, and a 1.0 ns replay would move code 63 by 1.2 ps, so five codes and 1.25 ns are kept.
 
@@ -58,7 +58,7 @@ The bits are those simulated and compared, and prove no low error rate, because 
 Results
 -------
 
-Each corner was run with ``signoff sim signoff/slice.toml lane --corner CORNER --at wire=W`` on schematic netlists, and the printed figures are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. The clock path's netlists were being reworked while these runs were made, so the runs name the version that each one used. Every run read its demux outputs at least 167 ps from the nearest ``rclk2`` edge, so no bit came near the 10 ps window.
+The figures below are from the clean-clone CI run recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. Every run gave 0 errors.
 
 .. list-table::
    :header-rows: 1
@@ -75,70 +75,70 @@ Each corner was run with ``signoff sim signoff/slice.toml lane --corner CORNER -
      - bench CPU min
    * - tt
      - 1
-     - 13
+     - 34
      - 0 in 288
-     - 57.29
-     - 0.593
+     - 57.44
+     - 0.598
      - 17.28
-     - not run
-     - 3.39
-     - 26.0
+     - 5.47
+     - 3.65
+     - 32.3
    * - tt
      - 2
-     - 17
+     - 15
      - 0 in 288
-     - 57.18
+     - 57.10
      - 0.603
      - 17.28
-     - 5.04
-     - 3.58
-     - 28.1
+     - 4.90
+     - 3.70
+     - 32.3
    * - ss
      - 1
-     - 38
+     - 32
      - 0 in 280
-     - 47.82
-     - 0.475
+     - 47.85
+     - 0.476
      - 15.71
-     - 8.87
-     - 3.18
-     - 24.3
+     - 8.78
+     - 3.37
+     - 29.6
    * - ss
      - 2
+     - 4
+     - 0 in 280
+     - 47.79
+     - 0.481
+     - 15.72
+     - 8.92
+     - 3.34
+     - 29.3
+   * - ff
+     - 1
      - 13
      - 0 in 280
-     - 47.91
-     - 0.480
-     - 15.71
-     - 8.66
-     - 3.48
-     - 26.3
-   * - ff
-     - 1
-     - 17
-     - 0 in 280
-     - 58.90
-     - 0.750
-     - 17.69
-     - 11.72
-     - 3.92
-     - 29.8
+     - 59.19
+     - 0.751
+     - 17.49
+     - 11.65
+     - 3.83
+     - 33.3
    * - ff
      - 2
-     - 55
+     - 27
      - 0 in 280
-     - 58.50
-     - 0.769
-     - 16.58
-     - 10.61
-     - 3.72
-     - 29.0
+     - 59.02
+     - 0.763
+     - 16.53
+     - 11.39
+     - 3.79
+     - 33.2
 
-At ff with wire = 1 the clock-path run stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``benches/slice_netlist.py`` makes. With the reworked clock receiver (ff with wire = 2) every deck passed with gear.
+An earlier ff run with the first reworked clock receiver stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``benches/slice_netlist.py`` makes. With the receiver's spine feeds modelled (design notes) the clock-path deck passes with gear at every corner.
 
 Cost
 ----
 
-At tt with wire = 1 the clock-path run took 2.8 minutes, the deskew table 3.3 minutes and the lane deck 20.0 minutes of CPU time (3.39 CPU seconds a simulated bit), and the whole bench 26 CPU minutes. The model adds about one CPU minute, and the whole bench took 24 to 30 CPU minutes at every corner, so the six lane runs of CI take about 165 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
+At tt with wire = 1 the clock-path run took 2.8 minutes, the deskew table 3.3 minutes and the lane deck 20.0 minutes of CPU time (3.39 CPU seconds a simulated bit), and the whole bench 26 CPU minutes. The model adds about one CPU minute, and the whole bench took 29 to 33 CPU minutes at every corner in CI, so the six lane runs take about 190 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
 
-signoff gives the bench 45 minutes, and each ngspice run 35.
+signoff gives the bench 60 minutes, and each ngspice run 35.

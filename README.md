@@ -11,33 +11,49 @@ Each lane is driven by a single-ended CML stage. The data side of its pair pulls
  ser16to8 (RTL) -> mux8to2 -> cml_mux -> cml_driver -> pad ~~ channel ~~ pad -> strongarm x2 -> demux2to8 -> des8to16 (RTL, FIFO)
                    clk2 clk4   clk8                                   | rx_termination      ^ deskewed clk8, own /2 /4
                                                                       | reference_ladder    |
- clk8 -> cml_mux (1/0) -> cml_driver -> pad ~~ clock channel ~~ pad -> clock_receiver -> spine -> deskew_line (one a lane)
+ clk8 -> cml_mux (1/0) -> cml_driver -> pad ~~ clock channel ~~ pad -> clock_receiver -> clock_spine x4 -> deskew_line (one a lane)
 ```
 
 ## Results
 
-The table holds the transistor lane at the typical corner (tt, 0.70 V, 25 °C) in long mode over the 20 mm channel with both aggressors, from the schematic netlists of every block (nothing is drawn or extracted). Each figure names the run that made it.
+Every figure below is from schematic netlists of the blocks (nothing is drawn or extracted) or from the model, as the column says, and comes from the clean-clone CI run recorded in `runs/ci.txt`, which keeps every row's figure at every corner. The files `runs/BENCH_CORNER.txt` keep the printed figures of the development runs. The lane runs in long mode over the 20 mm channel with both aggressors, at each locked corner with the clock path's wire loads at 1 and 2 (tt: 0.70 V, 25 °C; ss: 0.665 V, 105 °C, passives +15 %, receiving rail −10 mV; ff: 0.735 V, 0 °C, passives −15 %, receiving rail +10 mV).
 
-| figure | tt, wire = 1 | tt, wire = 2 | limit | run |
-|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | lane, runs/lane_tt.txt |
-| bits compared | 320 | 288 | at least 254 | lane, runs/lane_tt.txt |
-| eye height at the slicer input, 0.5 UI wide | 57.9 mV | 57.9 mV | at least 40 mV | lane, runs/lane_tt.txt |
-| energy per data bit, both ends, termination, 1/16 of the clock lane | 0.577 pJ | 0.582 pJ | at most 2.0 pJ | lane, runs/lane_tt.txt |
-| worst rail ripple of either die, peak to peak | 17.2 mV | 17.2 mV | reported | lane, runs/lane_tt.txt |
-| driver return loss to 8 GHz, long / short | 14.3 / 14.3 dB | | at least 10 dB | driver, runs/driver.txt |
+| figure | from | tt w=1 | tt w=2 | ss w=1 | ss w=2 | ff w=1 | ff w=2 | limit |
+|---|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors (lane) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits compared (lane) | schematic | 288 | 288 | 280 | 280 | 280 | 280 | at least 254 |
+| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.4 mV | 57.1 mV | 47.9 mV | 47.8 mV | 59.2 mV | 59.0 mV | at least 40 mV |
+| energy per data bit, long mode (lane) | schematic | 0.598 pJ | 0.603 pJ | 0.476 pJ | 0.481 pJ | 0.751 pJ | 0.763 pJ | at most 2.0 pJ at tt |
+| model eye against the lane's | model | 5.5 % | 4.9 % | 8.8 % | 8.9 % | 11.7 % | 11.4 % | at most 20 % |
+| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.3 mV | 15.7 mV | 15.7 mV | 17.5 mV | 16.5 mV | reported |
+| lane deck CPU seconds a simulated bit | | 3.65 | 3.70 | 3.37 | 3.34 | 3.83 | 3.79 | budget 1.5 |
+| deskew range (deskew) | schematic | 151.9 ps | 151.2 ps | 164.2 ps | 159.0 ps | 145.4 ps | 146.0 ps | at least 62.5 ps, 2.08 UI at ff |
+| largest deskew step (deskew) | schematic | 2.98 ps | 2.81 ps | 3.47 ps | 3.31 ps | 3.06 ps | 2.75 ps | at most 4 ps |
+| smallest deskew step (deskew) | schematic | 1.90 ps | 1.87 ps | 1.46 ps | 1.49 ps | 1.70 ps | 1.78 ps | at least 0 |
+| demux2to8 errors over 64 codes (deskew) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty cycle at the deskew line's output, worst code (deskew) | schematic | 48.6 % | 51.0 % | **54.2 %** | **59.6 %** | 47.9 % | 51.1 % | 47 to 53 % (own row) |
+| duty cycle, worst of 32 mismatch seeds (clock_mismatch) | schematic | | | 49.7 to 52.0 % | 49.4 to 52.8 % | | | 47 to 53 % (own row) |
+| long-mode eye (model) | model | 56.2 mV | 56.2 mV | 52.4 mV | 52.4 mV | 53.7 mV | 53.7 mV | at least 40 mV |
+| short-mode eye (model) | model | 92.9 mV | 92.9 mV | **65.3 mV** | **65.3 mV** | 115.7 mV | 115.7 mV | at least 80 mV |
+| energy per data bit, short mode (model, from block runs) | model | 0.372 pJ | 0.380 pJ | 0.301 pJ | 0.308 pJ | 0.467 pJ | 0.475 pJ | at most 1.6 pJ at tt |
+| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.404 UI | 0.404 UI | 0.388 UI | 0.388 UI | 0.412 UI | 0.412 UI | stretch, 0.3 UI |
 
-All figures are from schematic netlists (nothing is drawn or extracted), from `signoff sim signoff/slice.toml lane --corner tt` and `signoff sim signoff/slice.toml driver --corner tt`, whose printed figures are kept in `runs/`. At ss the lane gives 0 errors in 272 bits and a 48.5 mV eye with wire = 1 (runs/lane_ss.txt), and the driver's return loss is 12.2 dB. At ss with wire = 2 the forwarded clock does not get through the clock receiver and the spine, and at ff the clock-path run stops on a too small time step (runs/lane_ff.txt); both are listed in `signoff/pending`.
+| figure | from | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| short-mode eye at the slicer input, 0.5 UI (channel) | schematic | 94.0 mV | **67.2 mV** | 120.2 mV | at least 80 mV |
+| driver return loss to 8 GHz, long / short (driver) | schematic | 14.3 / 14.3 dB | 12.2 / 12.3 dB | 15.2 / 15.3 dB | at least 10 dB |
+| supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.28 % | 0.60 / 0.31 % | 0.88 / 0.25 % | at most 15 % |
+| slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 11.0 / 4.8 mV | 11.1 / 4.9 mV | 12.1 / 5.1 mV | reported |
 
-The link budget (`make budget`, model) estimates the long-mode eye at tt at 39.9 mV with both aggressors on the victim's clock and 22.6 mV at their worst phase, so the long-mode eye row is at risk once the model sweeps aggressor phase.
+Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts on the driver; a receive CTLE is the next change to the architecture) and the deskew line's duty cycle at its top codes at ss. The model's timing margin assumes 1.0 mV rms of noise, 0.5 ps rms of random jitter, 11.2 mV of slicer offset, a 5 ps aperture, 3.75 ps of duty-cycle error and a 4 ps deskew step, and is an estimate. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+
+The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from a tt run with wire = 1. The channel plot is written by `make channel-check`.
 
 ![eye at the slicer input, tt](doc/img/eye_tt.png)
 
-The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from the tt run with wire = 1. The channel plot is written by `make channel-check`.
-
 ![channel loss and far-end crosstalk](doc/img/channel_loss.png)
 
-The limits are those of the specification. Every row that is not yet met, and every block, bench and fault that is not yet built, is listed in `signoff/pending`, which CI prints. A short run proves no low error rate: the bit counts above are the bits simulated and compared, and ngspice's devices are noiseless in a transient run.
+The limits are those of the specification. Every row that is not yet met, and every block, bench and fault that is not yet built, is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -48,7 +64,7 @@ make lane    # the transistor lane at tt (signoff sim signoff/slice.toml lane --
 make test    # unit tests, signoff run signoff/slice.toml, then the pending list (what .ci/run calls)
 ```
 
-Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the link budget), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`).
+Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`).
 
 ## Layout of the repository
 
@@ -57,21 +73,28 @@ Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supp
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | SystemVerilog of the lane's logic |
 | channel/ | channel and package models, their generator and check |
-| benches/ | ngspice benches, the lane script and the co-simulation wrappers |
-| model/ | the link budget and the measurements of the lane |
+| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, model), their shared deck pieces, the lane's Icarus wrappers and the co-simulation smoke test |
+| model/ | the model (characterisation, eyes, bathtub, energy), its committed typical parameter set, the link budget and the lane's measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | review table, design notes, kit check |
+| doc/ | review table, design notes, bench and block descriptions, kit check |
 | tests/ | unit tests and their inputs |
+| runs/ | printed figures of bench runs, CI records, attempts at missed limits, crossed-corner logs |
 
 ## Bench times
 
-Measured on 8 cores, at tt unless stated. The whole of `.ci/run` took about 50 minutes in its last passing run (runs/ci.txt), against the 30 minutes that CI aims at; this is listed in `signoff/pending`.
+CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/ci.txt`) where the bench prints it, at tt unless stated. In CI every run shares the machine with the others, so its wall time is longer.
 
 | bench | one run |
 |---|---|
-| lane (clock path, deskew table and 29 ns lane) | about 10 minutes for the clock path and deskew table and over 30 CPU minutes for the lane deck; beside the other benches in CI the tt lane took 35 minutes in one run, over 40 in the next and 48 in the last (runs/ci.txt), so its time-out is 60 minutes |
-| driver | under 4 minutes |
-| deskew | not timed alone with the landed cells; beside the six lane runs in CI the runs gave no value within signoff's 30-minute limit |
+| lane | 29 to 33 CPU minutes, of which the 22 ns lane deck takes about 20 at 3.3 to 3.8 CPU seconds a simulated bit (budget 1.5), the clock path and deskew table about 6 and the model's characterisation about 1 |
+| deskew | 8 to 10 CPU minutes (500 to 610 CPU seconds) |
+| clock_mismatch | about 12 CPU minutes a wire load, at ss only |
+| model | about 2.6 CPU minutes of characterisation (150 to 161 CPU seconds) |
+| channel | about 4.5 CPU minutes |
+| slicer | about 4 CPU minutes |
+| driver | about 3 CPU minutes |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
+
+The benches add up to about 300 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` takes about 50 minutes against the 30 it aims at; both are listed in `signoff/pending`.
