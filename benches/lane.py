@@ -148,7 +148,7 @@ def transmit_logic(folder, vvp):
     """prbs_gen and ser16to8 on the sending die's word clock and clk2.
 
     The clocks rise 1 ps after the bench's sources cross mid-rail, as an adc bridge sensed
-    them, and the bits leave 1 ps later, as d_cosim handed them to the dac bridges.
+    them, and the bits leave 1 ps later, as the co-simulation handed them to its output bridges.
     """
     clock_delay = EDGE / 2 + BRIDGE_DELAY
     return icarus.transmit(vvp, folder, clock_delay=clock_delay, reset_end=SETTLE + clock_delay, stop=SIM_END)
@@ -361,7 +361,7 @@ def main():
 def model_eye_height(corner, folder, t, tx_pad, sent, launch, start):
     """Model eye of the bits and aggressors that the transistor deck carried.
 
-    Aggressor bit k left its pad at launch + k UI, so the lead is read from the time at which
+    Aggressor bit k left its pad at launch + k UI, so the aggressors' lead is read from the time at which
     the victim's bit 0 starts at the sending pad, which the eye alignment there gives. The
     victim's bits that reach the slicer before the transistor eye's window are left out of the
     model's eye as well.
