@@ -97,4 +97,4 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
 
-The benches add up to about 300 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` takes about 50 minutes against the 30 it aims at; both are listed in `signoff/pending`.
+The benches add up to about 300 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 48 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`.
