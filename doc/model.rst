@@ -6,7 +6,7 @@ The model in ``model/`` computes the lane's eyes, energy and timing margin at on
 Characterisation
 ----------------
 
-Every deck runs ngspice with one thread and is checked for its end marker, and a run that fails stops the bench with a non-zero exit. The decks of one corner took (``signoff sim signoff/slice.toml model``, runs/model_tt.txt, runs/model_ss.txt and runs/model_ff.txt) 207 CPU seconds at tt, 164 at ss and 169 at ff. The transistor decks start from ``uic`` with the rails, pads, reference and channel nodes at their working levels, and with the driver's bias nodes at the operating point that the bias run gives, because the driver's 200 fF bias capacitor takes about a nanosecond to charge from zero.
+Every deck runs ngspice with one thread and is checked for its end marker, and a run that fails stops the bench with a non-zero exit. In the runs kept in runs/model_tt.txt, runs/model_ss.txt and runs/model_ff.txt (``signoff sim signoff/slice.toml model``) the decks of one corner took 207 CPU seconds at tt, 164 at ss and 169 at ff. The transistor decks start from ``uic`` with the rails, pads, reference and channel nodes at their working levels, and with the driver's bias nodes at the operating point that the bias run gives, because the driver's 200 fF bias capacitor takes about a nanosecond to charge from zero.
 
 .. list-table::
    :header-rows: 1
