@@ -19,7 +19,9 @@ SIGMA_ONE_FIN = 0.010
 PERIOD = 125e-12
 SETTLE_END = 8.0e-9
 WARMUP = 1.5e-9
-SLOT = 1.125e-9
+# A window of a whole number of periods holds one period fewer when both ends fall on edges, so each
+# slot reads 4.5 periods after settling: three whole periods always fall inside.
+SLOT = 1.1875e-9
 SLOT_SETTLE = 0.625e-9
 MIN_PERIODS = 3
 NGSPICE_TIMEOUT = 15 * 60

@@ -3,7 +3,7 @@
 * bias, 100 uA nominal into ibias
 M1 ibias ibias vss vss nmos_lvt L=20n nfin=10 $ 10 fins, 10 uA a fin
 M2 input_tail ibias vss vss nmos_lvt L=20n nfin=50 $ 500 uA
-M3 latch_tail ibias vss vss nmos_lvt L=20n nfin=8 $ 80 uA, sets the hysteresis
+M3 feedback_tail ibias vss vss nmos_lvt L=20n nfin=3 $ 30 uA, sets the hysteresis against the input pair's transconductance
 M4 second_tail ibias vss vss nmos_lvt L=20n nfin=40 $ 400 uA
 M29 third_tail ibias vss vss nmos_lvt L=20n nfin=40 $ 400 uA
 
@@ -12,12 +12,19 @@ R1 pad average {4k*res_spread}
 C1 average vdd {50f*cap_spread} $ 0.2 ns, 12 mV of ripple at 8 GHz in quadrature, so both edges move alike
 
 * input amplifier with hysteresis
+* A cross pair on the first stage's own outputs cannot latch with a window of about 10 mV, and feedback at clock speed
+* widened the duty-cycle spread over mismatch. The output phases, averaged over 1 ns, steer the feedback pair instead,
+* so a silent or slow pad meets the whole window and the running clock meets almost none.
 M5 first_n pad input_tail vss nmos_lvt L=20n nfin=256 $ 256 fins, 0.9 mV offset sigma
 M6 first_p average input_tail vss nmos_lvt L=20n nfin=256
 R2 vdd first_n {0.8k*res_spread} $ 0.4 V, a gain of five at ss
 R3 vdd first_p {0.8k*res_spread}
-M7 first_n first_p latch_tail vss nmos_lvt L=20n nfin=16 $ 16 fins, flips at 4.5 mV either way at ss
-M8 first_p first_n latch_tail vss nmos_lvt L=20n nfin=16
+M7 first_n slow_p feedback_tail vss nmos_lvt L=20n nfin=8 $ 8 fins, switched fully by the averaged phases, flips at 4.5 to 7.5 mV either way
+M8 first_p slow_n feedback_tail vss nmos_lvt L=20n nfin=8
+R12 sharp_p slow_p {20k*res_spread} $ 1 ns with C4, long against the 125 ps clock period
+R13 sharp_n slow_n {20k*res_spread}
+C4 slow_p vss {50f*cap_spread}
+C5 slow_n vss {50f*cap_spread}
 
 * second stage, wide swing
 M9 second_n first_p second_tail vss nmos_lvt L=20n nfin=32 $ 32 fins, 2.5 mV sigma over the first stage's gain
@@ -53,16 +60,18 @@ M20 sharp_p sharp_n vss vss nmos_lvt L=20n nfin=4
 * spine drivers, two spine feeds each
 M21 drive_n sharp_p vdd vdd pmos_lvt L=20n nfin=10
 M22 drive_n sharp_p vss vss nmos_lvt L=20n nfin=8
-M23 clk8 drive_n vdd vdd pmos_lvt L=20n nfin=38 $ 38 to 24 fins, two feeds and repeater inputs, ss duty cycle centred at the line output
+M23 clk8 drive_n vdd vdd pmos_lvt L=20n nfin=36 $ 36 to 24 fins, two feeds and repeater inputs, ss duty cycle centred at the line output
 M24 clk8 drive_n vss vss nmos_lvt L=20n nfin=24
 M25 drive_p sharp_n vdd vdd pmos_lvt L=20n nfin=10
 M26 drive_p sharp_n vss vss nmos_lvt L=20n nfin=8
-M27 clk8b drive_p vdd vdd pmos_lvt L=20n nfin=38
+M27 clk8b drive_p vdd vdd pmos_lvt L=20n nfin=36
 M28 clk8b drive_p vss vss nmos_lvt L=20n nfin=24
 
 * local wiring
 cinput_tail input_tail vss {0.15f*cap_spread*wire}
-clatch_tail latch_tail vss {0.15f*cap_spread*wire}
+cfeedback_tail feedback_tail vss {0.15f*cap_spread*wire}
+cslow_p slow_p vss {0.15f*cap_spread*wire}
+cslow_n slow_n vss {0.15f*cap_spread*wire}
 csecond_tail second_tail vss {0.15f*cap_spread*wire}
 caverage average vss {0.15f*cap_spread*wire}
 cfirst_n first_n vss {0.15f*cap_spread*wire}

@@ -8,7 +8,8 @@ M3 line0 gain vdd vdd pmos_lvt L=20n nfin=3 $ two gain stages lift 40 mV from a 
 M4 line0 gain vss vss nmos_lvt L=20n nfin=3
 
 * loaded line, twenty-six stages
-* Eighteen stages gave 107 ps at tt and 103 ps at ff; twenty-six give 145 ps at ff and 156 ps at ss with wire = 2.
+* Eighteen stages of the first design gave 107 ps at tt and 103 ps at ff; twenty-six give 141 ps at ff and 154 ps
+* at ss with wire = 2.
 xstage1 line0 line1 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage2 line1 line2 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
 xstage3 line2 line3 load0 load1 load2 load3 segment1 segment2 segment3 vdd vss deskew_line_stage
@@ -84,41 +85,41 @@ M35 phase slave vdd vdd pmos_lvt L=20n nfin=2
 M36 phase slave vss vss nmos_lvt L=20n nfin=2
 
 * load enables, high switches a load in
-* Each buffer has one fin for twenty-six switch fins and a driver a quarter of its size, so every enable
-* settles alike after a code change.
+* Each buffer has one fin for twenty-six switch fins, and its p side and the n side of its driver are doubled,
+* because the slvt loads follow the enable up to the rail and a slow rise read as a short step after a change.
 M37 code0_bar code0 vdd vdd pmos_lvt L=20n nfin=1
-M38 code0_bar code0 vss vss nmos_lvt L=20n nfin=1
-M39 load0 code0_bar vdd vdd pmos_lvt L=20n nfin=1
+M38 code0_bar code0 vss vss nmos_lvt L=20n nfin=2
+M39 load0 code0_bar vdd vdd pmos_lvt L=20n nfin=2
 M40 load0 code0_bar vss vss nmos_lvt L=20n nfin=1
 M41 code1_bar code1 vdd vdd pmos_lvt L=20n nfin=1
-M42 code1_bar code1 vss vss nmos_lvt L=20n nfin=1
-M43 load1 code1_bar vdd vdd pmos_lvt L=20n nfin=2
+M42 code1_bar code1 vss vss nmos_lvt L=20n nfin=2
+M43 load1 code1_bar vdd vdd pmos_lvt L=20n nfin=4
 M44 load1 code1_bar vss vss nmos_lvt L=20n nfin=2
 M45 code2_bar code2 vdd vdd pmos_lvt L=20n nfin=2
-M46 code2_bar code2 vss vss nmos_lvt L=20n nfin=2
-M47 load2 code2_bar vdd vdd pmos_lvt L=20n nfin=4
+M46 code2_bar code2 vss vss nmos_lvt L=20n nfin=4
+M47 load2 code2_bar vdd vdd pmos_lvt L=20n nfin=8
 M48 load2 code2_bar vss vss nmos_lvt L=20n nfin=4
 M49 code3_bar code3 vdd vdd pmos_lvt L=20n nfin=4
-M50 code3_bar code3 vss vss nmos_lvt L=20n nfin=4
-M51 load3 code3_bar vdd vdd pmos_lvt L=20n nfin=8
+M50 code3_bar code3 vss vss nmos_lvt L=20n nfin=8
+M51 load3 code3_bar vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins, 208 switch fins
 M52 load3 code3_bar vss vss nmos_lvt L=20n nfin=8
 
 * upper two bits to three equal segments
-M53 nor_stack code5 vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins in series, as strong as the 8-fin pull-down
+M53 nor_stack code5 vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins in series, turns a segment off
 M54 nor_out code4 nor_stack vdd pmos_lvt L=20n nfin=16
-M55 nor_out code4 vss vss nmos_lvt L=20n nfin=8 $ 8 fins, a quarter of the segment buffer's gate
-M56 nor_out code5 vss vss nmos_lvt L=20n nfin=8
-M57 segment1 nor_out vdd vdd pmos_lvt L=20n nfin=16 $ 16 fins, 416 switch fins
+M55 nor_out code4 vss vss nmos_lvt L=20n nfin=16 $ 16 fins, a third of the segment buffer's gate
+M56 nor_out code5 vss vss nmos_lvt L=20n nfin=16
+M57 segment1 nor_out vdd vdd pmos_lvt L=20n nfin=32 $ 32 fins, 416 switch fins
 M58 segment1 nor_out vss vss nmos_lvt L=20n nfin=16
 M59 code5_bar code5 vdd vdd pmos_lvt L=20n nfin=8
-M60 code5_bar code5 vss vss nmos_lvt L=20n nfin=8
-M61 segment2 code5_bar vdd vdd pmos_lvt L=20n nfin=16
+M60 code5_bar code5 vss vss nmos_lvt L=20n nfin=16
+M61 segment2 code5_bar vdd vdd pmos_lvt L=20n nfin=32
 M62 segment2 code5_bar vss vss nmos_lvt L=20n nfin=16
 M63 nand_out code4 vdd vdd pmos_lvt L=20n nfin=8
 M64 nand_out code5 vdd vdd pmos_lvt L=20n nfin=8
-M65 nand_out code4 nand_stack vss nmos_lvt L=20n nfin=16
-M66 nand_stack code5 vss vss nmos_lvt L=20n nfin=16
-M67 segment3 nand_out vdd vdd pmos_lvt L=20n nfin=16
+M65 nand_out code4 nand_stack vss nmos_lvt L=20n nfin=32 $ 32 fins in series, as strong as the nor pull-down
+M66 nand_stack code5 vss vss nmos_lvt L=20n nfin=32
+M67 segment3 nand_out vdd vdd pmos_lvt L=20n nfin=32
 M68 segment3 nand_out vss vss nmos_lvt L=20n nfin=16
 
 * local wiring
@@ -158,17 +159,22 @@ csegment3 segment3 vss {0.15f*cap_spread*wire}
 .subckt deskew_line_stage in out load0 load1 load2 load3 segment1 segment2 segment3 vdd vss
 
 * driver
-M1 out in vdd vdd pmos_lvt L=20n nfin=4 $ 4 fins, keeps full swing with every load in at ss
-M2 out in vss vss nmos_lvt L=20n nfin=4
+* With lvt drivers of equal fins the rising output took 22 ps against 15 ps falling at ss with every load in,
+* and the slow edges of the loaded line drew the duty cycle out to 62 % at code 63 with the clock held there.
+* slvt drivers with a p to n ratio of 5 to 3 even the edges and hold the duty cycle at ss within 1 % over the codes.
+M1 out in vdd vdd pmos_slvt L=20n nfin=5 $ 5 fins, the p side also charges the loads' inverted channels
+M2 out in vss vss nmos_slvt L=20n nfin=3 $ 3 fins, full swing with every load in at ss
 
 * switched mos loads, channel on the line, gate on its enable
-M3 out load0 out vss nmos_lvt L=20n nfin=1
-M4 out load1 out vss nmos_lvt L=20n nfin=2
-M5 out load2 out vss nmos_lvt L=20n nfin=4
-M6 out load3 out vss nmos_lvt L=20n nfin=8
-M7 out segment1 out vss nmos_lvt L=20n nfin=16
-M8 out segment2 out vss nmos_lvt L=20n nfin=16
-M9 out segment3 out vss nmos_lvt L=20n nfin=16
+* slvt loads stay inverted up to vdd less their lower threshold, so they load the falling edge as well and
+* give the range that the stronger drivers would lose.
+M3 out load0 out vss nmos_slvt L=20n nfin=1
+M4 out load1 out vss nmos_slvt L=20n nfin=2
+M5 out load2 out vss nmos_slvt L=20n nfin=4
+M6 out load3 out vss nmos_slvt L=20n nfin=8
+M7 out segment1 out vss nmos_slvt L=20n nfin=16
+M8 out segment2 out vss nmos_slvt L=20n nfin=16
+M9 out segment3 out vss nmos_slvt L=20n nfin=16
 
 * local wiring
 cout out vss {0.15f*cap_spread*wire}
