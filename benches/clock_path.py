@@ -99,3 +99,10 @@ echo clock line settled
 .endc
 .end
 """)
+
+
+def demux_loads():
+    text = "* des8to16 inputs as the demux's load\n"
+    for bit in range(8):
+        text += f"cload_rxd{bit} rxd{bit} vss_rx {{1f*cap_spread}}\n"
+    return text + "cload_rclk2 rclk2 vss_rx {4f*cap_spread}\n"

@@ -11,12 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from benches import clock_path  # noqa: E402
 from benches.slice_netlist import (  # noqa: E402
-    DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, crossings,
-    includes, initial_conditions, mean_level, nrz_points, prbs7, pwl, rail_levels, read_run, supplies,
-    transmit_clocks)
+    DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, includes,
+    initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
 from benches import slice_netlist  # noqa: E402
 from benches.lane_logic import icarus  # noqa: E402
-from model import lane_model, measure  # noqa: E402
+from model import clock_timing, lane_model, measure  # noqa: E402
 
 MEASURE_START = 4e-9
 SETTLE = 1.0e-9
@@ -25,11 +24,8 @@ STABLE_WINDOW = 10e-12
 BRIDGE_DELAY = 1e-12
 DRAIN = 5e-9
 SIM_END = 22e-9
-CLOCK_PATH_END = 5e-9
-CLOCK_SETTLED = 3.75e-9
+MIN_CLOCK_EDGES = int((SIM_END - MEASURE_START) / (2 * UI)) - 2
 NGSPICE_TIMEOUT = 35 * 60   # one ngspice run; the lane deck takes about 20 CPU minutes, and signoff gives the bench 45
-TABLE_CODES = (0, 16, 32, 48, 63)
-REPLAY_TILES = 3
 
 AGGRESSOR_SEEDS = (0x35, 0x5a)
 AGGRESSOR_BITS = int(SIM_END / UI) + 2
@@ -88,62 +84,6 @@ def aggressors(corner, launch, count):
     return text
 
 
-def clock_path_deck(corner):
-    """Clock lane at code 0 with the real loads, for the launch time and the fixed clock delay."""
-    levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": corner.rx_vdd - 0.1}
-    return (f"lane clock path at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
-            + bias_sources(corner, clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data")])
-            + transmit_clocks(corner) + clock_path.TRANSMIT + clock_path.CHANNEL
-            + clock_path.receive(0)
-            + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
-            + """
-* the lane's own slicers and demux as the deskew line's load
-xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
-xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
-xslicer_odd vref vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
-xdemux q_even q_odd clkout clkoutb rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk2 vdd_rx_data vss_rx demux2to8
-""" + demux_loads() + initial_conditions(levels) + f"""
-.control
-set norefvalue
-option noinit
-option method=gear
-tran 1p {CLOCK_PATH_END:.4e} 0 2p uic
-wrdata clock_path.txt v(clk8) v(clock_tx_pad) v(clock_rx_pad) v(spine_east_tap9) v(clkout) v(vdd_rx) v(vss_rx)
-echo clock path done
-.endc
-.end
-""")
-
-
-def deskew_table_deck(corner, replay):
-    """Deskew lines on a replay of the spine's output, one for each code of TABLE_CODES."""
-    text = f"lane deskew table at {corner.name}\n" + includes(corner, *DECK_FILES)
-    rx_vdd = corner.rx_vdd
-    text += f"vrail vdd_rx 0 {rx_vdd}\nvground vss_rx 0 0\n"
-    text += f"vreplay spine_out vss_rx pwl({replay})\n"
-    for code in TABLE_CODES:
-        bits = " ".join("vdd_rx" if (code >> bit) & 1 else "vss_rx" for bit in range(6))
-        text += (f"xline{code} spine_out {bits} out{code} outb{code} phase{code} vdd_rx vss_rx deskew_line\n"
-                 f"cout{code} out{code} vss_rx 4f\ncoutb{code} outb{code} vss_rx 4f\n")
-    saves = " ".join(f"v(out{code})" for code in TABLE_CODES)
-    text += f"""
-.control
-set norefvalue
-option noinit
-option method=gear
-tran 1p {replay_end(replay):.4e} 0 2p uic
-wrdata deskew_table.txt v(spine_out) {saves}
-echo deskew table done
-.endc
-.end
-"""
-    return text
-
-
-def replay_end(replay):
-    return float(replay.split()[-2])
-
-
 def transmit_logic(folder, vvp):
     """prbs_gen and ser16to8 on the sending die's word clock and clk2.
 
@@ -154,16 +94,9 @@ def transmit_logic(folder, vvp):
     return icarus.transmit(vvp, folder, clock_delay=clock_delay, reset_end=SETTLE + clock_delay, stop=SIM_END)
 
 
-def demux_loads():
-    text = "* des8to16 inputs as the demux's load\n"
-    for bit in range(8):
-        text += f"cload_rxd{bit} rxd{bit} vss_rx {{1f*cap_spread}}\n"
-    return text + "cload_rclk2 rclk2 vss_rx {4f*cap_spread}\n"
-
-
 LANE_SAVES = ("v(tx_pad) v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) "
               "i(vsense_tx_data) i(vsense_tx_clock) i(vsense_rx_data) i(vsense_rx_clock) v(rclk2) "
-              + " ".join(f"v(rxd{bit})" for bit in range(8)))
+              + " ".join(f"v(rxd{bit})" for bit in range(8)) + " v(clkoutb)")
 
 
 def lane_deck(corner, code, launch, transmit_times, transmit_groups):
@@ -182,7 +115,7 @@ def lane_deck(corner, code, launch, transmit_times, transmit_groups):
             + "xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 channel_long\n"
             + clock_path.CHANNEL
             + aggressors(corner, launch, AGGRESSOR_BITS)
-            + data_lane_receive() + demux_loads() + clock_path.receive(code)
+            + data_lane_receive() + clock_path.demux_loads() + clock_path.receive(code)
             + initial_conditions(levels)
             + channel_initial_conditions(ROOT / "channel/channel_long.sp", "xchannel", corner.vdd - 0.1)
             + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
@@ -201,82 +134,13 @@ echo lane done
 
 
 def choose_code(corner, folder):
-    """Deskew code that puts the sampling edges half a UI after the data transitions.
-
-    The forwarded clock pad crosses its mean where the data pad changes, because both lanes
-    leave the same mux and driver and cross the same length of line. The clock path is run
-    once at code 0 with its real loads. The line's extra delay comes from copies of the line at
-    the codes of TABLE_CODES, driven by a replay of the spine's own output, and is interpolated
-    between them.
-    """
-    path_folder = folder / "clock_path"
-    path_folder.mkdir(exist_ok=True)
-    deck = path_folder / "clock_path.sp"
-    deck.write_text(clock_path_deck(corner))
-    run_ngspice(deck, path_folder / "clock_path.log", "clock path done")
-    t, (clk8, tx_pad, rx_pad, spine, clkout, vdd_rx, vss_rx) = read_run(
-        path_folder / "clock_path.txt", 7, CLOCK_PATH_END)
-
-    settled = CLOCK_SETTLED
-    tx_edges = crossings(t, tx_pad, mean_level(t, tx_pad, settled), after=settled)
-    rx_edges = crossings(t, rx_pad, mean_level(t, rx_pad, settled), after=settled)
-    rail = mean_level(t, vdd_rx - vss_rx, settled)
-    sampling = crossings(t, clkout, rail / 2, rising=True, after=settled + 0.2e-9)
-    if len(tx_edges) < 8 or len(rx_edges) < 8 or len(sampling) < 4:
-        raise SystemExit("lane: the forwarded clock does not toggle in the clock path run")
-    launch = float(np.median(np.mod(tx_edges, UI)))
-    phases = []
-    for edge in sampling:
-        before = rx_edges[rx_edges < edge]
-        if before.size:
-            phases.append(np.mod(edge - before[-1], UI))
-    phase_code0 = float(np.median(phases))
-
-    # replay of the spine output once settled, shifted to start at zero
-    # The settled piece is a whole number of clock periods, so it is repeated: at ss with wire = 2
-    # a line at code 63 has not reached a steady edge within one piece.
-    keep = t >= settled
-    replay_t = t[keep] - t[keep][0]
-    replay_v = spine[keep]
-    span = CLOCK_PATH_END - settled
-    if abs(span / (2 * UI) - round(span / (2 * UI))) > 1e-6:
-        raise SystemExit("lane: the replayed piece of the clock path is not a whole number of periods")
-    step = max(1, replay_t.size // 3000)
-    piece_t, piece_v = replay_t[::step], replay_v[::step]
-    tiled_t = np.concatenate([piece_t] + [piece_t[1:] + tile * span for tile in range(1, REPLAY_TILES)])
-    tiled_v = np.concatenate([piece_v] + [piece_v[1:]] * (REPLAY_TILES - 1))
-    replay = pwl(zip(tiled_t, tiled_v))
-
-    table_folder = folder / "deskew_table"
-    table_folder.mkdir(exist_ok=True)
-    deck = table_folder / "deskew_table.sp"
-    deck.write_text(deskew_table_deck(corner, replay))
-    run_ngspice(deck, table_folder / "deskew_table.log", "deskew table done")
-    t, vectors = read_run(table_folder / "deskew_table.txt", len(TABLE_CODES) + 1, replay_end(replay))
-    rx_vdd = corner.rx_vdd
-    period = 2 * UI
-    inputs = crossings(t, vectors[0], mean_level(t, vectors[0], 0.0), rising=True, after=0.2e-9)
-    measured = []
-    for index, code in enumerate(TABLE_CODES):
-        edges = crossings(t, vectors[index + 1], rx_vdd / 2, rising=True, after=span)
-        if len(edges) < 3 or np.any(np.abs(np.diff(edges) - period) > 0.2 * period):
-            raise SystemExit(f"lane: deskew line at code {code} does not pass the clock")
-        # the clock path is still drifting a little, so every line is read at the same late edges
-        late = edges[edges > t[-1] - 3 * period]
-        lags = [np.mod(edge - inputs[inputs < edge][-1], period) for edge in late]
-        measured.append(float(np.median(lags)))
-
-    # the table codes are a few steps apart, so each lies within half a period of the last
-    measured = np.unwrap(np.array(measured) * 2 * np.pi / period) * period / (2 * np.pi)
-    measured = measured - measured[0]
-    if np.any(np.diff(measured) <= 0):
-        raise SystemExit(f"lane: deskew table is not monotonic: {measured * 1e12} ps")
-    delays = np.interp(np.arange(64), TABLE_CODES, measured)
-
-    phases = np.mod(phase_code0 + delays, UI)
-    distance = np.abs(phases - UI / 2)
-    code = int(np.argmin(distance))
-    return code, launch, float(phases[code]), float(delays[-1])
+    """Deskew code from the model's clock timing, and that timing."""
+    try:
+        timing = clock_timing.characterise_clock(corner, folder)
+        code, phase = clock_timing.choose_code(timing)
+    except ValueError as error:
+        raise SystemExit(f"lane: clock timing: {error}") from None
+    return code, phase, timing
 
 
 def cpu_seconds(who=resource.RUSAGE_CHILDREN):
@@ -289,10 +153,11 @@ def main():
     folder = corner.folder
     transmit_vvp, receive_vvp = icarus.build(folder)
 
-    code, launch, phase, line_range = choose_code(corner, folder)
+    code, phase, timing = choose_code(corner, folder)
+    launch = timing.launch
     print(f"deskew_code = {code}")
     print(f"sampling_phase_ps = {phase * 1e12:.2f}")
-    print(f"deskew_range_in_lane_ps = {line_range * 1e12:.2f}")
+    print(f"deskew_range_in_lane_ps = {timing.delays[-1] * 1e12:.2f}")
 
     # sending logic, then the transistor deck on its bits
     lane_folder = folder / "lane"
@@ -303,9 +168,10 @@ def main():
     before = cpu_seconds()
     run_ngspice(deck, lane_folder / "lane.log", "lane done")
     deck_cpu = cpu_seconds() - before
-    t, vectors = read_run(lane_folder / "lane.txt", 22, SIM_END)
+    t, vectors = read_run(lane_folder / "lane.txt", 23, SIM_END)
     (tx_pad, rx_pad, vref, clkout, clock_rx_pad, vdd_tx, vss_tx, vdd_rx, vss_rx,
      i_tx_data, i_tx_clock, i_rx_data, i_rx_clock, rclk2) = vectors[:14]
+    clkoutb = vectors[22]
 
     # demux outputs at the lane's own clk2, then des8to16 on the bits read
     try:
@@ -352,13 +218,51 @@ def main():
     print(f"rail_ripple_mv = {ripple.mv:.2f}")
     print(f"cpu_s_per_bit = {deck_cpu / (SIM_END / UI):.3f}")
 
-    model_eye = model_eye_height(corner, folder, t[keep], tx_pad[keep], sent, launch, eye.start)
+    # sampling instants against the eye's centre, on transistors and in the model, one aperture for both
+    aperture = clock_timing.APERTURE_CENTRE
+    measured = transistor_sampling_offsets(t, {"even": clkout, "odd": clkoutb}, vdd_rx - vss_rx,
+                                           origin + eye.centre_ps * 1e-12, aperture)
+    try:
+        characterisation, link = lane_model.long_model(corner, folder / "model")
+        predicted, eye_centre = clock_timing.model_offsets_ui(timing, code, characterisation, link, aperture)
+        slicer, sampling_error = measure.worst_sampling_error(measured, predicted)
+    except ValueError as error:
+        raise SystemExit(f"lane: model sampling instant: {error}") from None
+    for name in measured:
+        print(f"sampling_offset_{name}_ui = {measured[name]:.4f}")
+        print(f"model_sampling_offset_{name}_ui = {predicted[name]:.4f}")
+    print(f"model_eye_centre_after_clk8_ps = {eye_centre * 1e12:.2f}")
+    print(f"assumed_aperture_centre_ps = {aperture * 1e12:.2f}")
+    print(f"sampling_instant_odd = {1 if slicer == 'odd' else 0}")
+    print(f"sampling_offset_ui = {measured[slicer]:.4f}")
+    print(f"model_sampling_offset_ui = {predicted[slicer]:.4f}")
+    print(f"sampling_instant_error_ui = {sampling_error:.4f}")
+
+    model_eye = model_eye_height(link, t[keep], tx_pad[keep], sent, launch, eye.start)
     print(f"model_eye_height_mv = {model_eye:.2f}")
     print(f"model_eye_error_pct = {100 * abs(model_eye - eye.height_mv) / eye.height_mv:.2f}")
     print(f"bench_cpu_min = {(cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)) / 60:.2f}")
 
 
-def model_eye_height(corner, folder, t, tx_pad, sent, launch, start):
+def transistor_sampling_offsets(t, clocks, rail, eye_centre, aperture_centre):
+    """Each slicer's sampling offset from the eye centre in UI over the measured window.
+
+    The sampling instant is the slicer clock's rising edge through half the receiving rail plus
+    the aperture centre, the same figure that the model's prediction takes.
+    """
+    keep = t >= MEASURE_START
+    half = float(np.mean(rail[keep])) / 2
+    offsets = {}
+    for name, clock in clocks.items():
+        try:
+            offsets[name] = measure.sampling_offset_ui(t, clock, half, eye_centre, UI, aperture_centre,
+                                                       start=MEASURE_START, stop=SIM_END, min_edges=MIN_CLOCK_EDGES)
+        except ValueError as error:
+            raise SystemExit(f"lane: {name} slicer's sampling instant: {error}") from None
+    return offsets
+
+
+def model_eye_height(link, t, tx_pad, sent, launch, start):
     """Model eye of the bits and aggressors that the transistor deck carried.
 
     Aggressor bit k left its pad at launch + k UI, so the aggressors' lead is read from the time at which
@@ -376,8 +280,7 @@ def model_eye_height(corner, folder, t, tx_pad, sent, launch, start):
     victim = sent[:AGGRESSOR_BITS - lead]
     aggressor_bits = [prbs7(seed, AGGRESSOR_BITS) for seed in AGGRESSOR_SEEDS]
     try:
-        return lane_model.predict_long_eye(corner, folder / "model", victim, aggressor_bits, skip=skip,
-                                           aggressor_lead=lead)
+        return lane_model.long_eye_height(link, victim, aggressor_bits, skip=skip, aggressor_lead=lead)
     except ValueError as error:
         raise SystemExit(f"lane: model eye: {error}") from None
 

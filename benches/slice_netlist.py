@@ -260,3 +260,19 @@ def crossings(t, v, level, rising=None, after=0.0):
 def mean_level(t, v, start):
     keep = t >= start
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def transient_control(end, name, saves, marker, max_step=1e-12):
+    """The .control block of a transient from initial conditions that writes `saves` to name.txt."""
+    return f"""
+.control
+set norefvalue
+option noinit
+option method=gear
+save {saves}
+tran 1p {end:.4e} 0 {max_step * 1e12:g}p uic
+wrdata {name}.txt {saves}
+echo {marker}
+.endc
+.end
+"""

@@ -8,7 +8,7 @@ model:
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model_eye.py tests/test_model_budget.py tests/test_model_lane.py \
-		tests/test_model_characterise.py
+		tests/test_model_characterise.py tests/test_model_slicer.py tests/test_sampling_instant.py
 
 # regenerate the committed typical parameter set from a tt run
 model-params: model

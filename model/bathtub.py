@@ -27,15 +27,18 @@ def q_of(rate):
     return (low + high) / 2
 
 
-def levels_by_phase(t, v, bits, start, ui, *, skip=0, points=128, aperture=0.0):
+def levels_by_phase(t, v, bits, start, ui, *, skip=0, points=128, aperture=0.0, aperture_centre=0.0):
     """Lowest one and highest zero at each of `points` phases of the bit that starts at start + k*ui.
 
-    The slicer is taken to average its input over `aperture` seconds about each instant.
+    The slicer is taken to average its input over `aperture` seconds about each instant plus
+    aperture_centre, the middle of its window after its clock edge.
     """
     t, v = measure._trace(t, v, "bathtub waveform")
     bits = measure._bit_array(bits, "bits")
-    if not (np.isfinite(ui) and ui > 0) or points < 8 or aperture < 0:
+    if not (np.isfinite(ui) and ui > 0) or points < 8 or not aperture >= 0:
         raise ValueError("ui must be positive, points 8 or more and the aperture 0 or more")
+    if not (math.isfinite(aperture_centre) and abs(aperture_centre) < ui):
+        raise ValueError(f"the aperture centre must lie within a UI of the clock edge, got {aperture_centre!r}")
     if aperture > 0:
         step = float(np.median(np.diff(t)))
         grid = np.arange(t[0], t[-1], step)
@@ -44,7 +47,7 @@ def levels_by_phase(t, v, bits, start, ui, *, skip=0, points=128, aperture=0.0):
         t = grid
     index = np.arange(skip, bits.size)
     fraction = np.arange(points) / points
-    times = start + (index[:, None] + fraction[None, :]) * ui
+    times = start + (index[:, None] + fraction[None, :]) * ui + aperture_centre
     inside = np.all((times >= t[0]) & (times <= t[-1]), axis=1)
     index, times = index[inside], times[inside]
     own = bits[index]

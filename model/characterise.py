@@ -231,18 +231,7 @@ def deck_levels(corner, mode, below):
 
 
 def control(end, name, saves, marker):
-    return f"""
-.control
-set norefvalue
-option noinit
-option method=gear
-save {saves}
-tran 1p {end:.4e} 0 1p uic
-wrdata {name}.txt {saves}
-echo {marker}
-.endc
-.end
-"""
+    return slice_netlist.transient_control(end, name, saves, marker)
 
 
 def clock_lane_load(corner, mode):
@@ -400,18 +389,7 @@ def clock_deck(corner, bias_level):
             + initial_conditions(levels)
             + driver_bias(bias_level, "short", "xclock_driver", "ibias_clock_driver")
             + channel_initial_conditions(ROOT / "channel/channel_clock_short.sp", "xclock_channel", tx - 0.1)
-            + f"""
-.control
-set norefvalue
-option noinit
-option method=gear
-save {saves}
-tran 1p {CLOCK_END:.4e} 0 1p uic
-wrdata clock.txt {saves}
-echo clock deck done
-.endc
-.end
-""")
+            + control(CLOCK_END, "clock", saves, "clock deck done"))
 
 
 # passive channel deck: victim tail and crosstalk steps

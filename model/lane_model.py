@@ -43,6 +43,20 @@ def predict_long_eye(corner, folder, victim_bits, aggressor_bits, skip=16, aggre
     victim bit k. The bits before the first are taken as the first held, and the first `skip`
     bits are left out of the eye.
     """
+    victim_and_streams(victim_bits, aggressor_bits, aggressor_lead)
+    _, link = long_model(corner, folder)
+    return long_eye_height(link, victim_bits, aggressor_bits, skip, aggressor_lead)
+
+
+def long_model(corner, folder):
+    """Long-mode characterisation of the corner, run in folder, and its link on the pad against ground."""
+    folder.mkdir(parents=True, exist_ok=True)
+    characterisation = characterise(corner, folder, modes=("long",), energy=False)
+    return characterisation, link_of(characterisation, "long", signal="pad")
+
+
+def victim_and_streams(victim_bits, aggressor_bits, aggressor_lead):
+    """Victim bits and the aggressors' bits that leave with them."""
     if len(aggressor_bits) != 2:
         raise ValueError("two aggressor streams are needed")
     if isinstance(aggressor_lead, bool) or not isinstance(aggressor_lead, int) or aggressor_lead < 0:
@@ -53,7 +67,20 @@ def predict_long_eye(corner, folder, victim_bits, aggressor_bits, skip=16, aggre
         if len(stream) < victim.size + aggressor_lead:
             raise ValueError("each aggressor stream must cover the victim's bits after its lead")
         streams.append(np.asarray(stream)[aggressor_lead:aggressor_lead + victim.size])
-    folder.mkdir(parents=True, exist_ok=True)
-    characterisation = characterise(corner, folder, modes=("long",), energy=False)
-    link = link_of(characterisation, "long", signal="pad")
+    return victim, streams
+
+
+def long_eye_height(link, victim_bits, aggressor_bits, skip=16, aggressor_lead=0):
+    """predict_long_eye on a link already characterised."""
+    victim, streams = victim_and_streams(victim_bits, aggressor_bits, aggressor_lead)
     return link.eye(victim, streams, (0.0, 0.0), skip=skip).height_mv
+
+
+def eye_centre_after_launch(link, victim_bits, aggressor_bits, skip):
+    """Time from the sending pad's edge that launches a bit to the middle of its eye, in s.
+
+    The aggressors ride on the victim's clock edges, and the eye is found as the lane finds it.
+    """
+    victim, streams = victim_and_streams(victim_bits, aggressor_bits, 0)
+    found = link.eye(victim, streams, (0.0, 0.0), skip=skip)
+    return link.peak_delay() - UI / 2 + found.centre_ps * 1e-12

@@ -194,6 +194,25 @@ def _widest(openings, width):
     return worst
 
 
+def _peak_centre(worst, tolerance=1e-12):
+    """Middle of the run of phases, wrapping at the fold, that ties with the tallest opening.
+
+    A flat-topped eye ties over many phases, and the first of them would put the centre early.
+    """
+    points = worst.size
+    first = int(np.argmax(worst))
+    tied = worst >= worst[first] - tolerance
+    if np.all(tied):
+        return first
+    before = 0
+    while tied[(first - before - 1) % points]:
+        before += 1
+    after = 0
+    while tied[(first + after + 1) % points]:
+        after += 1
+    return int((first + (after - before) // 2) % points)
+
+
 def _eye_arguments(t, v, ui, bits, width, points, *times):
     if not all(np.isfinite(time) for time in times):
         raise ValueError(f"start and origin must be finite, got {times!r}")
@@ -216,7 +235,7 @@ def eye_height(t, v, ui, bits, start, *, origin=None, skip=0, width=0.5, points=
     origin = start if origin is None else origin
     t, v, bits = _eye_arguments(t, v, ui, bits, width, points, start, origin)
     worst = _widest(_openings(t, v, ui, bits, start, origin, skip, points, min_bits), width)
-    centre = int(np.argmax(worst))
+    centre = _peak_centre(worst)
     return Eye(worst[centre] * 1e3, centre * ui / points * 1e12)
 
 
@@ -242,7 +261,7 @@ def search_eye(t, v, ui, bits, origin, latencies, *, offsets=16, skip=0, width=0
             except ValueError:
                 continue
             worst = _widest(openings, width)
-            centre = int(np.argmax(worst))
+            centre = _peak_centre(worst)
             edge = (step / offsets * points) % points
             distance = abs((centre - edge) % points - points / 2)
             found.append((worst[centre], distance, start, latency, centre))
@@ -414,3 +433,96 @@ def compare_marked_bits(sent, received, unstable, *, skip, min_bits):
     aligned = sent[skip - result.latency: skip - result.latency + result.bits]
     wrong = (received[skip:] != aligned) | (unstable[skip:] == 1)
     return Comparison(int(np.count_nonzero(wrong)), result.bits, result.latency)
+
+
+# sampling instant against the eye
+
+def wrap_ui(value):
+    """Phase in UI wrapped to [-0.5, 0.5)."""
+    if isinstance(value, (str, bytes, bool)):
+        raise ValueError(f"a phase must be a number, got {value!r}")
+    value = np.asarray(value)
+    if value.dtype.kind not in "iuf":
+        raise ValueError(f"a phase must be a number, got {value!r}")
+    value = value.astype(float)
+    if not np.all(np.isfinite(value)):
+        raise ValueError(f"a phase to wrap is not finite: {value!r}")
+    wrapped = value - np.floor(value + 0.5)
+    # rounding can leave exactly +0.5, which belongs to the other end
+    wrapped = np.where(wrapped >= 0.5, wrapped - 1.0, wrapped)
+    return float(wrapped) if wrapped.ndim == 0 else wrapped
+
+
+def circular_median_ui(phases):
+    """Median of phases in UI about their circular mean, wrapped to [-0.5, 0.5).
+
+    A plain median of wrapped phases that straddle the fold would land half a UI away.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0:
+        raise ValueError("no phases to take the median of")
+    phases = wrap_ui(phases)
+    pointer = np.mean(np.exp(2j * np.pi * phases))
+    if abs(pointer) < 1e-6:
+        raise ValueError("the phases spread over the whole UI, so they have no centre")
+    reference = float(np.angle(pointer) / (2 * np.pi))
+    return wrap_ui(reference + float(np.median(wrap_ui(phases - reference))))
+
+
+def sampling_offset_ui(t, clock, level, eye_centre, ui, aperture_centre, *, start, stop, min_edges=4):
+    """Signed time from the eye centre to the sampling instant, in UI wrapped to [-0.5, 0.5).
+
+    The sampling instant is each rising crossing of clock through level in start..stop plus
+    aperture_centre. eye_centre is any one eye centre in the trace's time, because the eye
+    repeats every ui. The median over the edges is returned.
+    """
+    t, clock = _trace(t, clock, "slicer clock")
+    for name, value in (("level", level), ("eye_centre", eye_centre), ("aperture_centre", aperture_centre),
+                        ("start", start), ("stop", stop)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value!r}")
+    if not (np.isfinite(ui) and ui > 0):
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    _whole(min_edges, "min_edges", 1)
+    if not stop > start or start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start}..{stop} s is empty or outside the trace {t[0]}..{t[-1]} s")
+    edges = _rising(t, clock, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < min_edges:
+        raise ValueError(f"{edges.size} rising clock edges in the window, fewer than {min_edges}")
+    return circular_median_ui((edges + aperture_centre - eye_centre) / ui)
+
+
+def worst_offset(offsets):
+    """Name and value of the offset of largest magnitude ({name: offset in UI}); the first wins a tie."""
+    offsets = dict(offsets)
+    if not offsets:
+        raise ValueError("no offsets to choose the worst from")
+    for name, value in offsets.items():
+        if isinstance(value, bool) or not np.isfinite(value):
+            raise ValueError(f"offset {name} is not a finite number: {value!r}")
+    name = max(offsets, key=lambda key: abs(offsets[key]))
+    return name, float(offsets[name])
+
+
+def sampling_error_ui(measured, predicted):
+    """Magnitude of the difference of two sampling offsets in UI, wrapped."""
+    return abs(wrap_ui(wrap_ui(measured) - wrap_ui(predicted)))
+
+
+def worst_sampling_error(measured, predicted):
+    """Slicer whose measured offset lies furthest from its prediction, and that error in UI.
+
+    measured and predicted map each slicer's name to its offset in UI and must name the same
+    slicers. The first slicer of measured wins a tie.
+    """
+    measured, predicted = dict(measured), dict(predicted)
+    if not measured or set(measured) != set(predicted):
+        raise ValueError(f"measured slicers {sorted(measured)} and predicted {sorted(predicted)} differ or are none")
+    errors = {}
+    for name in measured:
+        for value in (measured[name], predicted[name]):
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+                raise ValueError(f"slicer {name}: offset {value!r} is not a number")
+        errors[name] = sampling_error_ui(measured[name], predicted[name])
+    return worst_offset(errors)

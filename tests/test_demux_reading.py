@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model.measure import compare_marked_bits, read_at_edges
+from signals import prbs7 as signal_prbs7
 
 PERIOD = 500e-12
 FIRST_EDGE = 100e-12
@@ -12,13 +13,8 @@ RISE = 15e-12
 STEP = 0.5e-12
 
 
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=np.int8)
+def prbs7(count):
+    return signal_prbs7(count, dtype=np.int8)
 
 
 def ramp_wave(t, levels, change_times):

@@ -7,18 +7,10 @@ from model.measure import (
     INTO_PLUS, OUT_OF_PLUS, Rail, Supply, compare_bits, energy_per_bit_pj, eye_height,
     rail_ripple_mv, read_words, read_wrdata, search_eye,
 )
+from signals import prbs7
 
 CASES = Path(__file__).parent / "cases" / "measure"
 UI = 62.5e-12
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits)
 
 
 def random_bits(count, seed=7):
@@ -214,6 +206,18 @@ def test_swapped_polarity_closes_the_eye():
     t, v = nrz(bits, 1e-9, 0.1, 10e-12)
     assert eye_height(t, v, UI, 1 - bits, 1e-9).height_mv == pytest.approx(-200, abs=1e-6)
     assert eye_height(t, -v, UI, bits, 1e-9).height_mv == pytest.approx(-200, abs=1e-6)
+
+
+def test_flat_topped_eye_centres_on_its_open_phases():
+    # 10 ps edges centred on the bit boundaries: fully open from 5 to 57.5 ps, so the centre is at
+    # 31.25 ps, where the first of the tied phases would give 21.5 ps
+    bits = random_bits(200)
+    t, v = nrz(bits, 1e-9, 0.1, 10e-12)
+    eye = eye_height(t, v, UI, bits, 1e-9)
+    assert eye.height_mv == pytest.approx(200, abs=1e-6)
+    assert eye.centre_ps == pytest.approx(31.25, abs=1.0)
+    shifted = eye_height(t, v, UI, bits, 1e-9, origin=1e-9 + 0.75 * UI)
+    assert shifted.centre_ps == pytest.approx(31.25 + 0.25 * UI * 1e12, abs=1.0)
 
 
 def test_eye_from_variable_time_steps():

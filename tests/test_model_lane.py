@@ -75,3 +75,39 @@ def test_assumptions_state_every_noise_and_jitter_term():
     for name in ("noise_rms_v", "rj_rms_s", "offset_v", "aperture_s", "dj_pp_s"):
         assert assumed[name] > 0
     assert assumed["dj_pp_s"] == pytest.approx(0.03 * 125e-12 + 4e-12)
+
+
+def leaning_characterisation(delay):
+    """A step that jumps to 60 % at delay after launch and ramps to its end over the next UI.
+
+    A lone one then opens by 0.2 + 0.8 p of the swing at p UI into its bit, so the widest
+    half-UI window is centred 0.75 UI into the bit, away from the pulse's peak at its end.
+    """
+    found = characterisation()
+    data = found["modes"]["long"]
+    tau = data["tau"]
+    step = 0.1 * (0.6 * np.clip((tau - delay) / 1e-12, 0, 1) + 0.4 * np.clip((tau - delay) / UI, 0, 1))
+    for name in data["responses"]:
+        data["responses"][name] = {**data["responses"][name], "rise": step, "fall": step}
+    return found
+
+
+@pytest.mark.parametrize("delay", [0.0, 20e-12, 50e-12, 130e-12])
+def test_eye_centre_after_launch_of_a_known_step(delay):
+    link = lane_model.link_of(leaning_characterisation(delay), "long", signal="pad")
+    victim, aggressors = bench.patterns()
+    centre = lane_model.eye_centre_after_launch(link, victim, aggressors, skip=127)
+    # known within a whole UI; the centre search steps by 1/64 UI
+    phase = (centre - delay - 0.75 * UI) / UI
+    assert abs(phase - round(phase)) < 0.03
+
+
+def test_long_eye_height_on_a_characterised_link_matches_the_link():
+    link = lane_model.link_of(characterisation(), "long", signal="pad")
+    victim, aggressors = bench.patterns()
+    assert lane_model.long_eye_height(link, victim, aggressors, skip=127) == pytest.approx(
+        link.eye(victim, aggressors, skip=127).height_mv)
+    with pytest.raises(ValueError):
+        lane_model.long_eye_height(link, victim, aggressors[:1], skip=127)
+    with pytest.raises(ValueError):
+        lane_model.eye_centre_after_launch(link, victim, [aggressors[0], aggressors[1][:10]], skip=127)

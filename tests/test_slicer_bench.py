@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from benches import slicer
-from benches.slicer import aperture, cell_lines, mismatch_copy, noise_estimate, offset_statistics, split_level
+from model import slicer
+from model.slicer import aperture, cell_lines, mismatch_copy, noise_estimate, offset_statistics, split_level
 
 NETLIST = """* strongarm
 .subckt strongarm in vref clk q qb vdd vss

@@ -1,0 +1,366 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import bathtub, bench, slicer
+
+UI = 62.5e-12
+
+CELL = """.subckt strongarm in vref clk q qb vdd vss
+NM1 tail clk vss vss nmos_slvt l=20n nfin=12
+NM2 xn in tail vss nmos_lvt l=20n nfin=24
+NM3 xp vref tail vss nmos_lvt l=20n nfin=24
+NM13 set sn vdd vdd pmos_lvt l=20n nfin=1
+c1 tail vss {0.15f*cap_spread}
+.ends strongarm
+"""
+
+
+def shifts_of(text):
+    return {line.split()[0]: float(line.split("delvtrand=")[1]) for line in text.splitlines()
+            if line.startswith("N")}
+
+
+# one-device copies
+
+def test_each_copy_shifts_its_own_device_alone_by_its_sigma():
+    lines = CELL.splitlines()
+    copies = slicer.sensitivity_copies(lines, "strongarm_shift", sigmas=1.0)
+    assert [device for _, device, _, _ in copies] == ["NM1", "NM2", "NM3", "NM13"]
+    expected = {"NM1": 0.010 / math.sqrt(12), "NM2": 0.010 / math.sqrt(24), "NM3": 0.010 / math.sqrt(24),
+                "NM13": 0.010}
+    for master, device, sigma, text in copies:
+        assert sigma == pytest.approx(expected[device])
+        assert text.splitlines()[0].split()[1] == master == f"strongarm_shift_{device.lower()}"
+        shifts = shifts_of(text)
+        assert shifts[device] == pytest.approx(expected[device], rel=1e-6)
+        assert all(value == 0.0 for name, value in shifts.items() if name != device)
+        assert not any("delvtrand" in line for line in text.splitlines() if line.startswith("c"))
+
+
+def test_copies_scale_with_the_number_of_sigmas():
+    copies = slicer.sensitivity_copies(CELL.splitlines(), "copy", sigmas=2.0)
+    assert shifts_of(copies[1][3])["NM2"] == pytest.approx(2 * 0.010 / math.sqrt(24), rel=1e-6)
+
+
+def test_a_cell_without_transistors_or_fins_fails():
+    with pytest.raises(ValueError, match="no transistors"):
+        slicer.device_sigmas([".subckt cell a", "r1 a 0 1k", ".ends cell"])
+    with pytest.raises(ValueError, match="fin"):
+        slicer.sensitivity_copies([".subckt cell a", "NM1 a a a a nmos_lvt l=20n", ".ends cell"], "copy")
+
+
+# offset sigma from the one-device runs
+
+def test_contributions_are_the_threshold_moves_per_sigma():
+    per_device = slicer.sensitivities(-1.0e-3, [1.0e-3, -4.0e-3, -1.0e-3], sigmas=1.0)
+    assert per_device == pytest.approx([2.0e-3, -3.0e-3, 0.0])
+    assert slicer.sensitivities(-1.0e-3, [1.0e-3], sigmas=2.0) == pytest.approx([1.0e-3])
+
+
+def test_the_copies_and_their_reading_use_one_number_of_sigmas():
+    (_, device, sigma, text), = slicer.sensitivity_copies([".subckt cell a", "NM1 a a a a nmos_lvt l=20n nfin=4",
+                                                           ".ends cell"], "copy")
+    shift = shifts_of(text)[device]
+    # a device that moves the threshold by its own shift contributes its own sigma
+    assert slicer.sensitivities(0.0, [shift]) == pytest.approx([sigma])
+
+
+def test_offset_sigma_is_the_root_sum_of_squares():
+    assert slicer.offset_sigma([3e-3, -4e-3]) == pytest.approx(5e-3)
+    assert slicer.offset_sigma([-4e-3, 3e-3]) == pytest.approx(5e-3)
+    assert slicer.offset_sigma([2e-3] * 4) == pytest.approx(4e-3)
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, math.nan], [[1e-3, 2e-3]]])
+def test_offset_sigma_refuses_missing_or_garbled_contributions(values):
+    with pytest.raises(ValueError):
+        slicer.offset_sigma(values)
+
+
+def test_sensitivities_refuse_garbled_thresholds():
+    with pytest.raises(ValueError):
+        slicer.sensitivities(0.0, [])
+    with pytest.raises(ValueError):
+        slicer.sensitivities(math.nan, [1e-3])
+    with pytest.raises(ValueError):
+        slicer.sensitivities(0.0, [1e-3, math.inf])
+    with pytest.raises(ValueError):
+        slicer.sensitivities(0.0, [1e-3], sigmas=0.0)
+
+
+def test_prediction_of_a_seed_from_the_contributions():
+    # 2 mV and -3 mV a sigma; the seed moves the first device by +1 sigma, the second by -2 sigma
+    sigmas = [2e-3, 5e-3]
+    predicted = slicer.predicted_offsets(-1e-3, [2e-3, -3e-3], [[2e-3, -10e-3]], sigmas)
+    assert predicted == pytest.approx([-1e-3 + 2e-3 + 6e-3])
+    with pytest.raises(ValueError):
+        slicer.predicted_offsets(0.0, [2e-3, -3e-3], [[2e-3]], sigmas)
+
+
+def test_largest_magnitude_in_either_order():
+    assert slicer.largest([1e-3, -4e-3, 2e-3]) == pytest.approx(4e-3)
+    assert slicer.largest([2e-3, 1e-3, -4e-3][::-1]) == pytest.approx(4e-3)
+    assert slicer.largest([4e-3, -1e-3]) == pytest.approx(4e-3)
+    assert slicer.largest([-1e-3, 4e-3]) == pytest.approx(4e-3)
+    with pytest.raises(ValueError):
+        slicer.largest([])
+    with pytest.raises(ValueError):
+        slicer.largest([1e-3, math.nan])
+
+
+# fine ramp up and down
+
+def test_up_and_down_gives_the_midpoint_and_the_hysteresis():
+    half = 11
+    up = np.linspace(-1e-3, 1e-3, half)
+    levels = np.concatenate((up, up[::-1]))
+    # flips up at +0.3 mV and back down at -0.1 mV
+    decisions = np.concatenate((up > 0.3e-3, up[::-1] > -0.1e-3))
+    threshold, hysteresis = slicer.up_and_down(levels, decisions, half)
+    assert threshold == pytest.approx(0.1e-3)
+    assert hysteresis == pytest.approx(0.4e-3)
+
+
+def test_up_and_down_needs_both_halves():
+    levels = np.linspace(-1e-3, 1e-3, 10)
+    with pytest.raises(ValueError):
+        slicer.up_and_down(levels, levels > 0, 6)
+    with pytest.raises(ValueError, match="do not change"):
+        slicer.up_and_down(np.concatenate((levels, levels[::-1])), np.ones(20, dtype=bool), 10)
+
+
+# reading a ramp run
+
+def ramp_run(private, thresholds, references, cycles=8):
+    rail = 0.7
+    t = np.arange(0.0, slicer.FIRST_EDGE + cycles * slicer.PERIOD, 0.5e-12)
+    clock = np.where(np.mod(t - slicer.FIRST_EDGE, slicer.PERIOD) < slicer.PERIOD / 2, rail, 0.0)
+    clock[t < slicer.FIRST_EDGE] = 0.0
+    edges = slicer.FIRST_EDGE + np.arange(cycles) * slicer.PERIOD
+    levels = np.linspace(-4e-3, 3e-3, cycles)
+    vectors = [clock]
+    shared = np.full_like(t, 0.6)
+    if not private:
+        vectors.append(shared)
+    for threshold, reference in zip(thresholds, references):
+        vref = np.full_like(t, 0.6 + reference)
+        held = np.array(slicer.held_points(levels))
+        source = np.interp(t, held[:, 0], held[:, 1]) + vref
+        # each decision shows from 50 ps after its edge to 50 ps after the next
+        index = np.floor((t - slicer.FIRST_EDGE - 50e-12) / slicer.PERIOD).astype(int)
+        decided = np.where(index >= 0, (levels > threshold)[np.clip(index, 0, cycles - 1)], False)
+        output = np.where(decided, rail, 0.0)
+        vectors += [source, output, vref] if private else [source - vref + shared, output]
+    return t, vectors, levels
+
+
+def test_ramp_run_with_private_references():
+    t, vectors, levels = ramp_run(True, [0.5e-3, -2.5e-3], [2e-3, -1e-3])
+    results, references = slicer.ramp_decisions(t, vectors, 2, 8, 0.7, private=True)
+    assert results[0][0] == pytest.approx(levels, abs=1e-9)
+    assert slicer.split_level(*results[0]) == pytest.approx(np.mean(levels[4:6]))
+    assert slicer.split_level(*results[1]) == pytest.approx(np.mean(levels[1:3]))
+    assert references[0] == pytest.approx(0.602)
+    assert references[1] == pytest.approx(0.599)
+
+
+def test_ramp_run_with_a_shared_reference():
+    t, vectors, levels = ramp_run(False, [0.5e-3, -2.5e-3], [0.0, 0.0])
+    results, references = slicer.ramp_decisions(t, vectors, 2, 8, 0.7)
+    assert slicer.split_level(*results[0]) > slicer.split_level(*results[1])
+    assert references[0] is references[1] or np.array_equal(references[0], references[1])
+
+
+def test_ramp_run_with_missing_vectors_or_edges_fails():
+    t, vectors, _ = ramp_run(True, [0.5e-3, -2.5e-3], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        slicer.ramp_decisions(t, vectors[:-1], 2, 8, 0.7, private=True)
+    with pytest.raises(ValueError):
+        slicer.ramp_decisions(t, vectors, 2, 8, 0.7, private=False)
+    with pytest.raises(SystemExit):
+        slicer.ramp_decisions(t, vectors, 2, 9, 0.7, private=True)
+    flat = [np.zeros_like(t)] + vectors[1:]
+    with pytest.raises(SystemExit, match="does not toggle"):
+        slicer.ramp_decisions(t, flat, 2, 8, 0.7, private=True)
+
+
+# private ladders
+
+def test_private_ladder_and_its_operating_point(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt reference_ladder ibias vref vdd vss\nr1 vdd vref 1k\n.ends reference_ladder\n")
+    corner = type("Corner", (), {"netlist": netlist, "res_spread": 1.0})()
+    assert slicer.ladder_instance(corner, suffix="_3").split() == [
+        "xladder_3", "ibias_ladder_3", "vref_3", "vdd_rx", "0", "reference_ladder"]
+    assert slicer.ladder_source(corner, "_3").split()[:3] == ["ibias_ladder_3", "vdd_rx", "ibias_ladder_3"]
+    levels = slicer.renamed_levels({"vref": 0.6, "ibias_ladder": 0.3, "xladder.bottom": 0.5}, "_3")
+    assert levels == {"vref_3": 0.6, "ibias_ladder_3": 0.3, "xladder_3.bottom": 0.5}
+
+
+# window and temperature
+
+def test_boxcar_of_a_measured_aperture():
+    assert slicer.boxcar_width(4e-12) == pytest.approx(5e-12)
+    for bad in (0.0, -1e-12, math.nan):
+        with pytest.raises(ValueError):
+            slicer.boxcar_width(bad)
+
+
+def test_temperature_from_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.pm\n.temp 125\n.param vdd=0.63\n")
+    assert slicer.temperature_of(header) == pytest.approx(398.15)
+    header.write_text("* tt\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert slicer.temperature_of(header) == pytest.approx(273.15)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SystemExit):
+        slicer.temperature_of(header)
+
+
+def test_characterisation_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt reference_ladder ibias vref vdd vss\n.ends reference_ladder\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    corner = type("Corner", (), {"netlist": netlist, "header": header})()
+    with pytest.raises(SystemExit, match="no subcircuit strongarm"):
+        slicer.characterise_slicer(corner, tmp_path / "run")
+
+
+# the slicer in the bathtub
+
+def characterised(sigma=4e-3, width=6e-12, centre=2e-12, noise=1.2e-3):
+    return {"offset_sigma_v": sigma, "aperture_width_s": width, "aperture_centre_s": centre, "noise_rms_v": noise}
+
+
+def test_bathtub_terms_come_from_the_characterised_slicer():
+    assumed = bench.assumptions(characterised())
+    assert assumed["offset_v"] == pytest.approx(3 * 4e-3 + 2.5e-3)
+    assert assumed["slicer_offset_sigma_v"] == pytest.approx(4e-3)
+    assert assumed["aperture_s"] == pytest.approx(7.5e-12)
+    assert assumed["aperture_centre_s"] == pytest.approx(2e-12)
+    assert assumed["noise_rms_v"] == pytest.approx(1.2e-3)
+    doubled = bench.assumptions(characterised(sigma=8e-3))
+    assert doubled["offset_v"] - assumed["offset_v"] == pytest.approx(12e-3)
+
+
+def test_bathtub_terms_refuse_a_slicer_without_a_window():
+    with pytest.raises(ValueError):
+        bench.assumptions(characterised(width=0.0))
+    with pytest.raises(KeyError):
+        bench.assumptions({"offset_sigma_v": 4e-3})
+
+
+def step_stream(edge_at):
+    """Alternating bits whose edges come edge_at into each UI, sampled every 0.5 ps."""
+    bits = np.array([0, 1] * 32)
+    t = np.arange(0.0, (bits.size + 1) * UI, 0.5e-12)
+    index = np.clip(np.floor((t - edge_at) / UI).astype(int), 0, bits.size - 1)
+    return t, np.where(bits[index] == 1, 0.05, -0.05), bits
+
+
+def test_aperture_centre_samples_later_by_its_own_amount():
+    # the level changes 20 ps into each UI; a window 10 ps later sees the change 10 ps sooner
+    t, v, bits = step_stream(20e-12)
+    points = 125
+    plain = bathtub.levels_by_phase(t, v, bits, 0.0, UI, skip=2, points=points)
+    later = bathtub.levels_by_phase(t, v, bits, 0.0, UI, skip=2, points=points, aperture_centre=10e-12)
+    shift = int(round(10e-12 / (UI / points)))
+    assert shift == 20
+    # phase k sampled 10 ps later is phase k + 20 of the plain sweep, within one bit
+    assert later[0][:points - shift] == pytest.approx(plain[0][shift:])
+    assert later[1][:points - shift] == pytest.approx(plain[1][shift:])
+    assert np.count_nonzero(later[0] > 0) == np.count_nonzero(plain[0] > 0) + shift
+    earlier = bathtub.levels_by_phase(t, v, bits, 0.0, UI, skip=2, points=points, aperture_centre=-10e-12)
+    assert earlier[0][shift:] == pytest.approx(plain[0][:points - shift])
+    assert np.count_nonzero(earlier[0] > 0) == np.count_nonzero(plain[0] > 0) - shift
+
+
+def test_aperture_centre_outside_a_ui_fails():
+    t, v, bits = step_stream(20e-12)
+    for bad in (UI, -2 * UI, math.nan):
+        with pytest.raises(ValueError):
+            bathtub.levels_by_phase(t, v, bits, 0.0, UI, skip=2, aperture_centre=bad)
+
+
+# aperture from a coarse sweep and a refinement
+
+def boxcar(times, start, width, before, after):
+    """A slicer that integrates over [start, start + width]: 1 where the step's new level wins."""
+    share_after = np.clip((start + width - np.asarray(times)) / width, 0, 1)
+    return (share_after * after + (1 - share_after) * before) > 0
+
+
+def test_refinement_fills_the_coarse_gap_about_the_flip():
+    coarse = np.arange(-10, 13, 2) * 1e-12
+    # a window from 0 to 10 ps: the early set flips at 1 ps (between 0 and 2 ps), the late one at 9 ps
+    early = boxcar(coarse, 0.0, 10e-12, -0.018, 0.002)
+    late = boxcar(coarse, 0.0, 10e-12, -0.002, 0.018)
+    assert slicer.refined_times(coarse, early, 0.5e-12) == pytest.approx(np.array([0.5, 1.0, 1.5]) * 1e-12)
+    assert slicer.refined_times(coarse, late, 0.5e-12) == pytest.approx(np.array([8.5, 9.0, 9.5]) * 1e-12)
+    assert slicer.refined_times(coarse[::-1], early[::-1], 0.5e-12) == pytest.approx(
+        np.array([0.5, 1.0, 1.5]) * 1e-12)
+    with pytest.raises(ValueError, match="multiple"):
+        slicer.refined_times(coarse, early, 0.3e-12)
+
+
+def test_window_of_a_refined_sweep_matches_a_fine_one():
+    coarse = np.arange(-10, 13, 2) * 1e-12
+    start, width = 0.3e-12, 10e-12
+    early_times = np.concatenate((coarse, slicer.refined_times(coarse, boxcar(coarse, start, width, -0.018, 0.002),
+                                                               0.5e-12)))
+    late_times = np.concatenate((coarse, slicer.refined_times(coarse, boxcar(coarse, start, width, -0.002, 0.018),
+                                                              0.5e-12)))
+    refined = slicer.window(early_times, boxcar(early_times, start, width, -0.018, 0.002),
+                            late_times, boxcar(late_times, start, width, -0.002, 0.018))
+    fine = np.arange(-20, 25) * 0.5e-12
+    full = slicer.aperture(fine, boxcar(fine, start, width, -0.018, 0.002), boxcar(fine, start, width, -0.002, 0.018))
+    assert refined == pytest.approx(full)
+    # flips at 10% and 90% of the window: 1.3 and 9.3 ps, each to the 0.5 ps step
+    assert refined[0] == pytest.approx(8e-12, abs=0.51e-12)
+    assert refined[1] == pytest.approx(5.3e-12, abs=0.51e-12)
+
+
+def test_window_with_the_sets_swapped_fails():
+    times = np.arange(-10, 13, 2) * 1e-12
+    early = boxcar(times, 0.0, 10e-12, -0.018, 0.002)
+    late = boxcar(times, 0.0, 10e-12, -0.002, 0.018)
+    with pytest.raises(ValueError, match="not after"):
+        slicer.window(times, late, times, early)
+    with pytest.raises(ValueError):
+        slicer.window(times, early, times[:-1], late)
+
+
+# the slicer section of the parameters
+
+class FakeLink:
+    tau = np.arange(-100, 1000) * 1e-12
+    rise = np.clip(tau / 20e-12, 0, 1) * 0.1
+    crosstalk_tau = tau
+    crosstalk = [rise * 0.01, rise * 0.02]
+
+    def peak_delay(self):
+        return 50e-12
+
+
+def test_parameters_carry_the_characterised_slicer():
+    link = FakeLink()
+    mode = {"responses": {"slicer": {"rise": link.rise, "low": -0.2}}, "tau": link.tau, "tx_low": 0.2,
+            "tx_high": 0.0, "delay": 20e-12}
+    characterisation = {"corner": "tt", "vdd": 0.7, "rx_vdd": 0.7, "res_spread": 1.0, "cap_spread": 1.0, "wire": 1.0,
+                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {}}
+    figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
+                   offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3, "NM3": 2e-3}, pair_gm_s=2.1e-3)
+    assumed = bench.assumptions(figures)
+    result = bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
+                              {"long": 0.05, "short": 0.03})["slicer"]
+    assert result["offset_sigma_v"] == pytest.approx(3.8e-3)
+    assert result["aperture_width_s"] == pytest.approx(5e-12)
+    assert result["aperture_centre_s"] == pytest.approx(1.4e-12)
+    assert result["aperture_s"] == pytest.approx(6.25e-12)
+    assert result["noise_rms_v"] == pytest.approx(1.1e-3)
+    assert result["device_offset_v"] == {"NM2": -2e-3, "NM3": 2e-3}
+    assert "Measured" in result["source"] and "Estimated" in result["source"]
