@@ -31,8 +31,11 @@ corners-lane:
 # each block's shortest bench once at the crossings that the ranges allow, outside CI; logs go to runs/crossed/
 # signoff sim refuses a parameter that a deck's own text never uses, and the serializer, receiver and driver decks
 # take cap_spread only through their cells, so those three run the passive crossings with res_spread alone.
+# The deskew bench carries the clock path, whose wire loads double at the layout step, so it runs at both.
 CROSSED_BENCHES ?= serializer driver receiver deskew
+CROSSED_JOBS ?= 4
 CAP_SILENT_DECKS := serializer receiver driver
+WIRE_BENCHES := deskew
 CROSSINGS := slow_cold:ss:temp=0 fast_hot_low:ff:vdd=0.665,temp=105 \
 	slow_low_passives:ss:res_spread=0.85,cap_spread=0.85 fast_high_passives:ff:res_spread=1.15,cap_spread=1.15
 
@@ -42,11 +45,15 @@ corners-crossed:
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
 	  for bench in $(CROSSED_BENCHES); do \
 	    case " $(CAP_SILENT_DECKS) " in *" $$bench "*) used=$$(echo $$settings | sed 's/,*cap_spread=[^,]*//');; *) used=$$settings;; esac; \
-	    at=$$(echo $$used | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at --out build/crossed/$${bench}_$$name \
-	      > runs/crossed/$${bench}_$$name.log 2>&1 || echo "$$bench at $$name failed" >> runs/crossed/failed.txt; \
+	    case " $(WIRE_BENCHES) " in *" $$bench "*) wires="1 2";; *) wires=none;; esac; \
+	    for wire in $$wires; do \
+	      if [ $$wire = none ]; then run=$${bench}_$$name; all=$$used; else run=$${bench}_$${name}_wire$$wire; all=$$used,wire=$$wire; fi; \
+	      echo "$$bench $$corner $$run $$(echo $$all | tr ',' ' ' | sed 's/[^ ]*/--at &/g')"; \
+	    done; \
 	  done; \
-	done
+	done | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'bench=$$0 corner=$$1 run=$$2; shift 2; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner "$$@" --out build/crossed/$$run > runs/crossed/$$run.log 2>&1 \
+	    || echo "$$run failed" >> runs/crossed/failed.txt'
 
 include channel/Makefile.inc
 include benches/cosim/Makefile.inc

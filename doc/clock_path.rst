@@ -20,21 +20,52 @@ clock_receiver
    * - ``vdd``, ``vss``
      - receiving rail
 
-The threshold is the pad's own average through 4 kΩ and 50 fF (0.2 ns), so the receiver follows the pad's level in either mode and needs no reference. The ripple on the average is in quadrature with the clock and moves both edges alike. The first stage is a limiting CML pair of 256 fins a side on 500 µA, which keeps the offset at 0.9 mV sigma. A cross-coupled pair of 16 fins on 80 µA gives the first stage hysteresis, so a silent pad leaves the output at a defined level. Two further CML stages of 32 fins on 400 µA bring the signal to about 0.25 V pk-pk at ss. The third stage is AC-coupled (30 fF into 4 kΩ, 0.12 ns) onto inverters whose trip point is set by a replica of the same ratio, and a weak leak from the CML levels holds the inverters at a logic level when the pad is silent. Cross-coupled keepers pull the two phases together, and inverters of 38 to 24 fins drive the feeds of two half-spines each. The p to n ratio of the output inverters centres the duty cycle at the deskew line's output at ss. The deskew line's input stage pulls the duty cycle of its input towards 50 % and then shifts it by about −2.5 % at ss with wire = 2, so the receiver's output runs slightly above 50 %.
+The threshold is the pad's own average through 4 kΩ and 50 fF (0.2 ns), so the receiver follows the pad's level in either mode and needs no reference. The ripple on the average is in quadrature with the clock and moves both edges alike. The first stage is a limiting CML pair of 256 fins a side on 500 µA, which keeps the offset at 0.9 mV sigma. Two further CML stages of 32 fins on 400 µA bring the signal to about 0.25 V pk-pk at ss. The third stage is AC-coupled (30 fF into 4 kΩ, 0.12 ns) onto inverters whose trip point is set by a replica of the same ratio, and a weak leak from the CML levels holds the inverters at a logic level when the pad is silent. Cross-coupled keepers pull the two phases together, and inverters of 36 to 24 fins drive the feeds of two half-spines each. The p to n ratio of the output inverters centres the duty cycle at the deskew line's output at ss. The deskew line's input stage pulls the duty cycle of its input towards 50 % and then shifts it by about −2.5 % at ss with wire = 2, so the receiver's output runs slightly above 50 %.
+
+The hysteresis comes from a feedback pair of 8 fins on 30 µA into the first stage's loads, steered by the two output phases averaged over 1 ns (20 kΩ into 50 fF). When the pad stops or moves slowly, the pair switches fully and the first stage needs a step of the ratio of that current to the input pair's transconductance to flip, so the window follows a current ratio over the corners. The running 8 GHz clock keeps the averaged phases near mid-rail, so it sees almost no hysteresis and its duty cycle is not moved by it. A cross-coupled pair on the first stage's own outputs could not latch with a window of about 10 mV, and feedback at clock speed, taken from the third stage or from the CMOS phases, widened the spread of the duty cycle over mismatch seeds at ss and failed the 53 % row. After the clock stops the window takes about 1 ns (1.3 ns at ss) to build, so a runt in that time meets only part of it.
+
+The ``clock_receiver`` bench (``benches/clock_receiver.sp``) drives the pad through 50 Ω and its own 150 fF with 15 ps edges, loads each phase with two spine feeds, and runs three transients: the pad stepped up from its mean and back in steps growing by 0.5 mV, the same downwards, and an 8 GHz sine of 47 mV peak (the clock at ss with wire = 2). It prints the step that first flips ``clk8`` each way, their sum as ``hysteresis_mv``, the duty cycle of ``clk8`` on the sine and the receiver's power. Every measured value starts at a failing number, and the deck exits with an error and prints no figure when a measurement fails. The own row ``clock_hysteresis`` holds the window at 7 mV or more.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - hysteresis (step at the pad that flips the output)
-   * - tt, wire = 1
-     - ±2.5 mV
-   * - ss, wire = 2
-     - ±4.5 mV
-   * - ff, wire = 2
-     - ±1.5 mV
+     - wire
+     - hysteresis up / down (mV)
+     - clk8 duty cycle on a 47 mV sine (%)
+     - power (mW)
+   * - tt
+     - 1
+     - 5.0 / 5.0
+     - 50.07
+     - 1.19
+   * - tt
+     - 2
+     - 5.0 / 5.0
+     - 50.16
+     - 1.19
+   * - ss
+     - 1
+     - 7.5 / 7.5
+     - 50.80
+     - 0.94
+   * - ss
+     - 2
+     - 7.5 / 7.5
+     - 50.74
+     - 0.95
+   * - ff
+     - 1
+     - 4.5 / 4.5
+     - 50.04
+     - 1.54
+   * - ff
+     - 2
+     - 4.5 / 4.5
+     - 49.63
+     - 1.55
 
-The hysteresis was found in a scratch deck that steps the pad, behind 50 Ω and 150 fF, by growing amounts from its mean and back. With the pad held still for 4 ns, ``clk8`` and the far tap stay at the rail at every corner. The window follows the first stage's transconductance and falls with temperature, so it is below the 10 mV aimed at at tt and ff.
+These are schematic figures from ``signoff sim signoff/slice.toml clock_receiver`` at each corner before the clean-clone CI run that ``runs/ci.txt`` records, which repeats them.
 
 clock_spine
 -----------
@@ -62,7 +93,7 @@ Mismatch bench
 
 Every device of clock_receiver, of the three repeaters of spine east and of the lane's deskew line input, gain stages, phase splitter and output inverters gets a threshold shift ``delvtrand`` of 10 mV over the square root of its fin count, drawn from a generator seeded by the seed number (seeds 1 to 32). The other spines, the other lanes' input stages and the deskew line's stages carry none.
 
-The 20 mm line needs several nanoseconds to settle from rest, and the receiver's threshold follows the pad's mean late enough to move the duty cycle by a percent while it does. A first run of the sending lane, the pads, clock_receiver and the four unloaded half-spines runs 8 ns and writes every node voltage and inductor current at its end. The second run starts the whole deck from that state, runs 1.5 ns without mismatch and then gives each seed a slot of 1.125 ns. Between slots the run pauses, ``alter`` sets every device's ``delvtrand`` for the next seed, and the run resumes, so no seed pays for the line's settling. The duty cycle of each slot is measured at ``clkout`` against half the receiving rail over the whole periods of its last 0.5 ns. A slot without mismatch comes first and another last, and both are printed to show any drift. The bench fails when either run reports an error, a pause is missing, the trace ends early or a slot has fewer than three whole periods.
+The 20 mm line needs several nanoseconds to settle from rest, and the receiver's threshold follows the pad's mean late enough to move the duty cycle by a percent while it does. A first run of the sending lane, the pads, clock_receiver and the four unloaded half-spines runs 8 ns and writes every node voltage and inductor current at its end. The second run starts the whole deck from that state, runs 1.5 ns without mismatch and then gives each seed a slot of 1.1875 ns. Between slots the run pauses, ``alter`` sets every device's ``delvtrand`` for the next seed, and the run resumes, so no seed pays for the line's settling. The duty cycle of each slot is measured at ``clkout`` against half the receiving rail over the whole periods of its last 0.5625 ns (4.5 clock periods). A window of exactly four periods held only two whole periods when both its ends fell on rising edges, which the faster deskew line brought about at ss with wire = 2. A slot without mismatch comes first and another last, and both are printed to show any drift. The bench fails when either run reports an error, a pause is missing, the trace ends early or a slot has fewer than three whole periods.
 
 Results
 -------
@@ -95,4 +126,3 @@ A slot's duty cycle at wire = 2 still moves by up to 0.7 % between a window that
 
 A half-spine takes about 0.71 mW at tt with wire = 1, above the 0.5 mW budgeted, because full swing at ss with wire = 2 needs the larger repeaters.
 
-The hysteresis is below the 10 mV aimed at at tt and ff (see above).

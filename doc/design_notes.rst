@@ -135,7 +135,13 @@ Last stage held by the phase splitter
    At ss with wire = 2 and above code 59 the last stage stopped crossing, so no edge reached ``clkout``. The splitter's keepers, seen through its pass gate, loaded the slow last stage. An unloaded 4-fin inverter pair now sits between the last stage and the splitter.
 
 Duty cycle at the top codes at ss
-   At ss each stage's rising output takes about 22 ps at the top codes against about 15 ps falling, and the edges of the fully loaded line come close to half a clock period. The duty cycle at ``clkout`` rises from 53 % at code 0 to 55.3 % with wire = 1 and 62.9 % with wire = 2 at the top codes (``runs/deskew_ss.txt``). This is open (own row ``deskew_clock_duty``). Stronger stage PMOS devices are the likely mend, at some cost in range, and have not been run.
+   At ss with every load switched in, a stage's rising output took about 22 ps against 15 ps falling, and its edges took nearly half a clock period. Each node no longer settled before the next edge, so the line magnified the small duty-cycle error at its input and the uneven edges added to it: the duty cycle at ``clkout`` reached 55.3 % with wire = 1 and 62.9 % with wire = 2 at the top codes, and 61.8 % at ss with wire = 2 with code 63 held. The stage drivers are now slvt at 5 to 3 fins, which evens out and speeds up the edges, and the switched loads are slvt so that they load the falling edge as well and give back the range that the stronger drivers cost. The enable buffers and their drivers are twice as wide, because a step of 4.1 ps (codes 32 to 33 at ss with wire = 1) came from a segment enable switching on slowly. The deskew bench then gave 47.7 to 51.9 % at every corner and wire load, with the range at 140 to 155 ps and steps of 3.1 ps or less (scratch runs of each corner before the clean-clone CI run that ``runs/ci.txt`` records).
+
+Mismatch window on the clock edges
+   With the faster line, the code-0 delay fell from 363 to 312 ps at ss with wire = 2, and for two seeds the rising edges of ``clkout`` fell 1 ps outside each end of the mismatch bench's window of exactly four periods. The window then held two whole periods and the bench stopped. Each slot now runs 1.1875 ns, so the window is 4.5 periods long and always holds three whole periods.
+
+Clock receiver hysteresis
+   The 16-fin cross pair on the first stage never latched, because its loop gain was well below one, and the window of ±1.5 to ±4.5 mV came from the CMOS keepers and the leak. A cross pair on the first stage's own outputs cannot latch with a window of about 10 mV, and feedback at clock speed widened the duty-cycle spread over mismatch seeds at ss by about 30 % (53.4 % and 46.8 to 53.6 % at wire = 2, against the 47 to 53 % rows). A feedback pair on 30 µA, steered by the output phases averaged over 1 ns, now gives a window of 9 to 15 mV with the clock stopped and leaves the running clock almost untouched. The output inverters' p devices went from 38 to 36 fins to centre the duty cycle at ss again.
 
 Slicer
 ------
@@ -172,3 +178,9 @@ Drift in the superposition
 
 Clock ripple in the steps
    With the clock lane in the step decks, its ripple is folded out of the step records and added back once, at its phase to the data.
+
+Deskew table slowed by its replay
+   The model's deskew table drove its five lines from a PWL replay of the spine's output with a point at every time step of the clock path run. ngspice cuts its step after every breakpoint, so the 3.75 ns table took 490 CPU seconds at tt against about 1260 for the 22 ns lane deck with 1.5 times the devices. The replay is now a Fourier series of the settled piece at the clock's first 24 harmonics, which has no breakpoints. The same table then took 97 CPU seconds and gave every code within 0.62 ps of the PWL replay, and 48 harmonics moved it by 0.01 ps (scratch runs on the clean-clone CI run's tt clock path, wire = 1).
+
+Eye centre at the first of tied phases
+   On an eye whose opening is flat over several phases, the eye measurement returned the first of the tied phases, so a synthetic eye with sharp edges came out with its centre 0.16 UI early. The measurement now returns the middle of the tied run. The lane's and the model's eyes are rounded and did not tie, so their figures did not move.

@@ -41,7 +41,7 @@ Architecture findings
      - Every receiving-die clock came from the forwarded clock, so a silent clock pad gave no edges and no time-out. A long-to-short change gives runt pulses with about 7 mV of overdrive.
      - serious
      - The receiving die's logic runs on its own word clock, the forwarded clock is detected by counting, ``clock_receiver`` has about 10 mV of hysteresis, and the forwarded domain is held in reset after a mode change.
-     - A silent pad holds ``clk8`` and the far spine tap at a rail at every corner in a step deck that is not committed (``doc/clock_path.rst``). The hysteresis is about ±2.5 mV at tt and ±1.5 mV at ff, under the 10 mV aimed at, and is open (``clock_receiver_hysteresis``). Clock detection and mode-change cases are open with the logic.
+     - Bench ``clock_receiver`` and own row ``clock_hysteresis`` (at least 7 mV at every corner and wire load): the window is 10 mV at tt, 15 mV at ss and 9 mV at ff with the clock stopped for 1 ns or more (CI run in ``runs/ci.txt``). Clock detection and mode-change cases are open with the logic.
    * - R6
      - A linear estimate of the long-mode eye at ss gives 51 mV clean, 41 mV with two aligned -30 dB aggressors and 34 mV with 40 fF of receive loading and 25 ps edges, against 40 mV. One coupled line cannot give -30 dB far-end crosstalk at both lengths.
      - serious
@@ -118,7 +118,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
    * - R12
      - After 20 mm the forwarded clock reaches the receiving pad at about 95 mV peak to peak at ss, while ``clock_receiver`` was sized for 200 mV. The unrepeated 1 mm spine (996 ohm and 485 fF at ss with wire = 2) has an RC/2 of about 240 ps against the 125 ps clock period, so the clock did not reach the deskew line at ss with wire = 2. The deskew bench fed an ideal 200 mV clock at the pad and passed where the lane failed.
      - serious
-     - ``clock_receiver`` is a limiting CML amplifier for the attenuated clock (a 256-fin pair on 500 µA with a latch for hysteresis, two more CML stages and an AC-coupled CML-to-CMOS stage), and each phase reaches the lanes through two repeated 0.5 mm ``clock_spine`` cells with three repeaters and nine taps 55.6 µm apart. The deskew bench takes its clock from the clock lane's own ``cml_mux`` and ``cml_driver`` through the 20 mm clock channel.
+     - ``clock_receiver`` is a limiting CML amplifier for the attenuated clock (a 256-fin pair on 500 µA with slow feedback for hysteresis, two more CML stages and an AC-coupled CML-to-CMOS stage), and each phase reaches the lanes through two repeated 0.5 mm ``clock_spine`` cells with three repeaters and nine taps 55.6 µm apart. The deskew bench takes its clock from the clock lane's own ``cml_mux`` and ``cml_driver`` through the 20 mm clock channel.
      - Lane rows ``prbs``, ``prbs_bits`` and ``eye_long`` at tt, ss and ff with wire = 1 and 2, and the deskew rows at the same corners (CI run in ``runs/ci.txt``).
    * - R13
      - The lane deck cost 4 to 6 CPU seconds a simulated bit, because the d_cosim instance made ngspice cut ``trtol`` to 1. With all six lane runs working, CI would pass its landing limit.
@@ -133,7 +133,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
    * - R15
      - The deskew range was 107 ps at tt and 117 ps at ss with wire = 1, under 2 UI. With one phase toggle in range, the passing codes fit two different codes a UI and the middle of a run can sit 0.2 UI from the eye's centre.
      - serious
-     - ``deskew_line`` has 26 loaded stages, enable drivers a quarter of the buffers they drive, and an unloaded inverter pair ahead of the phase splitter. The range is 145 to 163 ps (2.3 to 2.6 UI) with steps of 3.4 ps or less.
+     - ``deskew_line`` has 26 loaded stages with slvt drivers and loads, enable drivers half the buffers they drive, and an unloaded inverter pair ahead of the phase splitter. The range is over 2.2 UI at every corner with steps of about 3 ps or less (CI run in ``runs/ci.txt``).
      - Own row ``deskew_range_two_ui`` (at least 2.08 UI at ff) and rows ``deskew_range``, ``deskew_step``, ``deskew_monotonic`` and ``deskew_demux`` at every corner.
    * - R16
      - In short mode the pad's levels follow the sending rail and the reference the receiving rail, so the rail offset of ±10 mV puts the threshold 10 mV off the centre. With opposite resistor spreads the long-mode error reaches 15 to 21 mV.
@@ -159,7 +159,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - The 8-fin input pair of ``clock_receiver`` has 5.0 mV sigma of offset, which moves the high time of the 95 mV ss clock by 3.4% of the period at 1 sigma. Both edges sample data, so one slicer samples off its eye.
      - serious
      - The input pair of ``clock_receiver`` is 256 fins a side (0.9 mV sigma of offset), and the p to n ratio of the spine repeaters (1.25) carries the duty cycle along the spine unchanged.
-     - Bench ``clock_mismatch`` at ss with 32 fixed seeds and own rows ``clock_duty_min``, ``clock_duty_max`` and ``clock_duty_seeds``. The deskew line itself moves the duty cycle at its top codes at ss, which own row ``deskew_clock_duty`` shows and which is open.
+     - Bench ``clock_mismatch`` at ss with 32 fixed seeds and own rows ``clock_duty_min``, ``clock_duty_max`` and ``clock_duty_seeds``, and own row ``deskew_clock_duty`` on the deskew bench for the line's own duty cycle at every code, corner and wire load.
    * - R21
      - Training at 0.735 V and 0 °C and running at 0.665 V and 105 °C moves a 200 ps clock path by about 40 ps, and recentring near an end of the line has no headroom.
      - serious
@@ -169,4 +169,4 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - The eye measurement takes the best phase, so ``model_eye_error_pct`` cannot see a model whose sampling instant is 0.3 UI wrong, while the lane runs on the model's codes.
      - serious
      - The lane prints its sampling instant on transistors against its eye's centre at its codes, the model its prediction, and an own row holds the two within 0.1 UI.
-     - Open: the lane does not yet print its sampling instant against the model's prediction (``sampling_instant``).
+     - Own row ``sampling_instant`` on the lane bench at every corner and wire load. The model's clock timing (``model/clock_timing.py``) gives the code and the predicted instant, and the lane measures the even and odd slicers' instants on transistors against its eye (``doc/lane_bench.rst``, ``tests/test_sampling_instant.py``).

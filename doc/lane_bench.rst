@@ -24,9 +24,20 @@ After the deck, the outputs ``rxd0`` to ``rxd7`` of ``demux2to8`` are read at ev
 Deskew code
 -----------
 
-Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns, ten clock periods) is then replayed three times over into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. At ss with wire = 2 a line at code 63 has not reached a steady edge within one replayed piece, which is why the piece is repeated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
+Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock timing is characterised by the model (``model/clock_timing.py``), and the lane takes both its code and its predicted sampling instant from it. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns, ten clock periods) is then replayed three times over into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. At ss with wire = 2 a line at code 63 has not reached a steady edge within one replayed piece, which is why the piece is repeated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
 
 With the 18-stage line at tt, five codes on a 1.25 ns replay gave the delays of nine codes (0, 8 to 56 and 63, on a 2 ns replay) within 0.3 ps, against a step of 1.7 ps a code. With the 26-stage line at ss (2.6 ps a code), three codes (0, 32 and 63) would miss codes 16 and 48 by up to 1.4 ps, and a 1.0 ns replay would move code 63 by 1.2 ps, so five codes and 1.25 ns are kept.
+
+Sampling instant
+----------------
+
+Because the eye height is taken at the best phase, it cannot show a model whose sampling instant is wrong. The bench therefore compares, at its code, where each slicer samples on transistors with where the model says it samples, both measured from the eye's centre.
+
+On transistors, the sampling instant of the even slicer is the rising edge of ``clkout`` through half the receiving rail plus the slicer's aperture centre, and that of the odd slicer the same on ``clkoutb``. Its offset from the centre of the lane's own eye at the receiving pad is wrapped to ±0.5 UI and taken as the circular median over the clock edges from 4 ns on (``sampling_offset_even_ui``, ``sampling_offset_odd_ui``).
+
+The model predicts the same offsets without the lane deck. All its times count, modulo one UI, from the mid-rail crossings of the sending ``clk8`` source. The clock path run at code 0 gives the rising edges of ``clkout`` and ``clkoutb``, and the deskew table adds the line's extra delay at the lane's code, read on ``clkout`` and taken for ``clkoutb`` as well. The data side is the long-mode step run, which places the sending pad's edge after ``clk8``, and the long-mode link's eye on the model's own PRBS7 patterns with the aggressors on the victim's clock, found by the same eye search as on the lane. The aperture centre (1.4 ps, the slicer bench's figure at tt) is added on both sides, so it drops out of the comparison. The prediction assumes that the clock path's timing after 3.75 ns of settling holds over the lane's 22 ns.
+
+``sampling_instant_error_ui`` is the larger of the even and odd slicers' differences between the two, and the own row ``sampling_instant`` holds it within 0.1 UI at every corner and both wire loads.
 
 Figures
 -------
@@ -48,6 +59,8 @@ The lane deck runs 22 ns (352 bits). The logic is held in reset for the first na
      - Worst peak-to-peak of vdd minus vss of either die from 4 ns to the end.
    * - ``model_eye_height_mv``, ``model_eye_error_pct``
      - Long-mode eye of the model (``model.lane_model.predict_long_eye``, which characterises the corner's blocks in the run folder's ``model`` folder) on the bits that ``ser16to8`` sent and the aggressors' bits, with the aggressors' lead read from the sending pad, and its error against ``eye_height_mv`` in percent of it. The victim's bits that reach the slicer before 4 ns are left out of the model's eye.
+   * - ``sampling_instant_error_ui``
+     - Larger of the even and odd slicers' differences between the transistor sampling offset and the model's prediction (``sampling_offset_ui`` and ``model_sampling_offset_ui`` are the pair of the worse slicer), in UI.
    * - ``cpu_s_per_bit``
      - CPU time of the lane deck's ngspice run (``getrusage`` of the child), divided by the 352 bits that the deck simulates.
 

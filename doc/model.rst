@@ -39,10 +39,17 @@ A bit stream is built at the slicer input by adding one rising or falling step f
 
 The slicer input is the pad against the receiving rail, which the reference follows through its decoupling, so both dies' supply bounce enters the eye through the step runs. The one-lane share of the bumps and decap in those runs stands for all 17 lanes switching with the victim's data, as in the lane bench. The clock lane's ripple is added once, at the phase it had to the data's launch edges. mux8to2 is not in the step runs, so its clk2 ripple is not carried. The model prints the sending rail against the receiving rail by the same superposition (``rail_difference_long_mv``). The victim is PRBS7 from seed 0x7f, as prbs_gen sends it, over three periods. The eye is measured over the last two periods with ``model.measure.search_eye`` at 0.5 UI width, as the lane bench measures its transistor eye. A second eye sweeps each aggressor independently over eight phases of a UI and reports the smallest.
 
+Slicer
+------
+
+The slicer's figures come from ``strongarm`` on ``reference_ladder`` at the corner (``model/slicer.py``), built as in the slicer bench but with each slicer on a ladder of its own, because slicers sharing one ladder disturb each other's thresholds through kickback. The aperture is measured with nominal slicers and a step with 5 ps edges whose time is swept about the clock edge, first in 2 ps steps from −10 to +12 ps and then in 0.5 ps steps about each flip, which gives the 10 to 90 % width of the sampling window and its centre after the clock pin's mid-rail crossing to 0.5 ps.
+
+The offset sigma is not taken from seeds. Each of the cell's 23 transistors gets a copy of the cell in which that transistor alone has its threshold shifted by twice its sigma of 10 mV/√nfin. The nominal cell and the 23 copies see a ramp of their input against the reference, in 1.5 mV steps over ±6 mV and then in 0.25 mV steps over ±1.125 mV about each coarse threshold. A device's contribution is its copy's threshold less the nominal one, halved, and the offset sigma is the root sum of squares of the 23 contributions. Applied to the slicer bench's 32 seeds, the contributions give each seed's threshold within 0.3 mV rms after a common shift. The noise is an estimate, √(4kT/(gm·T)) with γ = 1, where gm is that of one input device at its operating point and T is the measured width divided by 0.8. The slicer runs take about 35 CPU seconds of a corner's characterisation. ``model.slicer.characterise_slicer`` returns these figures for the rest of the model, and the slicer bench uses the same measurement code.
+
 Timing margin
 -------------
 
-The timing margin is the eye width at a bit error rate of 1e-12 in the worse mode, with the aggressors on the victim's clock. At each of 128 phases the lowest one and the highest zero are taken after a 5 ps aperture average. A phase passes when its opening about the threshold clears the slicer offset and Q times the noise, with the threshold at the middle of the widest opening, where training trims the reference. The longest run of passing phases is then reduced by the sampling clock's deterministic jitter and by Q times its random jitter on each side. ngspice's transient is noiseless, so the noise and jitter are assumed and printed.
+The timing margin is the eye width at a bit error rate of 1e-12 in the worse mode, with the aggressors on the victim's clock. At each of 128 phases the lowest one and the highest zero are taken after an average over the slicer's window T, placed at its measured centre. A phase passes when its opening about the threshold clears the slicer offset and Q times the noise, with the threshold at the middle of the widest opening, where training trims the reference. The longest run of passing phases is then reduced by the sampling clock's deterministic jitter and by Q times its random jitter on each side. ngspice's transient is noiseless, so the noise is estimated from the slicer's operating point, the jitter is assumed, and every term is printed. The rate is an estimate from these terms, not a count of errors.
 
 .. list-table::
    :header-rows: 1
@@ -54,20 +61,25 @@ The timing margin is the eye width at a bit error rate of 1e-12 in the worse mod
      - 7.03
      -
    * - noise at the slicer input
-     - 1.0 mV rms
-     - assumed
+     - 1.12 mV rms at tt, 1.40 at ss, 0.96 at ff
+     - estimated from the characterised slicer
    * - slicer offset
-     - 8.7 mV + 2.5 mV
-     - 3σ of a 24-fin pair at 10 mV/√fins, and half a 5 mV trim tap
+     - 3σ + 2.5 mV, σ of 3.80 mV at tt, 3.96 at ss, 4.22 at ff
+     - root sum of squares of the measured device contributions, and half a 5 mV trim tap
+   * - aperture average
+     - 6.25 ps at tt, 7.5 at ss, 5.63 at ff, 1.40, 2.46 and 0.55 ps after the clock edge
+     - measured width divided by 0.8, at the measured centre
    * - random jitter of the sampling clock
      - 0.5 ps rms
      - assumed, the part that the forwarded clock does not track
    * - duty-cycle error
      - 3.75 ps
-     - 3% of the 125 ps clock period
+     - assumed, 3% of the 125 ps clock period
    * - deskew quantisation
      - 4 ps
-     - largest step allowed
+     - assumed, the largest step allowed
+
+With the characterised slicer the timing margin is 0.357 UI at tt, 0.287 UI at ss and 0.342 UI at ff (model runs at each corner with wire = 1, before the CI run that ``runs/ci.txt`` records), against the 0.3 UI stretch row. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
 
 Energy
 ------
@@ -77,7 +89,7 @@ Energy
 Parameters
 ----------
 
-Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the assumed slicer, clock and deskew figures and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
+Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the characterised slicer with what was measured and what was estimated, the assumed clock and deskew figures and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
 
 Lane hook
 ---------
