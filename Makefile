@@ -31,11 +31,12 @@ corners-lane:
 # each block's shortest bench once at the crossings that the ranges allow, outside CI; logs go to runs/crossed/
 # signoff sim refuses a parameter that a deck's own text never uses, and the serializer, receiver and driver decks
 # take cap_spread only through their cells, so those three run the passive crossings with res_spread alone.
-# The deskew bench carries the clock path, whose wire loads double at the layout step, so it runs at both.
-CROSSED_BENCHES ?= serializer driver receiver deskew
+# The clock_receiver and deskew benches carry the clock path, whose wire loads double at the layout step, so they
+# run at both.
+CROSSED_BENCHES ?= serializer driver receiver clock_receiver deskew
 CROSSED_JOBS ?= 4
 CAP_SILENT_DECKS := serializer receiver driver
-WIRE_BENCHES := deskew
+WIRE_BENCHES := clock_receiver deskew
 CROSSINGS := slow_cold:ss:temp=0 fast_hot_low:ff:vdd=0.665,temp=105 \
 	slow_low_passives:ss:res_spread=0.85,cap_spread=0.85 fast_high_passives:ff:res_spread=1.15,cap_spread=1.15
 

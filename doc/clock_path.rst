@@ -98,7 +98,7 @@ The 20 mm line needs several nanoseconds to settle from rest, and the receiver's
 Results
 -------
 
-Schematic, ``signoff sim signoff/slice.toml clock_mismatch --corner ss`` with the 26-stage deskew line and 38-fin p devices in the receiver's output inverters (``runs/clock_mismatch_ss.txt``):
+Schematic, from the clean-clone CI run that ``runs/ci.txt`` records, with the deskew line's slvt stages and 36-fin p devices in the receiver's output inverters (``runs/clock_mismatch_ss.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +107,17 @@ Schematic, ``signoff sim signoff/slice.toml clock_mismatch --corner ss`` with th
      - duty_cycle_min_pct
      - duty_cycle_max_pct
    * - 1
-     - 49.70
-     - 52.04
+     - 48.88
+     - 51.45
    * - 2
-     - 49.42
-     - 52.83
+     - 48.73
+     - 52.03
 
-With 40-fin p devices the same run gave 53.33 % at wire = 2, over the 53 % row, after the deskew line gained its last stages (``runs/attempts/clock_duty_max_1.txt``). The margin at wire = 2 is 0.17 %, which is less than the settling uncertainty described below.
+With 40-fin p devices an earlier run gave 53.33 % at wire = 2, over the 53 % row (``runs/attempts/clock_duty_max_1.txt``), and with the receiver's slow hysteresis feedback, 38-fin p devices and the earlier deskew line 53.17 %, which is why the p devices are now 36 fins. The margin at wire = 2 is 0.97 % to the 53 % row and 1.73 % to the 47 % row.
 
-Each run took about 11.8 CPU minutes on a machine loaded by other runs, above the 8 CPU minutes that the bench aims at.
+Each run took about 13 minutes in CI, where it shares the machine with seven other runs, above the 8 CPU minutes that the bench aims at.
 
-The lane's clock-path deck (``clock_path_deck`` of ``benches/lane.py``, code 0, gear) runs to its end at tt, ss and ff with wire = 1 and 2. The taps that it records (tap1 and tap9 of spine east, tap9 of spine west_b) swing within 20 mV of both rails at every corner. At tt with wire = 1 the receiving clock rail (clock_receiver and the four half-spines) draws 5.2 mW, of which about 2.8 mW is the spines.
+The lane's clock-path deck (``clock_path_deck`` of ``model/clock_timing.py``, code 0, gear) ran to its end at tt, ss and ff with wire = 1 and 2 in CI. When the spine was sized, a run of that deck that recorded tap1 and tap9 of spine east and tap9 of spine west_b showed every tap swinging within 20 mV of both rails at every corner. At tt with wire = 1 the receiving clock rail (clock_receiver and the four half-spines) draws 5.2 mW, of which about 2.8 mW is the spines.
 
 Known limits
 ------------

@@ -48,16 +48,17 @@ The bench exits with an error, and prints no figure, when ngspice fails or stops
 Results
 -------
 
-Schematic netlists, from ``signoff sim signoff/slice.toml deskew`` at each corner (runs/deskew_tt.txt, runs/deskew_ss.txt, runs/deskew_ff.txt). The typical corner with wire = 2 was not run with this line.
+Schematic netlists, from the clean-clone CI run that ``runs/ci.txt`` records (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt).
 
 ====== ==== ======== ======== =========== =========== ============ ========= ===== ============
 corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty %    CPU s line mW at 63
 ====== ==== ======== ======== =========== =========== ============ ========= ===== ============
-tt     1    151.87   2.430    2.977       1.917       0 of 211     48.94     430   0.429
-ss     1    163.45   2.615    3.225       1.760       0 of 215     55.29     437   0.323
-ss     2    156.29   2.501    3.378       0.855       0 of 213     62.91     579   0.338
-ff     1    145.44   2.327    3.033       1.706       0 of 217     48.18     667   0.581
-ff     2    146.13   2.338    2.742       1.848       0 of 211     51.49     419   0.601
+tt     1    140.75   2.252    2.978       1.778       0 of 214     47.83     713   0.469
+tt     2    142.17   2.275    2.896       1.784       0 of 214     48.75     714   0.486
+ss     1    155.42   2.487    3.113       2.106       0 of 210     47.83     652   0.358
+ss     2    154.18   2.467    3.092       2.004       0 of 212     48.94     617   0.381
+ff     1    140.73   2.252    2.788       1.634       0 of 207     47.68     736   0.639
+ff     2    140.13   2.242    2.743       1.865       0 of 214     51.16     753   0.662
 ====== ==== ======== ======== =========== =========== ============ ========= ===== ============
 
-At ss with wire = 2 the steps fall from about 2.5 ps to 0.86 ps over the top codes and the duty cycle at clkout rises from 53% at code 0 to 62.9% at the top codes, because each stage's rising output takes about 22 ps there against 15 ps falling, and the edges of the fully loaded line come close to half a clock period. The run costs 420 to 670 CPU seconds, over the 8 minutes that a CI bench is budgeted, because the whole clock lane, the line, both slicers and demux2to8 run for 17.6 ns at 25 to 38 CPU seconds a nanosecond.
+The line's stages are slvt, which keeps each stage's rising and falling edges alike and short at ss, so the duty cycle at clkout stays within 47.7 to 51.2 % over every code. Before that change the duty cycle rose to 62.9 % at the top codes at ss with wire = 2 (doc/design_notes.rst). The worst code is now on the low side, 0.7 % from the 47 % floor at ff with wire = 1. Each code is read over 3.5 UI after a change, so the figures are those of a code change: with code 63 held at ss with wire = 2, the earlier line reached 61.8 % against the 59.6 % that the sweep read. The run costs 617 to 753 CPU seconds in CI, over the 8 minutes that a CI bench is budgeted, because the whole clock lane, the line, both slicers and demux2to8 run for 17.6 ns.

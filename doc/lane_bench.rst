@@ -84,74 +84,81 @@ The figures below are from the clean-clone CI run recorded in ``runs/ci.txt`` (`
      - energy (pJ)
      - ripple (mV)
      - model error (%)
+     - sampling instant error (UI)
      - CPU s a bit
      - bench CPU min
    * - tt
      - 1
-     - 34
-     - 0 in 288
-     - 57.44
-     - 0.598
-     - 17.28
-     - 5.47
-     - 3.65
-     - 32.3
-   * - tt
-     - 2
-     - 15
-     - 0 in 288
-     - 57.10
+     - 50
+     - 0 in 280
+     - 57.25
      - 0.603
      - 17.28
-     - 4.90
-     - 3.70
-     - 32.3
+     - 5.15
+     - 0.0007
+     - 4.10
+     - 31.6
+   * - tt
+     - 2
+     - 58
+     - 0 in 280
+     - 57.50
+     - 0.612
+     - 17.18
+     - 5.56
+     - 0.0013
+     - 4.06
+     - 31.2
    * - ss
      - 1
-     - 32
+     - 54
      - 0 in 280
-     - 47.85
-     - 0.476
+     - 47.90
+     - 0.480
      - 15.71
-     - 8.78
-     - 3.37
-     - 29.6
+     - 8.65
+     - 0.0251
+     - 3.68
+     - 28.5
    * - ss
      - 2
-     - 4
+     - 26
      - 0 in 280
-     - 47.79
-     - 0.481
-     - 15.72
-     - 8.92
-     - 3.34
-     - 29.3
+     - 47.87
+     - 0.484
+     - 15.74
+     - 8.73
+     - 0.0128
+     - 3.75
+     - 28.6
    * - ff
      - 1
-     - 13
+     - 50
      - 0 in 280
-     - 59.19
-     - 0.751
-     - 17.49
-     - 11.65
-     - 3.83
-     - 33.3
+     - 59.31
+     - 0.763
+     - 17.40
+     - 11.82
+     - 0.0254
+     - 4.17
+     - 32.1
    * - ff
      - 2
-     - 27
+     - 9
      - 0 in 280
-     - 59.02
-     - 0.763
-     - 16.53
-     - 11.39
-     - 3.79
-     - 33.2
+     - 58.44
+     - 0.759
+     - 16.36
+     - 10.52
+     - 0.0167
+     - 4.12
+     - 31.8
 
 An earlier ff run with the first reworked clock receiver stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``benches/slice_netlist.py`` makes. With the receiver's spine feeds modelled (design notes) the clock-path deck passes with gear at every corner.
 
 Cost
 ----
 
-At tt with wire = 1 the clock-path run took 2.8 minutes, the deskew table 3.3 minutes and the lane deck 20.0 minutes of CPU time (3.39 CPU seconds a simulated bit), and the whole bench 26 CPU minutes. The model adds about one CPU minute, and the whole bench took 29 to 33 CPU minutes at every corner in CI, so the six lane runs take about 190 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
+At tt with wire = 1, before the deskew line's and the receiver's changes and on a quieter machine, the clock-path run took about 2.5 minutes, the deskew table 1.6 minutes with its Fourier replay (8.2 minutes with the former PWL replay) and the lane deck 16.7 minutes of CPU time (2.86 CPU seconds a simulated bit), and the whole bench 21.8 CPU minutes. In the CI run that ``runs/ci.txt`` records the whole bench took 28.5 to 32.1 CPU minutes at the six corners and wire loads, and the lane deck 3.7 to 4.2 CPU seconds a bit, so the six lane runs take about 184 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
 
 signoff gives the bench 60 minutes, and each ngspice run 35.

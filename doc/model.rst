@@ -6,7 +6,7 @@ The model in ``model/`` computes the lane's eyes, energy and timing margin at on
 Characterisation
 ----------------
 
-Every deck runs ngspice with one thread and is checked for its end marker, and a run that fails stops the bench with a non-zero exit. In the runs kept in runs/model_tt.txt, runs/model_ss.txt and runs/model_ff.txt (``signoff sim signoff/slice.toml model``) the decks of one corner took 207 CPU seconds at tt, 164 at ss and 169 at ff. The transistor decks start from ``uic`` with the rails, pads, reference and channel nodes at their working levels, and with the driver's bias nodes at the operating point that the bias run gives, because the driver's 200 fF bias capacitor takes about a nanosecond to charge from zero.
+Every deck runs ngspice with one thread and is checked for its end marker, and a run that fails stops the bench with a non-zero exit. In the clean-clone CI run that ``runs/ci.txt`` records (printed figures in runs/model_tt.txt, runs/model_ss.txt and runs/model_ff.txt) the decks of one corner took 290 to 306 CPU seconds, 57 of them the slicer's runs, against the 240 budgeted, with seven other runs on the machine. On a quieter machine and before the clock path's changes, tt took 178 CPU seconds. The transistor decks start from ``uic`` with the rails, pads, reference and channel nodes at their working levels, and with the driver's bias nodes at the operating point that the bias run gives, because the driver's 200 fF bias capacitor takes about a nanosecond to charge from zero.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The timing margin is the eye width at a bit error rate of 1e-12 in the worse mod
      - 4 ps
      - assumed, the largest step allowed
 
-With the characterised slicer the timing margin is 0.357 UI at tt, 0.287 UI at ss and 0.342 UI at ff (model runs at each corner with wire = 1, before the CI run that ``runs/ci.txt`` records), against the 0.3 UI stretch row. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
+With the characterised slicer the timing margin is 0.357 UI at tt, 0.287 UI at ss and 0.342 UI at ff with either wire load (CI run in ``runs/ci.txt``), against the 0.3 UI stretch row. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
 
 Energy
 ------

@@ -21,22 +21,24 @@ Every figure below is from schematic netlists of the blocks (nothing is drawn or
 | figure | from | tt w=1 | tt w=2 | ss w=1 | ss w=2 | ff w=1 | ff w=2 | limit |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (lane) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared (lane) | schematic | 288 | 288 | 280 | 280 | 280 | 280 | at least 254 |
-| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.4 mV | 57.1 mV | 47.9 mV | 47.8 mV | 59.2 mV | 59.0 mV | at least 40 mV |
-| energy per data bit, long mode (lane) | schematic | 0.598 pJ | 0.603 pJ | 0.476 pJ | 0.481 pJ | 0.751 pJ | 0.763 pJ | at most 2.0 pJ at tt |
-| model eye against the lane's | model | 5.5 % | 4.9 % | 8.8 % | 8.9 % | 11.7 % | 11.4 % | at most 20 % |
-| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.3 mV | 15.7 mV | 15.7 mV | 17.5 mV | 16.5 mV | reported |
-| lane deck CPU seconds a simulated bit | | 3.65 | 3.70 | 3.37 | 3.34 | 3.83 | 3.79 | budget 1.5 |
-| deskew range (deskew) | schematic | 151.9 ps | 151.2 ps | 164.2 ps | 159.0 ps | 145.4 ps | 146.0 ps | at least 62.5 ps, 2.08 UI at ff |
-| largest deskew step (deskew) | schematic | 2.98 ps | 2.81 ps | 3.47 ps | 3.31 ps | 3.06 ps | 2.75 ps | at most 4 ps |
-| smallest deskew step (deskew) | schematic | 1.90 ps | 1.87 ps | 1.46 ps | 1.49 ps | 1.70 ps | 1.78 ps | at least 0 |
+| bits compared (lane) | schematic | 280 | 280 | 280 | 280 | 280 | 280 | at least 254 |
+| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.3 mV | 57.5 mV | 47.9 mV | 47.9 mV | 59.3 mV | 58.4 mV | at least 40 mV |
+| energy per data bit, long mode (lane) | schematic | 0.603 pJ | 0.612 pJ | 0.480 pJ | 0.484 pJ | 0.763 pJ | 0.760 pJ | at most 2.0 pJ at tt |
+| model eye against the lane's | model | 5.2 % | 5.6 % | 8.7 % | 8.7 % | 11.8 % | 10.5 % | at most 20 % |
+| sampling instant, lane against the model's prediction | schematic and model | 0.001 UI | 0.001 UI | 0.025 UI | 0.013 UI | 0.025 UI | 0.017 UI | at most 0.1 UI (own row) |
+| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.2 mV | 15.7 mV | 15.7 mV | 17.4 mV | 16.4 mV | reported |
+| lane deck CPU seconds a simulated bit | | 4.10 | 4.06 | 3.68 | 3.75 | 4.17 | 4.12 | budget 1.5 |
+| deskew range (deskew) | schematic | 140.8 ps | 142.2 ps | 155.4 ps | 154.2 ps | 140.7 ps | 140.1 ps | at least 62.5 ps, 2.08 UI at ff |
+| largest deskew step (deskew) | schematic | 2.98 ps | 2.90 ps | 3.11 ps | 3.09 ps | 2.79 ps | 2.74 ps | at most 4 ps |
+| smallest deskew step (deskew) | schematic | 1.78 ps | 1.78 ps | 2.11 ps | 2.00 ps | 1.63 ps | 1.87 ps | at least 0 |
 | demux2to8 errors over 64 codes (deskew) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| duty cycle at the deskew line's output, worst code (deskew) | schematic | 48.6 % | 51.0 % | **54.2 %** | **59.6 %** | 47.9 % | 51.1 % | 47 to 53 % (own row) |
-| duty cycle, worst of 32 mismatch seeds (clock_mismatch) | schematic | | | 49.7 to 52.0 % | 49.4 to 52.8 % | | | 47 to 53 % (own row) |
+| duty cycle at the deskew line's output, worst code (deskew) | schematic | 47.8 % | 48.8 % | 47.8 % | 48.9 % | 47.7 % | 51.2 % | 47 to 53 % (own row) |
+| duty cycle, worst of 32 mismatch seeds (clock_mismatch) | schematic | | | 48.9 to 51.4 % | 48.7 to 52.0 % | | | 47 to 53 % (own row) |
+| clock receiver window with the clock stopped (clock_receiver) | schematic | 10 mV | 10 mV | 15 mV | 15 mV | 9 mV | 9 mV | at least 7 mV (own row) |
 | long-mode eye (model) | model | 56.2 mV | 56.2 mV | 52.4 mV | 52.4 mV | 53.7 mV | 53.7 mV | at least 40 mV |
 | short-mode eye (model) | model | 92.9 mV | 92.9 mV | **65.3 mV** | **65.3 mV** | 115.7 mV | 115.7 mV | at least 80 mV |
-| energy per data bit, short mode (model, from block runs) | model | 0.372 pJ | 0.380 pJ | 0.301 pJ | 0.308 pJ | 0.467 pJ | 0.475 pJ | at most 1.6 pJ at tt |
-| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.404 UI | 0.404 UI | 0.388 UI | 0.388 UI | 0.412 UI | 0.412 UI | stretch, 0.3 UI |
+| energy per data bit, short mode (model, from block runs) | model | 0.373 pJ | 0.381 pJ | 0.302 pJ | 0.310 pJ | 0.469 pJ | 0.477 pJ | at most 1.6 pJ at tt |
+| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.357 UI | 0.357 UI | **0.287 UI** | **0.287 UI** | 0.342 UI | 0.342 UI | stretch, 0.3 UI |
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -45,9 +47,9 @@ Every figure below is from schematic netlists of the blocks (nothing is drawn or
 | supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.28 % | 0.60 / 0.31 % | 0.88 / 0.25 % | at most 15 % |
 | slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 11.0 / 4.8 mV | 11.1 / 4.9 mV | 12.1 / 5.1 mV | reported |
 
-Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts on the driver; a receive CTLE is the next change to the architecture) and the deskew line's duty cycle at its top codes at ss. The model's timing margin assumes 1.0 mV rms of noise, 0.5 ps rms of random jitter, 11.2 mV of slicer offset, a 5 ps aperture, 3.75 ps of duty-cycle error and a 4 ps deskew step, and is an estimate. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture) and the model's timing margin at ss, a stretch row that gates nothing. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), and assumes 0.5 ps rms of random jitter, 3.75 ps of duty-cycle error and a 4 ps deskew step. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
-The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from a tt run with wire = 1. The channel plot is written by `make channel-check`.
+The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from the CI run's tt run with wire = 1. The channel plot is written by `make channel-check`.
 
 ![eye at the slicer input, tt](doc/img/eye_tt.png)
 
@@ -86,15 +88,16 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 
 | bench | one run |
 |---|---|
-| lane | 29 to 33 CPU minutes, of which the 22 ns lane deck takes about 20 at 3.3 to 3.8 CPU seconds a simulated bit (budget 1.5), the clock path and deskew table about 6 and the model's characterisation about 1 |
-| deskew | 8 to 10 CPU minutes (500 to 610 CPU seconds) |
-| clock_mismatch | about 12 CPU minutes a wire load, at ss only |
-| model | about 2.6 CPU minutes of characterisation (150 to 161 CPU seconds) |
-| channel | about 4.5 CPU minutes |
-| slicer | about 4 CPU minutes |
-| driver | about 3 CPU minutes |
+| lane | 28.5 to 32.1 CPU minutes, of which the 22 ns lane deck takes 21.6 to 24.5 at 3.7 to 4.2 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table and long-mode characterisation the rest |
+| deskew | 10 to 12.5 CPU minutes (617 to 753 CPU seconds) |
+| clock_mismatch | about 13 minutes a wire load, at ss only (wall time of the single-threaded run) |
+| model | 290 to 306 CPU seconds of characterisation, 57 of them the slicer's runs (budget 240) |
+| channel | about 7.5 minutes (wall time) |
+| slicer | about 4 minutes (wall time) |
+| driver | about 6.5 minutes (wall time) |
+| clock_receiver | 16 CPU seconds |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
 
-The benches add up to about 300 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 48 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`.
+The benches add up to about 350 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 55 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
