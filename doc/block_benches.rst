@@ -71,7 +71,7 @@ Every slicer has its own input (a ramp source behind 50 Ω with 150 fF of pad) a
 #. Nominal slicers, with input and reference each behind its own 50 Ω and no pad so that the window is the slicer's own, see a step with 5 ps edges at a time swept over ±15 ps about the clock edge in 0.5 ps steps. One set steps from 18 mV below to 2 mV above the reference and the other from 2 mV below to 18 mV above. The first wins only when it arrives within the first 10% of the slicer's sampling window and the second unless it arrives after 90% of it, so the difference of the two flip times is the 10 to 90% width of the window.
 #. An operating point of the input pair and clocked tail, with the drains at the rail and the gates at the reference, gives the input devices' gm.
 
-A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench.
+A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench. The decks and the reading of flips are in ``model/slicer.py``, which the model's own slicer characterisation uses as well (doc/model.rst). In this bench all 33 slicers share one ladder, and their kickback moves every threshold by about −1.6 to −1.9 mV and gives most of the 0.16 to 0.45 mV of hysteresis that it prints. The offset sigma is barely affected. The model gives each slicer a ladder of its own.
 
 .. list-table::
    :header-rows: 1
