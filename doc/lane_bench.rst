@@ -58,7 +58,7 @@ The lane deck runs 22 ns (352 bits). The logic is held in reset for the first na
    * - ``rail_ripple_mv``
      - Worst peak-to-peak of vdd minus vss of either die from 4 ns to the end.
    * - ``model_eye_height_mv``, ``model_eye_error_pct``
-     - Long-mode eye of the model (``model.lane_model.predict_long_eye``, which characterises the corner's blocks in the run folder's ``model`` folder) on the bits that ``ser16to8`` sent and the aggressors' bits, with the aggressors' lead read from the sending pad, and its error against ``eye_height_mv`` in percent of it. The victim's bits that reach the slicer before 4 ns are left out of the model's eye.
+     - Long-mode eye of the model (``model.lane_model.long_eye_height`` on the link of ``long_model``, which characterises the corner's blocks in the run folder's ``model`` folder once for the eye and the sampling instant) on the bits that ``ser16to8`` sent and the aggressors' bits, with the aggressors' lead read from the sending pad, and its error against ``eye_height_mv`` in percent of it. The victim's bits that reach the slicer before 4 ns are left out of the model's eye.
    * - ``sampling_instant_error_ui``
      - Larger of the even and odd slicers' differences between the transistor sampling offset and the model's prediction (``sampling_offset_ui`` and ``model_sampling_offset_ui`` are the pair of the worse slicer), in UI.
    * - ``cpu_s_per_bit``

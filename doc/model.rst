@@ -94,4 +94,4 @@ Each run writes ``model_params.json`` into its folder: driver levels, edge and d
 Lane hook
 ---------
 
-``model.lane_model.predict_long_eye(corner, folder, victim_bits, aggressor_bits)`` runs the long-mode decks of the corner in ``folder`` and returns the model's long-mode eye height in mV for the given streams. It measures the receiving pad against ground, as the lane bench does, and launches aggressor bit k on the same edge as victim bit k.
+``model.lane_model.long_model(corner, folder)`` runs the long-mode decks of the corner in ``folder``, and ``model.lane_model.long_eye_height(link, victim_bits, aggressor_bits)`` returns the model's long-mode eye height in mV for the given streams on that link. It measures the receiving pad against ground, as the lane bench does, and launches aggressor bit k on the same edge as victim bit k.

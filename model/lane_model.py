@@ -35,19 +35,6 @@ def rail_difference(characterisation, mode, victim):
     return t, v
 
 
-def predict_long_eye(corner, folder, victim_bits, aggressor_bits, skip=16, aggressor_lead=0):
-    """Model eye height in mV, long mode, 0.5 UI wide on the receiving pad against ground.
-
-    The long-mode decks of the corner run in folder. aggressor_bits holds the two aggressors'
-    streams, and aggressor bit k + aggressor_lead leaves its pad on the same clock edge as
-    victim bit k. The bits before the first are taken as the first held, and the first `skip`
-    bits are left out of the eye.
-    """
-    victim_and_streams(victim_bits, aggressor_bits, aggressor_lead)
-    _, link = long_model(corner, folder)
-    return long_eye_height(link, victim_bits, aggressor_bits, skip, aggressor_lead)
-
-
 def long_model(corner, folder):
     """Long-mode characterisation of the corner, run in folder, and its link on the pad against ground."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +58,12 @@ def victim_and_streams(victim_bits, aggressor_bits, aggressor_lead):
 
 
 def long_eye_height(link, victim_bits, aggressor_bits, skip=16, aggressor_lead=0):
-    """predict_long_eye on a link already characterised."""
+    """Model eye height in mV, long mode, 0.5 UI wide, on a link from long_model.
+
+    aggressor_bits holds the two aggressors' streams, and aggressor bit k + aggressor_lead leaves
+    its pad on the same clock edge as victim bit k. The bits before the first are taken as the
+    first held, and the first `skip` bits are left out of the eye.
+    """
     victim, streams = victim_and_streams(victim_bits, aggressor_bits, aggressor_lead)
     return link.eye(victim, streams, (0.0, 0.0), skip=skip).height_mv
 

@@ -19,7 +19,7 @@ M5 first_n pad input_tail vss nmos_lvt L=20n nfin=256 $ 256 fins, 0.9 mV offset 
 M6 first_p average input_tail vss nmos_lvt L=20n nfin=256
 R2 vdd first_n {0.8k*res_spread} $ 0.4 V, a gain of five at ss
 R3 vdd first_p {0.8k*res_spread}
-M7 first_n slow_p feedback_tail vss nmos_lvt L=20n nfin=8 $ 8 fins, switched fully by the averaged phases, flips at 4.5 to 7.5 mV either way
+M7 first_n slow_p feedback_tail vss nmos_lvt L=20n nfin=8 $ 8 fins, switched fully by the averaged phases, flips at 4.5 to 7.5 mV either way at the locked corners
 M8 first_p slow_n feedback_tail vss nmos_lvt L=20n nfin=8
 R12 sharp_p slow_p {20k*res_spread} $ 1 ns with C4, long against the 125 ps clock period
 R13 sharp_n slow_n {20k*res_spread}

@@ -43,15 +43,15 @@ def test_link_of_the_pad_signal_and_crosstalk():
         lane_model.link_of(characterisation(), "long", signal="ground")
 
 
-def test_predict_long_eye_refuses_a_missing_aggressor_before_any_run(tmp_path):
+def test_long_eye_height_refuses_a_missing_aggressor_before_the_link_is_used():
     with pytest.raises(ValueError):
-        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40])
+        lane_model.long_eye_height(None, [0, 1] * 40, [[0, 1] * 40])
     with pytest.raises(ValueError):
-        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 10])
+        lane_model.long_eye_height(None, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 10])
     with pytest.raises(ValueError):
-        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 40], aggressor_lead=1)
+        lane_model.long_eye_height(None, [0, 1] * 40, [[0, 1] * 40, [0, 1] * 40], aggressor_lead=1)
     with pytest.raises(ValueError):
-        lane_model.predict_long_eye(None, tmp_path, [0, 1] * 40, [[0, 1] * 41, [0, 1] * 41], aggressor_lead=-1)
+        lane_model.long_eye_height(None, [0, 1] * 40, [[0, 1] * 41, [0, 1] * 41], aggressor_lead=-1)
 
 
 def test_patterns_are_the_lanes_prbs7():
