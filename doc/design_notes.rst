@@ -147,7 +147,7 @@ Clock duty cycle at the crossed corners
    Outside the locked corners the deskew line's duty cycle at its worst code fell to 44.2 % at ff with resistors and capacitors +15 % and to 46.5 % at ss and 0 °C, both with wire = 1, against 47 to 53 % (``runs/crossed/``). The receiver's output inverters centre the duty cycle at ss, and a corner that moves their p to n balance the other way, together with the line's shift of about 2 % over its codes, leaves the window. A duty-cycle corrector after the receiver is the mend and is not built, so the case is open (``crossed_clock_duty``).
 
 Clock receiver window at the crossed corners
-   The window with the clock stopped is the feedback pair's current against the input pair's transconductance, and both move with the passives and the temperature. At the crossings it is 5 mV at ff with passives +15 %, under the 7 mV row, and 29.5 mV at ss with passives −15 %, and at ss and 0 °C a 0.7 ns step of about 5 mV flipped ``clk8``, which then fell back because the averaged feedback had not switched (``runs/crossed/clock_receiver_*.log``). A window set by a ratio that does not move with the passives is the mend and is not built, so the case is open (``crossed_clock_hysteresis``).
+   The window with the clock stopped is the feedback pair's current against the input pair's transconductance, and both move with the passives and the temperature. At the crossings it is 5 mV at ff with passives +15 %, under the 7 mV row, and 29.5 mV at ss with passives −15 %, and at ss and 0 °C a 0.7 ns step of about 5 mV flipped ``clk8``, which then fell back, probably because the feedback, averaged over 1 ns, had not yet switched within the step (``runs/crossed/clock_receiver_*.log``). A window set by a ratio that does not move with the passives is the mend and is not built, so the case is open (``crossed_clock_hysteresis``).
 
 Slicer
 ------
