@@ -100,4 +100,4 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
 
-The benches add up to about 350 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 55 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
+The benches add up to about 350 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 55 and 46 minutes in its last two clean-clone runs (same figures) against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
