@@ -2,15 +2,20 @@ SIGNOFF ?= signoff
 CONFIG := signoff/slice.toml
 PYTHON ?= python3
 
-.PHONY: lane test unit signoff pending budget corners-lane corners-crossed
+.PHONY: lane test unit rtl-loop signoff pending budget corners-lane corners-crossed
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
 test: unit cosim-smoke signoff pending
 
+# the closed-loop RTL tests take about 15 CPU minutes, so they run outside CI and are recorded in runs/rtl_loop.txt
 unit:
-	$(PYTHON) -m pytest -q tests channel
+	$(PYTHON) -m pytest -q tests channel --ignore=tests/test_rtl_loop.py
+
+rtl-loop:
+	mkdir -p runs
+	$(PYTHON) -m pytest -q tests/test_rtl_loop.py 2>&1 | tee runs/rtl_loop.txt
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -59,3 +64,4 @@ corners-crossed:
 include channel/Makefile.inc
 include benches/cosim/Makefile.inc
 include model/Makefile.inc
+include doc/Makefile.inc

@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import slice_netlist  # noqa: E402
 from benches.slice_netlist import (  # noqa: E402
-    DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, crossings, includes,
-    initial_conditions, mean_level, nrz_points, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
+    DATA_SOURCE_OHM, EDGE, TRIM_NOMINAL, UI, Corner, bias_sources, channel_initial_conditions, crossings, includes,
+    initial_conditions, ladder_line, mean_level, nrz_points, prbs7, pwl, rail_levels, read_run, supplies,
+    transmit_clocks)
 from model import measure  # noqa: E402
 
 CHANNEL_FILE = "channel/channel_short.sp"
@@ -85,12 +86,12 @@ def quiet_aggressors(corner):
 def receive(corner, sample):
     """Unterminated pad into both slicers; sample is the time of the first rising edge of clk_even."""
     rx = corner.rx_vdd
+    ladder = ladder_line(TRIM_NOMINAL, "ibias_ladder", "vref", "vdd_rx_data", "vss_rx")
     return f"""
 * data lane, receiving die, short mode
 xrx_pad rx_pad vdd_rx vss_rx pad
 xterm rx_pad vss_rx vdd_rx_data vss_rx rx_termination
-xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
-xslicer_even rx_pad vref clk_even q_even qb_even vdd_rx_data vss_rx strongarm
+{ladder}xslicer_even rx_pad vref clk_even q_even qb_even vdd_rx_data vss_rx strongarm
 xslicer_odd rx_pad vref clk_odd q_odd qb_odd vdd_rx_data vss_rx strongarm
 
 * demux2to8 inputs

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import clock_path  # noqa: E402
 from benches.slice_netlist import (  # noqa: E402
-    Corner, bias_sources, includes, initial_conditions, require, run_ngspice, supplies, transmit_clocks)
+    TRIM_NOMINAL, Corner, bias_sources, includes, initial_conditions, ladder_line, require, run_ngspice, supplies,
+    transmit_clocks)
 
 SEEDS = tuple(range(1, 33))
 SIGMA_ONE_FIN = 0.010
@@ -217,10 +218,9 @@ def deck(corner, parts, state):
     text = (f"clock path mismatch at {corner.name}\n" + includes(corner, clock_path.CHANNEL_FILE) + supplies(corner)
             + bias_sources(corner, clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data")])
             + transmit_clocks(corner) + clock_path.TRANSMIT + clock_path.CHANNEL + clock_path.receive(0)
-            + """
-* the lane's slicers as the deskew line's load
-xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
-xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
+            + "\n* the lane's slicers as the deskew line's load\n"
+            + ladder_line(TRIM_NOMINAL, "ibias_ladder", "vref", "vdd_rx_data", "vss_rx")
+            + """xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
 xslicer_odd vref vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 """ + ic + initial_conditions({"vref": corner.rx_vdd - 0.1}) + f"""
 .save v(clkout) v(vdd_rx_data) v(vss_rx)

@@ -15,7 +15,9 @@ from benches.slice_netlist import (  # noqa: E402
     initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
 from benches import slice_netlist  # noqa: E402
 from benches.lane_logic import icarus  # noqa: E402
-from model import clock_timing, lane_model, measure  # noqa: E402
+from model import bench, clock_timing, lane_model, measure, tb_params  # noqa: E402
+from model.slicer import characterise_slicer  # noqa: E402
+from tb import logic as logic_bench  # noqa: E402
 
 MEASURE_START = 4e-9
 SETTLE = 1.0e-9
@@ -47,13 +49,14 @@ xtx_pad tx_pad vdd_tx vss_tx pad
 """
 
 
-def data_lane_receive():
+def data_lane_receive(trim):
     data = " ".join(f"rxd{bit}" for bit in range(8))
+    trim_bits = " ".join(slice_netlist.trim_nodes(trim, "vdd_rx_data", "vss_rx"))
     return f"""
 * data lane, receiving die
 xrx_pad rx_pad vdd_rx vss_rx pad
 xterm rx_pad vdd_rx_data vdd_rx_data vss_rx rx_termination
-xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
+xladder ibias_ladder {trim_bits} vref vdd_rx_data vss_rx reference_ladder
 xslicer_even rx_pad vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
 xslicer_odd rx_pad vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb {data} rclk2 vdd_rx_data vss_rx demux2to8
@@ -99,7 +102,7 @@ LANE_SAVES = ("v(tx_pad) v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v
               + " ".join(f"v(rxd{bit})" for bit in range(8)) + " v(clkoutb)")
 
 
-def lane_deck(corner, code, launch, transmit_times, transmit_groups):
+def lane_deck(corner, code, trim, launch, transmit_times, transmit_groups):
     saves = LANE_SAVES
     tx, rx = corner.vdd, corner.rx_vdd
     levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": rx - 0.1,
@@ -115,7 +118,7 @@ def lane_deck(corner, code, launch, transmit_times, transmit_groups):
             + "xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 channel_long\n"
             + clock_path.CHANNEL
             + aggressors(corner, launch, AGGRESSOR_BITS)
-            + data_lane_receive() + clock_path.demux_loads() + clock_path.receive(code)
+            + data_lane_receive(trim) + clock_path.demux_loads() + clock_path.receive(code)
             + initial_conditions(levels)
             + channel_initial_conditions(ROOT / "channel/channel_long.sp", "xchannel", corner.vdd - 0.1)
             + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
@@ -133,14 +136,32 @@ echo lane done
 """)
 
 
-def choose_code(corner, folder):
-    """Deskew code from the model's clock timing, and that timing."""
+def train(corner, folder):
+    """Deskew and trim codes that the logic finds when trained on the model of this corner.
+
+    The model characterises the long mode, the slicer and the clock timing at the corner and writes
+    the real-number models' parameters; the logic then trains in Icarus with all lanes alike.
+    Lane 0's deskew code and the slice's trim code go into the transistor deck.
+    """
     try:
         timing = clock_timing.characterise_clock(corner, folder)
-        code, phase = clock_timing.choose_code(timing)
+        characterisation, link = lane_model.long_model(corner, folder / "model")
+        slicer = characterise_slicer(corner, folder / "slicer")
+        victim, _ = bench.patterns()
+        params = tb_params.write(folder / "tb_params.txt", corner, characterisation, timing, slicer,
+                                 taps=ladder_taps(corner, folder / "ladder"), victim=victim, skip=bench.PERIOD)
+        result = logic_bench.train(params, folder / "training", mode="long")
     except ValueError as error:
-        raise SystemExit(f"lane: clock timing: {error}") from None
-    return code, phase, timing
+        raise SystemExit(f"lane: training on the model: {error}") from None
+    if result["state"] != "active":
+        raise SystemExit(f"lane: the logic ended training {result['state']} with status {result['status']}")
+    return result, timing, characterisation, link
+
+
+def ladder_taps(corner, folder):
+    from model import ladder
+
+    return ladder.characterise_ladder(corner, folder)
 
 
 def cpu_seconds(who=resource.RUSAGE_CHILDREN):
@@ -153,9 +174,14 @@ def main():
     folder = corner.folder
     transmit_vvp, receive_vvp = icarus.build(folder)
 
-    code, phase, timing = choose_code(corner, folder)
+    training, timing, characterisation, link = train(corner, folder)
+    code, trim = training["codes"][0], training["trim"]
     launch = timing.launch
+    phase = float(np.mod(timing.pad_phase + timing.delays[code], UI))
     print(f"deskew_code = {code}")
+    print(f"trim_code = {trim}")
+    print(f"deskew_codes_spread = {max(training['codes']) - min(training['codes'])}")
+    print(f"train_us = {training['train_us']:.3f}")
     print(f"sampling_phase_ps = {phase * 1e12:.2f}")
     print(f"deskew_range_in_lane_ps = {timing.delays[-1] * 1e12:.2f}")
 
@@ -164,7 +190,7 @@ def main():
     lane_folder.mkdir(exist_ok=True)
     sent_lines, transmit_times, transmit_groups = transmit_logic(lane_folder, transmit_vvp)
     deck = lane_folder / "lane.sp"
-    deck.write_text(lane_deck(corner, code, launch, transmit_times, transmit_groups))
+    deck.write_text(lane_deck(corner, code, trim, launch, transmit_times, transmit_groups))
     before = cpu_seconds()
     run_ngspice(deck, lane_folder / "lane.log", "lane done")
     deck_cpu = cpu_seconds() - before
@@ -204,8 +230,10 @@ def main():
     bits_in_window = int(round((SIM_END - MEASURE_START) / UI))
     energy = measure.energy_per_bit_pj(supplies, MEASURE_START, SIM_END, bits_in_window,
                                        current_sign=measure.OUT_OF_PLUS)
-    ripple = measure.rail_ripple_mv([measure.Rail("sending", t, vdd_tx, vss_tx),
-                                     measure.Rail("receiving", t, vdd_rx, vss_rx)], MEASURE_START, SIM_END)
+    rails = [measure.Rail("sending", t, vdd_tx, vss_tx), measure.Rail("receiving", t, vdd_rx, vss_rx)]
+    ripple = measure.rail_ripple_mv(rails, MEASURE_START, SIM_END)
+    # the sending rail against the receiving rail, which a single-ended pad and its reference see
+    bounce = measure.rail_ripple_mv([measure.Rail("between", t, vdd_tx, vdd_rx)], MEASURE_START, SIM_END)
 
     print(f"latency_bits = {comparison.latency}")
     print(f"unstable_bits = {int(np.count_nonzero(unstable[skip:]))}")
@@ -216,6 +244,9 @@ def main():
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"rail_ripple_mv = {ripple.mv:.2f}")
+    for rail in rails:
+        print(f"rail_ripple_{rail.name}_mv = {measure.rail_ripple_mv([rail], MEASURE_START, SIM_END).mv:.2f}")
+    print(f"rail_difference_mv = {bounce.mv:.2f}")
     print(f"cpu_s_per_bit = {deck_cpu / (SIM_END / UI):.3f}")
 
     # sampling instants against the eye's centre, on transistors and in the model, one aperture for both
@@ -223,7 +254,6 @@ def main():
     measured = transistor_sampling_offsets(t, {"even": clkout, "odd": clkoutb}, vdd_rx - vss_rx,
                                            origin + eye.centre_ps * 1e-12, aperture)
     try:
-        characterisation, link = lane_model.long_model(corner, folder / "model")
         predicted, eye_centre = clock_timing.model_offsets_ui(timing, code, characterisation, link, aperture)
         slicer, sampling_error = measure.worst_sampling_error(measured, predicted)
     except ValueError as error:

@@ -8,9 +8,9 @@ vsense_odd vdd_rx vdd_odd 0
 vsense_demux vdd_rx vdd_demux 0
 vsense_test vdd_rx vdd_test 0
 
-* reference ladder, 20 uA nominal bias
+* reference ladder, 20 uA nominal bias, trim code 20 (010100) for the nominal tap
 ibias_ladder vdd_rx ibias_ladder {20u/res_spread}
-xladder ibias_ladder vref vdd_ladder 0 reference_ladder
+xladder ibias_ladder 0 vdd_ladder 0 vdd_ladder 0 0 vref vdd_ladder 0 reference_ladder
 
 * power-up from zero with the rails and the decoupled reference preset
 * A DC operating point of this deck is not reliable, because gmin and source stepping stall on the flops' keepers.

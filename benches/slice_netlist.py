@@ -1,6 +1,7 @@
 """Pieces of the slice's transistor decks that the lane, deskew and block benches share."""
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -19,6 +20,12 @@ BIAS = {
     "clock_receiver": 100e-6,
     "reference_ladder": 20e-6,
 }
+
+# reference_ladder trim, 5 mV a code below the rail; codes above the last tap hold it
+TRIM_BITS = 6
+TRIM_NOMINAL = 20
+TRIM_STEP = 5e-3
+TRIM_TAPS = 41
 
 # bench stimulus
 EDGE = 15e-12
@@ -156,6 +163,34 @@ vsense_rx_data vdd_rx vdd_rx_data 0
 vsense_rx_clock vdd_rx vdd_rx_clock 0
 vsense_rx_other vdd_rx vdd_rx_other 0
 """
+
+
+def trim_nodes(code, high, low):
+    """Nodes for reference_ladder's trim5..trim0 at a code: high for a one, low for a zero."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to {(1 << TRIM_BITS) - 1}")
+    return [high if (code >> bit) & 1 else low for bit in reversed(range(TRIM_BITS))]
+
+
+def ladder_line(code, ibias, vref, vdd, vss, name="xladder"):
+    """reference_ladder instance at a trim code, its trim pins tied to its own rails."""
+    return f"{name} {ibias} {' '.join(trim_nodes(code, vdd, vss))} {vref} {vdd} {vss} reference_ladder\n"
+
+
+def trim_port_bit(port):
+    """Bit of a trim port named trim0..trim5 or trim[0]..trim[5], or None for any other port."""
+    match = re.fullmatch(r"trim(\d)|trim\[(\d)\]", port)
+    if match is None:
+        return None
+    bit = int(match.group(1) or match.group(2))
+    if bit >= TRIM_BITS:
+        raise ValueError(f"reference_ladder has no trim port {port}")
+    return bit
+
+
+def trim_node(port, code, high, low):
+    """Node of one trim port at a code, so that a cell's own port order decides the instance."""
+    return trim_nodes(code, high, low)[TRIM_BITS - 1 - trim_port_bit(port)]
 
 
 def bias_sources(corner, names):

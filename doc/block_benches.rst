@@ -1,7 +1,7 @@
-Driver, channel and slicer benches
-==================================
+Driver, channel, slicer and reference ladder benches
+====================================================
 
-Three block benches sit beside the lane bench. The driver bench holds the driver's return loss and supply current, the channel bench gives the short-mode eye, and the slicer bench gives the slicer's offset, aperture and noise. All three are run by signoff at each locked corner, and every figure that they print is from schematic simulation.
+Four block benches sit beside the lane bench. The driver bench holds the driver's return loss and supply current, the channel bench gives the short-mode eye, the slicer bench gives the slicer's offset, aperture and noise, and the reference ladder bench gives the trim taps, their settling and the slicers' kickback on them. All four are run by signoff at each locked corner, and every figure that they print is from schematic simulation.
 
 Driver bench
 ------------
@@ -71,7 +71,7 @@ Every slicer has its own input (a ramp source behind 50 Ω with 150 fF of pad) a
 #. Nominal slicers, with input and reference each behind its own 50 Ω and no pad so that the window is the slicer's own, see a step with 5 ps edges at a time swept over ±15 ps about the clock edge in 0.5 ps steps. One set steps from 18 mV below to 2 mV above the reference and the other from 2 mV below to 18 mV above. The first wins only when it arrives within the first 10% of the slicer's sampling window and the second unless it arrives after 90% of it, so the difference of the two flip times is the 10 to 90% width of the window.
 #. An operating point of the input pair and clocked tail, with the drains at the rail and the gates at the reference, gives the input devices' gm.
 
-A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench. The decks and the reading of flips are in ``model/slicer.py``, which the model's own slicer characterisation uses as well (doc/model.rst). In this bench all 33 slicers share one ladder, and their kickback moves every threshold by about −1.6 to −1.9 mV and gives most of the 0.16 to 0.45 mV of hysteresis that it prints. The offset sigma is barely affected. The model gives each slicer a ladder of its own.
+A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench. The decks and the reading of flips are in ``model/slicer.py``, which the model's own slicer characterisation uses as well (doc/model.rst). In this bench all 33 slicers share one ladder. With the 2 pF of the fixed-tap ladder their kickback moved every threshold by about −1.6 to −1.9 mV and gave most of the 0.16 to 0.45 mV of hysteresis that the bench printed. With the 10 pF of the trimmed ladder the nominal threshold at tt moved from −1.28 to 0.29 mV and the offset sigma from 4.78 to 4.73 mV (``runs/slicer_tt.txt``). The offset sigma is barely affected. The model gives each slicer its own copy of the reference, buffered from the one ladder and behind the ladder's output resistance and decoupling, because a whole ladder for each slicer would carry the trim decoder and switches 33 times.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,135 @@ A flip is the midpoint of the split between the two levels that disagrees with t
      - An estimate, not a simulation: the integration-phase noise √(4kTγ/(gm·T)) with γ = 1, gm from the operating point and T the boxcar width of the measured window (aperture / 0.8). ngspice's devices are noiseless in a transient run, and a StrongARM has no operating point for a ``.noise`` run.
 
 The bench also prints the nominal cell's threshold, the mean of the seeds and the worst hysteresis.
+
+Reference ladder and its bench
+------------------------------
+
+``reference_ladder`` sets the slicers' reference for the whole slice. A stacked NMOS mirror sinks four times its 20 µA bias from the bottom of a string of 40 equal resistors hung from the receiving rail, so the string carries 80 µA and its taps stand 0 to 200 mV below the rail, 5 mV apart. The bias is its nominal value over ``res_spread``, so every tap holds over resistor spread. The mirror runs about 0.7% high at tt with its output 60 mV above the diode, so each segment is 62.1 Ω in place of 62.5 Ω. The output sits at the rail less 200 mV and moves with the rail while the diode does not, which leaves tap 40 about 1.4 mV off at ss and ff.
+
+The trim code selects one tap onto ``vref`` through two PMOS switches in series (one for tap 40). Every tap is within 200 mV of the rail, where an NMOS pass gate would be off, so every switch is an 8-fin lvt PMOS whose gate is pulled to ``vss`` when it is on and held at the rail when it is off. An off switch then has its gate at or above its source. Taps 0 to 39 fall into five groups of eight. ``trim2`` to ``trim0`` pick one tap of each group onto the group's bus, and ``trim5`` to ``trim3`` pick one bus onto ``vref``. A ninth switch connects tap 40 straight to ``vref`` for every code from 40 to 63, so those codes hold the 200 mV tap. The selects come from two inverters on each trim bit and minimum-size NAND gates, all in the cell, so the trim pins see one inverter each.
+
+``vref`` is decoupled to the rail by 10 pF. This holds the kickback of 34 slicers clocked in step to under 1 mV peak to peak, and the output resistance of 4 to 7 kΩ then sets the settling time after a code step. A larger capacitor would lower the kickback in proportion and lengthen the settling in proportion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``ibias``
+     - 20 µA bias over ``res_spread``, pushed in from the receiving rail
+   * - ``trim5`` to ``trim0``
+     - trim code from the register, CMOS levels of the receiving die; tap k is k × 5 mV below the rail, code 20 is the nominal 100 mV and codes 41 to 63 hold tap 40
+   * - ``vref``
+     - reference to the 34 slicers of the slice
+   * - ``vdd``, ``vss``
+     - receiving rail and ground
+
+Benches that do not train instantiate the ladder at code 20 through ``trim_nodes`` in ``benches/slice_netlist.py``, which gives the six trim nodes for a code, most significant bit first.
+
+``benches/reference_ladder.sp`` (bench ``reference_ladder``) is a plain deck. The ladder takes its bias through the current sense of its own rail, and its trim pins are driven from CMOS-level sources behind 1 kΩ. Two ``strongarm`` slicers sit on ``vref``, one on each clock phase, and a current-controlled source beside each draws 16 more copies of its reference current, so the ladder carries the load of 34 slicers at the cost of two. The deck makes three kinds of runs.
+
+#. An operating point at each code from 0 to 63, with both slicers in reset, gives the taps below the rail, the drop across the switches and the power at code 20. Two more operating points at codes 20 and 39 with 1 µA drawn from ``vref`` give its output resistance.
+#. A transient from the operating point at code 20 steps through codes 39, 40, 0, 63, 31, 32, 7, 8, 19 and 20, holding each for 1.5 µs. Settling is timed from each code edge to the last time that ``vref`` stands more than 0.5 mV (a tenth of a step) from that code's operating point. The steps 39 to 40, 31 to 32, 7 to 8 and 19 to 20 are one code each, the last three with several bits changing at once. The steps 40 to 0 and 0 to 63 are 200 mV each.
+#. A transient of 3 ns at code 20 clocks both slicers at 8 GHz with data 50 mV either side of the nominal reference.
+
+The PMOS switches stop a transient on a too small time step when a long step lands on a bus crossing its tap, so a guard source sets breakpoints every 5 ps for 300 ps after each code edge. A slicer left evaluating at the operating point sits at its latch's metastable point, so both are held in reset until the clocked run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``tap_error_max_mv``
+     - Largest distance of any code's tap from k × 5 mV below the rail (k = 40 for codes above 40).
+   * - ``tap_error_code20_mv``
+     - Code 20's tap less 100 mV, positive when ``vref`` is further below the rail.
+   * - ``step_min_mv``, ``step_max_mv``
+     - Smallest and largest difference of neighbouring taps from code 0 to 40.
+   * - ``monotonic``
+     - 1 when every one of those 40 steps is positive, else 0.
+   * - ``hold_error_mv``
+     - Largest distance of codes 41 to 63 from code 40.
+   * - ``switch_error_mv``
+     - Largest difference between the selected tap node and ``vref`` over codes 0 to 40, from the off switches' leakage and the slicers' gate current.
+   * - ``out_resistance_kohm``
+     - Output resistance at ``vref``, the larger of codes 20 and 39 (reported).
+   * - ``settle_step_ns``
+     - Longest settling time of the four one-code steps, to the 1 ns time step of the run.
+   * - ``settle_full_ns``
+     - Longer settling time of the two 200 mV steps.
+   * - ``settle_residual_mv``
+     - Largest distance from the operating point over the last 100 ns of each code (reported, shows that 1.5 µs is enough).
+   * - ``kickback_ripple_mv``
+     - Peak to peak of ``vref`` over the last 2 ns of the clocked run.
+   * - ``kickback_shift_mv``
+     - The mean current of the 34 slicers' reference pins over the same 16 clock periods times the output resistance at code 20, positive when ``vref`` moves down. The clocked run is too short for ``vref`` to settle to its new mean.
+   * - ``power_mw``
+     - Rail current of the ladder and its bias at code 20, times the rail.
+
+The model characterises the ladder in ``model/ladder.py``. One ngspice run of the cell alone takes an operating point at each code from 0 to 40 and reads ``vref`` below the receiving rail. ``benches/model.py`` writes the 41 taps into its parameter set as ``ladder.taps_below_rail_v``.
+
+Schematic, from single runs of the bench at each corner with ``signoff sim``, recorded in ``runs/reference_ladder_tt.txt`` and the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``tap_error_max_mv``
+     - 0.04
+     - 1.35
+     - 1.30
+   * - ``tap_error_code20_mv``
+     - 0.02
+     - −0.65
+     - 0.65
+   * - ``step_min_mv``, ``step_max_mv``
+     - 5.00, 5.00
+     - 4.87, 5.00
+     - 5.03, 5.03
+   * - ``monotonic``
+     - 1
+     - 1
+     - 1
+   * - ``hold_error_mv``
+     - 0.003
+     - 0.085
+     - 0.001
+   * - ``switch_error_mv``
+     - 0.008
+     - 0.27
+     - 0.002
+   * - ``out_resistance_kohm``
+     - 4.96
+     - 6.96
+     - 3.77
+   * - ``settle_step_ns``
+     - 98
+     - 157
+     - 64
+   * - ``settle_full_ns``
+     - 218
+     - 328
+     - 148
+   * - ``kickback_ripple_mv``
+     - 0.47
+     - 0.28
+     - 0.79
+   * - ``kickback_shift_mv``
+     - −0.22
+     - −0.15
+     - 0.13
+   * - ``power_mw``
+     - 0.070
+     - 0.057
+     - 0.089
+
+At ss and code 0, with ``vref`` at the rail, the off switches of the other groups leak from ``vref`` to their lower taps at 105 °C, and that current through the two on switches sets the 0.27 mV of switch error and the short first step (4.87 mV). The slicers draw under 1 pA each at the operating point. Training must hold each code for at least ``settle_step_ns`` before it counts errors, and for ``settle_full_ns`` after a jump across the whole range.
+
+The bench was also run once at the four crossings outside CI (``runs/reference_ladder_crossed.txt``). Every code stays monotonic, and the largest tap error is 2.40 mV with slow transistors and resistors 15% low, where the larger bias puts the diode above the mirror's output and the string carries 0.6% too little.
 
 Results
 -------

@@ -190,3 +190,30 @@ Deskew table slowed by its replay
 
 Eye centre at the first of tied phases
    On an eye whose opening is flat over several phases, the eye measurement returned the first of the tied phases, so a synthetic eye with sharp edges came out with its centre 0.16 UI early. The measurement now returns the middle of the tied run. The lane's and the model's eyes are rounded and did not tie, so their figures did not move.
+
+Reference ladder
+----------------
+
+Transient stopped by the tap switches
+   The first runs of the ladder bench stopped on a too small time step 30 ps after a code edge, with ngspice naming the mirror's ``ibias`` node, and an ideal sink in place of the mirror moved the complaint to tap 40. It happened only when a time step of 20 ps or more landed on the moment that a bus crossed its tap as one PMOS switch turned off and the next turned on, and did not happen with steps of 5 ps. The deck now sets breakpoints every 5 ps for 300 ps after each code edge, and leaves the step free elsewhere.
+
+Slicer resolving from its operating point
+   With one slicer's clock held high until the clocked run, the operating point put its latch at the metastable point and the transient stopped when it resolved. Both slicers are now held in reset until the clocked run.
+
+Kickback against settling
+   The 2 pF of the fixed-tap ladder let the kickback of 34 slicers clocked in step reach 2.2 mV peak to peak at tt, against 0.43 mV with 10 pF (scratch runs with the fixed-tap ladder). With the trim switches in the path the output resistance is 4 to 7 kΩ, so 10 pF gives settling times of 64 to 157 ns for one code and 148 to 328 ns for 200 mV, and the kickback is still 0.79 mV at ff. A larger capacitor would trade one against the other in proportion.
+
+Training slowed by vref's settling
+   With 8-fin tap and bus switches, vref needed 157 ns at ss to settle after a one-tap step (about 7 kohm behind its 10 pF), so a training that waits out every trim change would have spent most of its time in the two trim sweeps. The switches are now 24 fins, which brings the settling to 91 ns at ss and 46 ns at ff (``runs/reference_ladder_ss.txt``, ``runs/reference_ladder_ff.txt``) at the cost of a hold error of 0.19 mV at ss, and training waits 128 word cycles after each trim change (own row ``ladder_settle_step``).
+
+Logic
+-----
+
+Hop in the wrong direction
+   On a deskew line that moves down by a clock period, the line's next output edges fall at or before the previous ones and merge, so the divider counts one period fewer and the lane's bit stream stays whole. A move up leaves a gap whose two bits are never sampled. The first ``deskew_search`` took two bits off on a move down, so a lane in the logic bench's ss-to-ff drift case ended two bits off and lost every payload word after its hop. A move of a clock period is now walked in steps of at most 8 codes during a recentring slot, so no output edges merge, and the slip of two bits in ``des8to16`` follows the sign of the move.
+
+Codes a UI on a one-UI line
+   On a deskew table of exactly 1.0 UI every lane shows one phase toggle and at most one crossing, so no lane can measure the codes a UI. Taking them a quarter of the way from the slice's lower bound to 63 put the worst lane 0.109 UI from an eye centre. The search now adds the widest whole eye of any lane to the narrowest crossing of any lane, which is one UI because the lanes are alike, and the worst lane of the 1.0 UI case lies 0.079 UI off.
+
+Hops counted as single steps
+   The logic bench counted a hop only as one code step of 24 codes or more, and so saw none once the logic walked its hops in steps of 8 codes. A hop is now counted from each lane's code at the start and the end of a recentring slot.

@@ -26,7 +26,7 @@ Architecture findings
      - The deskew range exceeds 1 UI at tt and ss. The eye passes twice, one UI apart, so the first and last passing codes average to a code on the crossing.
      - serious
      - Passing codes are grouped into runs on a linear code axis, and the phase output of ``deskew_line`` marks UI boundaries.
-     - Open: the deskew search logic and its bench cases (tables of 1.0 to 2.5 UI) are not built. The ``phase`` output exists in ``deskew_line``.
+     - Logic bench (bench ``logic``, row ``logic_failures``): cases ``deskew_table_1p0_ui`` to ``deskew_table_4p0_ui`` (tables of 1.0, 1.1, 1.5, 2.0, 2.5, 3.0 and 4.0 UI, 17 lanes with their eye phases spread over a UI), each lane within 0.1 UI of an eye centre and at the centre nearest the middle of the line; the worst lanes lie 0.032 to 0.079 UI off (the bench's own run, figures in ``doc/logic.rst``).
    * - R3
      - ``demux2to8`` handed data from the deskewed clock to a common ``clk4``. The deskewed edge moves by up to 170 ps over the codes at ss, so no fixed edge catches every code.
      - serious
@@ -36,12 +36,12 @@ Architecture findings
      - PRBS7 repeats every 127 bits and 128 = 1 (mod 127), so a lane five bits late locks with no errors at every slip and goes active misaligned.
      - serious
      - A 128-bit training pattern (PRBS7 and one zero) sent in step on every lane, slip to bit 0, a whole-word delay per lane and a checker at a fixed phase.
-     - Open: training logic and its cases with lanes 1, 15 and 17 bits apart are not built.
+     - Logic bench case ``word_skew_bits``: lanes 1, 15 and 17 bits apart train and carry their payload word by word with no error.
    * - R5
      - Every receiving-die clock came from the forwarded clock, so a silent clock pad gave no edges and no time-out. A long-to-short change gives runt pulses with about 7 mV of overdrive.
      - serious
      - The receiving die's logic runs on its own word clock, the forwarded clock is detected by counting, ``clock_receiver`` has about 10 mV of hysteresis, and the forwarded domain is held in reset after a mode change.
-     - Bench ``clock_receiver`` and own row ``clock_hysteresis`` (at least 7 mV at every corner and wire load): the window is 10 mV at tt, 15 mV at ss and 9 mV at ff with the clock stopped for 1 ns or more (CI run in ``runs/ci.txt``). Clock detection and mode-change cases are open with the logic.
+     - Bench ``clock_receiver`` and own row ``clock_hysteresis`` (at least 7 mV at every corner and wire load): the window is 10 mV at tt, 15 mV at ss and 9 mV at ff with the clock stopped for 1 ns or more (CI run in ``runs/ci.txt``). Logic bench cases ``clock_missing`` and ``clock_lost_active`` end failed with the missing-clock status, and ``mode_changes`` reaches active after each mode write in both directions.
    * - R6
      - A linear estimate of the long-mode eye at ss gives 51 mV clean, 41 mV with two aligned -30 dB aggressors and 34 mV with 40 fF of receive loading and 25 ps edges, against 40 mV. One coupled line cannot give -30 dB far-end crosstalk at both lengths.
      - serious
@@ -71,7 +71,7 @@ Architecture findings
      - A closed spare with sixteen good lanes ended in the failed state.
      - moderate
      - Go active with a no-spare status, and fail only when a data lane needs the spare and it is closed.
-     - Open: training logic and its closed-spare case are not built.
+     - Logic bench case ``closed_spare``: sixteen good lanes and a closed spare go active with the no-spare status; ``two_dead_lanes`` and ``dead_lane_closed_spare`` end failed with their own status codes.
 
 Second reading of the plan
 --------------------------
@@ -139,7 +139,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - In short mode the pad's levels follow the sending rail and the reference the receiving rail, so the rail offset of ±10 mV puts the threshold 10 mV off the centre. With opposite resistor spreads the long-mode error reaches 15 to 21 mV.
      - serious
      - ``reference_ladder`` gets a trim port and training sets it (superseded by R18).
-     - Open: the trim and training are not built (``reference_trim`` in ``signoff/pending``).
+     - ``reference_ladder`` has a 6-bit trim (own rows ``ladder_*`` on the bench ``reference_ladder``), training sets it, and the lane prints ``trim_code`` from training on the model at its corner. Logic bench cases ``threshold_plus_24p5_eye_40`` and the three like it. The opposite-spread sweep is open (``sweep_opposite_spreads``).
    * - R17
      - The link budget by peak distortion gave a short-mode eye of 49.2 mV at ss with the aggressors in step, against the 80 mV row, and the driver-and-channel bench was not built.
      - moderate
@@ -149,12 +149,12 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - A trim of ±20 mV passes every eye over 40 mV at every tap, so its middle is the untrimmed tap. With opposite spreads at ss the long-mode centre sits 24.5 mV off, and a 40 mV eye run before the trim passes at no code.
      - serious
      - Trim taps from 0 to 200 mV below the rail (41 taps), a coarse sweep before the deskew search and a fine sweep after, taking the middle only when both eye edges were found.
-     - Open: the trim port and the training logic are not built (``reference_trim``).
+     - Logic bench cases ``threshold_plus_24p5_eye_40``, ``threshold_plus_24p5_eye_80``, ``threshold_minus_24p5_eye_40`` and ``threshold_minus_24p5_eye_80``: the chosen tap lies within 5 mV of the eye's centre and no good lane is declared dead.
    * - R19
      - The counter that detects the forwarded clock lived in the domain held in reset, so every mode change on a working link ended failed.
      - serious
      - A free-running counter on the lane's clk2 outside the held reset, its Gray count synchronised into the word clock.
-     - Open: the training logic is not built (``block_logic``).
+     - Logic bench case ``mode_changes``: a long-to-short and a short-to-long mode write each reach active within their time-outs, with the clock-detect counter on the lane's ``clk2`` outside the held reset.
    * - R20
      - The 8-fin input pair of ``clock_receiver`` has 5.0 mV sigma of offset, which moves the high time of the 95 mV ss clock by 3.4% of the period at 1 sigma. Both edges sample data, so one slicer samples off its eye.
      - serious
@@ -164,7 +164,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - Training at 0.735 V and 0 °C and running at 0.665 V and 105 °C moves a 200 ps clock path by about 40 ps, and recentring near an end of the line has no headroom.
      - serious
      - Training takes the eye centre nearest the middle of the line; recentring moves by single codes and, near an end, by exactly one clock period with a two-bit slip in ``des8to16``.
-     - Open: the training logic is not built (``recalibration``).
+     - Logic bench cases ``drift_ff_to_ss`` and ``drift_ss_to_ff``: trained on the characterised ff (or ss) parameter set and run while the tables drift to the other, each with at least one move of a clock period and no payload error.
    * - R22
      - The eye measurement takes the best phase, so ``model_eye_error_pct`` cannot see a model whose sampling instant is 0.3 UI wrong, while the lane runs on the model's codes.
      - serious

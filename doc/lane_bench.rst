@@ -21,10 +21,12 @@ Before the deck, ``prbs_gen`` and ``ser16to8`` run on the sending die's word clo
 
 After the deck, the outputs ``rxd0`` to ``rxd7`` of ``demux2to8`` are read at every rising edge of the lane's own ``clk2`` (``rclk2``), at half the receiving rail. A bit whose output crosses half the rail within 10 ps either side of the edge is marked unstable. ``des8to16`` then runs on the bits read, with ``rclk2`` at the edges found and the receiving die's word clock at its own phase (377.5 ps after each period starts). Two more copies of ``des8to16`` carry each bit's unstable mark and whether it was read after 4 ns, so every word that leaves the FIFO has both flags beside it. The clocks run on for 5 ns after the last edge so that the FIFO empties.
 
-Deskew code
------------
+Deskew and trim codes
+---------------------
 
-Until the training logic finds the code on the model, the bench chooses it by the following method at each corner. The clock timing is characterised by the model (``model/clock_timing.py``), and the lane takes both its code and its predicted sampling instant from it. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns, ten clock periods) is then replayed three times over into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. At ss with wire = 2 a line at code 63 has not reached a steady edge within one replayed piece, which is why the piece is repeated. The chosen code is the one that puts the sampling edge closest to half a UI after the clock pad's crossing. The method is listed in ``signoff/pending`` until the logic replaces it.
+The lane runs at the codes that the real logic finds when it trains on the model of the lane's own corner. The model first characterises the corner: the long mode's edge responses through the channel (``model/characterise.py``), the slicer's offset, noise and aperture (``model/slicer.py``), the reference ladder's 41 taps (``model/ladder.py``) and the clock timing (``model/clock_timing.py``). ``model/tb_params.py`` writes these as the parameter set of the real-number models (the testbench manual, section on the parameter set), and ``train`` of ``tb/logic.py`` runs ``tx_logic`` and ``rx_logic`` in Icarus on them, with all 17 lanes alike and no skew, from reset until the logic is active. The bench prints lane 0's deskew code (``deskew_code``), the slice's trim code (``trim_code``), the spread of the 17 lanes' codes and the training time, and sets both codes in the transistor deck, the trim code as the six trim inputs of ``reference_ladder`` tied to the receiving rail or ground. A training that does not end active stops the bench.
+
+The clock timing is characterised as follows. The clock lane alone is run for 5 ns with the lane's real loads at code 0, and from 3.75 ns on the bench measures the phase of the rising edge of ``clkout`` after the last crossing of the receiving clock pad through its mean. Both lanes leave the same mux and driver and cross the same length of line, so the data changes where the clock pad crosses. The spine's output from 3.75 ns on (1.25 ns, ten clock periods) is then replayed three times over into deskew lines at codes 0, 16, 32, 48 and 63, read at their last three rising edges, and the delays of the other codes are interpolated. At ss with wire = 2 a line at code 63 has not reached a steady edge within one replayed piece, which is why the piece is repeated. The model's times count modulo one UI from the sending ``clk8`` source's mid-rail crossings, so the testbench's sampling delays carry no whole number of UIs of latency, which the logic's word alignment takes up.
 
 With the 18-stage line at tt, five codes on a 1.25 ns replay gave the delays of nine codes (0, 8 to 56 and 63, on a 2 ns replay) within 0.3 ps, against a step of 1.7 ps a code. With the 26-stage line at ss (2.6 ps a code), three codes (0, 32 and 63) would miss codes 16 and 48 by up to 1.4 ps, and a 1.0 ns replay would move code 63 by 1.2 ps, so five codes and 1.25 ns are kept.
 

@@ -42,7 +42,7 @@ The slicer input is the pad against the receiving rail, which the reference foll
 Slicer
 ------
 
-The slicer's figures come from ``strongarm`` on ``reference_ladder`` at the corner (``model/slicer.py``), built as in the slicer bench but with each slicer on a ladder of its own, because slicers sharing one ladder disturb each other's thresholds through kickback. The aperture is measured with nominal slicers and a step with 5 ps edges whose time is swept about the clock edge, first in 2 ps steps from −10 to +12 ps and then in 0.5 ps steps about each flip, which gives the 10 to 90 % width of the sampling window and its centre after the clock pin's mid-rail crossing to 0.5 ps.
+The slicer's figures come from ``strongarm`` on ``reference_ladder`` at the corner (``model/slicer.py``), built as in the slicer bench but with each slicer on its own unity-buffered copy of the ladder's reference behind the ladder's measured output resistance and 10 pF, because slicers sharing one ladder disturb each other's thresholds through kickback, and a whole trimmed ladder for each copy would repeat its decoder many times over. The aperture is measured with nominal slicers and a step with 5 ps edges whose time is swept about the clock edge, first in 2 ps steps from −10 to +12 ps and then in 0.5 ps steps about each flip, which gives the 10 to 90 % width of the sampling window and its centre after the clock pin's mid-rail crossing to 0.5 ps.
 
 The offset sigma is not taken from seeds. Each of the cell's 23 transistors gets a copy of the cell in which that transistor alone has its threshold shifted by twice its sigma of 10 mV/√nfin. The nominal cell and the 23 copies see a ramp of their input against the reference, in 1.5 mV steps over ±6 mV and then in 0.25 mV steps over ±1.125 mV about each coarse threshold. A device's contribution is its copy's threshold less the nominal one, halved, and the offset sigma is the root sum of squares of the 23 contributions. Applied to the slicer bench's 32 seeds, the contributions give each seed's threshold within 0.3 mV rms after a common shift. The noise is an estimate, √(4kT/(gm·T)) with γ = 1, where gm is that of one input device at its operating point and T is the measured width divided by 0.8. The slicer runs take about 35 CPU seconds of a corner's characterisation. ``model.slicer.characterise_slicer`` returns these figures for the rest of the model, and the slicer bench uses the same measurement code.
 
@@ -90,6 +90,16 @@ Parameters
 ----------
 
 Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the characterised slicer with what was measured and what was estimated, the assumed clock and deskew figures and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
+
+Ladder and clock timing
+-----------------------
+
+The model also runs ``reference_ladder`` alone at the corner (``model/ladder.py``), one operating point at each trim code from 0 to 40, and reads each tap below the receiving rail. The clock timing of ``model/clock_timing.py`` (the clock path at code 0 and the deskew table, described in the lane bench manual) is run by the lane bench and by the bench ``tb_params``, not by the model bench, whose characterisation it would lengthen by 4 to 5 CPU minutes a corner. The bathtub therefore takes the largest step allowed (4 ps) and an assumed duty-cycle error.
+
+Testbench parameters
+--------------------
+
+``model/tb_params.py`` writes ``tb_params.txt`` in its run folder, from the lane bench at the lane's corner (long mode alone) and from the bench ``tb_params`` (both modes), which no row uses, so CI does not run it. It is the parameter set of the logic testbench's real-number models, one line a parameter (``name count value ...``) in SI units. For each mode it holds the slicer input's level below the receiving rail on a run of zeros, the pulse of one isolated bit and the crosstalk pulse of one bit on a neighbouring lane, sampled every UI/16 over 16 UI from the sending ``clk8`` edge that launches the bit. The pulse is the difference of the linear step (the mean of the rising and falling steps) and the same step one UI later. The crosstalk pulse follows from the aggressor's step per volt of its source, which moves by +50 Ω × 6 mA at the bit, by −50 Ω × 8 mA one UI later and by +50 Ω × 2 mA after two UI in long mode (4 mA and no post-cursor in short mode). The short mode's times are shifted by the 91 ps by which the short channels, data and clock alike, are faster than the long ones. The set also holds the even slicer's sampling instant after the ``clk8`` edge at each code (clock path plus table plus aperture centre, modulo one UI at code 0), the deskew line's own delay at each code (for its ``phase`` output), the 41 ladder taps, the slicer's offset sigma and noise, the assumed jitter, each die's supply network, a lane's long-mode bump current on a zero and a one, the rails' difference and vref's settling after a one-tap step (91 ns, from the ladder bench at ss). ``make tb-params`` runs the bench ``tb_params`` at tt, ss and ff with ``wire`` = 1 and copies the three sets to ``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``, which the logic bench reads.
 
 Lane hook
 ---------

@@ -44,7 +44,7 @@ CLOCK_ENERGY_START = 1.0e-9
 DESKEW_CODE = 32
 PASSIVE_END = 6e-9
 
-TRIM_CODE = 20
+TRIM_CODE = slice_netlist.TRIM_NOMINAL
 TIMEOUT = 20 * 60
 
 DATA_BLOCKS = {
@@ -97,10 +97,9 @@ def instance(netlist, name, cell, connections):
         if port in connections:
             nodes.append(connections[port])
             continue
-        match = re.fullmatch(r"trim\[?(\d)\]?", port)
-        if match is None:
+        if slice_netlist.trim_port_bit(port) is None:
             raise SystemExit(f"model: no connection for port {port} of {cell}")
-        nodes.append(connections["vdd"] if (TRIM_CODE >> int(match.group(1))) & 1 else connections["vss"])
+        nodes.append(slice_netlist.trim_node(port, TRIM_CODE, connections["vdd"], connections["vss"]))
     return f"{name} {' '.join(nodes)} {cell}\n"
 
 

@@ -5,8 +5,8 @@ import numpy as np
 
 from benches import clock_path
 from benches.slice_netlist import (
-    EDGE, ROOT, UI, bias_sources, channel_initial_conditions, crossings, includes, initial_conditions,
-    mean_level, rail_levels, read_run, run_ngspice, supplies, transient_control, transmit_clocks)
+    EDGE, ROOT, TRIM_NOMINAL, UI, bias_sources, channel_initial_conditions, crossings, includes, initial_conditions,
+    ladder_line, mean_level, rail_levels, read_run, run_ngspice, supplies, transient_control, transmit_clocks)
 from model import bench, characterise, lane_model, measure
 
 CLOCK_PATH_END = 5e-9
@@ -34,13 +34,16 @@ class ClockTiming(NamedTuple):
     launch is the sending clock pad's mean crossing within [0, UI) of the deck's time, pad_phase
     the even slicer clock's rising edge after the receiving clock pad's mean crossing at code 0,
     slicer_clocks each slicer clock's rising edge through half the rail after the clk8 edge
-    before it at code 0, and delays the deskew line's extra delay over code 0 at every code.
+    before it at code 0, delays the deskew line's extra delay over code 0 at every code, and
+    line_lag the line's output edge after its input's rising mean crossing at code 0, within one
+    clock period.
     """
 
     launch: float
     pad_phase: float
     slicer_clocks: dict
     delays: object
+    line_lag: float = float("nan")
 
 
 def clock_path_deck(corner):
@@ -51,10 +54,9 @@ def clock_path_deck(corner):
             + transmit_clocks(corner) + clock_path.TRANSMIT + clock_path.CHANNEL
             + clock_path.receive(0)
             + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
-            + """
-* the lane's own slicers and demux as the deskew line's load
-xladder ibias_ladder vref vdd_rx_data vss_rx reference_ladder
-xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
+            + "\n* the lane's own slicers and demux as the deskew line's load\n"
+            + ladder_line(TRIM_NOMINAL, "ibias_ladder", "vref", "vdd_rx_data", "vss_rx")
+            + """xslicer_even vref vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
 xslicer_odd vref vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk2 vdd_rx_data vss_rx demux2to8
 """ + clock_path.demux_loads() + initial_conditions(levels)
@@ -162,8 +164,11 @@ def read_clock_path(path, count=8):
     return launch, pad_phase, slicer_clocks, replay, span
 
 
-def read_deskew_table(path, rx_vdd, end, span):
-    """Extra delay of the deskew line at every code over code 0, interpolated between TABLE_CODES."""
+def read_deskew_table(path, rx_vdd, end, span, with_lag=False):
+    """Extra delay of the deskew line at every code over code 0, interpolated between TABLE_CODES.
+
+    With with_lag, also the lag of the output at code 0 behind the input within one clock period.
+    """
     t, vectors = read_run(path, len(TABLE_CODES) + 1, end)
     period = 2 * UI
     inputs = crossings(t, vectors[0], mean_level(t, vectors[0], 0.0), rising=True, after=0.2e-9)
@@ -178,11 +183,13 @@ def read_deskew_table(path, rx_vdd, end, span):
         measured.append(float(np.median(lags)))
 
     # the table codes are a few steps apart, so each lies within half a period of the last
+    lag = measured[0]
     measured = np.unwrap(np.array(measured) * 2 * np.pi / period) * period / (2 * np.pi)
     measured = measured - measured[0]
     if np.any(np.diff(measured) <= 0):
         raise ValueError(f"{path}: deskew table is not monotonic: {measured * 1e12} ps")
-    return np.interp(np.arange(CODES), TABLE_CODES, measured)
+    delays = np.interp(np.arange(CODES), TABLE_CODES, measured)
+    return (delays, float(lag)) if with_lag else delays
 
 
 def characterise_clock(corner, folder):
@@ -199,19 +206,8 @@ def characterise_clock(corner, folder):
     deck = table_folder / "deskew_table.sp"
     deck.write_text(deskew_table_deck(corner, replay))
     run_ngspice(deck, table_folder / "deskew_table.log", "deskew table done", TIMEOUT)
-    delays = read_deskew_table(table_folder / "deskew_table.txt", corner.rx_vdd, replay.end, span)
-    return ClockTiming(launch, pad_phase, slicer_clocks, delays)
-
-
-def choose_code(timing):
-    """Deskew code that puts the even slicer's clock edge half a UI after the data transitions.
-
-    The forwarded clock pad crosses its mean where the data pad changes, because both lanes
-    leave the same mux and driver and cross the same length of line.
-    """
-    phases = np.mod(timing.pad_phase + timing.delays, UI)
-    code = int(np.argmin(np.abs(phases - UI / 2)))
-    return code, float(phases[code])
+    delays, lag = read_deskew_table(table_folder / "deskew_table.txt", corner.rx_vdd, replay.end, span, with_lag=True)
+    return ClockTiming(launch, pad_phase, slicer_clocks, delays, lag)
 
 
 def sampling_instants(timing, code, aperture_centre=APERTURE_CENTRE):

@@ -35,6 +35,11 @@ MODEL_FINE_STEP = 0.25e-3
 MODEL_COARSE_TIMES = np.arange(-10, 13, 2) * 1e-12
 MODEL_FINE_TIME = 0.5e-12
 
+# private references for the model's copies: the ladder's own decoupling, and the probe of its output resistance
+PRIVATE_DECOUPLING = 10e-12
+PROBE_CURRENT = 1e-6
+RESISTANCE_KEY = "output_resistance"
+
 
 # mismatch copies of the cell
 
@@ -262,17 +267,16 @@ def slicer_instance(index, master, reference, input_source, load="150f"):
             f"cqb{index} qb{index} 0 {{1f*cap_spread}}\n")
 
 
-def ladder_instance(corner, code=20, suffix=""):
-    """reference_ladder from the rail at its nominal tap, whether or not it has a trim port."""
+def ladder_instance(corner, code=slice_netlist.TRIM_NOMINAL, suffix=""):
+    """reference_ladder from the rail at a trim code, the nominal tap unless told."""
     ports = cell_lines(corner.netlist.read_text(), "reference_ladder")[0].split()[2:]
+    rails = {"ibias": f"ibias_ladder{suffix}", "vref": f"vref{suffix}", "vdd": "vdd_rx", "vss": "0"}
     nodes = []
     for port in ports:
-        trim = re.fullmatch(r"trim\[?(\d+)\]?", port)
-        if trim:
-            nodes.append("vdd_rx" if (code >> int(trim.group(1))) & 1 else "0")
-        elif port in ("ibias", "vref", "vdd", "vss"):
-            nodes.append({"ibias": f"ibias_ladder{suffix}", "vref": f"vref{suffix}", "vdd": "vdd_rx",
-                          "vss": "0"}[port])
+        if port in rails:
+            nodes.append(rails[port])
+        elif slice_netlist.trim_port_bit(port) is not None:
+            nodes.append(slice_netlist.trim_node(port, code, "vdd_rx", "0"))
         else:
             raise SystemExit(f"slicer: unknown reference_ladder port {port}")
     return f"xladder{suffix} {' '.join(nodes)} reference_ladder\n"
@@ -283,34 +287,36 @@ def ladder_source(corner, suffix=""):
     return f"ibias_ladder{suffix} vdd_rx ibias_ladder{suffix} {current:.4e}\n"
 
 
-def renamed_levels(ladder_levels, suffix):
-    """The ladder's operating point for the instance with suffix."""
-    result = {}
-    for node, level in ladder_levels.items():
-        if node.startswith("xladder."):
-            result[f"xladder{suffix}." + node[len("xladder."):]] = level
-        else:
-            result[node + suffix] = level
-    return result
-
-
 def control(saves, end, marker):
     return transient_control(end, "slicer", saves, marker, max_step=2e-12)
+
+
+def private_reference(index, resistance):
+    """A slicer's own copy of the ladder's reference: a unity buffer of vref behind the ladder's
+    output resistance, decoupled to the rail as vref is."""
+    return (f"ebuffer_{index} buffer_{index} 0 vref 0 1\n"
+            f"rbuffer_{index} buffer_{index} vref_{index} {resistance:.4e}\n"
+            f"cbuffer_{index} vref_{index} vdd_rx {{{PRIVATE_DECOUPLING:g}*cap_spread}}\n")
 
 
 def ramp_deck(corner, cells, ramps, end, ladder_levels, private=False):
     """Every slicer on its own ramp about the ladder's nominal tap, with the ladder as the reference.
 
-    With private set every slicer has a ladder of its own, so that no slicer's kickback moves
-    another's reference.
+    With private set every slicer has its own buffered copy of the ladder's reference, so that no
+    slicer's kickback moves another's reference. A whole ladder for each slicer would carry the
+    trim decoder and switches 33 times.
     """
     rx = corner.rx_vdd
     text = header(corner, "slicer offset ramps", cells)
-    suffixes = [f"_{index}" for index in range(len(ramps))] if private else [""]
-    levels = {"vdd_rx": rx}
-    for suffix in suffixes:
-        text += ladder_source(corner, suffix) + ladder_instance(corner, suffix=suffix)
-        levels.update(renamed_levels(ladder_levels, suffix))
+    levels = {"vdd_rx": rx, **ladder_levels}
+    levels.pop(RESISTANCE_KEY, None)
+    text += ladder_source(corner) + ladder_instance(corner)
+    if private:
+        if RESISTANCE_KEY not in ladder_levels:
+            raise SystemExit("slicer: private references need the ladder's output resistance")
+        for index in range(len(ramps)):
+            text += private_reference(index, ladder_levels[RESISTANCE_KEY])
+            levels[f"buffer_{index}"] = levels[f"vref_{index}"] = ladder_levels["vref"]
     text += clock()
     for index, (master, points) in enumerate(ramps):
         text += f"vramp{index} ramp{index} 0 pwl({pwl((t, rx - 0.1 + v) for t, v in points)})\n"
@@ -454,24 +460,41 @@ def up_and_down(levels, decisions, half):
 
 
 def ladder_operating_point(corner, folder, cpu=None):
-    """Node voltages of the ladder alone, so that the ramp runs start with the reference settled.
+    """Node voltages of the ladder alone, so that the ramp runs start with the reference settled,
+    and its output resistance under RESISTANCE_KEY.
 
-    From zero the ladder's 2 pF decoupling takes several nanoseconds to settle, which would
-    move the reference under the ramps.
+    From zero the ladder's decoupling takes tens of nanoseconds to settle, which would move the
+    reference under the ramps.
     """
     text = (f"slicer reference ladder at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
             f"vrail vdd_rx 0 {corner.rx_vdd:.4f}\n"
             f"ibias_ladder vdd_rx ibias_ladder {slice_netlist.BIAS['reference_ladder'] / corner.res_spread:.4e}\n"
-            + ladder_instance(corner) + ".control\nop\nprint all\necho ladder op done\n.endc\n.end\n")
+            f"iprobe vref 0 0\n"
+            + ladder_instance(corner) + ".control\nop\nprint all\nlet level = v(vref)\n"
+            f"alter iprobe dc = {PROBE_CURRENT:g}\nop\nlet resistance = (op1.level - v(vref))/{PROBE_CURRENT:g}\n"
+            "echo \"ladder resistance = $&resistance\"\necho ladder op done\n.endc\n.end\n")
     log = run_spice(folder / "ladder", "ladder", text, "ladder op done", cpu)
     levels = {}
     for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE):
         node = name[2:-1] if name.startswith("v(") else name
         if node in ("vref", "ibias_ladder") or node.startswith("xladder."):
-            levels[node] = float(value)
+            levels.setdefault(node, float(value))
     if "vref" not in levels or not abs(levels["vref"] - (corner.rx_vdd - 0.1)) < 0.01:
         raise SystemExit(f"slicer: the ladder operating point gives no reference near the rail less 100 mV: {levels}")
+    levels[RESISTANCE_KEY] = read_resistance(log)
     return levels
+
+
+def read_resistance(log):
+    """The ladder's output resistance from its run's log, positive and under a megohm."""
+    match = re.search(r"^ladder resistance = (\S+)$", log, re.MULTILINE)
+    try:
+        resistance = float(match.group(1))
+    except (AttributeError, ValueError):
+        resistance = float("nan")
+    if not 0 < resistance < 1e6:
+        raise SystemExit(f"slicer: the ladder's output resistance reads {match.group(1) if match else 'nothing'}")
+    return resistance
 
 
 def offsets(corner, folder, masters, ladder_levels, coarse=(-COARSE_SPAN, COARSE_SPAN), coarse_step=COARSE_STEP,
@@ -603,8 +626,8 @@ def characterise_slicer(corner, folder):
     nominal slicers. The offset sigma is the root sum of squares of each device's own contribution,
     measured with one copy of the cell a device, that device alone shifted by twice its sigma of
     10 mV/sqrt(fins). The noise is an estimate from the input pair's gm and the measured window.
-    Every copy has a ladder of its own, because on a shared ladder the others' kickback moves
-    each slicer's threshold by as much as a device's contribution.
+    Every copy has its own buffered copy of the ladder's reference, because on a shared ladder the
+    others' kickback moves each slicer's threshold by as much as a device's contribution.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}

@@ -9,7 +9,10 @@ module des8to16 #(
     input  logic        clk1,
     input  logic        reset,
     input  logic        slip,
+    input  logic        slip_two,
+    input  logic        advance_two,
     input  logic [1:0]  word_delay,
+    output logic [5:0]  bit_delay,
     output logic [15:0] word,
     output logic        word_valid,
     output logic        fifo_error
@@ -59,8 +62,9 @@ module des8to16 #(
     logic        underflow;
     logic [15:0] fifo_word;
 
-    logic [3:0]  slip_offset;
+    logic [5:0]  slip_offset;
     logic [15:0] previous;
+    logic [31:0] joined;
     logic [15:0] window;
     logic [2:0][15:0] delayed;
     logic [3:0][15:0] aligned;
@@ -150,8 +154,11 @@ module des8to16 #(
     assign fifo_word  = fifo[read_pointer[ADDR_BITS-1:0]];
 
     // each slip delays the window by one bit, each word of delay by sixteen
+    assign bit_delay = slip_offset + {word_delay, 4'b0};
+    assign joined    = {fifo_word, previous} << bit_delay[3:0];
+    assign window    = joined[31:16];
+
     always_comb begin
-        window     = 16'({fifo_word, previous} >> (5'd16 - slip_offset));
         aligned[0] = window;
         for (int i = 1; i < 4; i++)
             aligned[i] = delayed[i-1];
@@ -166,12 +173,16 @@ module des8to16 #(
             word_valid  <= 1'b0;
         end else begin
             if (slip)
-                slip_offset <= slip_offset + 1'b1;
+                slip_offset <= slip_offset + 6'd1;
+            else if (slip_two)
+                slip_offset <= slip_offset + 6'd2;
+            else if (advance_two)
+                slip_offset <= slip_offset - 6'd2;
             word_valid <= read;
             if (read) begin
                 previous <= fifo_word;
                 delayed  <= {delayed[1:0], window};
-                word     <= aligned[word_delay];
+                word     <= aligned[bit_delay[5:4]];
             end
         end
     end

@@ -195,8 +195,43 @@ def test_private_ladder_and_its_operating_point(tmp_path):
     assert slicer.ladder_instance(corner, suffix="_3").split() == [
         "xladder_3", "ibias_ladder_3", "vref_3", "vdd_rx", "0", "reference_ladder"]
     assert slicer.ladder_source(corner, "_3").split()[:3] == ["ibias_ladder_3", "vdd_rx", "ibias_ladder_3"]
-    levels = slicer.renamed_levels({"vref": 0.6, "ibias_ladder": 0.3, "xladder.bottom": 0.5}, "_3")
-    assert levels == {"vref_3": 0.6, "ibias_ladder_3": 0.3, "xladder_3.bottom": 0.5}
+    assert slicer.private_reference(3, 4.5e3).splitlines() == [
+        "ebuffer_3 buffer_3 0 vref 0 1", "rbuffer_3 buffer_3 vref_3 4.5000e+03",
+        "cbuffer_3 vref_3 vdd_rx {1e-11*cap_spread}"]
+
+
+@pytest.mark.parametrize("log, expected", [("ladder resistance = 3300.47\n", 3300.47),
+                                           ("v(vref) = 0.6\nladder resistance = 4.5e3\nladder op done\n", 4500.0)])
+def test_ladder_resistance_from_its_log(log, expected):
+    assert slicer.read_resistance(log) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("log", ["", "ladder resistance = \n", "ladder resistance = -3300\n",
+                                 "ladder resistance = nan\n", "ladder resistance = 3.3k\n"])
+def test_ladder_resistance_refuses_a_missing_or_garbled_line(log):
+    with pytest.raises(SystemExit):
+        slicer.read_resistance(log)
+
+
+def test_private_references_share_one_ladder(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt reference_ladder ibias trim5 trim4 trim3 trim2 trim1 trim0 vref vdd vss\n"
+                       ".ends reference_ladder\n")
+    corner = type("Corner", (), {"netlist": netlist, "header": tmp_path / "h.sp", "res_spread": 1.0,
+                                 "rx_vdd": 0.7, "name": "tt"})()
+    ramps = [("strongarm", [(0.0, -0.01), (1e-9, 0.01)]), ("strongarm_shift1", [(0.0, -0.01), (1e-9, 0.01)])]
+    levels = {"vref": 0.6, "xladder.tap20": 0.6, slicer.RESISTANCE_KEY: 5e3}
+    text = slicer.ramp_deck(corner, tmp_path / "c.sp", ramps, 2e-9, levels, private=True)
+    assert text.count("reference_ladder\n") == 1
+    assert "xladder ibias_ladder 0 vdd_rx 0 vdd_rx 0 0 vref vdd_rx 0 reference_ladder" in text
+    assert "rbuffer_1 buffer_1 vref_1 5.0000e+03" in text
+    assert "vref_1 in1" not in text and "in1 vref_1 clk1" in text
+    assert "output_resistance" not in text
+    shared = slicer.ramp_deck(corner, tmp_path / "c.sp", ramps, 2e-9, levels)
+    assert "ebuffer" not in shared and "in1 vref clk1" in shared
+    del levels[slicer.RESISTANCE_KEY]
+    with pytest.raises(SystemExit):
+        slicer.ramp_deck(corner, tmp_path / "c.sp", ramps, 2e-9, levels, private=True)
 
 
 # window and temperature
@@ -355,8 +390,12 @@ def test_parameters_carry_the_characterised_slicer():
     figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
                    offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3, "NM3": 2e-3}, pair_gm_s=2.1e-3)
     assumed = bench.assumptions(figures)
+    taps = [0.005 * code for code in range(41)]
     result = bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
-                              {"long": 0.05, "short": 0.03})["slicer"]
+                              {"long": 0.05, "short": 0.03}, taps)
+    assert result["ladder"]["taps_below_rail_v"] == pytest.approx(taps)
+    assert "operating point" in result["ladder"]["source"]
+    result = result["slicer"]
     assert result["offset_sigma_v"] == pytest.approx(3.8e-3)
     assert result["aperture_width_s"] == pytest.approx(5e-12)
     assert result["aperture_centre_s"] == pytest.approx(1.4e-12)

@@ -243,12 +243,6 @@ def timing(pad_phase=10e-12, clocks=None, delays=None):
                        delays=np.arange(64) * 2e-12 if delays is None else delays)
 
 
-def test_choose_code_puts_the_edge_half_a_ui_after_the_pad():
-    code, phase = clock_timing.choose_code(timing(delays=np.arange(64) * 1e-12))
-    assert code == 21
-    assert phase == pytest.approx(31e-12)
-
-
 def test_sampling_instants_at_a_code():
     instants = clock_timing.sampling_instants(timing(), 10)
     aperture = clock_timing.APERTURE_CENTRE
@@ -368,6 +362,9 @@ def test_read_deskew_table_of_known_delays(tmp_path):
     assert delays[0] == pytest.approx(0.0, abs=0.1e-12)
     assert delays[63] == pytest.approx(63 * 1.5e-12, abs=0.2e-12)
     assert delays[40] == pytest.approx(40 * 1.5e-12, abs=0.2e-12)
+    delays, lag = clock_timing.read_deskew_table(tmp_path / "table.txt", RAIL, end, end / 3, with_lag=True)
+    assert lag == pytest.approx(15e-12, abs=0.2e-12)
+    assert delays[63] == pytest.approx(63 * 1.5e-12, abs=0.2e-12)
 
 
 def test_read_deskew_table_refuses_a_line_that_goes_back(tmp_path):

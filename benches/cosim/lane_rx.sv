@@ -18,7 +18,7 @@ module lane_rx (
 
     des8to16 deserializer (
         .clk2(clk2), .d(d), .clk1(clk1), .reset(reset),
-        .slip(1'b0), .word_delay(2'd0),
+        .slip(1'b0), .slip_two(1'b0), .advance_two(1'b0), .word_delay(2'd0), .bit_delay(),
         .word(word), .word_valid(word_valid), .fifo_error(fifo_error)
     );
 

@@ -15,19 +15,22 @@ module lane_receive;
     logic        fifo_error;
 
     des8to16 data_path (
-        .clk2(clk2), .d(d), .clk1(clk1), .reset(reset), .slip(1'b0), .word_delay(2'd0),
+        .clk2(clk2), .d(d), .clk1(clk1), .reset(reset),
+        .slip(1'b0), .slip_two(1'b0), .advance_two(1'b0), .word_delay(2'd0), .bit_delay(),
         .word(word), .word_valid(word_valid), .fifo_error(fifo_error)
     );
 
     // Two copies of des8to16 carry each bit's stability and window flags through the
     // same pipeline, so that every word out of the FIFO has its flags beside it.
     des8to16 unstable_path (
-        .clk2(clk2), .d(unstable), .clk1(clk1), .reset(reset), .slip(1'b0), .word_delay(2'd0),
+        .clk2(clk2), .d(unstable), .clk1(clk1), .reset(reset),
+        .slip(1'b0), .slip_two(1'b0), .advance_two(1'b0), .word_delay(2'd0), .bit_delay(),
         .word(unstable_word), .word_valid(), .fifo_error()
     );
 
     des8to16 counted_path (
-        .clk2(clk2), .d(counted), .clk1(clk1), .reset(reset), .slip(1'b0), .word_delay(2'd0),
+        .clk2(clk2), .d(counted), .clk1(clk1), .reset(reset),
+        .slip(1'b0), .slip_two(1'b0), .advance_two(1'b0), .word_delay(2'd0), .bit_delay(),
         .word(counted_word), .word_valid(), .fifo_error()
     );
 

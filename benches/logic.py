@@ -1,0 +1,54 @@
+"""Self-checking logic bench: every case of tests/cases/logic on the real-number models, and the reset test."""
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+import logic  # noqa: E402
+
+# one Icarus run a core; the cases are independent, and in CI the bench shares the machine with the others
+JOBS = min(8, os.cpu_count() or 1)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    try:
+        outcome = logic.run_bench(folder, jobs=JOBS, names=sys.argv[1:] or None)
+    except ValueError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    # each failed check, then the figures
+    failures = 0
+    for name, checks in outcome["checks"].items():
+        missed = [check for check in checks if not check[1]]
+        failures += len(missed)
+        for label, _, detail in missed:
+            print(f"logic: case {name}: {label} missed ({detail})", file=sys.stderr)
+    for error in outcome["errors"]:
+        print(f"logic: {error}", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {len(outcome['cpu_s'])}")
+    if outcome["reset_unknown_outputs"] is not None:
+        print(f"reset_unknown_outputs = {outcome['reset_unknown_outputs']}")
+    if outcome.get("train_repair_us") is not None:
+        print(f"train_repair_us = {outcome['train_repair_us']:.3f}")
+    else:
+        print("logic: repair_one_dead_lane reached no activation, so train_repair_us is not printed", file=sys.stderr)
+    for name, checks in outcome["checks"].items():
+        print(f"case_{name}_failures = {sum(1 for check in checks if not check[1])}")
+    for name, seconds in outcome["cpu_s"].items():
+        print(f"logic: case {name} took {seconds:.0f} s", file=sys.stderr)
+    print(f"logic: bench took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    if outcome["errors"] or outcome["reset_unknown_outputs"] is None:
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+Logic bench
+===========
+
+The logic bench (``benches/logic.py``, bench ``logic`` in ``signoff/slice.toml``) runs both logic tops, tx_logic and rx_logic, in Icarus Verilog and closes their loops around real-number models of the driver, channel, slicers, deskew lines and the shared package supply. The models read the parameter sets that the model writes from block runs (``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``). Each case in ``tests/cases/logic/`` is one simulation with its own checks, and a reset test checks both tops' outputs for unknown bits. The bench is a command bench with no corners and runs from the repository's root.
+
+Bench top
+---------
+
+``tb/logic_bench.sv`` holds the two dies. The sending die's 2 GHz clock and 1 GHz word clock rise together, and the receiving die's word clock runs at the same frequency with a phase set by the case (317 ps unless the case says otherwise). Both dies leave reset 20 ns into the run.
+
+========================= ==================================================================================
+part                      function
+========================= ==================================================================================
+tx_logic                  sending die, on the bench's clk1 and clk2
+rx_logic                  receiving die, on its own clk1, with every lane's clk2, bits and phase from the model
+link_model                the real-number models of the 17 lanes and the package supply
+sideband                  both directions as transport delays (2 ns unless the case says otherwise); either direction can stick from a set time, at its last value or at a set value
+payload source            a different 16-bit word on each data lane and clk1 cycle, a hash of the cycle and the lane
+payload check             every valid word while active, at one latency for all sixteen lanes
+register port             the case's register writes at their times, a read of the status register every other cycle, and a read of all 32 addresses at the end
+========================= ==================================================================================
+
+The payload check finds the latency from the first valid word after each activation, as the number of sending cycles back at which all sixteen lanes match a word that was sent. Every later valid word is then compared lane by lane at that latency, so a lane that is misaligned by a bit or a word, or two lanes swapped, counts as wrong. A valid word that matches no sent word before the latency is found counts as a payload error too. The check is reset when the logic leaves the active state, and found again after the next training.
+
+Real-number models
+------------------
+
+``tb/link_model.sv`` evaluates each lane once a clk2 cycle of its own deskewed clock, in behavioural code, rather than with events at 16 GHz. Times are those of the parameter file: the sending clk8 edge k leaves at k·UI, and both edges launch bits.
+
+The group of eight bits that ser16to8 presents on a clk2 rising edge of the sending die leaves on the eight clk8 edges of the next clk2 cycle, bit 0 first. The slicer input of lane n at sending edge k and deskew code c is
+
+    v(n, k) = −Z + s · Σ_j b(n, k−j) · p(τ + j·UI) + s · Σ_j (b(n−1, k−j) + b(n+1, k−j)) · x(τ + j·UI) + ΔV(k) + δ,    τ = D_s(c) − skew(n)
+
+where Z is the zeros level below the receiving rail, p the isolated pulse and x the crosstalk of one neighbour (both sampled every step_s from the launch of the bit, and linearly interpolated), D_s the sampling delay, ΔV the rail difference and δ the case's level shift. The sum runs over sixteen taps from the first non-negative time, which covers the model's 16 UI pulse. The slicer decides a one when
+
+    v(n, k) + T(trim) + offset(n) + σ · g > 0,    σ = √(σ_n² + σ_t² · p′(τ_main)²)
+
+with T the reference below the rail, σ_n the slicer noise, σ_t the clock jitter taken through the slope of the pulse at its main cursor, and g a standard Gaussian drawn with $dist_normal from the case's seed. Lane offsets are drawn from the slicer offset sigma with the case's seed in Python and passed to the bench. The reference follows the ladder tap of the trim code (codes above 40 hold tap 40) as a first-order lag with a time constant of a third of ``ladder_settle_s``, the one-tap settling time, stepped every 2 ns, because the ladder's decoupling sits behind the string's resistance. The sums are table lookups over two bytes of the bit window, rebuilt when the code, the mode or the drift moves.
+
+Each lane's clk2 is its forwarded clock through its deskew line, divided by four. The output edge of sending edge k is
+
+    O(k) = k·UI + D_s(0) − D_l(0) + D_l(c)
+
+with D_l the line delay. The code is taken once a clk2 cycle. An output edge that would fall at or before the previous one is merged and the divider does not count it. A code change of −2 UI therefore merges two edges, and the sampled bit stream, with the bits of each group, carries on without a break. A code change of +2 UI leaves a gap of two UI whose two bits are not sampled, so the groups move by two bits along the stream. lane_clk2 rises on the first output edge of a group and falls on the fifth, and the bits of the group before change at the fall, so they are steady at the next rising edge. lane_phase is 1 when D_l(c) modulo the clock period is less than one UI.
+
+When the forwarded clock is missing or stopped, no output edge is made and lane_clk2 holds. A change of either die's long_mode stops the forwarded clock for the case's gap (100 ns unless the case says otherwise), as the clock receiver's hysteresis filters the runt pulses of a mode change. While the two dies' modes differ, and on a dead lane, the slicers return random bits. A parameter set made for long mode alone has no short-mode keys, and the slicers return random bits in short mode on it, as they do for a few tens of nanoseconds after reset before the long mode is written. A case that trains in short mode, or writes it, cannot be read on such a set.
+
+Each die's package supply is its decap C with its series resistance behind the loop of its VDD and VSS bumps (2·L_bump/N and 2·R_bump/N for N bumps of each rail). In long mode the sending die's current is the sum of each lane's current on a zero or a one (``long_lane_current_a``). The two dies' currents sum to a constant, so the receiving die's rail moves against the sending die's, and the rail difference is twice the sending die's move. The network is stepped once a UI with discrete-time matrices found by integrating it over 256 steps of the UI. In short mode the sending current is constant.
+
+The drift case blends two parameter sets linearly from a start time over a duration, every 25 ns: tables, pulses, crosstalk and the zeros level all move together.
+
+Cases
+-----
+
+A case is a text file of ``key value`` lines, with ``expect`` lines for its checks. ``params`` names a committed set (tt, ss, ff) or a file. Table cases scale the typical sampling and line delay tables about their first code to the given span, or replace them by linear ones. The 17 skews of the eye phase cases are 7n mod 17 seventeenths of a UI, so the eye phases cover a UI. The mode is short unless the case writes long mode, which is written 50 ns after reset and makes the logic retrain. Eye height and centre are set by scaling the pulse and crosstalk and shifting the level, computed from the model's eye of the trained mode.
+
+=============================== =========================================================== ===========================================
+case                            set-up                                                      checks
+=============================== =========================================================== ===========================================
+deskew_table_1p0_ui … 4p0_ui    tables of 1.0, 1.1, 1.5, 2.0, 2.5, 3.0 and 4.0 UI, eye      active, every lane within 0.1 UI of an eye
+                                phases over a UI, short mode                                centre and at the centre nearest the middle,
+                                                                                            no dead lane, payload
+word_skew_bits                  lanes 1, 15 and 17 bits apart, some with a part of a UI     active, eye centres, payload word by word
+clock_missing                   no forwarded clock                                          failed, no_clock, in clock detect
+mode_changes                    long from reset, short at 12 µs, long at 26 µs              three activations, each within 15 µs,
+                                                                                            mode register, payload
+repair_one_dead_lane            lane 5 dead, long mode; its trace is plotted                active, lane 5 repaired, spare in use,
+                                                                                            eye centres, payload of all 16 lanes
+closed_spare                    spare dead                                                  active, no_spare, no repair, payload
+two_dead_lanes                  lanes 3 and 9 dead                                          failed, two_dead, in repair
+dead_lane_closed_spare          lane 7 and the spare dead                                   failed, spare_dead, in repair
+timeout_reset                   echo stuck at 0 from the start                              failed, timeout, in reset
+timeout_coarse_trim             echo stuck at 0 at 1.5 µs                                   failed, timeout, in coarse trim
+timeout_deskew                  echo stuck at 0 at 4.0 µs                                   failed, timeout, in deskew
+timeout_fine_trim               echo stuck at 0 at 5.2 µs                                   failed, timeout, in fine trim
+timeout_word_align              request to the sending die held from 5.2 µs                 failed, timeout, in word align
+timeout_repair                  lane 11 dead, request held from 7.6 µs                      failed, timeout, in repair
+timeout_active                  request held from 9 µs, so the recentring slot never opens  failed, timeout, in active
+clock_lost_active               forwarded clock stops at 9 µs                               failed, clock_lost, in active
+calibration_impossible          every eye 0.5 mV high, against the slicer's noise           failed, no_eye, in coarse trim
+threshold_{plus,minus}_24p5_    eye centre 24.5 mV below or above the untrimmed tap, eye    active, trim within 5 mV of the lanes'
+eye_{40,80}                     of 40 or 80 mV, long mode                                   centre, no dead lane, eye centres, payload
+drift_ff_to_ss                  trained on the ff set, then drifting to the ss set from 9   one activation, at least one move of a clock
+                                to 33 µs, recentring every 256 cycles, eye phases over a UI period, payload with no error
+drift_ss_to_ff                  the same, trained on the ss set and drifting to the ff set  the same
+register_out_of_range           mode 2, interval 10, control 8 and interval 65536 refused;  four refusals, sticky flag, mode and
+                                interval 1000 taken                                         interval read back
+=============================== =========================================================== ===========================================
+
+The state times of the time-out cases (coarse trim from 0.4 µs, deskew from 3.4 µs, fine trim from 4.85 µs, word align from 7.55 µs, repair near 7.65 µs and active from 7.7 µs at tt in long mode) follow the logic's own timing. A change in the logic's dwell or sweep can move a planted fault into another state, and the case then fails on its failed_state check.
+
+Checks
+------
+
+The eye centre of a case is computed in Python from the same pulse and crosstalk, scaled as the case sets them: the PRBS7 eye with both neighbours sending the same pattern in step, the worst of zero, one and two neighbours, over 256 phases of a UI. It is measured as the lane bench measures its eye, 0.5 UI wide. The opening at each phase is the worst over a window of 0.5 UI about it, the centre is the middle of the window with the tallest opening, the height is that opening, and the middle level is halfway between the window's lowest one and highest zero. A lane's chosen sampling instant is D_s(c) − skew(n), and the check takes its distance to the nearest eye centre modulo one UI. The second eye check takes the eye centre nearest the chosen instant and compares its distance from the middle of the line with that of the centre nearest the middle, among centres whose open phases lie inside the line. Lanes that the case makes dead, or that the logic declares dead, are left out.
+
+The trim check compares the ladder tap of the chosen trim code with the middle of the working lanes' centres, each being the eye's centre level less the lane's offset.
+
+Status, repair and dead lanes are read from the register dump at the end of the case (status at address 3: state, failed cause, failed state; repair at 4; dead lanes at 6). A mode change counts as trained when an activation follows the write within the limit, and a case ends when it has settled: 0.2 to 2 µs after a failure, or after an activation that follows its last planned event.
+
+A move of a clock period is a change of a lane's code by 24 codes or more after the first activation, which is a clock period on any table up to 4 UI, while the probes of a recentring slot move by 6 and 12 codes. A move and the reverse move net to nothing, and the drift cases count the moves that are kept.
+
+Figures
+-------
+
+====================== ===== ================================================================================
+figure                 unit  meaning
+====================== ===== ================================================================================
+failures               checks failed checks over all cases; a case whose simulation fails counts every check
+cases                        cases run
+reset_unknown_outputs  bits  output bits of both tops that are x or z in reset or 20 ns after its release
+train_repair_us        µs    repair_one_dead_lane: reset release to active, simulated time
+case_NAME_failures     checks failed checks of one case
+====================== ===== ================================================================================
+
+The bench also prints each missed check with what was seen, and each case's run time. It exits with an error when a build or a simulation fails, a case or a parameter file cannot be read, a log has no complete results, or the reset test or the repair case gave no figure. The training trace of repair_one_dead_lane (state, trim code, lane 4's deskew code and the PRBS7 errors that the bench counts in that lane's sampled bits each 50 ns while training) is written to ``training_trace.png`` in the run folder.
+
+Training for the lane bench
+---------------------------
+
+``tb/logic.py`` offers ``train(params_path, folder, mode="long", lanes_alike=True)``, which builds the bench in the folder (or reuses a build newer than every source), trains the logic on one parameter set with all lanes alike (no skew, no offsets) and returns the 17 deskew codes, the trim code, the final state, the failed cause (0 when none) and the training time in microseconds from reset release to the last activation or the failure. Any failure to build, run or parse raises ValueError.
+
+Not modelled
+------------
+
+- The code is taken once a clk2 cycle, so a merge or a gap falls on a group boundary.
+- The rail difference carries only the lanes' data-dependent current through each die's bumps and decap. The signal current's own return through the bumps at each edge is not modelled, so the bench's rail difference in long mode (about 19 mV peak to peak at tt with all lanes in step) is below the model's figure (59 mV), which includes it.
+- Crosstalk comes from the two neighbouring lanes launched at the same edge, through the first eight taps, and at the victim's skew.
+- The clock jitter enters as voltage noise through the pulse's slope at its main cursor. Duty-cycle error and the deskew line's own jitter are not modelled.
+- The pulse is cut at 16 UI after the first tap.
+
+Results
+-------
+
+The last whole run of the bench took 979 s of wall time with two simulations at once and 1,899 CPU seconds over its cases, of which the two drift cases and the mode changes took about 200 s each. It printed cases = 30, reset_unknown_outputs = 0 and train_repair_us = 7.670. Three case files were then changed and their cases run again: timeout_fine_trim runs 16 µs instead of 10 µs, because the fine trim's time-out now ends at 13.0 µs, and the drift cases run 39 µs instead of 36 µs, because training now ends near 8 µs and leaves fewer payload words before the end. The drift cases ran again on a later build of the logic, with moves counted from the first activation. With those runs, 3 checks fail. train() on the typical set in long mode returned codes 23 and 24 and trim 18 (90 mV against an eye centre 86.8 mV below the rail), active after 7.38 µs, in 38 s including the build.
+
+=============================== ========= ====================================================================
+case                            failures  outcome
+=============================== ========= ====================================================================
+deskew_table_1p0_ui             1         active after 10.81 µs, no payload error, but a lane 0.109 UI from an eye centre
+deskew_table_1p1_ui … 4p0_ui    0         active after 10.55 to 10.78 µs; worst lane 0.050, 0.060, 0.051, 0.049, 0.052 and 0.032 UI from an eye centre; no payload error in about 1,000 words each
+word_skew_bits                  0         active after 7.50 µs, 1,504 words with no error, worst lane 0.026 UI
+clock_missing                   0         failed with no_clock in clock detect at 8.23 µs
+mode_changes                    0         active after 7.88, 10.82 (to short mode) and 8.05 µs (to long mode) from reset and each mode write, 8,240 words with no error
+repair_one_dead_lane            0         active after 7.67 µs with lane 5 on the spare, 2,012 words with no error
+closed_spare                    0         active with no_spare, 1,506 words with no error
+two_dead_lanes                  0         failed with two_dead in repair
+dead_lane_closed_spare          0         failed with spare_dead in repair
+timeout_reset … timeout_active  0         each failed with timeout in its own state (0.53, 8.55, 5.45, 13.01, 8.57, 8.19 and 12.83 µs)
+clock_lost_active               0         failed with clock_lost in active, 10 ns after the clock stopped
+calibration_impossible          0         failed with no_eye in coarse trim at 3.40 µs
+threshold_plus_24p5_eye_40, 80  0         trim 25 (125 mV) against a centre of 124.5 mV, no lane dead
+threshold_minus_24p5_eye_40, 80 0         trim 15 (75 mV) against a centre of 75.5 mV, no lane dead
+drift_ff_to_ss                  1         no payload error in over 15,000 words, but no code step of 24 codes or more is seen, although lane 7 ends at code 55, about a clock period above where the drift leaves its eye
+drift_ss_to_ff                  1         no payload error in over 15,000 words, and no code step of 24 codes or more is seen, although lanes 11 and 16 end at code 7
+register_out_of_range           0         four refusals, sticky flag set, mode and interval read back unchanged and 1000
+=============================== ========= ====================================================================
+
+In the bench's line a move down by a clock period merges two output edges and leaves the sampled stream whole, while a move up leaves two bits unsampled. This rule is checked on its own in ``tests/test_logic_bench.py`` with ``tb/hop_check.sv``: between codes 60 and 4 of the typical table (2.01 UI apart) a move down merges two edges with no break in the sampled PRBS7, and a move up skips two bits. The drift misses stand as listed. The final codes of lanes 7, 11 and 16 can only be reached by a move of about a clock period, so the move is made in steps below 24 codes or the bench's count of moves misses it, and the drift cases do not yet show a clean payload through a counted move.

@@ -1,0 +1,150 @@
+`timescale 1ps / 1ps
+
+module slice_regs #(
+    parameter int LANES            = 17,
+    parameter int INTERVAL_DEFAULT = 4096,
+    parameter int INTERVAL_MINIMUM = 64
+) (
+    input  logic               clk,
+    input  logic               reset,
+
+    input  logic               reg_write,
+    input  logic               reg_read,
+    input  logic [4:0]         reg_address,
+    input  logic [31:0]        reg_write_data,
+    output logic [31:0]        reg_read_data,
+    output logic               reg_refused,
+
+    output logic               long_mode_request,
+    output logic               retrain,
+    output logic               recentre_enable,
+    output logic [15:0]        recentre_interval,
+
+    input  logic [3:0]         state_code,
+    input  logic [3:0]         failed_cause,
+    input  logic [3:0]         failed_state,
+    input  logic               active,
+    input  logic               failed,
+    input  logic               payload_valid,
+    input  logic               repair_valid,
+    input  logic [3:0]         repair_lane,
+    input  logic               no_spare,
+    input  logic [5:0]         trim_code,
+    input  logic [LANES-1:0]   dead_lanes,
+    input  logic [LANES-1:0]   trim_flags,
+    input  logic [LANES-1:0]   hop_flags,
+    input  logic [LANES*6-1:0] deskew_code,
+    input  logic [LANES*8-1:0] lane_errors
+);
+
+    typedef enum logic [4:0] {
+        MODE       = 5'h00,
+        CONTROL    = 5'h01,
+        INTERVAL   = 5'h02,
+        STATUS     = 5'h03,
+        REPAIR     = 5'h04,
+        TRIM       = 5'h05,
+        DEAD       = 5'h06,
+        TRIM_FLAG  = 5'h07,
+        HOP_FLAG   = 5'h08,
+        CODES      = 5'h09,
+        ERRORS     = 5'h10
+    } address_t;
+
+    localparam int CODE_REGISTERS  = (LANES + 4) / 5;
+    localparam int ERROR_REGISTERS = (LANES + 3) / 4;
+
+    logic        refused_sticky;
+    logic        mode_fits;
+    logic        control_fits;
+    logic        interval_fits;
+    logic        accepted;
+    logic [31:0] read_value;
+    logic [4:0]  offset;
+
+    // a write outside a field's range, or to a read-only address, is refused
+    assign mode_fits     = (reg_write_data[31:1] == '0);
+    assign control_fits  = (reg_write_data[31:3] == '0);
+    assign interval_fits = (reg_write_data[31:16] == '0) && (reg_write_data[15:0] >= 16'(INTERVAL_MINIMUM));
+
+    always_comb begin
+        case (reg_address)
+            MODE:     accepted = mode_fits;
+            CONTROL:  accepted = control_fits;
+            INTERVAL: accepted = interval_fits;
+            default:  accepted = 1'b0;
+        endcase
+    end
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            long_mode_request <= 1'b0;
+            retrain           <= 1'b0;
+            recentre_enable   <= 1'b1;
+            recentre_interval <= 16'(INTERVAL_DEFAULT);
+            reg_refused       <= 1'b0;
+            refused_sticky    <= 1'b0;
+        end else begin
+            retrain     <= 1'b0;
+            reg_refused <= 1'b0;
+            if (reg_write) begin
+                if (!accepted) begin
+                    reg_refused    <= 1'b1;
+                    refused_sticky <= 1'b1;
+                end else begin
+                    case (reg_address)
+                        MODE: begin
+                            long_mode_request <= reg_write_data[0];
+                            retrain           <= 1'b1;
+                        end
+                        CONTROL: begin
+                            retrain         <= reg_write_data[0];
+                            recentre_enable <= reg_write_data[1];
+                            if (reg_write_data[2])
+                                refused_sticky <= 1'b0;
+                        end
+                        default: recentre_interval <= reg_write_data[15:0];
+                    endcase
+                end
+            end
+        end
+    end
+
+    // read port, data the cycle after the request
+    assign offset = reg_address - CODES;
+
+    always_comb begin
+        read_value = '0;
+        case (reg_address)
+            MODE:      read_value = 32'(long_mode_request);
+            CONTROL:   read_value = 32'({recentre_enable, 1'b0});
+            INTERVAL:  read_value = 32'(recentre_interval);
+            STATUS:    read_value = 32'({refused_sticky, payload_valid, failed, active,
+                                         failed_state, failed_cause, state_code});
+            REPAIR:    read_value = 32'({no_spare, repair_lane, repair_valid});
+            TRIM:      read_value = 32'(trim_code);
+            DEAD:      read_value = 32'(dead_lanes);
+            TRIM_FLAG: read_value = 32'(trim_flags);
+            HOP_FLAG:  read_value = 32'(hop_flags);
+            default: begin
+                if (reg_address >= CODES && reg_address < 5'(CODES + CODE_REGISTERS)) begin
+                    for (int i = 0; i < 5; i++)
+                        if (5 * offset + i < LANES)
+                            read_value[6*i +: 6] = deskew_code[6*(5*offset + i) +: 6];
+                end else if (reg_address >= ERRORS && reg_address < 5'(ERRORS + ERROR_REGISTERS)) begin
+                    for (int i = 0; i < 4; i++)
+                        if (4 * (reg_address - ERRORS) + i < LANES)
+                            read_value[8*i +: 8] = lane_errors[8*(4*(reg_address - ERRORS) + i) +: 8];
+                end
+            end
+        endcase
+    end
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset)
+            reg_read_data <= '0;
+        else if (reg_read)
+            reg_read_data <= read_value;
+    end
+
+endmodule

@@ -1,0 +1,96 @@
+`timescale 1ps / 1ps
+
+module reset_bench;
+
+    localparam int LANES = 17;
+
+    logic               tx_clk1 = 1'b0;
+    logic               tx_clk2 = 1'b0;
+    logic               rx_clk1 = 1'b0;
+    logic               reset;
+    logic [LANES-1:0]   lane_clk2 = '0;
+    logic [16*16-1:0]   tx_payload = '0;
+    logic [7:0]         tx_sideband_in = '0;
+    logic [3:0]         tx_sideband_out;
+    logic [LANES*8-1:0] tx_lane_bits;
+    logic               tx_long_mode;
+    logic [LANES*6-1:0] deskew_code;
+    logic [5:0]         trim_code;
+    logic               rx_long_mode;
+    logic [7:0]         rx_sideband_out;
+    logic [16*16-1:0]   rx_payload;
+    logic               payload_valid;
+    logic               active;
+    logic               failed;
+    logic [31:0]        reg_read_data;
+    logic               reg_refused;
+
+    tx_logic sender (
+        .clk1(tx_clk1), .clk2(tx_clk2), .reset(reset), .payload(tx_payload),
+        .sideband_in(tx_sideband_in), .sideband_out(tx_sideband_out),
+        .lane_bits(tx_lane_bits), .long_mode(tx_long_mode)
+    );
+
+    // the lanes' inputs stay unknown, as a real die's do before the clock arrives
+    rx_logic receiver (
+        .clk1(rx_clk1), .reset(reset), .lane_clk2(lane_clk2), .lane_bits({LANES*8{1'bx}}),
+        .lane_phase({LANES{1'bx}}), .deskew_code(deskew_code), .trim_code(trim_code),
+        .long_mode(rx_long_mode), .sideband_out(rx_sideband_out), .sideband_in(4'bxxxx),
+        .payload(rx_payload), .payload_valid(payload_valid), .active(active), .failed(failed),
+        .reg_write(1'b0), .reg_read(1'b1), .reg_address(5'h03), .reg_write_data(32'h0),
+        .reg_read_data(reg_read_data), .reg_refused(reg_refused)
+    );
+
+    always #500 tx_clk1 = ~tx_clk1;
+    always #250 tx_clk2 = ~tx_clk2;
+    initial begin
+        #211;
+        forever #500 rx_clk1 = ~rx_clk1;
+    end
+    always #250 lane_clk2 = ~lane_clk2;
+
+    function automatic int unknown(input logic [1023:0] value, input int width);
+        int count;
+        count = 0;
+        for (int i = 0; i < width; i++)
+            if (value[i] === 1'bx || value[i] === 1'bz)
+                count++;
+        return count;
+    endfunction
+
+    int held_unknown = 0;
+    int released_unknown = 0;
+
+    task automatic sample(inout int total);
+        total += unknown(1024'(tx_sideband_out), 4);
+        total += unknown(1024'(tx_lane_bits), LANES * 8);
+        total += unknown(1024'(tx_long_mode), 1);
+        total += unknown(1024'(deskew_code), LANES * 6);
+        total += unknown(1024'(trim_code), 6);
+        total += unknown(1024'(rx_long_mode), 1);
+        total += unknown(1024'(rx_sideband_out), 8);
+        total += unknown(1024'(rx_payload), 256);
+        total += unknown(1024'(payload_valid), 1);
+        total += unknown(1024'(active), 1);
+        total += unknown(1024'(failed), 1);
+        total += unknown(1024'(reg_read_data), 32);
+        total += unknown(1024'(reg_refused), 1);
+    endtask
+
+    initial begin
+        // an asserted edge before any clock edge, as a die's reset gives
+        #2 reset = 1'b1;
+        #1 sample(held_unknown);
+        #4000;
+        sample(held_unknown);
+        reset = 1'b0;
+        repeat (200) begin
+            @(negedge rx_clk1);
+            sample(released_unknown);
+        end
+        $display("held_unknown = %0d", held_unknown);
+        $display("released_unknown = %0d", released_unknown);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+import pytest
+
+from test_rtl_icarus import CASES, figures, rtl, run_bench
+
+LANES = 17
+CODES = np.arange(64)
+TABLES = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 2.0, 2.5, 3.0, 4.0]
+WIDTHS = [0.3, 0.45, 0.6, 0.93]
+LINE_OFFSETS = [0.0, 0.7, 1.3]
+SOURCES = [CASES / "deskew_search_bench.sv"] + rtl("deskew_search")
+
+
+def delay_ui(table_ui, bend, code):
+    x = np.asarray(code) / 63.0
+    return table_ui * (x + bend * x * (1.0 - x))
+
+
+def passing(table_ui, bend, lane_phase, width):
+    u = delay_ui(table_ui, bend, CODES)
+    return np.abs((u + lane_phase) % 1.0 - 0.5) < width / 2.0
+
+
+def target_centres(table_ui, bend, lane_phase, width):
+    """True eye centres (in UI of delay) nearest the middle of the line.
+
+    A centre whose eye an end of the line cuts is still a centre, but the
+    middle of its cut run is not. When the lane has no run bounded at both
+    ends, its codes a UI may be estimated, so centres up to 0.1 UI outside
+    the line, and those within 0.1 UI of a tie for the middle, are taken."""
+    u = delay_ui(table_ui, bend, CODES)
+    passes = passing(table_ui, bend, lane_phase, width)
+    edges = np.flatnonzero(np.diff(passes.astype(int)))
+    bounded = len(edges) >= 2 and any(passes[edges[i] + 1] and not passes[edges[i + 1] + 1]
+                                      for i in range(len(edges) - 1))
+    margin, tolerance = (0.0, 1.0) if bounded else (0.1, 0.1 * 63 / table_ui)
+    fine = np.linspace(-10, 73, 8301)
+    fine_u = delay_ui(table_ui, bend, fine)
+    centres = [k + 0.5 - lane_phase for k in range(-1, 6)]
+    inside = [c for c in centres if u[0] - margin <= c <= u[-1] + margin]
+    middle = [abs(np.interp(c, fine_u, fine) - 31.5) for c in inside]
+    best = min(middle)
+    return [c for c, m in zip(inside, middle) if m <= best + tolerance]
+
+
+def run_case(folder, table_ui, width, bend, shift, line_ui, hop_test=0):
+    arguments = [f"+table_ui={table_ui}", f"+eye_width={width}", f"+bend={bend}", f"+shift={shift}",
+                 f"+line_ui={line_ui}", f"+hop_test={hop_test}"]
+    names = [f"chosen {n}" for n in range(LANES)] + [f"found {n}" for n in range(LANES)]
+    return figures(run_bench(folder, "deskew_search_bench", SOURCES, arguments), names)
+
+
+def test_model_of_a_two_ui_line():
+    # known answer for the check itself: 2 UI over 63 codes, eye centre at 0.5 UI
+    assert target_centres(2.0, 0.0, 0.0, 0.45) == pytest.approx([0.5, 1.5])
+    assert passing(2.0, 0.0, 0.0, 0.45)[16]
+    assert not passing(2.0, 0.0, 0.0, 0.45)[0]
+
+
+@pytest.mark.parametrize("table_ui", TABLES)
+def test_chosen_code_is_the_centre_nearest_the_middle(tmp_path, table_ui):
+    misses = []
+    worst = 0.0
+    for width in WIDTHS:
+        for bend in (0.0, 0.15):
+            for shift in (0.0, 0.5):
+                for line_ui in LINE_OFFSETS:
+                    values = run_case(tmp_path, table_ui, width, bend, shift, line_ui)
+                    for n in range(LANES):
+                        lane_phase = (n + shift) / LANES
+                        assert values[f"found {n}"] == 1
+                        chosen = delay_ui(table_ui, bend, values[f"chosen {n}"])
+                        error = min(abs(chosen - c) for c in target_centres(table_ui, bend, lane_phase, width))
+                        worst = max(worst, error)
+                        if error > 0.1:
+                            misses.append((width, bend, line_ui, round(lane_phase, 3),
+                                           int(values[f"chosen {n}"]), round(error, 3)))
+    print(f"table_{table_ui}_ui_worst = {worst:.3f}")
+    assert not misses, f"{table_ui} UI table: worst {worst:.3f} UI, misses {misses}"
+
+
+@pytest.mark.parametrize("table_ui, period_codes", [(4.0, 31.5), (3.0, 42.0)])
+def test_hop_moves_one_clock_period_with_the_matching_slip(tmp_path, table_ui, period_codes):
+    arguments = [f"+table_ui={table_ui}", "+eye_width=0.45", "+bend=0", "+shift=0", "+line_ui=0", "+hop_test=1"]
+    text = run_bench(tmp_path, "deskew_search_bench", SOURCES, arguments)
+    names = []
+    for end in ("low", "high"):
+        for what in ("before", "after", "undone", "hop slip", "hop advance", "undo slip", "undo advance"):
+            names += [f"{end} {what} {n}" for n in range(LANES)]
+    values = figures(text, names + [f"chosen {n}" for n in range(LANES)] + ["largest_step"])
+    # codes walk in steps under a UI, never jump by the whole period
+    assert values["largest_step"] == 8
+    for n in range(LANES):
+        # from the bottom a later sample: two bits more delay
+        low = values[f"low after {n}"] - values[f"low before {n}"]
+        assert abs(low - period_codes) <= 1.0
+        assert values[f"low hop slip {n}"] == 1 and values[f"low hop advance {n}"] == 0
+        assert values[f"low undone {n}"] == values[f"low before {n}"]
+        assert values[f"low undo advance {n}"] == 1 and values[f"low undo slip {n}"] == 0
+
+        # from the top an earlier sample: two bits less
+        high = values[f"high before {n}"] - values[f"high after {n}"]
+        assert abs(high - period_codes) <= 1.0
+        assert values[f"high hop advance {n}"] == 1 and values[f"high hop slip {n}"] == 0
+        assert values[f"high undone {n}"] == values[f"high before {n}"]
+        assert values[f"high undo slip {n}"] == 1 and values[f"high undo advance {n}"] == 0

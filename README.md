@@ -66,20 +66,21 @@ make lane    # the transistor lane at tt (signoff sim signoff/slice.toml lane --
 make test    # unit tests, signoff run signoff/slice.toml, then the pending list (what .ci/run calls)
 ```
 
-Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`).
+Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| rtl/ | SystemVerilog of the lane's logic |
+| rtl/ | SystemVerilog of the slice's logic: the tops tx_logic and rx_logic and their modules |
+| tb/ | the self-checking logic testbench and its real-number models |
 | channel/ | channel and package models, their generator and check |
-| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, model), their shared deck pieces, the lane's Icarus wrappers and the co-simulation smoke test |
-| model/ | the model (characterisation, eyes, bathtub, energy), its committed typical parameter set, the link budget and the lane's measurements |
+| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, reference_ladder, model, logic, tb_params), their shared deck pieces, the lane's Icarus wrappers and the co-simulation smoke test |
+| model/ | the model (characterisation, eyes, bathtub, energy, clock timing, ladder taps), its committed parameter sets (the typical set and the logic testbench's sets at tt, ss and ff), the link budget and the lane's measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | review table, design notes, bench and block descriptions, kit check |
-| tests/ | unit tests and their inputs |
+| doc/ | datasheet and margins table, review table, design notes, logic and testbench manuals, bench and block descriptions, kit check, and the generator of the datasheet's tables and plots |
+| tests/ | unit tests, their inputs (tests/cases/, the logic bench's cases in tests/cases/logic/) and the planted faults (tests/faults/) |
 | runs/ | printed figures of bench runs, CI records, attempts at missed limits, crossed-corner logs |
 
 ## Bench times
