@@ -214,7 +214,7 @@ The logic has one top for each die, in SystemVerilog on the die's own word clock
 Registers
 ---------
 
-The register block (``slice_regs`` in ``rx_logic``) holds the mode, control, status, the deskew and trim codes, the repair map and the error counts. A write outside a field's range is refused and flagged on ``reg_refused``. The register map is given in the logic manual.
+The register block (``slice_regs`` in ``rx_logic``) holds the mode, control, status, the deskew and trim codes, the repair map and the error counts. A write outside a field's range is refused and flagged on ``reg_refused``. The register map is given in the manual Slice logic, section Registers.
 
 Figures
 -------

@@ -126,11 +126,11 @@ After the sweep two more turns of the ring make the choice. The first collects, 
 
 Each lane keeps a reach for recentring: a quarter of its run's width, or N/8 when its code came from a crossing.
 
-In the deskew testbench (a behavioural table model, eyes 0.3 to 0.93 UI wide, straight and bent tables, three offsets of the line delay and 34 eye phases) the chosen code lies within 0.1 UI of the eye centre nearest the middle of the line on every table tried, and the worst errors are:
+In the deskew testbench (a behavioural table model, eyes 0.3 to 0.93 UI wide, straight and bent tables, three offsets of the line delay and 34 eye phases) the chosen code lies within 0.1 UI of the eye centre nearest the middle of the line on every table tried, and the worst errors (printed by ``pytest -s tests/test_rtl_deskew.py``) are:
 
 ============ ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 table (UI)   1.0     1.1     1.2     1.3     1.4     1.5     2.0     2.5     3.0     4.0
-worst (UI)   0.054   0.041   0.060   0.080   0.093   0.040   0.061   0.069   0.043   0.093
+worst (UI)   0.043   0.041   0.043   0.080   0.044   0.040   0.061   0.069   0.043   0.093
 ============ ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 Tables of 2 UI or more always show two phase toggles. On a shorter table with one toggle in the line, where no lane shows two crossings, N cannot be measured from the sweep (one instance of each feature lies in the line), and the estimate above from an eye and a crossing on different lanes keeps the error under 0.1 UI. Lanes whose deskew lines differ in codes a UI by more than a few percent would make the slice's N a poorer estimate.
@@ -246,7 +246,7 @@ rx_logic   41,150   7,291
 total      43,935   7,952
 ========== ======== ===============
 
-The total misses the budget of 8,000 cells by a factor of five. Counted alone, one des8to16 takes 1,399 cells (128 of them FIFO storage, and most flip-flops with an asynchronous reset need a second cell, because the kit's only such flip-flop has an inverted output), so the seventeen lanes' FIFOs and alignment take about 23,800 cells before any checker or sequencer. prbs_check takes 179 cells a lane, deskew_search 9,156 (its per-lane ring, code targets and walk), train_seq 4,868 and slice_regs 524. The budget cannot be met with a FIFO of eight 16-bit words a lane, so either the budget or the crossing into the receiving die's clock must change (a word delay taken from the FIFO's read pointer, for example, would remove three words of registers a lane, about 2,500 cells in all).
+The count was made before the last change to deskew_search, which added two 6-bit registers for the slice's widest eye and narrowest crossing, and was not repeated after it. The total misses the budget of 8,000 cells by a factor of five. Counted alone, one des8to16 takes 1,399 cells (128 of them FIFO storage, and most flip-flops with an asynchronous reset need a second cell, because the kit's only such flip-flop has an inverted output), so the seventeen lanes' FIFOs and alignment take about 23,800 cells before any checker or sequencer. prbs_check takes 179 cells a lane, deskew_search 9,156 (its per-lane ring, code targets and walk), train_seq 4,868 and slice_regs 524. The budget cannot be met with a FIFO of eight 16-bit words a lane, so either the budget or the crossing into the receiving die's clock must change (a word delay taken from the FIFO's read pointer, for example, would remove three words of registers a lane, about 2,500 cells in all).
 
 Known limits
 ------------

@@ -22,12 +22,14 @@ Every figure below is from schematic netlists of the blocks (nothing is drawn or
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (lane) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared (lane) | schematic | 280 | 280 | 280 | 280 | 280 | 280 | at least 254 |
-| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.3 mV | 57.5 mV | 47.9 mV | 47.9 mV | 59.3 mV | 58.4 mV | at least 40 mV |
-| energy per data bit, long mode (lane) | schematic | 0.603 pJ | 0.612 pJ | 0.480 pJ | 0.484 pJ | 0.763 pJ | 0.760 pJ | at most 2.0 pJ at tt |
-| model eye against the lane's | model | 5.2 % | 5.6 % | 8.7 % | 8.7 % | 11.8 % | 10.5 % | at most 20 % |
-| sampling instant, lane against the model's prediction | schematic and model | 0.001 UI | 0.001 UI | 0.025 UI | 0.013 UI | 0.025 UI | 0.017 UI | at most 0.1 UI (own row) |
-| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.2 mV | 15.7 mV | 15.7 mV | 17.4 mV | 16.4 mV | reported |
-| lane deck CPU seconds a simulated bit | | 4.10 | 4.06 | 3.68 | 3.75 | 4.17 | 4.12 | budget 1.5 |
+| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.5 mV | 57.0 mV | 48.1 mV | 47.9 mV | 59.3 mV | 59.2 mV | at least 40 mV |
+| energy per data bit, long mode (lane) | schematic | 0.600 pJ | 0.609 pJ | | | | | at most 2.0 pJ at tt |
+| model eye against the lane's | model | 5.6 % | 4.7 % | 8.3 % | 8.7 % | 11.8 % | 11.6 % | at most 20 % |
+| sampling instant, lane against the model's prediction | schematic and model | 0.024 UI | 0.009 UI | 0.047 UI | 0.013 UI | 0.030 UI | 0.042 UI | at most 0.1 UI (own row) |
+| deskew and trim codes that the logic found on the model (lane) | logic on the model | 23, 18 | 31, 18 | 29, 17 | 26, 17 | 23, 18 | 38, 18 | reported |
+| sending rail against the receiving rail, long mode (lane) | schematic | 55.6 mV | 55.8 mV | 42.6 mV | 43.3 mV | 68.4 mV | 67.1 mV | reported |
+| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.2 mV | 15.7 mV | 15.7 mV | 17.4 mV | 16.7 mV | reported |
+| lane deck CPU seconds a simulated bit | | 3.40 | 3.34 | 3.03 | 3.04 | 3.49 | 3.44 | budget 1.5 |
 | deskew range (deskew) | schematic | 140.8 ps | 142.2 ps | 155.4 ps | 154.2 ps | 140.7 ps | 140.1 ps | at least 62.5 ps, 2.08 UI at ff |
 | largest deskew step (deskew) | schematic | 2.98 ps | 2.90 ps | 3.11 ps | 3.09 ps | 2.79 ps | 2.74 ps | at most 4 ps |
 | smallest deskew step (deskew) | schematic | 1.78 ps | 1.78 ps | 2.11 ps | 2.00 ps | 1.63 ps | 1.87 ps | at least 0 |
@@ -37,15 +39,20 @@ Every figure below is from schematic netlists of the blocks (nothing is drawn or
 | clock receiver window with the clock stopped (clock_receiver) | schematic | 10 mV | 10 mV | 15 mV | 15 mV | 9 mV | 9 mV | at least 7 mV (own row) |
 | long-mode eye (model) | model | 56.2 mV | 56.2 mV | 52.4 mV | 52.4 mV | 53.7 mV | 53.7 mV | at least 40 mV |
 | short-mode eye (model) | model | 92.9 mV | 92.9 mV | **65.3 mV** | **65.3 mV** | 115.7 mV | 115.7 mV | at least 80 mV |
-| energy per data bit, short mode (model, from block runs) | model | 0.373 pJ | 0.381 pJ | 0.302 pJ | 0.310 pJ | 0.469 pJ | 0.477 pJ | at most 1.6 pJ at tt |
-| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.357 UI | 0.357 UI | **0.287 UI** | **0.287 UI** | 0.342 UI | 0.342 UI | stretch, 0.3 UI |
+| energy per data bit, short mode (model, from block runs) | model | 0.375 pJ | 0.383 pJ | | | | | at most 1.6 pJ at tt |
+| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.357 UI | 0.357 UI | **0.287 UI** | **0.287 UI** | 0.334 UI | 0.334 UI | stretch, 0.3 UI |
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | short-mode eye at the slicer input, 0.5 UI (channel) | schematic | 94.0 mV | **67.2 mV** | 120.2 mV | at least 80 mV |
 | driver return loss to 8 GHz, long / short (driver) | schematic | 14.3 / 14.3 dB | 12.2 / 12.3 dB | 15.2 / 15.3 dB | at least 10 dB |
 | supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.28 % | 0.60 / 0.31 % | 0.88 / 0.25 % | at most 15 % |
-| slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 11.0 / 4.8 mV | 11.1 / 4.9 mV | 12.1 / 5.1 mV | reported |
+| slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 10.9 / 4.7 mV | 11.1 / 4.9 mV | 12.4 / 5.1 mV | reported |
+| reference ladder: worst tap error / one-tap settling (reference_ladder) | schematic | 0.04 mV / 66 ns | 1.52 mV / 91 ns | 1.30 mV / 46 ns | at most 2.5 mV / 128 ns (own rows) |
+| logic bench: failed checks / cases / unknown outputs after reset | logic on the model | 0 / 30 / 0 | | | at most 0 / at least 12 / 0 |
+| training with one lane repaired (logic bench) | logic on the model | 7.67 us | | | stretch, at most 10 us |
+
+The datasheet (`doc/datasheet.rst`) gives every row at each corner and wire load with its source, and `doc/margins.rst` each row's margin against its limit; both tables and the datasheet's plots are generated from this CI run by `make datasheet-tables` and `make datasheet-plots`.
 
 Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture) and the model's timing margin at ss, a stretch row that gates nothing. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), and assumes 0.5 ps rms of random jitter, 3.75 ps of duty-cycle error and a 4 ps deskew step. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
@@ -89,16 +96,18 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 
 | bench | one run |
 |---|---|
-| lane | 28.5 to 32.1 CPU minutes, of which the 22 ns lane deck takes 21.6 to 24.5 at 3.7 to 4.2 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table and long-mode characterisation the rest |
+| lane | 25.5 to 29.0 CPU minutes, of which the 22 ns lane deck takes 3.0 to 3.5 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table, long-mode, slicer and ladder characterisation and the logic's training in Icarus the rest |
 | deskew | 10 to 12.5 CPU minutes (617 to 753 CPU seconds) |
 | clock_mismatch | about 13 minutes a wire load, at ss only (wall time of the single-threaded run) |
-| model | 290 to 306 CPU seconds of characterisation, 57 of them the slicer's runs (budget 240) |
+| model | 241 to 255 CPU seconds of characterisation, the ladder's operating points under 2 of them (budget 240) |
 | channel | about 7.5 minutes (wall time) |
 | slicer | about 4 minutes (wall time) |
 | driver | about 6.5 minutes (wall time) |
 | clock_receiver | 16 CPU seconds |
+| reference_ladder | about 63 CPU seconds |
+| logic | 571 s of wall time with eight Icarus runs at once in CI, the 30 cases' own run times adding up to 3,943 s on the loaded machine; the planted fault's rerun took 283 s |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
 
-The benches add up to about 350 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 55 and 46 minutes in its last two clean-clone runs (same figures) against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
+The benches add up to about 420 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 56 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
