@@ -99,7 +99,7 @@ The model also runs ``reference_ladder`` alone at the corner (``model/ladder.py`
 Testbench parameters
 --------------------
 
-``model/tb_params.py`` writes ``tb_params.txt`` in its run folder, from the lane bench at the lane's corner (long mode alone) and from the bench ``tb_params`` (both modes), which no row uses, so CI does not run it. It is the parameter set of the logic testbench's real-number models, one line a parameter (``name count value ...``) in SI units. For each mode it holds the slicer input's level below the receiving rail on a run of zeros, the pulse of one isolated bit and the crosstalk pulse of one bit on a neighbouring lane, sampled every UI/16 over 16 UI from the sending ``clk8`` edge that launches the bit. The pulse is the difference of the linear step (the mean of the rising and falling steps) and the same step one UI later. The crosstalk pulse follows from the aggressor's step per volt of its source, which moves by +50 Ω × 6 mA at the bit, by −50 Ω × 8 mA one UI later and by +50 Ω × 2 mA after two UI in long mode (4 mA and no post-cursor in short mode). The short mode's times are shifted by the 91 ps by which the short channels, data and clock alike, are faster than the long ones. The set also holds the even slicer's sampling instant after the ``clk8`` edge at each code (clock path plus table plus aperture centre, modulo one UI at code 0), the deskew line's own delay at each code (for its ``phase`` output), the 41 ladder taps, the slicer's offset sigma and noise, the assumed jitter, each die's supply network, a lane's long-mode bump current on a zero and a one, the rails' difference and vref's settling after a one-tap step (91 ns, from the ladder bench at ss). ``make tb-params`` runs the bench ``tb_params`` at tt, ss and ff with ``wire`` = 1 and copies the three sets to ``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``, which the logic bench reads.
+``model/tb_params.py`` writes ``tb_params.txt`` in its run folder, from the lane bench at the lane's corner (long mode alone) and from the bench ``tb_params`` (both modes), which no row uses, so CI does not run it. It is the parameter set of the logic testbench's real-number models, one line a parameter (``name count value ...``) in SI units. For each mode it holds the slicer input's level below the receiving rail on a run of zeros, the pulse of one isolated bit and the crosstalk pulse of one bit on a neighbouring lane, sampled every UI/16 over 16 UI from the sending ``clk8`` edge that launches the bit. The pulse is the difference of the linear step (the mean of the rising and falling steps) and the same step one UI later. The crosstalk pulse follows from the aggressor's step per volt of its source, which moves by +50 Ω × 6 mA at the bit, by −50 Ω × 8 mA one UI later and by +50 Ω × 2 mA after two UI in long mode (4 mA and no post-cursor in short mode). The short mode's times are shifted by the 91 ps by which the short channels, data and clock alike, are faster than the long ones. The set also holds the even slicer's sampling instant after the ``clk8`` edge at each code (clock path plus table plus aperture centre, modulo one UI at code 0), the deskew line's own delay at each code (for its ``phase`` output), the 41 ladder taps, the slicer's offset sigma and noise, the assumed jitter, each die's supply network, a lane's long-mode bump current on a zero and a one, the rails' difference and vref's settling after a one-tap step (91 ns, from the ladder bench at ss, runs/reference_ladder_ss.txt). ``make tb-params`` runs the bench ``tb_params`` at tt, ss and ff with ``wire`` = 1 and copies the three sets to ``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``, which the logic bench reads.
 
 Lane hook
 ---------

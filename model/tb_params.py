@@ -10,7 +10,6 @@ STEP = UI / 16
 SAMPLES = 256
 CODES = 64
 TAPS = 41
-TAP_STEP = 5e-3
 CLOCK_PERIOD = 2 * UI
 
 # The short channel is 14 mm shorter than the long one at 6.5 ps/mm, and the forwarded clock's channel
@@ -87,10 +86,6 @@ def line_delays(timing):
     return timing.line_lag + np.asarray(timing.delays)
 
 
-def ideal_taps():
-    return np.arange(TAPS) * TAP_STEP
-
-
 def parameter_lines(corner, characterisation, timing, slicer, taps, jitter_rms, taps_source):
     modes = [mode for mode in ("long", "short") if mode in characterisation["modes"]]
     if "long" not in modes:
@@ -140,35 +135,14 @@ def rail_difference_pp(characterisation, victim, skip):
     return float(np.ptp(v[t > skip * UI]))
 
 
-def write(path, corner, characterisation, timing, slicer, taps=None, jitter_rms=0.5e-12, victim=None, skip=127):
-    """Write the parameter file; taps None takes the ladder's ideal taps and says so."""
-    source = "characterised at the corner"
-    if taps is None:
-        taps, source = ideal_taps(), "ideal, 5 mV a tap"
-    lines = parameter_lines(corner, characterisation, timing, slicer, taps, jitter_rms, source)
+def write(path, corner, characterisation, timing, slicer, taps, jitter_rms=0.5e-12, victim=None, skip=127):
+    """Write the parameter file, the ladder's taps as characterised at the corner."""
+    lines = parameter_lines(corner, characterisation, timing, slicer, taps, jitter_rms, "characterised at the corner")
     if victim is not None:
         value = rail_difference_pp(characterisation, victim, skip)
         lines.append(f"rail_difference_pp_v 1 {value:.6g}")
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def read(path):
-    """The parameter file as {name: numpy array}; a garbled line fails."""
-    values = {}
-    for number, text in enumerate(path.read_text().splitlines(), 1):
-        if not text.strip() or text.startswith("#"):
-            continue
-        fields = text.split()
-        try:
-            count = int(fields[1])
-            numbers = np.array([float(field) for field in fields[2:]])
-        except (IndexError, ValueError):
-            raise ValueError(f"{path}:{number}: unreadable line") from None
-        if numbers.size != count or fields[0] in values:
-            raise ValueError(f"{path}:{number}: {fields[0]} holds {numbers.size} values, says {count}, or repeats")
-        values[fields[0]] = numbers
-    return values
 
 
 def run(corner, folder):

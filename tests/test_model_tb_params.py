@@ -55,15 +55,3 @@ def test_sampling_and_line_delays_follow_the_table():
     assert tb_params.line_delays(timing)[10] == pytest.approx(50e-12)
     with pytest.raises(ValueError):
         tb_params.line_delays(timing._replace(line_lag=float("nan")))
-
-
-def test_read_returns_each_list_and_refuses_garbled_lines(tmp_path):
-    path = tmp_path / "params.txt"
-    path.write_text("# comment\nui_s 1 6.25e-11\nladder 3 0 0.005 0.01\n")
-    values = tb_params.read(path)
-    assert values["ui_s"][0] == pytest.approx(62.5e-12)
-    assert list(values["ladder"]) == [0.0, 0.005, 0.01]
-    for text in ("ui_s 2 6.25e-11\n", "ui_s one 1\n", "ui_s\n", "ui_s 1 x\n", "ui_s 1 1\nui_s 1 1\n"):
-        path.write_text(text)
-        with pytest.raises(ValueError):
-            tb_params.read(path)
