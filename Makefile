@@ -65,3 +65,4 @@ include channel/Makefile.inc
 include benches/cosim/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc
+include flow/Makefile.inc

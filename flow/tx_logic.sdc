@@ -1,12 +1,23 @@
 current_design tx_logic
 
-# clk2 comes from the same source as clk1, its rising edges on clk1's
+# clocks
+# clk2 comes from the same source as clk1, its rising edges on clk1's, so the two are timed together.
 create_clock -name clk1 -period 1000 [get_ports clk1]
 create_clock -name clk2 -period 500 [get_ports clk2]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set_input_delay 200 -clock clk1 [get_ports {payload* sideband_in* reset}]
-set_output_delay 200 -clock clk1 [get_ports {sideband_out* long_mode}]
-set_output_delay 100 -clock clk2 [get_ports lane_bits*]
+# core side of the sending die, half the word clock each side of the port
+set_input_delay 500 -clock clk1 [get_ports payload*]
+set_output_delay 500 -clock clk1 [get_ports {sideband_out* long_mode}]
+
+# mux8to2 takes lane_bits on clk2's falling edge, in the middle of the bit that ser16to8 launches on the
+# rising edge; half of that 250 ps is left to the wire and the latch at mux8to2
+set_output_delay 125 -clock clk2 -clock_fall [get_ports lane_bits*]
+
+# sideband_in comes from the other die and is taken through two flops on clk1
+set_false_path -from [get_ports sideband_in*]
+
+# reset is asserted asynchronously and released through a two-flop synchroniser on clk1
+set_false_path -from [get_ports reset]
