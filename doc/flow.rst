@@ -98,7 +98,7 @@ The constraints are in ps, as the asap7 libraries are. Both tops carry a derate 
 Figures
 -------
 
-Each top is measured on its final database (``6_final.odb``) with the flow's extracted parasitics (``6_final.spef``) and the flow's final constraints, in separate OpenROAD sessions (``flow/measure.tcl``) that each load one corner's libraries: the kit's SS, FF and TT lists, named by the flow itself and not taken from its CORNERS. Clocks are propagated. A session stops the bench if any driver with a load has no extracted parasitics. The bench prints ``name = number`` lines.
+Each top is measured on its final database (``6_final.odb``) with the flow's extracted parasitics (``6_final.spef``) and the flow's final constraints, in separate OpenROAD sessions (``flow/measure.tcl``) that each load one corner's libraries: the kit's SS, FF and TT lists, named by the flow itself and not taken from its CORNERS. Clocks are propagated. A timing session stops the bench if any driver with a load has no extracted parasitics, or if a port has neither a delay nor a false path from it (the timer's ``check_setup``), so a port added to the RTL must be constrained before the bench measures again. The bench prints ``name = number`` lines.
 
 ======================= ==================================================================================================
 figure                  measurement
@@ -140,7 +140,7 @@ The bench is ``flow`` in ``signoff/slice.toml``, a command bench with no corners
 Results
 -------
 
-tx_logic ran end to end on 21 December 2026 (``python3 flow/run_flow.py``, the bench's command, into a scratch run folder). rx_logic as it stands was not run past placement, so the bench's figures are tx_logic's alone, and the bench stopped after it.
+tx_logic ran end to end on 21 December 2026 (``python3 flow/run_flow.py``, the bench's command, into a scratch run folder), and the bench stopped after it because tx_logic fails the setup rows. rx_logic as it stands was run through placement only (``python3 flow/run_flow.py --tops rx_logic --through place``, the same day), so the bench's figures are tx_logic's alone.
 
 ================================= ===========
 figure                            tx_logic
@@ -168,16 +168,18 @@ route                        270       827
 finish                       32        34
 ============================ ========= =========
 
-Of the route, the global route took 39 s and the detailed route 222 s (702 CPU s), which started at 802 violations, reached 0 in its fourth iteration and held up to 2.3 GB of memory.
+Of the route, the global route took 39 s and the detailed route 222 s (702 CPU s), which started at 802 violations, reached 0 in its fourth iteration and held up to 2.3 GB of memory. A run with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 (the same day, on a copy of the project) started its detailed route at 725 violations and also needed four iterations, and its route took longer (307 s, 934 CPU s), so tx_logic keeps 50 and 0.60.
+
+rx_logic as it stands synthesised to 42,000 cells and 5,940 µm². Its synthesis took 103 s, its floorplan 98 s and its placement 449 s (657 CPU s, of which the global placement 217 s), 10.8 minutes in all. After placement, with ideal clocks and the placer's parasitic estimate at ss, the worst setup slack is −1,800 ps on clk1 (deskew_search's arithmetic, which is being restructured) and −118 ps on the lane clocks, where each lane's FIFO full flag, decoded from the synchronised Gray read pointer, enables the sixteen bits of a FIFO word through eleven cells. The worst path from lane_bits[8], timed alone, had 3 ps of slack there, before the clock tree adds its delay to the capture side.
 
 Sending die's lane bits
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-tx_logic fails setup at both corners, on lane_bits alone. At ss a bit reaches the port 310 ps after clk2's rising edge at the port: 141 ps through the clock tree (three buffer levels), 103 ps from the clock of the DFFASRHQNx1 that ser16to8's output register maps to, and 65 ps through an inverter and the port's buffer. mux8to2 latches the bits on clk2's falling edge, 250 ps after the rising edge, so at ss they arrive after it even with no budget for the wire or the latch, and at ff (150 ps) they arrive in the second half of the window. The sampled group of bits then changes from one corner to the other, and somewhere between them the bits change at the latch's edge. The lane bench fed mux8to2 with bits 1 to 16 ps after the edge, so it does not see this. Repair cannot close it. The mend belongs to the RTL or the clocking: a launch register without reset and without the inverter behind it, or a clk2 for mux8to2 taken from the logic's own clock tree so that the tree's delay cancels.
+tx_logic fails setup at both corners, on lane_bits alone. At ss a bit reaches the port 310 ps after clk2's rising edge at the port: 141 ps through the clock tree (three buffer levels), 103 ps from the clock of the DFFASRHQNx1 that ser16to8's output register maps to, and 65 ps through an inverter and the port's buffer. mux8to2 latches the bits on clk2's falling edge, 250 ps after the rising edge, so at ss they arrive after it even with no budget for the wire or the latch, and at ff (150 ps) they arrive in the second half of the window. The sampled group of bits then changes from one corner to the other, and somewhere between them the bits change at the latch's edge. The lane bench fed mux8to2 with bits 1 to 16 ps after the edge, so it does not see this. Repair cannot close it. The mend belongs to the clocking or the RTL, for example a clk2 for mux8to2 taken from the logic's own clock tree, so that the tree's 141 ps cancels.
 
 Layout fault
 ------------
 
-``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with 61 violations, the bench stops after tx_logic, and row flow_route fails. On 21 December 2026 the planted run (the bench's command on a patched copy) gave route_violations = 61 in 9.7 minutes on a loaded machine.
+``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with 61 violations, the bench stops after tx_logic, and row flow_route fails. On 21 December 2026 the planted run (the bench's command on a patched copy) gave route_violations = 61 in 9.7 minutes, on a machine with a load average of about 9.
 
-The fast libraries left out of CORNERS for tx_logic were tried first and are not caught: with hold repaired at the slow corner alone, the fast corner's worst hold slack was still 0.0172 ns (0.0189 ns with both corners), because the flow's hold repair of tx_logic found a worst hold slack of 14 ps before it inserted any buffer.
+The fast libraries left out of CORNERS for tx_logic were tried first and are not caught: with hold repaired at the slow corner alone, the fast corner's worst hold slack was still 0.0172 ns (0.0189 ns with both corners), because in the clean run the flow's hold repair of tx_logic found a worst hold slack of 14 ps before it inserted any buffer.

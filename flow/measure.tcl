@@ -37,6 +37,7 @@ if {$::env(FLOW_MODE) eq "timing"} {
     report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
     check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+    check_setup -verbose -no_input_delay -no_output_delay > $::env(FLOW_PORTS)
 }
 
 # Power is vectorless: every data input makes 0.1 transitions a word clock cycle, and the timer

@@ -73,6 +73,40 @@ def derate_pct(sdc):
     return 100 * min(1 - factors["early"], factors["late"] - 1)
 
 
+def ports_without_delay(text):
+    """Ports that the timer's check_setup lists as having no input or output delay."""
+    ports, expected = [], 0
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"Warning: There (?:is|are) (\d+) (input|output) ports? missing set_(input|output)_delay\.", line)
+        if match and match[2] == match[3]:
+            expected += int(match[1])
+        elif expected and re.fullmatch(r"  \S+", line):
+            ports.append(line.strip())
+        else:
+            raise ReportError(f"unparsed line in check_setup's report: {line.strip()[:80]!r}")
+    if len(ports) != expected:
+        raise ReportError(f"check_setup announces {expected} ports and lists {len(ports)}")
+    return ports
+
+
+def false_path_ports(sdc):
+    """Ports from which every path is false in the constraints as the timer wrote them back."""
+    ports = []
+    for statement in re.sub(r"\\\n\s*", " ", sdc).splitlines():
+        match = re.fullmatch(r"set_false_path\s+-from\s+(\[list (?:\s*\[get_ports \{[^}]+\}\])+\s*\]|\[get_ports \{[^}]+\}\])", statement.strip())
+        if match:
+            ports += re.findall(r"get_ports \{([^}]+)\}", match[1])
+    return ports
+
+
+def unconstrained_ports(check, sdc):
+    """Ports with no delay that no false path covers either."""
+    covered = set(false_path_ports(sdc))
+    return [port for port in ports_without_delay(check) if port not in covered]
+
+
 def drc_markers(report):
     """Violations in a detailed route's DRC report: each has a type, its sources and a box."""
     markers = boxes = 0

@@ -115,16 +115,21 @@ def measure(top, folder):
             "FLOW_LIBRARIES": " ".join(files), "FLOW_ODB": str(final["odb"]), "FLOW_SDC": str(final["sdc"]),
             "FLOW_SPEF": str(final["spef"]), "FLOW_MODE": mode, "FLOW_REPORT": str(work / f"{corner}.txt"),
             "FLOW_SDC_HELD": str(work / f"{corner}_held.sdc"), "FLOW_ANNOTATION": str(work / f"{corner}_annotation.txt"),
-            "FLOW_POWER": str(work / "power.txt")}
+            "FLOW_POWER": str(work / "power.txt"), "FLOW_PORTS": str(work / f"{corner}_ports.txt")}
         run(["openroad", "-no_init", "-no_splash", "-exit", str(MEASURE)], work / f"{corner}.log", work,
             MEASURE_MINUTES, environment)
-        written = [work / f"{corner}.txt", work / f"{corner}_held.sdc"] + [work / "power.txt"] * (mode == "power")
+        written = [work / f"{corner}.txt", work / f"{corner}_held.sdc"]
+        written.append(work / ("power.txt" if mode == "power" else f"{corner}_ports.txt"))
         for path in written:
             if not path.is_file():
                 raise FlowError(f"the {corner} session wrote no {path.name}; see {work / corner}.log")
         derates.append(reports.derate_pct((work / f"{corner}_held.sdc").read_text()))
         values = reports.measured((work / f"{corner}.txt").read_text(), mode)
         if mode == "timing":
+            loose = reports.unconstrained_ports((work / f"{corner}_ports.txt").read_text(),
+                                                (work / f"{corner}_held.sdc").read_text())
+            if loose:
+                raise FlowError(f"{top} has ports with no delay and no false path: {', '.join(loose[:8])}")
             figures[f"setup_slack_{corner}_ns"] = values["setup_slack_ns"]
             figures[f"hold_slack_{corner}_ns"] = values["hold_slack_ns"]
         else:

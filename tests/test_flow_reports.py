@@ -13,7 +13,7 @@ from reports import ReportError  # noqa: E402
 # Captured from tx_logic runs of the stock flow: route_drc_61.rpt and route_61.log with the detailed route
 # stopped after its second iteration (DETAILED_ROUTE_ARGS = -droute_end_iter 1), the log cut to its
 # iterations and the run folder's path replaced by WORK_HOME; the others from the measurement sessions
-# of a complete run, held_slow.sdc cut to its head and its derates.
+# of a complete run, held_slow.sdc cut to its head, its false paths and its derates.
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
@@ -237,3 +237,41 @@ def test_failing_rows():
     assert reports.failing_rows(BASE | {"route_violations": 0, "hold_slack_fast_ns": 0.0}, ROWS) == []
     assert reports.failing_rows(BASE | {"route_violations": 1}, ROWS) == ["flow_route"]
     assert reports.failing_rows(BASE | {"hold_slack_fast_ns": -0.001, "derate_pct": 4.99}, ROWS) == ["flow_hold_fast", "flow_derate"]
+
+
+# ports
+
+def test_ports_without_delay_captured():
+    assert reports.ports_without_delay(case("ports_slow.txt")) == ["reset"] + [f"sideband_in[{bit}]" for bit in range(8)]
+
+
+def test_ports_all_covered_by_false_paths():
+    assert reports.unconstrained_ports(case("ports_slow.txt"), case("held_slow.sdc")) == []
+    assert reports.unconstrained_ports("", case("held_slow.sdc")) == []
+
+
+def test_port_without_false_path():
+    held = case("held_slow.sdc").replace("    -from [list [get_ports {reset}]\\\n           [get_ports {sideband_in[0]}]",
+                                         "    -from [list [get_ports {sideband_in[0]}]")
+    assert "reset" not in reports.false_path_ports(held)
+    assert reports.unconstrained_ports(case("ports_slow.txt"), held) == ["reset"]
+
+
+def test_output_port_without_delay():
+    check = "Warning: There is 1 output port missing set_output_delay.\n  lane_bits[3]\n"
+    assert reports.unconstrained_ports(check, case("held_slow.sdc")) == ["lane_bits[3]"]
+
+
+def test_partial_false_path_covers_nothing():
+    assert reports.false_path_ports("set_false_path -from [get_ports {reset}] -to [get_clocks {clk2}]\n") == []
+    assert reports.false_path_ports("set_false_path -hold -from [get_ports {reset}]\n") == []
+    assert reports.false_path_ports("set_false_path -from [get_ports {reset}]\n") == ["reset"]
+
+
+@pytest.mark.parametrize("text", ["Warning: There are 2 input ports missing set_input_delay.\n  reset\n",
+                                  "  reset\n",
+                                  "Warning: There is 1 input port missing set_output_delay.\n  reset\n",
+                                  "Warning: There is 1 input port missing set_input_delay.\n  reset\nsomething else\n"])
+def test_ports_report_garbled(text):
+    with pytest.raises(ReportError):
+        reports.ports_without_delay(text)
