@@ -180,6 +180,6 @@ tx_logic fails setup at both corners, on lane_bits alone. At ss a bit reaches th
 Layout fault
 ------------
 
-``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with 61 violations, the bench stops after tx_logic, and row flow_route fails. On 21 December 2026 the planted run (the bench's command on a patched copy) gave route_violations = 61 in 9.7 minutes, on a machine with a load average of about 9.
+``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with 61 violations, the bench stops after tx_logic, and row flow_route fails. On 21 December 2026 two planted runs (the bench's command on a patched copy, the second on the committed tree) each gave route_violations = 61, in 9.7 and 10.7 minutes (21 CPU minutes), on a machine with a load average of 7 to 9.
 
 The fast libraries left out of CORNERS for tx_logic were tried first and are not caught: with hold repaired at the slow corner alone, the fast corner's worst hold slack was still 0.0172 ns (0.0189 ns with both corners), because in the clean run the flow's hold repair of tx_logic found a worst hold slack of 14 ps before it inserted any buffer.
