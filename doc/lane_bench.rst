@@ -17,7 +17,7 @@ Logic
 
 The transistor deck holds no XSPICE device. Any XSPICE device (a d_cosim instance or a bridge) makes ngspice cut ``trtol`` from 7 to 1, and the first lane deck, which ran the logic in d_cosim, cost about 5 CPU seconds a simulated bit. The logic therefore runs in Icarus before and after the deck (``benches/lane_logic/``).
 
-Before the deck, ``prbs_gen`` and ``ser16to8`` run on the sending die's word clock and ``clk2``, whose rising edges are placed where the bench's clock sources cross mid-rail, 8.5 ps after each period starts (half the 15 ps edge and the 1 ps of the former bridge). Each group of eight bits that ``ser16to8`` puts out enters ``mux8to2`` through a PWL source behind 1 kΩ that ramps over 15 ps from 1 ps after its ``clk2`` edge. These are the times at which the bridges of the co-simulated deck gave the bits, and the two agree within 12 mV at every sample of a 6 ns run without transistors.
+Before the deck, ``prbs_gen`` and ``ser16to8`` run on the sending die's word clock and ``clk2``, whose rising edges are placed where the bench's clock sources cross mid-rail, 8.5 ps after each period starts (half the 15 ps edge and the 1 ps of the former bridge). ``ser16to8`` launches each group of eight bits on a falling edge of ``clk2``. The group is logged at the next rising edge and enters ``mux8to2`` through a PWL source behind 1 kΩ that ramps over 15 ps from 1 ps after that edge, so the bits arrive 251 ps after their launch. That lies inside the 150 to 310 ps that the logic's clock tree and output stage take at the flow's fast and slow corners (the flow manual, tx_logic), and ``mux8to2`` latches the group at the following falling edge. The PWL times are those at which the bridges of the former co-simulated deck gave the bits of a rising-edge output stage, and the two agreed within 12 mV at every sample of a 6 ns run without transistors; that comparison was not repeated after the output stage moved to the falling edge.
 
 After the deck, the outputs ``rxd0`` to ``rxd7`` of ``demux2to8`` are read at every rising edge of the lane's own ``clk2`` (``rclk2``), at half the receiving rail. A bit whose output crosses half the rail within 10 ps either side of the edge is marked unstable. ``des8to16`` then runs on the bits read, with ``rclk2`` at the edges found and the receiving die's word clock at its own phase (377.5 ps after each period starts). Two more copies of ``des8to16`` carry each bit's unstable mark and whether it was read after 4 ns, so every word that leaves the FIFO has both flags beside it. The clocks run on for 5 ns after the last edge so that the FIFO empties.
 

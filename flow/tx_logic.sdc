@@ -12,9 +12,10 @@ set_timing_derate -late 1.05
 set_input_delay 500 -clock clk1 [get_ports payload*]
 set_output_delay 500 -clock clk1 [get_ports {sideband_out* long_mode}]
 
-# mux8to2 takes lane_bits on clk2's falling edge, in the middle of the bit that ser16to8 launches on the
-# rising edge; half of that 250 ps is left to the wire and the latch at mux8to2
-set_output_delay 125 -clock clk2 -clock_fall [get_ports lane_bits*]
+# ser16to8 launches lane_bits on clk2's falling edge and mux8to2 latches them on the next one. 125 ps of
+# the cycle are left to the wire and the latch's setup, and the latch needs them held 20 ps past its edge.
+set_output_delay -max 125 -clock clk2 -clock_fall [get_ports lane_bits*]
+set_output_delay -min -20 -clock clk2 -clock_fall [get_ports lane_bits*]
 
 # sideband_in comes from the other die and is taken through two flops on clk1
 set_false_path -from [get_ports sideband_in*]

@@ -13,6 +13,8 @@ module ser16to8 (
     logic        toggle_sampled;
     logic        toggle_seen;
     logic [7:0]  upper;
+    logic [7:0]  group;
+    logic        output_reset;
 
     // word clock side
     always_ff @(posedge clk1 or posedge reset) begin
@@ -25,10 +27,11 @@ module ser16to8 (
         end
     end
 
-    // The clk1 and clk2 rising edges coincide, so the toggle is sampled on
-    // the falling edge of clk2, 250 ps clear of either clk1 edge. The word
-    // is then taken on the clk2 rising edge in the middle of its clk1 cycle.
-    always_ff @(negedge clk2 or posedge reset) begin
+    // clk1 and clk2 come from one source with their rising edges together, so
+    // the toggle is taken on clk2's next rising edge as a timed path, and the
+    // word one clk2 cycle later. A falling-edge sample left half a cycle, which
+    // the clock tree's inverter on that edge did not leave at the slow corner.
+    always_ff @(posedge clk2 or posedge reset) begin
         if (reset)
             toggle_sampled <= 1'b0;
         else
@@ -40,16 +43,35 @@ module ser16to8 (
         if (reset) begin
             toggle_seen <= 1'b0;
             upper       <= '0;
-            d           <= '0;
+            group       <= '0;
         end else begin
             toggle_seen <= toggle_sampled;
             if (toggle_sampled != toggle_seen) begin
-                d     <= word_hold[7:0];
+                group <= word_hold[7:0];
                 upper <= word_hold[15:8];
             end else begin
-                d <= upper;
+                group <= upper;
             end
         end
+    end
+
+    // mux8to2 latches its inputs on clk2's falling edge. The logic's clock tree and output
+    // stage take 150 to 310 ps, more than the half cycle after a rising edge, so the group
+    // leaves on the falling edge and arrives in the middle of the following cycle.
+    always_ff @(negedge clk2 or posedge output_reset) begin
+        if (output_reset)
+            d <= '0;
+        else
+            d <= group;
+    end
+
+    // The reset is released on clk1, half a cycle before the next falling edge, so one
+    // flip-flop releases the output register and leaves its eight bits a whole cycle.
+    always_ff @(negedge clk2 or posedge reset) begin
+        if (reset)
+            output_reset <= 1'b1;
+        else
+            output_reset <= 1'b0;
     end
 
 endmodule

@@ -77,7 +77,9 @@ module lane_transmit;
         $fwrite(word_file, "\n");
     end
 
-    // group that ser16to8 puts out at each clk2 edge, logged once it has settled
+    // The group that ser16to8 launched on the falling edge before, logged at the rising
+    // edge. Its bits reach mux8to2 from there, 250 ps after their launch, as the logic's
+    // clock tree and output stage would deliver them, and are latched at the next falling edge.
     always @(posedge clk2) begin
         #1;
         $fwrite(group_file, "%.2f ", $realtime - 1);

@@ -6,7 +6,7 @@ lane logic round trip through d_cosim and Icarus
 * clocks and reset
 vclk1 clk1 0 pulse(0 {vdd} 0 15p 15p 485p 1000p)
 vclk2 clk2 0 pulse(0 {vdd} 0 15p 15p 235p 500p)
-vlane_clk2 lane_clk2 0 pulse(0 {vdd} 250p 15p 15p 235p 500p)
+vlane_clk2 lane_clk2 0 pulse(0 {vdd} 500p 15p 15p 235p 500p)
 vdie_clk1 die_clk1 0 pulse(0 {vdd} 370p 15p 15p 485p 1000p)
 vreset reset 0 pwl(0 {vdd} 2.2n {vdd} 2.215n 0)
 
@@ -42,7 +42,7 @@ ctx1 tx_d1 0 2f
 ctx0 tx_d0 0 2f
 
 * The analog path is left out. The data nets are sensed straight back, and the
-* lane clock samples each group 250 ps after the sending clk2 edge.
+* lane clock samples each group 250 ps after the falling clk2 edge that launches it.
 asense_rx [tx_d7 tx_d6 tx_d5 tx_d4 tx_d3 tx_d2 tx_d1 tx_d0 lane_clk2 die_clk1 reset]
 + [rx_d7_d rx_d6_d rx_d5_d rx_d4_d rx_d3_d rx_d2_d rx_d1_d rx_d0_d lane_clk2_d die_clk1_d die_reset_d] lane_sense_rx
 
