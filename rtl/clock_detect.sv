@@ -50,10 +50,16 @@ module clock_detect #(
         end
     end
 
-    // clk2 edges counted over a window of clk1 cycles, two expected a cycle
-    assign seen        = from_gray(gray_sync[1]);
-    assign advance     = seen - seen_last;
+    // clk2 edges counted over a window of clk1 cycles, two expected a cycle.
+    // The advance of each cycle is registered before it is added, which
+    // only shifts the count by a cycle, and it needs no reset because the
+    // die reset holds the counter at zero over two clk1 edges.
+    assign seen         = from_gray(gray_sync[1]);
     assign window_total = window_count + COUNT_BITS'(advance);
+
+    always_ff @(posedge clk1)
+        advance <= seen - seen_last;
+
     assign window_good  = (window_total >= COUNT_BITS'(EXPECTED - TOLERANCE)) &&
                           (window_total <= COUNT_BITS'(EXPECTED + TOLERANCE));
 

@@ -15,6 +15,7 @@ module des8to16 #(
     output logic [5:0]  bit_delay,
     output logic [15:0] word,
     output logic        word_valid,
+    output logic        next_valid,
     output logic        fifo_error
 );
 
@@ -43,31 +44,36 @@ module des8to16 #(
     logic        die_reset;
 
     logic        second_half;
-    logic [7:0]  first_group;
-    pointer_t    write_pointer;
     pointer_t    write_gray;
-    pointer_t [1:0] read_gray_lane;
-    pointer_t    read_pointer_lane;
-    logic        fifo_full;
-    logic        overflow;
+    pointer_t    write_pointer;
+    logic [7:0]  first_group;
+    logic [FIFO_DEPTH-1:0] write_enable;
+    logic [FIFO_DEPTH-1:0] write_hold;
 
     pointer_t [1:0] write_gray_die;
     pointer_t    write_pointer_die;
     pointer_t    read_pointer;
-    pointer_t    read_gray;
     pointer_t    level;
     logic        running;
     logic        read;
-    logic [1:0]  overflow_die;
     logic        underflow;
     logic [15:0] fifo_word;
 
     logic [5:0]  slip_offset;
+    logic [3:0]  shift;
+    logic [3:0]  shift_n;
+    logic [3:0]  delay_select;
     logic [15:0] previous;
-    logic [31:0] joined;
+    logic        previous_valid;
+    logic [22:0] funnel_8;
+    logic [18:0] funnel_4;
+    logic [16:0] funnel_2;
     logic [15:0] window;
+    logic        window_valid;
     logic [2:0][15:0] delayed;
-    logic [3:0][15:0] aligned;
+    logic [2:0]  delayed_valid;
+    logic [15:0] aligned;
+    logic        aligned_valid;
 
     // reset release, one synchroniser per clock
     always_ff @(posedge clk2 or posedge reset) begin
@@ -87,90 +93,132 @@ module des8to16 #(
     assign lane_reset = lane_reset_pipe[1];
     assign die_reset  = die_reset_pipe[1];
 
-    // lane side: pair groups into words, d0 of the first group is bit 0
-    assign read_pointer_lane = from_gray(read_gray_lane[1]);
-    assign fifo_full = (pointer_t'(write_pointer - read_pointer_lane) == pointer_t'(FIFO_DEPTH));
+    // lane side: two groups a word, d0 of the first group is bit 0
+    assign write_pointer = from_gray(write_gray);
 
     always_ff @(posedge clk2 or posedge lane_reset) begin
         if (lane_reset) begin
-            read_gray_lane <= '0;
-            second_half    <= 1'b0;
-            first_group    <= '0;
-            write_pointer  <= '0;
-            write_gray     <= '0;
-            overflow       <= 1'b0;
+            second_half <= 1'b0;
+            write_gray  <= '0;
         end else begin
-            read_gray_lane <= {read_gray_lane[0], read_gray};
-            second_half    <= ~second_half;
-            if (!second_half) begin
-                first_group <= d;
-            end else if (fifo_full) begin
-                overflow <= 1'b1;
-            end else begin
-                write_pointer <= write_pointer + 1'b1;
-                write_gray    <= to_gray(write_pointer + 1'b1);
-            end
+            second_half <= ~second_half;
+            if (second_half)
+                write_gray <= to_gray(write_pointer + 1'b1);
         end
     end
 
-    // storage has no reset, a word is read only after its pointer has crossed
+    // The entry's write enable and its complement come from flip-flops of
+    // their own, decoded a cycle ahead, so each storage bit takes a single
+    // AND-OR gate in place of a multiplexer and the enables carry no decode.
     always_ff @(posedge clk2) begin
-        if (second_half && !fifo_full && !lane_reset)
-            fifo[write_pointer[ADDR_BITS-1:0]] <= {d, first_group};
+        first_group <= d;
+        for (int e = 0; e < FIFO_DEPTH; e++) begin
+            write_enable[e] <= !second_half && write_pointer[ADDR_BITS-1:0] == ADDR_BITS'(e);
+            write_hold[e]   <= !(!second_half && write_pointer[ADDR_BITS-1:0] == ADDR_BITS'(e));
+        end
+    end
+
+    // A word is read only after its pointer has crossed. There is no full
+    // check: the read side keeps the level at START_LEVEL plus the pointer
+    // synchroniser's lag, well inside the depth, while a full flag on the
+    // write side's late copy of the read pointer would refuse writes close
+    // to that level.
+    always_ff @(posedge clk2) begin
+        for (int e = 0; e < FIFO_DEPTH; e++)
+            fifo[e] <= ({16{write_enable[e]}} & {d, first_group}) | ({16{write_hold[e]}} & fifo[e]);
     end
 
     // Reading starts once START_LEVEL words are seen and then runs every
     // cycle. Two words of slack keep a pointer that crosses a cycle late from
-    // emptying the FIFO.
+    // emptying the FIFO. The synchroniser needs no reset, because the lane
+    // side holds its pointer at zero through the die reset.
     assign write_pointer_die = from_gray(write_gray_die[1]);
     assign level = write_pointer_die - read_pointer;
     assign read  = running && (level != '0);
 
+    always_ff @(posedge clk1)
+        write_gray_die <= {write_gray_die[0], write_gray};
+
     always_ff @(posedge clk1 or posedge die_reset) begin
         if (die_reset) begin
-            write_gray_die <= '0;
-            overflow_die   <= '0;
-            read_pointer   <= '0;
-            read_gray      <= '0;
-            running        <= 1'b0;
-            underflow      <= 1'b0;
+            read_pointer <= '0;
+            running      <= 1'b0;
+            underflow    <= 1'b0;
         end else begin
-            write_gray_die <= {write_gray_die[0], write_gray};
-            overflow_die   <= {overflow_die[0], overflow};
             if (!running) begin
                 running <= (level >= pointer_t'(START_LEVEL));
             end else if (level == '0) begin
                 running   <= 1'b0;
                 underflow <= 1'b1;
             end
-            if (read) begin
+            if (read)
                 read_pointer <= read_pointer + 1'b1;
-                read_gray    <= to_gray(read_pointer + 1'b1);
-            end
         end
     end
 
-    assign fifo_error = underflow || overflow_die[1];
-    assign fifo_word  = fifo[read_pointer[ADDR_BITS-1:0]];
+    assign fifo_error = underflow;
+
+    // read port as a decoded AND-OR
+    always_comb begin
+        fifo_word = '0;
+        for (int e = 0; e < FIFO_DEPTH; e++)
+            fifo_word |= {16{read_pointer[ADDR_BITS-1:0] == ADDR_BITS'(e)}} & fifo[e];
+    end
 
     // each slip delays the window by one bit, each word of delay by sixteen
     assign bit_delay = slip_offset + {word_delay, 4'b0};
-    assign joined    = {fifo_word, previous} << bit_delay[3:0];
-    assign window    = joined[31:16];
+
+    // The selects are registered, in both polarities, so the window's
+    // stages and the word delay take AND-OR gates. A slip reaches the
+    // words one cycle after bit_delay shows it.
+    always_ff @(posedge clk1) begin
+        shift   <= bit_delay[3:0];
+        shift_n <= ~bit_delay[3:0];
+        for (int i = 0; i < 4; i++)
+            delay_select[i] <= (bit_delay[5:4] == 2'(i));
+    end
+
+    // The window is bits 16 - shift to 31 - shift of the previous word and
+    // this one, shifted by eight first so that each stage is only as wide
+    // as the stages after it need.
+    always_comb begin
+        logic [30:0] joined;
+        joined   = {fifo_word, previous[15:1]};
+        funnel_8 = ({23{shift[3]}} & joined[22:0])   | ({23{shift_n[3]}} & joined[30:8]);
+        funnel_4 = ({19{shift[2]}} & funnel_8[18:0]) | ({19{shift_n[2]}} & funnel_8[22:4]);
+        funnel_2 = ({17{shift[1]}} & funnel_4[16:0]) | ({17{shift_n[1]}} & funnel_4[18:2]);
+        window   = ({16{shift[0]}} & funnel_2[15:0]) | ({16{shift_n[0]}} & funnel_2[16:1]);
+    end
+
+    // word_valid one cycle ahead, so that a valid over many lanes can be registered
+    assign next_valid = aligned_valid;
 
     always_comb begin
-        aligned[0] = window;
-        for (int i = 1; i < 4; i++)
-            aligned[i] = delayed[i-1];
+        aligned       = {16{delay_select[0]}} & window;
+        aligned_valid = delay_select[0] && window_valid;
+        for (int i = 1; i < 4; i++) begin
+            aligned       |= {16{delay_select[i]}} & delayed[i-1];
+            aligned_valid |= delay_select[i] && delayed_valid[i-1];
+        end
+    end
+
+    // The history moves every cycle and carries no reset. Its valid bits
+    // mark the words that came from the FIFO in consecutive reads, so a
+    // word that spans a gap, or holds an unwritten entry, is never valid.
+    assign window_valid = read && previous_valid;
+
+    always_ff @(posedge clk1) begin
+        previous <= fifo_word;
+        delayed  <= {delayed[1:0], window};
+        word     <= aligned;
     end
 
     always_ff @(posedge clk1 or posedge die_reset) begin
         if (die_reset) begin
-            slip_offset <= '0;
-            previous    <= '0;
-            delayed     <= '0;
-            word        <= '0;
-            word_valid  <= 1'b0;
+            slip_offset    <= '0;
+            previous_valid <= 1'b0;
+            delayed_valid  <= '0;
+            word_valid     <= 1'b0;
         end else begin
             if (slip)
                 slip_offset <= slip_offset + 6'd1;
@@ -178,12 +226,9 @@ module des8to16 #(
                 slip_offset <= slip_offset + 6'd2;
             else if (advance_two)
                 slip_offset <= slip_offset - 6'd2;
-            word_valid <= read;
-            if (read) begin
-                previous <= fifo_word;
-                delayed  <= {delayed[1:0], window};
-                word     <= aligned[bit_delay[5:4]];
-            end
+            previous_valid <= read;
+            delayed_valid  <= {delayed_valid[1:0], window_valid};
+            word_valid     <= aligned_valid;
         end
     end
 

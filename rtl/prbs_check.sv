@@ -19,8 +19,10 @@ module prbs_check #(
     localparam int LOCK_BITS = $clog2(LOCK_WORDS + 1);
 
     logic [6:0]           history;
+    logic                 history_valid;
     logic [22:0]          stream;
     logic [15:0]          mismatch;
+    logic [15:0]          checked;
     logic                 word_error;
     logic [LOCK_BITS-1:0] clean_words;
 
@@ -32,19 +34,26 @@ module prbs_check #(
             mismatch[i] = stream[i+7] ^ stream[i+1] ^ stream[i];
     end
 
+    // The first seven bits are checked against the history only when the
+    // word before was valid too, so an unwritten word never reaches a count.
+    assign checked = history_valid ? mismatch : {mismatch[15:7], 7'b0};
+
     // An all-zero word satisfies the recurrence, so it is counted as an
     // error to keep a dead lane from passing the self-synchronising check.
-    assign word_error = fixed_phase ? (word != expected) : ((|mismatch) || (word == '0));
+    assign word_error = fixed_phase ? (word != expected) : ((|checked) || (word == '0));
+
+    // history without reset, marked by the word's valid bit
+    always_ff @(posedge clk)
+        history <= word[15:9];
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            history     <= '0;
-            errors      <= '0;
-            clean_words <= '0;
-            lock        <= 1'b0;
+            history_valid <= 1'b0;
+            errors        <= '0;
+            clean_words   <= '0;
+            lock          <= 1'b0;
         end else begin
-            if (word_valid)
-                history <= word[15:9];
+            history_valid <= word_valid;
 
             if (clear) begin
                 errors      <= '0;

@@ -58,6 +58,7 @@ module rx_logic #(
 
     logic [LANES*16-1:0] lane_words;
     logic [LANES-1:0]   lane_valid;
+    logic [LANES-1:0]   lane_next_valid;
     logic [LANES*6-1:0] bit_delay;
     logic [LANES-1:0]   slip;
     logic [LANES-1:0]   slip_two;
@@ -72,6 +73,9 @@ module rx_logic #(
     logic               checker_clear;
     logic               count_enable;
     logic [2:0]         reference_index;
+    logic               reference_restart;
+    logic [15:0]        following_word;
+    logic [15:0]        first_word;
     logic [15:0]        expected;
 
     logic               search_set_all;
@@ -102,6 +106,9 @@ module rx_logic #(
     logic               repair_valid;
     logic [3:0]         repair_lane;
     logic               no_spare;
+    logic               sequence_payload_valid;
+    logic [SPARE-1:0]   used_valid;
+    logic               lanes_valid;
     logic [LANES*16-1:0] repaired_words;
 
     // die reset released on clk1
@@ -118,15 +125,12 @@ module rx_logic #(
     // des8to16 releases it on each lane's own clk2.
     assign lane_reset = reset || forwarded_hold;
 
-    // sideband and phase levels into clk1
-    always_ff @(posedge clk1 or posedge die_reset) begin
-        if (die_reset) begin
-            sideband_sync <= '0;
-            phase_sync    <= '0;
-        end else begin
-            sideband_sync <= {sideband_sync[0], sideband_in};
-            phase_sync    <= {phase_sync[0], lane_phase};
-        end
+    // Sideband and phase levels into clk1. The synchronisers carry no reset,
+    // because the die reset is released two clk1 edges after the reset
+    // input, and they hold the inputs by then.
+    always_ff @(posedge clk1) begin
+        sideband_sync <= {sideband_sync[0], sideband_in};
+        phase_sync    <= {phase_sync[0], lane_phase};
     end
 
     clock_detect detector (
@@ -134,9 +138,19 @@ module rx_logic #(
         .restart(clock_restart), .clock_ok(clock_ok)
     );
 
+    // The expected word fans out to every lane's checker, so it is
+    // registered: the word after the current index, or word 1 when the
+    // sequencer restarts the index on the marker.
     training_pattern reference (
-        .index(reference_index), .word(expected)
+        .index(3'(reference_index + 3'd1)), .word(following_word)
     );
+
+    training_pattern restart_reference (
+        .index(3'd1), .word(first_word)
+    );
+
+    always_ff @(posedge clk1)
+        expected <= reference_restart ? first_word : following_word;
 
     // lane data paths and checkers
     for (genvar n = 0; n < LANES; n++) begin : lane
@@ -146,7 +160,7 @@ module rx_logic #(
             .clk2(lane_clk2[n]), .d(lane_bits[8*n +: 8]), .clk1(clk1), .reset(lane_reset),
             .slip(slip[n]), .slip_two(slip_two[n]), .advance_two(advance_two[n]),
             .word_delay(word_delay[2*n +: 2]), .bit_delay(bit_delay[6*n +: 6]),
-            .word(word), .word_valid(lane_valid[n]), .fifo_error()
+            .word(word), .word_valid(lane_valid[n]), .next_valid(lane_next_valid[n]), .fifo_error()
         );
 
         prbs_check pattern_check (
@@ -200,7 +214,7 @@ module rx_logic #(
         .clock_ok(clock_ok), .clock_restart(clock_restart), .forwarded_hold(forwarded_hold),
         .lane_valid(lane_valid), .lane_pass(lane_pass), .lane_marker(lane_marker),
         .fixed_phase(fixed_phase), .checker_clear(checker_clear), .count_enable(count_enable),
-        .reference_index(reference_index),
+        .reference_index(reference_index), .reference_restart(reference_restart),
         .slip(slip), .word_delay(word_delay),
         .search_set_all(search_set_all), .search_set_value(search_set_value),
         .search_start(search_start), .search_step(search_step),
@@ -213,15 +227,35 @@ module rx_logic #(
         .search_hop_lanes(search_hop_lanes), .search_hopped(search_hopped),
         .trim_code(trim_code), .state_code(state_code),
         .failed_cause(failed_cause), .failed_state(failed_state),
-        .active(active), .failed(failed), .payload_valid(payload_valid),
+        .active(active), .failed(failed), .payload_valid(sequence_payload_valid),
         .dead_lanes(dead_lanes), .trim_flags(trim_flags), .hop_flags(hop_flags),
         .repair_valid(repair_valid), .repair_lane(repair_lane), .no_spare(no_spare)
     );
 
+    // Payload is valid in the active state while every used lane's word is
+    // valid, the repaired lane's taken from the spare, so the first word
+    // that a stopped lane clock cannot deliver is already marked invalid.
+    // The lanes' part is registered from their valid bits of the next
+    // cycle, which gives the same value one register nearer the payload.
+    always_comb begin
+        for (int n = 0; n < SPARE; n++)
+            used_valid[n] = (repair_valid && repair_lane == 4'(n)) ? lane_next_valid[SPARE] : lane_next_valid[n];
+    end
+
+    always_ff @(posedge clk1 or posedge die_reset) begin
+        if (die_reset)
+            lanes_valid <= 1'b0;
+        else
+            lanes_valid <= &used_valid;
+    end
+
+    assign payload_valid = sequence_payload_valid && lanes_valid;
+
+    // payload words are zero while not valid
     lane_repair #(.LANES(LANES), .RECEIVE(1'b1)) repair (
-        .lanes_in(lane_words), .spare_idle(16'h0000),
+        .clk(clk1), .lanes_in(lane_words), .spare_idle(16'h0000),
         .repair_valid(repair_valid), .repair_lane(repair_lane),
-        .lanes_out(repaired_words)
+        .enable(payload_valid), .lanes_out(repaired_words)
     );
 
     assign payload = repaired_words[16*16-1:0];

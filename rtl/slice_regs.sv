@@ -60,7 +60,6 @@ module slice_regs #(
     logic        interval_fits;
     logic        accepted;
     logic [31:0] read_value;
-    logic [4:0]  offset;
 
     // a write outside a field's range, or to a read-only address, is refused
     assign mode_fits     = (reg_write_data[31:1] == '0);
@@ -110,34 +109,28 @@ module slice_regs #(
         end
     end
 
-    // read port, data the cycle after the request
-    assign offset = reg_address - CODES;
-
+    // Read port, data the cycle after the request. Each address is decoded
+    // once and its value ANDed in, which maps to fewer cells than a case
+    // with computed lane indices.
     always_comb begin
-        read_value = '0;
-        case (reg_address)
-            MODE:      read_value = 32'(long_mode_request);
-            CONTROL:   read_value = 32'({recentre_enable, 1'b0});
-            INTERVAL:  read_value = 32'(recentre_interval);
-            STATUS:    read_value = 32'({refused_sticky, payload_valid, failed, active,
-                                         failed_state, failed_cause, state_code});
-            REPAIR:    read_value = 32'({no_spare, repair_lane, repair_valid});
-            TRIM:      read_value = 32'(trim_code);
-            DEAD:      read_value = 32'(dead_lanes);
-            TRIM_FLAG: read_value = 32'(trim_flags);
-            HOP_FLAG:  read_value = 32'(hop_flags);
-            default: begin
-                if (reg_address >= CODES && reg_address < 5'(CODES + CODE_REGISTERS)) begin
-                    for (int i = 0; i < 5; i++)
-                        if (5 * offset + i < LANES)
-                            read_value[6*i +: 6] = deskew_code[6*(5*offset + i) +: 6];
-                end else if (reg_address >= ERRORS && reg_address < 5'(ERRORS + ERROR_REGISTERS)) begin
-                    for (int i = 0; i < 4; i++)
-                        if (4 * (reg_address - ERRORS) + i < LANES)
-                            read_value[8*i +: 8] = lane_errors[8*(4*(reg_address - ERRORS) + i) +: 8];
-                end
-            end
-        endcase
+        logic [CODE_REGISTERS*30-1:0] codes;
+        logic [ERROR_REGISTERS*32-1:0] counts;
+        codes  = (CODE_REGISTERS*30)'(deskew_code);
+        counts = (ERROR_REGISTERS*32)'(lane_errors);
+        read_value = ({32{reg_address == MODE}}      & 32'(long_mode_request))
+                   | ({32{reg_address == CONTROL}}   & 32'({recentre_enable, 1'b0}))
+                   | ({32{reg_address == INTERVAL}}  & 32'(recentre_interval))
+                   | ({32{reg_address == STATUS}}    & 32'({refused_sticky, payload_valid, failed, active,
+                                                           failed_state, failed_cause, state_code}))
+                   | ({32{reg_address == REPAIR}}    & 32'({no_spare, repair_lane, repair_valid}))
+                   | ({32{reg_address == TRIM}}      & 32'(trim_code))
+                   | ({32{reg_address == DEAD}}      & 32'(dead_lanes))
+                   | ({32{reg_address == TRIM_FLAG}} & 32'(trim_flags))
+                   | ({32{reg_address == HOP_FLAG}}  & 32'(hop_flags));
+        for (int r = 0; r < CODE_REGISTERS; r++)
+            read_value |= {32{reg_address == 5'(CODES + r)}} & 32'(codes[30*r +: 30]);
+        for (int r = 0; r < ERROR_REGISTERS; r++)
+            read_value |= {32{reg_address == 5'(ERRORS + r)}} & counts[32*r +: 32];
     end
 
     always_ff @(posedge clk or posedge reset) begin

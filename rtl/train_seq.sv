@@ -45,6 +45,7 @@ module train_seq #(
     output logic               checker_clear,
     output logic               count_enable,
     output logic [2:0]         reference_index,
+    output logic               reference_restart,
 
     output logic [LANES-1:0]   slip,
     output logic [LANES*2-1:0] word_delay,
@@ -85,6 +86,18 @@ module train_seq #(
 
     localparam int SPARE = LANES - 1;
     localparam int LAST_TAP = 40;
+
+    function automatic int larger(input int a, input int b);
+        return (a > b) ? a : b;
+    endfunction
+
+    // counters only as wide as their largest value
+    localparam int TIMEOUT_MAX = larger(larger(larger(RESET_TIMEOUT, CLOCK_TIMEOUT), larger(COARSE_TIMEOUT, DESKEW_TIMEOUT)),
+                                        larger(larger(FINE_TIMEOUT, ALIGN_TIMEOUT), larger(REPAIR_TIMEOUT, SLOT_TIMEOUT)));
+    localparam int WAIT_MAX    = larger(larger(larger(SETTLE_CYCLES, WATCH_CYCLES), larger(GUARD_CYCLES, PAYLOAD_DELAY)),
+                                        2 * TRIM_SETTLE_CYCLES);
+    localparam int TIMER_BITS  = $clog2(TIMEOUT_MAX + 2);
+    localparam int WAIT_BITS   = $clog2(WAIT_MAX + 1);
 
     typedef enum logic [3:0] {
         RESET        = 4'd0,
@@ -131,9 +144,9 @@ module train_seq #(
 
     state_t      state;
     step_t       step;
-    logic [15:0] timer;
-    logic [15:0] limit;
-    logic [15:0] wait_count;
+    logic [TIMER_BITS-1:0] timer;
+    logic [TIMER_BITS-1:0] limit;
+    logic [WAIT_BITS-1:0]  wait_count;
     logic [15:0] interval_count;
 
     logic        long_request;
@@ -166,6 +179,15 @@ module train_seq #(
     logic [5:0]       combine_high;
     logic             include_lane;
     logic [LANES-1:0] working;
+    logic             trim_taken;
+    logic             marker_seen;
+    logic             trim_turn_request;
+    logic             trim_turn;
+    logic [5:0]       taken_tap;
+    logic [LANES-1:0] low_load;
+    logic [LANES-1:0] low_keep;
+    logic [LANES-1:0] high_load;
+    logic [LANES-1:0] high_keep;
 
     logic [LANES-1:0] aligned;
     logic [2:0]       stamp [LANES];
@@ -173,9 +195,12 @@ module train_seq #(
     logic [2:0]       candidate;
     logic [2:0]       latest;
     logic             candidate_valid;
+    logic [7:0]       stamps_seen;
     logic             any_three;
     logic [LANES-1:0] reference_mask;
+    logic [LANES-1:0] reference_lane;
     logic             reference_marker;
+    logic [2:0]       reference_next;
     logic             probe_high_pending;
     logic [LANES-1:0] retry_lanes;
 
@@ -245,7 +270,10 @@ module train_seq #(
         end
     end
 
-    // reference word index, resynchronised on the reference lane's marker
+    // Reference word index, resynchronised on the marker of the lowest
+    // working aligned lane. That lane is held in a register, a cycle behind
+    // aligned and dead_lanes, which the settling wait before each use
+    // covers, so the marker itself passes through one AND-OR only.
     always_comb begin
         reference_mask = '0;
         for (int n = LANES - 1; n >= 0; n--)
@@ -253,19 +281,29 @@ module train_seq #(
                 reference_mask = LANES'(1) << n;
     end
 
-    assign reference_marker = |(lane_marker & reference_mask);
+    always_ff @(posedge clk)
+        reference_lane <= reference_mask;
+
+    assign reference_marker = |(lane_marker & reference_lane);
+
+    // The index counts words and restarts at 1 the cycle after the marker
+    // is taken, in word alignment and in each recentring slot. The restart
+    // is an output, so that the expected word can be registered.
+    assign reference_restart = reference_marker && step == STEP_ACQUIRE && wait_count == '0 &&
+                               (state == WORD_ALIGN || (state == ACTIVE && echo_ok));
+    assign reference_next    = reference_restart ? 3'd1 : 3'(reference_index + 3'd1);
 
     // time-out of the state in word cycles
     always_comb begin
         case (state)
-            RESET:        limit = 16'(RESET_TIMEOUT);
-            CLOCK_DETECT: limit = 16'(CLOCK_TIMEOUT);
-            COARSE_TRIM:  limit = 16'(COARSE_TIMEOUT);
-            DESKEW:       limit = 16'(DESKEW_TIMEOUT);
-            FINE_TRIM:    limit = 16'(FINE_TIMEOUT);
-            WORD_ALIGN:   limit = 16'(ALIGN_TIMEOUT);
-            REPAIR:       limit = 16'(REPAIR_TIMEOUT);
-            default:      limit = 16'(SLOT_TIMEOUT);
+            RESET:        limit = TIMER_BITS'(RESET_TIMEOUT);
+            CLOCK_DETECT: limit = TIMER_BITS'(CLOCK_TIMEOUT);
+            COARSE_TRIM:  limit = TIMER_BITS'(COARSE_TIMEOUT);
+            DESKEW:       limit = TIMER_BITS'(DESKEW_TIMEOUT);
+            FINE_TRIM:    limit = TIMER_BITS'(FINE_TIMEOUT);
+            WORD_ALIGN:   limit = TIMER_BITS'(ALIGN_TIMEOUT);
+            REPAIR:       limit = TIMER_BITS'(REPAIR_TIMEOUT);
+            default:      limit = TIMER_BITS'(SLOT_TIMEOUT);
         endcase
     end
 
@@ -273,24 +311,13 @@ module train_seq #(
     assign include_lane = trim_seen[lane_index] &&
                           (!fine || (working[lane_index] && fail_below[lane_index] && fail_above[lane_index]));
 
-    // latest lane: every aligned lane at most three words behind it
-    always_comb begin
-        logic exists;
-        candidate_valid = 1'b1;
-        exists          = 1'b0;
-        any_three       = 1'b0;
-        for (int n = 0; n < LANES; n++) begin
-            if (aligned[n] && working[n]) begin
-                if (3'(candidate - stamp[n]) > 3'd3)
-                    candidate_valid = 1'b0;
-                if (stamp[n] == candidate)
-                    exists = 1'b1;
-                if (3'(latest - stamp[n]) == 3'd3)
-                    any_three = 1'b1;
-            end
-        end
-        candidate_valid = candidate_valid && exists;
-    end
+    // The latest lane's marker cycle is one at which a lane aligned and no
+    // lane aligned one to four cycles after it (modulo 8), so every aligned
+    // lane trails it by at most three words.
+    assign candidate_valid = stamps_seen[candidate] && !stamps_seen[3'(candidate + 3'd1)] &&
+                             !stamps_seen[3'(candidate + 3'd2)] && !stamps_seen[3'(candidate + 3'd3)] &&
+                             !stamps_seen[3'(candidate + 3'd4)];
+    assign any_three       = stamps_seen[3'(latest - 3'd3)];
 
     // dead data lanes for the repair
     always_comb begin
@@ -306,6 +333,41 @@ module train_seq #(
     assign state_code = state;
     assign active     = (state == ACTIVE);
     assign failed     = (state == FAILED);
+
+    // Per-lane trim and marker history, without reset, read only for lanes
+    // marked in trim_seen or aligned. The taps are swept upward, and in the
+    // fine trim then downward from below the coarse tap, so a lane's first
+    // passing tap opens its range and each later pass moves the end that
+    // the sweep is walking.
+    assign trim_taken  = (state == COARSE_TRIM || state == FINE_TRIM) && step == STEP_MEASURE && measure_done;
+    assign marker_seen = (state == WORD_ALIGN) && step == STEP_WATCH;
+
+    // The ranges turn once a cycle through lane 0 while they are combined,
+    // and a whole turn puts them back. Capture and turn act a cycle late
+    // through registered one-hot controls, so each stored bit takes a
+    // single AND-OR gate, and a cycle between the last measurement and the
+    // combination lets the last capture land.
+    assign trim_turn_request = (state == COARSE_TRIM || state == FINE_TRIM) &&
+                               (step == STEP_ACQUIRE || (step == STEP_COMBINE && lane_index != 5'(LANES - 1)));
+
+    always_ff @(posedge clk) begin
+        trim_turn <= trim_turn_request;
+        taken_tap <= tap;
+        for (int n = 0; n < LANES; n++) begin
+            low_load[n]  <= trim_taken && lane_pass[n] && (!trim_seen[n] || going_down);
+            low_keep[n]  <= !(trim_taken && lane_pass[n] && (!trim_seen[n] || going_down)) && !trim_turn_request;
+            high_load[n] <= trim_taken && lane_pass[n] && (!trim_seen[n] || !going_down);
+            high_keep[n] <= !(trim_taken && lane_pass[n] && (!trim_seen[n] || !going_down)) && !trim_turn_request;
+        end
+        for (int n = 0; n < LANES; n++) begin
+            trim_low[n]  <= ({6{trim_turn}} & trim_low[(n + 1) % LANES]) | ({6{low_load[n]}} & taken_tap) |
+                            ({6{low_keep[n]}} & trim_low[n]);
+            trim_high[n] <= ({6{trim_turn}} & trim_high[(n + 1) % LANES]) | ({6{high_load[n]}} & taken_tap) |
+                            ({6{high_keep[n]}} & trim_high[n]);
+            if (marker_seen && working[n] && !aligned[n] && lane_marker[n])
+                stamp[n] <= reference_index;
+        end
+    end
 
     task automatic fail(input cause_t cause);
         failed_cause   <= cause;
@@ -371,6 +433,7 @@ module train_seq #(
             combine_low        <= '0;
             combine_high       <= '0;
             aligned            <= '0;
+            stamps_seen        <= '0;
             slips              <= '0;
             candidate          <= '0;
             latest             <= '0;
@@ -381,11 +444,6 @@ module train_seq #(
             dead_lanes         <= '0;
             trim_flags         <= '0;
             hop_flags          <= '0;
-            for (int n = 0; n < LANES; n++) begin
-                trim_low[n]  <= '0;
-                trim_high[n] <= '0;
-                stamp[n]     <= '0;
-            end
         end else begin
             measure_start     <= 1'b0;
             clock_restart     <= 1'b0;
@@ -401,7 +459,7 @@ module train_seq #(
             search_hop_retry  <= 1'b0;
             search_hop_settle <= 1'b0;
             search_hop_undo   <= 1'b0;
-            reference_index   <= reference_index + 1'b1;
+            reference_index   <= reference_next;
             if (state != FAILED)
                 timer <= timer + 1'b1;
 
@@ -422,11 +480,12 @@ module train_seq #(
                         hop_flags  <= '0;
                         no_spare   <= 1'b0;
                         aligned    <= '0;
+                        stamps_seen <= '0;
                         word_delay <= '0;
                         step       <= STEP_WAIT;
                     end else if (echo_ok && long_request == long_mode_request) begin
                         clock_restart <= 1'b1;
-                        wait_count    <= 16'(GUARD_CYCLES);
+                        wait_count    <= WAIT_BITS'(GUARD_CYCLES);
                         enter(CLOCK_DETECT);
                     end else if (timer >= limit) begin
                         fail(CAUSE_TIMEOUT);
@@ -440,12 +499,12 @@ module train_seq #(
                             wait_count <= wait_count - 1'b1;
                         else
                             step <= STEP_WAIT;
-                        if (wait_count == 16'd1)
+                        if (wait_count == WAIT_BITS'(1))
                             clock_restart <= 1'b1;
                     end else if (step == STEP_WAIT) begin
                         if (clock_ok) begin
                             forwarded_hold <= 1'b0;
-                            wait_count     <= 16'(GUARD_CYCLES);
+                            wait_count     <= WAIT_BITS'(GUARD_CYCLES);
                             step           <= STEP_RUN;
                         end
                     end else begin
@@ -473,7 +532,7 @@ module train_seq #(
                     if (step == STEP_ENTER) begin
                         if (tap != trim_code) begin
                             trim_code  <= tap;
-                            wait_count <= 16'((tap > trim_code + 6'd8 || trim_code > tap + 6'd8) ?
+                            wait_count <= WAIT_BITS'((tap > trim_code + 6'd8 || trim_code > tap + 6'd8) ?
                                               2 * TRIM_SETTLE_CYCLES : TRIM_SETTLE_CYCLES);
                             step       <= STEP_LADDER;
                         end else begin
@@ -490,13 +549,8 @@ module train_seq #(
                     end else if (step == STEP_MEASURE) begin
                         if (measure_done) begin
                             for (int n = 0; n < LANES; n++) begin
-                                if (lane_pass[n]) begin
+                                if (lane_pass[n])
                                     trim_seen[n] <= 1'b1;
-                                    if (!trim_seen[n] || tap < trim_low[n])
-                                        trim_low[n] <= tap;
-                                    if (!trim_seen[n] || tap > trim_high[n])
-                                        trim_high[n] <= tap;
-                                end
                                 // the last tap of each direction holds the edge
                                 if (going_down)
                                     fail_below[n] <= !lane_pass[n];
@@ -532,17 +586,19 @@ module train_seq #(
                                 combine_any  <= 1'b0;
                                 combine_low  <= '0;
                                 combine_high <= 6'(LAST_TAP);
-                                step         <= STEP_COMBINE;
+                                step         <= STEP_ACQUIRE;
                             end
                         end
+                    end else if (step == STEP_ACQUIRE) begin
+                        step <= STEP_COMBINE;
                     end else if (step == STEP_COMBINE) begin
                         // the middle of the taps at which every included lane passes
                         if (include_lane) begin
                             combine_any <= 1'b1;
-                            if (trim_low[lane_index] > combine_low)
-                                combine_low <= trim_low[lane_index];
-                            if (trim_high[lane_index] < combine_high)
-                                combine_high <= trim_high[lane_index];
+                            if (trim_low[0] > combine_low)
+                                combine_low <= trim_low[0];
+                            if (trim_high[0] < combine_high)
+                                combine_high <= trim_high[0];
                         end
                         if (fine && working[lane_index]) begin
                             if (!trim_seen[lane_index])
@@ -567,6 +623,7 @@ module train_seq #(
                                 pattern   <= 2'd2;
                                 slips     <= '0;
                                 aligned   <= '0;
+                                stamps_seen <= '0;
                                 enter(WORD_ALIGN);
                             end
                         end else begin
@@ -627,23 +684,22 @@ module train_seq #(
                     fixed_phase <= 1'b0;
                     if (step == STEP_ENTER) begin
                         if (echo_ok) begin
-                            wait_count <= 16'(SETTLE_CYCLES);
+                            wait_count <= WAIT_BITS'(SETTLE_CYCLES);
                             step       <= STEP_SEARCH;
                         end
                     end else if (step == STEP_SEARCH) begin
                         if (wait_count != '0) begin
                             wait_count <= wait_count - 1'b1;
                         end else begin
-                            wait_count <= 16'(WATCH_CYCLES);
+                            wait_count <= WAIT_BITS'(WATCH_CYCLES);
                             step       <= STEP_WATCH;
                         end
                     end else if (step == STEP_WATCH) begin
-                        for (int n = 0; n < LANES; n++) begin
-                            if (working[n] && !aligned[n] && lane_marker[n]) begin
+                        for (int n = 0; n < LANES; n++)
+                            if (working[n] && !aligned[n] && lane_marker[n])
                                 aligned[n] <= 1'b1;
-                                stamp[n]   <= reference_index;
-                            end
-                        end
+                        if (|(working & ~aligned & lane_marker))
+                            stamps_seen[reference_index] <= 1'b1;
                         if (wait_count != '0) begin
                             wait_count <= wait_count - 1'b1;
                         end else if ((aligned | dead_lanes) == '1 || slips == 5'd16) begin
@@ -652,7 +708,7 @@ module train_seq #(
                         end else begin
                             slip       <= working & ~aligned;
                             slips      <= slips + 1'b1;
-                            wait_count <= 16'(SETTLE_CYCLES);
+                            wait_count <= WAIT_BITS'(SETTLE_CYCLES);
                             step       <= STEP_SEARCH;
                         end
                     end else if (step == STEP_LATEST) begin
@@ -670,15 +726,15 @@ module train_seq #(
                         // A common extra word, when the skew leaves room, keeps
                         // every lane clear of the bottom of its delay for a hop.
                         for (int n = 0; n < LANES; n++)
-                            word_delay[2*n +: 2] <= 2'(3'(latest - stamp[n]) + (any_three ? 3'd0 : 3'd1));
+                            word_delay[2*n +: 2] <= aligned[n] ?
+                                                    2'(3'(latest - stamp[n]) + (any_three ? 3'd0 : 3'd1)) : 2'd0;
                         dead_lanes <= dead_lanes | ~aligned;
-                        wait_count <= 16'(SETTLE_CYCLES);
+                        wait_count <= WAIT_BITS'(SETTLE_CYCLES);
                         step       <= STEP_ACQUIRE;
                     end else if (step == STEP_ACQUIRE) begin
                         if (wait_count != '0)
                             wait_count <= wait_count - 1'b1;
                         else if (reference_marker) begin
-                            reference_index <= 3'd1;
                             fixed_phase     <= 1'b1;
                             measure_start   <= 1'b1;
                             step            <= STEP_CONFIRM;
@@ -720,7 +776,7 @@ module train_seq #(
                     case (step)
                         STEP_ENTER: begin
                             if (echo_ok) begin
-                                wait_count <= 16'(PAYLOAD_DELAY);
+                                wait_count <= WAIT_BITS'(PAYLOAD_DELAY);
                                 step       <= STEP_WAIT;
                             end
                         end
@@ -742,17 +798,16 @@ module train_seq #(
                                 payload_valid <= 1'b0;
                                 pattern       <= 2'd2;
                                 fixed_phase   <= 1'b1;
-                                wait_count    <= 16'(SETTLE_CYCLES);
+                                wait_count    <= WAIT_BITS'(SETTLE_CYCLES);
                                 step          <= STEP_ACQUIRE;
                             end
                         end
                         STEP_ACQUIRE: begin
                             if (!echo_ok)
-                                wait_count <= 16'(SETTLE_CYCLES);
+                                wait_count <= WAIT_BITS'(SETTLE_CYCLES);
                             else if (wait_count != '0)
                                 wait_count <= wait_count - 1'b1;
                             else if (reference_marker) begin
-                                reference_index    <= 3'd1;
                                 search_probe_low   <= 1'b1;
                                 measure_start      <= 1'b1;
                                 probe_high_pending <= 1'b1;

@@ -103,10 +103,11 @@ module tx_logic #(
 
     // the spare follows the repaired lane only with payload
     lane_repair #(.LANES(LANES), .RECEIVE(1'b0)) repair (
-        .lanes_in(chosen_words),
+        .clk(clk1), .lanes_in(chosen_words),
         .spare_idle(chosen_words[16*SPARE +: 16]),
         .repair_valid(repair_valid && pattern == 2'd0),
         .repair_lane(repair_lane),
+        .enable(1'b1),
         .lanes_out(lane_words)
     );
 

@@ -201,6 +201,7 @@ EXPECT_KEYS = {
     "state": 1, "status": 1, "failed_state": 1, "eye_centre_ui": 1, "trim_mv": 1, "payload_errors": 1,
     "payload_words_min": 1, "repair_lane": 1, "no_spare": 1, "dead_lanes": None, "active_within_us": 1,
     "activations": 1, "hops_min": 1, "refused_pulses": 1, "refused_flag": 1, "register": 2,
+    "stopped_errors": 1,
 }
 
 
@@ -502,6 +503,17 @@ def evaluate(case, results):
             checks.append((label, errors <= number(values[0], label),
                            f"{int(results['payload_errors'][0])} lane words wrong (lanes {lanes or 'none'}), "
                            f"{int(results['payload_unlocked'][0])} words matched no sent word"))
+        elif key == "stopped_errors":
+            # valid payload words after the forwarded clock stops, each compared whole with the word sent
+            if "stopped_words" not in results or "stopped_errors" not in results:
+                raise ValueError(f"case {case.name}: the bench gave no count of the words after the clock stop")
+            words = int(results["stopped_words"][0])
+            errors = int(results["stopped_errors"][0])
+            if words < 0:
+                checks.append((label, False, "the case stops no clock"))
+            else:
+                checks.append((label, errors <= number(values[0], label),
+                               f"{errors} of {words} valid words after the stop differ from the words sent"))
         elif key == "payload_words_min":
             words = int(results["payload_words"][0])
             checks.append((label, words >= number(values[0], label), f"{words} words checked"))
@@ -687,9 +699,13 @@ def load_cases(folder=CASE_FOLDER):
 
 
 def reset_test(vvp, folder):
+    """Unknown output bits of both reset tests, with the lane clocks running and with no forwarded clock."""
     text = run_vvp(vvp, pathlib.Path(folder) / "reset", [], timeout=300)
     results = read_results(text, "reset test")
-    return int(results["unknown_outputs"][0])
+    missing = [name for name in ("unknown_outputs_clocked", "unknown_outputs_no_clock") if name not in results]
+    if missing:
+        raise ValueError(f"reset test: no {' or '.join(missing)} result")
+    return int(results["unknown_outputs_clocked"][0]) + int(results["unknown_outputs_no_clock"][0])
 
 
 def run_bench(folder, jobs=2, names=None):

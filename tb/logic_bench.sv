@@ -262,6 +262,8 @@ module logic_bench;
     longint payload_words = 0;
     longint payload_errors = 0;
     longint payload_unlocked = 0;
+    longint stopped_words = 0;
+    longint stopped_errors = 0;
     integer payload_lane_errors [0:15];
     initial
         for (int lane = 0; lane < 16; lane++)
@@ -290,6 +292,12 @@ module logic_bench;
                         payload_errors = payload_errors + 1;
                         payload_lane_errors[lane] += 1;
                     end
+                // valid words after the forwarded clock stops, which only the FIFOs still hold
+                if (link.clock_stop_start_ps >= 0.0 && $realtime >= link.clock_stop_start_ps) begin
+                    stopped_words += 1;
+                    if (sent_words[(sent_cycle - latency) % WORDS] != rx_payload)
+                        stopped_errors += 1;
+                end
             end
         end
     end
@@ -447,6 +455,8 @@ module logic_bench;
         $display("result payload_words 1 %0d", payload_words);
         $display("result payload_errors 1 %0d", payload_errors);
         $display("result payload_unlocked 1 %0d", payload_unlocked);
+        $display("result stopped_words 1 %0d", link.clock_stop_start_ps >= 0.0 ? stopped_words : -1);
+        $display("result stopped_errors 1 %0d", link.clock_stop_start_ps >= 0.0 ? stopped_errors : -1);
         $write("result payload_lane_errors 16");
         for (int lane = 0; lane < 16; lane++)
             $write(" %0d", payload_lane_errors[lane]);

@@ -37,23 +37,53 @@ module reset_bench;
         .reg_read_data(reg_read_data), .reg_refused(reg_refused)
     );
 
+    // the same die with no forwarded clock, so no lane clock ever toggles
+    logic [LANES*6-1:0] still_deskew_code;
+    logic [5:0]         still_trim_code;
+    logic               still_long_mode;
+    logic [7:0]         still_sideband_out;
+    logic [16*16-1:0]   still_payload;
+    logic               still_payload_valid;
+    logic               still_active;
+    logic               still_failed;
+    logic [31:0]        still_reg_read_data;
+    logic               still_reg_refused;
+
+    rx_logic #(.LANES(LANES)) receive_still (
+        .clk1(clk1), .reset(reset), .lane_clk2('0), .lane_bits('0), .lane_phase('0),
+        .deskew_code(still_deskew_code), .trim_code(still_trim_code), .long_mode(still_long_mode),
+        .sideband_out(still_sideband_out), .sideband_in(4'h0), .payload(still_payload),
+        .payload_valid(still_payload_valid), .active(still_active), .failed(still_failed),
+        .reg_write(1'b0), .reg_read(1'b0), .reg_address(5'h00), .reg_write_data(32'h0),
+        .reg_read_data(still_reg_read_data), .reg_refused(still_reg_refused)
+    );
+
     always #250 clk2 = ~clk2;
     always #500 clk1 = ~clk1;
     always #250 lane_clk2 = ~lane_clk2;
 
-    localparam int OUTPUT_BITS = 4 + LANES * 8 + 1 + LANES * 6 + 6 + 1 + 8 + 256 + 1 + 1 + 1 + 32 + 1;
+    localparam int TX_BITS = 4 + LANES * 8 + 1;
+    localparam int RX_BITS = LANES * 6 + 6 + 1 + 8 + 256 + 1 + 1 + 1 + 32 + 1;
+    localparam int OUTPUT_BITS = TX_BITS + RX_BITS;
 
     logic [OUTPUT_BITS-1:0] outputs;
+    logic [RX_BITS-1:0]     still_outputs;
     logic [OUTPUT_BITS-1:0] unknown_bits = '0;
+    logic [RX_BITS-1:0]     still_unknown_bits = '0;
 
     assign outputs = {tx_sideband_out, tx_lane_bits, tx_long_mode, deskew_code, trim_code, rx_long_mode,
                       rx_sideband_out, payload, payload_valid, active, failed, reg_read_data, reg_refused};
+    assign still_outputs = {still_deskew_code, still_trim_code, still_long_mode, still_sideband_out, still_payload,
+                            still_payload_valid, still_active, still_failed, still_reg_read_data, still_reg_refused};
 
     // a bit counts once, unknown in reset or after its release
     task automatic mark_unknown();
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown_bits[i] = 1'b1;
+        for (int i = 0; i < RX_BITS; i++)
+            if (still_outputs[i] !== 1'b0 && still_outputs[i] !== 1'b1)
+                still_unknown_bits[i] = 1'b1;
     endtask
 
     initial begin
@@ -62,8 +92,9 @@ module reset_bench;
         reset = 1'b0;
         #20300;
         mark_unknown();
-        $display("result unknown_outputs 1 %0d", $countones(unknown_bits));
-        $display("result output_bits 1 %0d", OUTPUT_BITS);
+        $display("result unknown_outputs_clocked 1 %0d", $countones(unknown_bits));
+        $display("result unknown_outputs_no_clock 1 %0d", $countones(still_unknown_bits));
+        $display("result output_bits 1 %0d", OUTPUT_BITS + RX_BITS);
         $display("result end 1 1");
         $finish;
     end

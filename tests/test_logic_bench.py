@@ -215,6 +215,22 @@ def test_active_within_each_mode_change(params_file):
     assert not logic.evaluate(case, results)[0][1]
 
 
+def test_words_after_a_clock_stop(params_file):
+    case = make_case(params_file, "clock_stop_us 9 1000\nexpect stopped_errors 0")
+    results = fake_results(case, 20)
+    results["stopped_words"], results["stopped_errors"] = np.array([3]), np.array([0])
+    assert logic.evaluate(case, results)[0][1]
+    # a word held past the stop and still marked valid
+    results["stopped_words"], results["stopped_errors"] = np.array([30]), np.array([27])
+    assert not logic.evaluate(case, results)[0][1]
+    # a run that stopped no clock cannot pass the check
+    results["stopped_words"], results["stopped_errors"] = np.array([-1]), np.array([-1])
+    assert not logic.evaluate(case, results)[0][1]
+    del results["stopped_words"]
+    with pytest.raises(ValueError, match="after the clock stop"):
+        logic.evaluate(case, results)
+
+
 # unreadable input fails
 @pytest.mark.parametrize("text, message", [
     ("run_us 1\nexpect state active", "no params"),
@@ -356,9 +372,10 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("released, unknown", [("1'b0", 2), ("held ? 1'bx : 1'b0", 3)])
+@pytest.mark.parametrize("released, unknown", [("1'b0", 4), ("held ? 1'bx : 1'b0", 6)])
 def test_reset_test_counts_unknown_bits(tmp_path, released, unknown):
-    # a z trim bit, an active bit unknown only in reset, and a refusal bit unknown only after release
+    # a z trim bit, an active bit unknown only in reset, and a refusal bit unknown only after release, each
+    # counted once in the receiving die with its lane clocks running and once in the one with no forwarded clock
     (tmp_path / "stub.sv").write_text(STUB.replace("RELEASED", released))
     vvp = tmp_path / "reset.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(vvp),
@@ -366,6 +383,18 @@ def test_reset_test_counts_unknown_bits(tmp_path, released, unknown):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert logic.reset_test(vvp, tmp_path) == unknown
+
+
+def test_reset_test_needs_both_dies(tmp_path):
+    bench = tmp_path / "half.sv"
+    bench.write_text("module half; initial begin $display(\"result unknown_outputs_clocked 1 0\");\n"
+                     "$display(\"result end 1 1\"); $finish; end endmodule\n")
+    vvp = tmp_path / "half.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(bench)], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stderr
+    with pytest.raises(ValueError, match="unknown_outputs_no_clock"):
+        logic.reset_test(vvp, tmp_path)
 
 
 def test_line_merges_on_a_move_down_and_skips_on_a_move_up(tmp_path):

@@ -3,7 +3,7 @@ from test_rtl_icarus import CASES, figures, rtl, run_bench
 NAMES = ["self_clean_errors", "self_clean_lock", "self_flip_bit2_errors", "self_flip_bit12_errors",
          "self_late_errors", "fixed_late_errors", "fixed_late_lock", "fixed_clean_errors",
          "fixed_flip_bit12_errors", "zeros_errors", "zeros_lock", "lock_after_3", "lock_after_4",
-         "saturated_errors"]
+         "saturated_errors", "gap_errors", "gap_lock", "gap_flip_errors"]
 
 
 def test_prbs_check_against_prbs_gen(tmp_path):
@@ -30,6 +30,11 @@ def test_prbs_check_against_prbs_gen(tmp_path):
     # a silent lane is an error on every word and never locks
     assert values["zeros_errors"] == 30
     assert values["zeros_lock"] == 0
+
+    # invalid words in between: none reaches the count, and the first word after them is checked from bit 7
+    assert values["gap_errors"] == 0
+    assert values["gap_lock"] == 1
+    assert values["gap_flip_errors"] == 1
 
     assert values["lock_after_3"] == 0
     assert values["lock_after_4"] == 1

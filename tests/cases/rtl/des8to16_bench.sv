@@ -35,15 +35,19 @@ module des8to16_bench;
         end
     end
 
-    // the lane's clk2 at its own phase
+    // the lane's clk2 at its own phase; while stopped it holds low and the stream waits
     int group = 0;
+    logic stopped = 1'b0;
     initial begin
         #137;
         forever begin
-            #250 clk2 = 1'b1;
-            for (int i = 0; i < 8; i++)
-                d[i] = sent[8 * group + i];
-            group++;
+            #250;
+            if (!stopped) begin
+                clk2 = 1'b1;
+                for (int i = 0; i < 8; i++)
+                    d[i] = sent[8 * group + i];
+                group++;
+            end
             #250 clk2 = 1'b0;
         end
     end
@@ -55,6 +59,7 @@ module des8to16_bench;
     int moved = 0;
     int unmatched = 0;
     int words = 0;
+    int stopped_from = 0;
     always @(posedge clk1) begin
         if (word_valid) begin
             int found;
@@ -128,8 +133,30 @@ module des8to16_bench;
         word_delay = 2'd1;
         measure("word_delay_moved");
         $display("word_delay_bit_delay = %0d", bit_delay);
+
+        // the largest delay, three words behind the window
+        word_delay = 2'd2;
+        measure("longest_delay_moved");
+        $display("longest_delay_bit_delay = %0d", bit_delay);
         $display("unmatched = %0d", unmatched);
         $display("fifo_error = %0d", fifo_error);
+
+        // A stopped lane clock: only the words already written leave valid,
+        // and every one of them is a word of the stream.
+        @(negedge clk1) stopped = 1'b1;
+        stopped_from = words;
+        repeat (20) @(negedge clk1);
+        $display("stopped_words = %0d", words - stopped_from);
+        $display("stopped_unmatched = %0d", unmatched);
+        $display("stopped_fifo_error = %0d", fifo_error);
+        $display("stopped_valid = %0d", word_valid);
+
+        // reading starts again once the FIFO holds its start level
+        stopped = 1'b0;
+        stopped_from = words;
+        repeat (30) @(negedge clk1);
+        $display("restarted_words = %0d", words - stopped_from);
+        $display("restarted_unmatched = %0d", unmatched);
         $display("words = %0d", words);
         $finish;
     end

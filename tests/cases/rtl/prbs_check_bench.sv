@@ -10,6 +10,7 @@ module prbs_check_bench;
     logic [15:0] flip = '0;
     logic        zeros = 1'b0;
     logic        late = 1'b0;
+    logic        valid = 1'b1;
     logic        fixed_phase = 1'b0;
     logic        clear = 1'b0;
     logic        count_enable = 1'b0;
@@ -24,10 +25,11 @@ module prbs_check_bench;
     always @(posedge clk)
         previous_sent <= sent;
 
-    assign word = zeros ? 16'h0000 : ((late ? previous_sent : sent) ^ flip);
+    // an invalid word is unknown, as an unwritten FIFO entry is
+    assign word = !valid ? 16'hxxxx : zeros ? 16'h0000 : ((late ? previous_sent : sent) ^ flip);
 
     prbs_check check (
-        .clk(clk), .reset(reset), .word(word), .word_valid(1'b1),
+        .clk(clk), .reset(reset), .word(word), .word_valid(valid),
         .fixed_phase(fixed_phase), .expected(reference_word),
         .clear(clear), .count_enable(count_enable), .errors(errors), .lock(lock)
     );
@@ -94,6 +96,30 @@ module prbs_check_bench;
         repeat (20) @(negedge clk);
         count_enable = 1'b0;
         $display("fixed_flip_bit12_errors = %0d", errors);
+
+        // Five invalid words, then the stream goes on five words later. The
+        // first word after the gap is not checked against the stale history,
+        // and a flip in it is still found from bit 7 up.
+        fixed_phase = 1'b0;
+        repeat (2) @(negedge clk);
+        open_window();
+        repeat (10) @(negedge clk);
+        valid = 1'b0;
+        repeat (5) @(negedge clk);
+        valid = 1'b1;
+        repeat (20) @(negedge clk);
+        count_enable = 1'b0;
+        $display("gap_errors = %0d", errors);
+        $display("gap_lock = %0d", lock);
+        open_window();
+        @(negedge clk) valid = 1'b0;
+        repeat (5) @(negedge clk);
+        valid = 1'b1;
+        flip = 16'(1) << 2;
+        @(negedge clk) flip = '0;
+        repeat (20) @(negedge clk);
+        count_enable = 1'b0;
+        $display("gap_flip_errors = %0d", errors);
 
         // a silent lane never locks
         fixed_phase = 1'b0;

@@ -41,6 +41,27 @@ module reset_bench;
         .reg_read_data(reg_read_data), .reg_refused(reg_refused)
     );
 
+    // the same die with no forwarded clock: no lane clock ever toggles
+    logic [LANES*6-1:0] still_deskew_code;
+    logic [5:0]         still_trim_code;
+    logic               still_long_mode;
+    logic [7:0]         still_sideband_out;
+    logic [16*16-1:0]   still_payload;
+    logic               still_payload_valid;
+    logic               still_active;
+    logic               still_failed;
+    logic [31:0]        still_reg_read_data;
+    logic               still_reg_refused;
+
+    rx_logic receiver_still (
+        .clk1(rx_clk1), .reset(reset), .lane_clk2('0), .lane_bits({LANES*8{1'bx}}),
+        .lane_phase({LANES{1'bx}}), .deskew_code(still_deskew_code), .trim_code(still_trim_code),
+        .long_mode(still_long_mode), .sideband_out(still_sideband_out), .sideband_in(4'bxxxx),
+        .payload(still_payload), .payload_valid(still_payload_valid), .active(still_active),
+        .failed(still_failed), .reg_write(1'b0), .reg_read(1'b1), .reg_address(5'h03), .reg_write_data(32'h0),
+        .reg_read_data(still_reg_read_data), .reg_refused(still_reg_refused)
+    );
+
     always #500 tx_clk1 = ~tx_clk1;
     always #250 tx_clk2 = ~tx_clk2;
     initial begin
@@ -60,6 +81,8 @@ module reset_bench;
 
     int held_unknown = 0;
     int released_unknown = 0;
+    int still_held_unknown = 0;
+    int still_released_unknown = 0;
 
     task automatic sample(inout int total);
         total += unknown(1024'(tx_sideband_out), 4);
@@ -77,19 +100,37 @@ module reset_bench;
         total += unknown(1024'(reg_refused), 1);
     endtask
 
+    task automatic sample_still(inout int total);
+        total += unknown(1024'(still_deskew_code), LANES * 6);
+        total += unknown(1024'(still_trim_code), 6);
+        total += unknown(1024'(still_long_mode), 1);
+        total += unknown(1024'(still_sideband_out), 8);
+        total += unknown(1024'(still_payload), 256);
+        total += unknown(1024'(still_payload_valid), 1);
+        total += unknown(1024'(still_active), 1);
+        total += unknown(1024'(still_failed), 1);
+        total += unknown(1024'(still_reg_read_data), 32);
+        total += unknown(1024'(still_reg_refused), 1);
+    endtask
+
     initial begin
         // an asserted edge before any clock edge, as a die's reset gives
         #2 reset = 1'b1;
         #1 sample(held_unknown);
+        sample_still(still_held_unknown);
         #4000;
         sample(held_unknown);
+        sample_still(still_held_unknown);
         reset = 1'b0;
         repeat (200) begin
             @(negedge rx_clk1);
             sample(released_unknown);
+            sample_still(still_released_unknown);
         end
         $display("held_unknown = %0d", held_unknown);
         $display("released_unknown = %0d", released_unknown);
+        $display("still_held_unknown = %0d", still_held_unknown);
+        $display("still_released_unknown = %0d", still_released_unknown);
         $finish;
     end
 
