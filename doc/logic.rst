@@ -66,9 +66,15 @@ word   value
 Receiving die
 -------------
 
-Each lane has a des8to16 on its own clk2 and a prbs_check on clk1. des8to16 pairs the demux's groups into words (d0 of the first group is bit 0) and crosses them into clk1 through an eight-word FIFO with Gray pointers. Reading starts at two words and then runs every cycle. A FIFO of four words is not enough, because the two pointer synchronisers add about two words to the occupancy at start-up and the FIFO overflows. Behind the FIFO the word is delayed by a number of bits from 0 to 63 (``bit_delay``), which is the sum of its slip count and sixteen times ``word_delay``. A ``slip`` pulse adds one bit, ``slip_two`` adds two and ``advance_two`` takes two off. When the delay crosses a word boundary, one word leaves at the old delay's word.
+Each lane has a des8to16 on its own clk2 and a prbs_check on clk1. des8to16 pairs the demux's groups into words (d0 of the first group is bit 0) and crosses them into clk1 through an eight-word FIFO with Gray pointers. The write enable of each entry and its complement are decoded a clk2 cycle ahead into flip-flops of their own, so that each storage bit takes a single AND-OR gate. Reading starts at two words and then runs every cycle. Only the write pointer crosses, through two flops into clk1, and the FIFO has no full check, because a full flag taken from a late copy of the read pointer would refuse writes near the level at which the FIFO runs. The depth of eight words is kept. The start level (2), the read side's synchroniser lag (up to 3) and the write side's lag (1) take six of them, and a whole-word delay taken from the read pointer in place of the delayed words would need the largest delay (3) and a word for a slip that wraps on top, ten words in all.
 
-prbs_check counts words with an error, saturating at 255, while ``count_enable`` is set. In the self-synchronising mode each bit is checked against the two bits 6 and 7 before it, so any slip and any bit order pass, and an all-zero word counts as an error so that a silent lane never passes. In the fixed-phase mode each word is compared with the training pattern's word at the shared reference index. Lock is set after four consecutive clean words and cleared by an error or by ``clear``. A lane passes a measurement when it is locked and its count is zero at the end of the dwell.
+Behind the FIFO the word is delayed by a number of bits from 0 to 63 (``bit_delay``), which is the sum of its slip count and sixteen times ``word_delay``. A ``slip`` pulse adds one bit, ``slip_two`` adds two and ``advance_two`` takes two off. The bit part selects sixteen bits of the word and the one before it through four stages, eight bits first, and the word part selects the window or one of three delayed windows. Both selects are registered in both polarities from ``bit_delay``, so a slip reaches the words one cycle after ``bit_delay`` shows it. When the delay crosses a word boundary, one word leaves at the old delay's word.
+
+The FIFO words, the previous word, the delayed windows and the output word carry no reset. Valid bits with a reset follow them through the pipeline. A window is valid when its word and the one before it were read in consecutive cycles, so a word that holds an unwritten entry or spans a gap in the reading is never valid (``word_valid``). When a lane clock stops, the words already written leave valid and the first word that the FIFO cannot deliver is invalid. Reading starts again at the start level when the clock returns. ``next_valid`` is ``word_valid`` one cycle ahead.
+
+prbs_check counts words with an error, saturating at 255, while ``count_enable`` is set, and it acts only on valid words. In the self-synchronising mode each bit is checked against the two bits 6 and 7 before it, so any slip and any bit order pass, and an all-zero word counts as an error so that a silent lane never passes. The history of the last seven bits carries no reset, and the first seven bits of a word are checked against it only when the word before was valid too. In the fixed-phase mode each word is compared with the training pattern's word at the shared reference index. That word fans out to every lane, so rx_logic registers it from the sequencer's index. Lock is set after four consecutive clean words and cleared by an error or by ``clear``. A lane passes a measurement when it is locked and its count is zero at the end of the dwell.
+
+``payload_valid`` is the sequencer's payload state and every used lane's word valid together: the sixteen data lanes, with the repaired lane's word taken from the spare. The lanes' part is registered from their ``next_valid``, which gives the same value a register nearer the port. Every payload word is zero while ``payload_valid`` is low, in the same AND-OR gate that takes the repaired lane's word from the spare, so the payload never carries an unknown bit. Each lane's choice of its own word or the spare's is registered a cycle after the repair, which changes only while ``payload_valid`` is low.
 
 The forwarded clock is detected on the clk2 of lane 8 (``CLOCK_LANE``). A 4-bit counter runs free on that clock and is cleared only by the die reset, never by the held reset of the forwarded domain. Its Gray count crosses into clk1 through two flops. Over each window of 32 clk1 cycles 64 clk2 edges are expected, and a window within 8 of that is good. The clock is detected after five good windows in a row and is lost on the first bad one. The forwarded domain (every des8to16) is held in reset while the sequencer asks for it, and des8to16 releases it on each lane's own clk2.
 
@@ -143,7 +149,7 @@ At the chosen codes the taps are walked one at a time from the coarse tap upward
 Word alignment
 ~~~~~~~~~~~~~~
 
-The sending die sends the training pattern in step on all lanes. Each lane watches its words for the marker (bits 0 to 6 zero and bit 7 one, which only word 0 holds) for ten cycles, and a lane that has not seen it slips one bit, up to sixteen times. A lane that finds the marker records the clk1 cycle modulo 8. The latest lane is the one that every other aligned lane trails by at most three words, and each lane's word delay is its distance behind it. When no lane is three words behind, every lane gets one more word, which keeps the bit delay clear of zero for a hop. A lane that never finds the marker is dead, and a skew beyond three words ends in the failed state with cause 5. The reference index is then taken from the lowest aligned lane's marker, and every lane is checked at the fixed phase. A lane that fails is dead. Lanes 1, 15 and 17 bits apart align this way, because both the slip and the word delay are per lane.
+The sending die sends the training pattern in step on all lanes. Each lane watches its valid words for the marker (bits 0 to 6 zero and bit 7 one, which only word 0 holds) for ten cycles, and a lane that has not seen it slips one bit, up to sixteen times. A lane that finds the marker records the clk1 cycle modulo 8, and the cycle is also marked in a set of eight flags shared by the lanes. The latest lane is the one that every other aligned lane trails by at most three words, which is the first marked cycle with no marked cycle one to four cycles after it, and each lane's word delay is its distance behind it. When no lane is three words behind, every lane gets one more word, which keeps the bit delay clear of zero for a hop. A lane that never finds the marker is dead and keeps a word delay of 0. A skew beyond three words ends in the failed state with cause 5. The reference index is then taken from the lowest aligned lane's marker, and every lane is checked at the fixed phase. That lane is held in a register a cycle behind the aligned and dead lanes, which the settling wait before the marker is taken covers. A lane that fails is dead. Lanes 1, 15 and 17 bits apart align this way, because both the slip and the word delay are per lane.
 
 Repair
 ~~~~~~
@@ -159,7 +165,7 @@ After word alignment every code walks to its new value by at most 8 codes (``WAL
 
 The codes of a clock period are measured in training, but the tables drift with supply and temperature afterwards (a line trained at the fast corner and running at the slow one has fewer codes a UI), so a hop can land off the eye or would leave the line. A hop that would leave the line stops at its reach from the end. A lane whose landing fails is searched around it at its reach, then twice its reach and so on, alternately above and below, for ``RETRIES`` (12) trials, each checked at the fixed phase. The first code that passes becomes the lane's code, and the distance from the code it left becomes its codes of a clock period for the next hop. A lane that passes at no trial is moved back with the opposite slip and flagged in ``HOP_FLAGS``.
 
-A final measurement leaves its error counts in the ``ERRORS`` registers, then payload is requested again and payload_valid returns 16 cycles after its echo. The payload is never probed, because the sending die sends the training pattern throughout the slot. A slot without a hop takes about 210 cycles, and a lane moves one code a slot, so it follows drift up to one code step per interval and slot (2.1 ps in 0.41 µs at the top of a bent 2.5 UI line with an interval of 200 cycles).
+A final measurement leaves its error counts in the ``ERRORS`` registers, then payload is requested again and payload_valid returns 16 cycles after its echo, once every used lane delivers valid words. Every move of a code and every slip is made inside the slot, while payload_valid is low. The payload is never probed, because the sending die sends the training pattern throughout the slot. A slot without a hop takes about 210 cycles, and a lane moves one code a slot, so it follows drift up to one code step per interval and slot (2.1 ps in 0.41 µs at the top of a bent 2.5 UI line with an interval of 200 cycles).
 
 Mode change and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,7 +222,7 @@ At reset the mode is short (0), so a slice that must run long is trained once af
 Parameters
 ----------
 
-rx_logic takes the time-outs of the table above as parameters, and also ``FIFO_DEPTH`` (8), ``SETTLE_CYCLES`` (8), ``DWELL_CYCLES`` (8), ``TRIM_SETTLE`` (128), ``INTERVAL_DEFAULT`` (4096) and ``CLOCK_LANE`` (8). train_seq also takes ``RETRIES`` (12), the trials of a hop's landing search. SETTLE_CYCLES and DWELL_CYCLES together must cover the 17 cycles that deskew_search takes to record a step, or a step is lost.
+rx_logic takes the time-outs of the table above as parameters, and also ``FIFO_DEPTH`` (8), ``SETTLE_CYCLES`` (8), ``DWELL_CYCLES`` (8), ``TRIM_SETTLE`` (128), ``INTERVAL_DEFAULT`` (4096) and ``CLOCK_LANE`` (8). train_seq also takes ``RETRIES`` (12), the trials of a hop's landing search. SETTLE_CYCLES and DWELL_CYCLES together must cover the 17 cycles that deskew_search takes to record a step, or a step is lost. train_seq sizes its state timer from the largest time-out and its wait counter from the largest of its waits (twice TRIM_SETTLE with the defaults), so a larger parameter widens them. FIFO_DEPTH must stay 8 for the depth budget given under the receiving die.
 
 Cell count
 ----------
@@ -266,11 +272,12 @@ The tests in ``tests/test_rtl_*.py`` compile Icarus testbenches from ``tests/cas
 file                         checks
 ============================ ================================================================================
 test_rtl_icarus.py           the shared runner: figures are read strictly, a bench that fails to compile or never finishes fails
-test_rtl_prbs.py             prbs_check against prbs_gen: zero errors and lock on a clean stream, a flipped bit counted once at the fixed phase and once or twice (bit 2, bit 12) when self-synchronising, a word of slip passing only the self-synchronising check, a silent lane never locking, lock after four words, saturation at 255
+test_rtl_prbs.py             prbs_check against prbs_gen: zero errors and lock on a clean stream, a flipped bit counted once at the fixed phase and once or twice (bit 2, bit 12) when self-synchronising, a word of slip passing only the self-synchronising check, five unknown words marked invalid leaving the count at zero and the lock set, a flip in the first word after them still counted, a silent lane never locking, lock after four words, saturation at 255
 test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8
-test_rtl_des8to16.py         des8to16 on a PRBS7 stream: one slip moves the words one bit later, slip_two two, advance_two two earlier, eight slips of two cross a word boundary (1 to 17 bits), a word delay adds sixteen
+test_rtl_des8to16.py         des8to16 on a PRBS7 stream: one slip moves the words one bit later, slip_two two, advance_two two earlier, eight slips of two cross a word boundary (1 to 17 bits), each word of delay adds sixteen up to the largest (49 bits); a stopped lane clock: the words left in the FIFO and the delayed ones leave valid and match the stream, then no word is valid and the FIFO flags its underflow; reading restarts when the clock returns
 test_rtl_regs.py             slice_regs: reset values, accepted writes, six refused writes with their pulses and sticky bit, the sticky bit cleared, every field's packing
-test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown
+test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown, and the receiving die again with no forwarded clock (no lane clock toggles)
+test_rtl_repair.py           lane_repair: every received word zero while not enabled, each lane's own word, the repaired lane's word from the spare a cycle after the repair, and the sending die's spare carrying the repaired lane or its idle word
 test_rtl_synth.py            both tops read by Yosys with read_slang, processed and checked, and a missing module failing
 test_rtl_loop.py             both tops around a behavioural link: training, repair, closed spare, two dead lanes, missing clock, thresholds 24.5 mV off with a 40 mV eye, a mode change, a time-out planted in each state, drift in both directions through hops, lanes 1, 15 and 17 bits apart
 ============================ ================================================================================

@@ -1,7 +1,7 @@
 Logic bench
 ===========
 
-The logic bench (``benches/logic.py``, bench ``logic`` in ``signoff/slice.toml``) runs both logic tops, tx_logic and rx_logic, in Icarus Verilog and closes their loops around real-number models of the driver, channel, slicers, deskew lines and the shared package supply. The models read the parameter sets that the model writes from block runs (``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``). Each case in ``tests/cases/logic/`` is one simulation with its own checks, and a reset test checks both tops' outputs for unknown bits. The bench is a command bench with no corners and runs from the repository's root.
+The logic bench (``benches/logic.py``, bench ``logic`` in ``signoff/slice.toml``) runs both logic tops, tx_logic and rx_logic, in Icarus Verilog and closes their loops around real-number models of the driver, channel, slicers, deskew lines and the shared package supply. The models read the parameter sets that the model writes from block runs (``model/params/tb_tt.txt``, ``tb_ss.txt`` and ``tb_ff.txt``). Each case in ``tests/cases/logic/`` is one simulation with its own checks, and a reset test checks both tops' outputs for unknown bits, and those of a second receiving die that has no forwarded clock. The bench is a command bench with no corners and runs from the repository's root.
 
 Bench top
 ---------
@@ -76,7 +76,9 @@ timeout_fine_trim               echo stuck at 0 at 5.2 µs                      
 timeout_word_align              request to the sending die held from 5.2 µs                 failed, timeout, in word align
 timeout_repair                  lane 11 dead, request held from 7.6 µs                      failed, timeout, in repair
 timeout_active                  request held from 9 µs, so the recentring slot never opens  failed, timeout, in active
-clock_lost_active               forwarded clock stops at 9 µs                               failed, clock_lost, in active
+clock_lost_active               forwarded clock stops at 9 µs                               failed, clock_lost, in active, payload,
+                                                                                            no valid word after the stop differs from
+                                                                                            the word sent
 calibration_impossible          every eye 0.5 mV high, against the slicer's noise           failed, no_eye, in coarse trim
 threshold_{plus,minus}_24p5_    eye centre 24.5 mV below or above the untrimmed tap, eye    active, trim within 5 mV of the lanes'
 eye_{40,80}                     of 40 or 80 mV, long mode                                   centre, no dead lane, eye centres, payload
@@ -100,6 +102,8 @@ Status, repair and dead lanes are read from the register dump at the end of the 
 
 A move of a clock period is a change of a lane's code by 24 codes or more after the first activation, which is a clock period on any table up to 4 UI, while the probes of a recentring slot move by 6 and 12 codes. A move and the reverse move net to nothing, and the drift cases count the moves that are kept.
 
+In a case that stops the forwarded clock, every valid payload word from the stop on is also compared whole with the word sent at the payload latency (``stopped_errors``). Only the words already in the FIFOs can still be valid then, and a case that stops no clock fails this check.
+
 Figures
 -------
 
@@ -108,7 +112,8 @@ figure                 unit  meaning
 ====================== ===== ================================================================================
 failures               checks failed checks over all cases; a case whose simulation fails counts every check
 cases                        cases run
-reset_unknown_outputs  bits  output bits of both tops that are x or z in reset or 20 ns after its release
+reset_unknown_outputs  bits  output bits that are x or z in reset or 20 ns after its release: both tops with the
+                             lane clocks running, and a second rx_logic whose lane clocks never toggle
 train_repair_us        µs    repair_one_dead_lane: reset release to active, simulated time
 case_NAME_failures     checks failed checks of one case
 ====================== ===== ================================================================================

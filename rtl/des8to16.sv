@@ -122,7 +122,9 @@ module des8to16 #(
     // check: the read side keeps the level at START_LEVEL plus the pointer
     // synchroniser's lag, well inside the depth, while a full flag on the
     // write side's late copy of the read pointer would refuse writes close
-    // to that level.
+    // to that level. Entry 0 is also written while the lane side is held in
+    // reset, which is harmless, because it is written again before its
+    // pointer crosses.
     always_ff @(posedge clk2) begin
         for (int e = 0; e < FIFO_DEPTH; e++)
             fifo[e] <= ({16{write_enable[e]}} & {d, first_group}) | ({16{write_hold[e]}} & fifo[e]);
@@ -130,8 +132,9 @@ module des8to16 #(
 
     // Reading starts once START_LEVEL words are seen and then runs every
     // cycle. Two words of slack keep a pointer that crosses a cycle late from
-    // emptying the FIFO. The synchroniser needs no reset, because the lane
-    // side holds its pointer at zero through the die reset.
+    // emptying the FIFO. The synchroniser needs no reset: the read side's
+    // reset lasts two clk1 edges past the reset input, over which it fills
+    // with the lane side's pointer, zero in reset and known after it.
     assign write_pointer_die = from_gray(write_gray_die[1]);
     assign level = write_pointer_die - read_pointer;
     assign read  = running && (level != '0);

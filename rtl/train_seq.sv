@@ -475,14 +475,14 @@ module train_seq #(
                     repair_lane    <= '0;
                     long_request   <= long_mode_request;
                     if (step == STEP_ENTER) begin
-                        dead_lanes <= '0;
-                        trim_flags <= '0;
-                        hop_flags  <= '0;
-                        no_spare   <= 1'b0;
-                        aligned    <= '0;
+                        dead_lanes  <= '0;
+                        trim_flags  <= '0;
+                        hop_flags   <= '0;
+                        no_spare    <= 1'b0;
+                        aligned     <= '0;
                         stamps_seen <= '0;
-                        word_delay <= '0;
-                        step       <= STEP_WAIT;
+                        word_delay  <= '0;
+                        step        <= STEP_WAIT;
                     end else if (echo_ok && long_request == long_mode_request) begin
                         clock_restart <= 1'b1;
                         wait_count    <= WAIT_BITS'(GUARD_CYCLES);
@@ -619,10 +619,10 @@ module train_seq #(
                             if (combine_low > combine_high) begin
                                 fail(CAUSE_TRIM);
                             end else begin
-                                trim_code <= 6'((7'(combine_low) + 7'(combine_high) + 7'd1) >> 1);
-                                pattern   <= 2'd2;
-                                slips     <= '0;
-                                aligned   <= '0;
+                                trim_code   <= 6'((7'(combine_low) + 7'(combine_high) + 7'd1) >> 1);
+                                pattern     <= 2'd2;
+                                slips       <= '0;
+                                aligned     <= '0;
                                 stamps_seen <= '0;
                                 enter(WORD_ALIGN);
                             end
