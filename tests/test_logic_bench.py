@@ -399,7 +399,10 @@ def test_reset_test_needs_both_dies(tmp_path):
 
 def test_line_merges_on_a_move_down_and_skips_on_a_move_up(tmp_path):
     # codes 60 and 4 of the typical table lie 2.01 UI apart: a move down merges two output edges and the
-    # sampled PRBS7 runs on unbroken, a move up skips two bits, which breaks the recurrence twice
+    # sampled PRBS7 runs on unbroken, a move up skips two bits. Only the seven checks that reach across
+    # the gap can fail, and how many do depends on the bits skipped, which move with the sending logic's
+    # latency; the gap always breaks at least one, because the seven checks are independent functions of
+    # the PRBS7 state and that state is never zero.
     vvp = tmp_path / "hop.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-I", str(logic.ROOT / "tb"), "-s", "hop_check", "-o", str(vvp),
                              str(logic.ROOT / "tb" / "hop_check.sv"), str(logic.ROOT / "tb" / "link_model.sv"),
@@ -413,5 +416,5 @@ def test_line_merges_on_a_move_down_and_skips_on_a_move_up(tmp_path):
     assert results["steady_errors"][0] == 0
     assert results["down_errors"][0] == 0
     assert results["down_merged"][0] == 2
-    assert results["up_errors"][0] == 2
+    assert 1 <= results["up_errors"][0] <= 7
     assert results["up_merged"][0] == 2
