@@ -118,13 +118,38 @@ The reference ladder is shared by all lanes, so one trim code serves the slice. 
 Deskew search
 ~~~~~~~~~~~~~
 
-All lanes sweep codes 0 to 63 together. deskew_search keeps each lane's state in a ring that turns once a cycle, so one datapath serves all lanes and a command takes 17 cycles. A step records the measured code while every lane already moves to the next one.
+All lanes sweep codes 0 to 63 together. deskew_search keeps each lane's state in a ring of 17 places that turns once a cycle, so one datapath serves all lanes, a lane a cycle, and a command takes one turn of the ring (17 cycles). The lane at the head of the ring has its sums formed and registered. A cycle later, in the ring's last place, they are compared and the lane's new state is registered, and a cycle after that it is written back. No cycle holds more than one addition. A step records the measured code while every lane already moves to the next one.
 
-For each lane the passing codes are grouped into runs on the linear code axis, never wrapping from code 63 to code 0. A run bounded by failing codes at both ends is complete, and the complete run whose middle is nearest code 31.5 is kept. A failing run bounded by passing codes at both ends is a crossing between two eyes, and the crossing nearest code 31.5 is kept. The codes a UI (N) come from the lane's first two phase toggles, since the phase output toggles every UI of line delay, or else from its first two crossings. The first and third toggles give the codes of one clock period (two UI), and without a third toggle the period is taken as 2N.
+A lane keeps only what it must remember of the sweep:
 
-After the sweep two more turns of the ring make the choice. The first collects, for the slice, the largest N measured on any lane and a lower bound on N. A lane whose only runs are cut at both ends (the low run ending at a, the high one starting at b) bounds N from below by max(b, 63 − a), and a lane with a single phase toggle at code t by max(t, 63 − t). The first turn also keeps the widest complete run of any lane and the narrowest crossing between a low run and a high run of any lane. The lanes are alike, so an eye and a crossing add up to one UI. The second turn chooses each lane's code. A lane without its own N uses the slice's. When no lane measured one, N is the widest complete run plus the narrowest crossing plus one, or the slice's lower bound if that is larger, and when no lane shows both a complete run and such a crossing, N is taken a quarter of the way from the slice's bound to 63 (a line of exactly one UI). The candidates are the kept complete run's middle, if the run is shorter than N codes (a longer run holds two eyes whose crossing no code hit), and the points N/2 and 3N/2 codes either side of the kept crossing that lie inside the line. The run's middle is taken when it lies within N/4 of the crossing's point, because it measures the eye directly, and otherwise the candidate nearer the middle of the line. A run cut by an end of the line is never taken as centred while a crossing exists. A lane with no passing code is dead, and no lane passing ends in the failed state with cause 3.
+============================== ===== ===============================================================
+fields                         bits  content
+============================== ===== ===============================================================
+toggles                        2     phase toggles seen, up to three
+unit_known, unit_codes         7     codes a UI (N), once measured or estimated
+period_codes                   7     codes of one clock period
+first_toggle, last_phase       7     code of the first phase toggle, and the phase at the previous code
+in_run, run_start              7     run in progress, passing or failing, and the code it started at
+has_centre, centre, width      14    kept complete run, its middle in half codes and its width
+has_low, low_end               7     run that starts at code 0, and its last code
+crossings, crossing            9     crossings seen, and the kept one's middle in half codes
+============================== ===== ===============================================================
+
+After the choice the 44 bits of the last five rows hold the chosen code (6), the reach (4), the code before a hop (6), the trial of a landing search (6), the landing of the next hop (6), its direction (2) and the hop flags (2). A lane thus keeps 60 bits, and the slice 1,020.
+
+For each lane the passing codes are grouped into runs on the linear code axis, never wrapping from code 63 to code 0. A run bounded by failing codes at both ends is complete, and the complete run whose middle is nearest code 31.5 is kept. A failing run bounded by passing codes at both ends is a crossing between two eyes, and the crossing nearest code 31.5 is kept. Runs and crossings close in rising order of code, so a newly closed middle x lies nearer the middle of the line than the kept middle k exactly when x + k < 126 in half codes, and no distance is computed. The codes a UI (N) come from the lane's first two phase toggles, since the phase output toggles every UI of line delay, or else from its first two crossings. The first and third toggles give the codes of one clock period (two UI), and without a third toggle the period is taken as 2N.
+
+After the sweep three more turns of the ring and two cycles make the choice. The first turn collects, for the slice, the largest N measured on any lane and a lower bound on N. A lane whose only runs are cut at both ends (the low run ending at a, the high one starting at b) bounds N from below by max(b, 63 − a), and a lane with a single phase toggle at code t by max(t, 63 − t). The first turn also keeps the widest complete run of any lane and the narrowest crossing between a low run and a high run of any lane. The lanes are alike, so an eye and a crossing add up to one UI. The slice's N is formed from these figures in the next two cycles. When no lane measured one, N is the widest complete run plus the narrowest crossing plus one, or the slice's lower bound if that is larger, and when no lane shows both a complete run and such a crossing, N is taken a quarter of the way from the slice's bound to 63 (a line of exactly one UI).
+
+The second turn gives a lane without its own N the slice's, and replaces the kept crossing by the eye centre beside it that lies nearest the middle of the line. Of the points N/2 and 3N/2 codes either side of the crossing, that centre lies on the middle's side of the crossing, and 3N/2 away only when the crossing lies more than N codes from the middle. It always lies inside the line. The third turn chooses each lane's code. The candidates are the kept complete run's middle, if the run is shorter than N codes (a longer run holds two eyes whose crossing no code hit), and the eye centre beside the crossing. The run's middle is taken when it lies within N/4 of that centre, because it measures the eye directly, and otherwise the candidate nearer the middle of the line. A run cut by an end of the line is never taken as centred while a crossing exists. A lane with no passing code is dead, and no lane passing ends in the failed state with cause 3.
 
 Each lane keeps a reach for recentring: a quarter of its run's width, or N/8 when its code came from a crossing.
+
+A hop takes two turns. The first works out where each lane would land and in which direction, and the second moves the lanes that ``hop_enable`` allows and pulses their slips. A trial of the landing search, its settling and the undo take one turn each.
+
+Each lane's code walks to its target every four cycles by one step, which ends at the next multiple of ``WALK_STEP`` (8) toward the target, or at the target once both lie in one block of ``WALK_STEP`` codes. A step is therefore at most ``WALK_STEP`` codes, never passes the target and needs no subtraction, and a walk of d codes takes at most d/8 + 1 steps. ``WALK_STEP`` must be a power of two. The walk stays with each lane rather than with the ring, because a walker at the ring's head would step a lane once in 17 cycles instead of every four, which would lengthen every recentring slot and landing search.
+
+``busy`` is made of registers. It holds from a command's acceptance until its last lane's new state is registered, and from a target's writing until the walk has reached it, one cycle after the code. A step other than the last does not hold it, because the ring records a step while the next measurement runs. The ring, the registers between its places and the targets carry no reset, because a command writes every field before any command reads it, and the walk starts only once a sweep start or a coarse-trim code has set every target. The codes, ``busy`` and the per-lane outputs are reset.
 
 In the deskew testbench (a behavioural table model, eyes 0.3 to 0.93 UI wide, straight and bent tables, three offsets of the line delay and 34 eye phases) the chosen code lies within 0.1 UI of the eye centre nearest the middle of the line on every table tried, and the worst errors (printed by ``pytest -s tests/test_rtl_deskew.py``) are:
 

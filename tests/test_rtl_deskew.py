@@ -45,6 +45,39 @@ def target_centres(table_ui, bend, lane_phase, width):
     return [c for c, m in zip(inside, middle) if m <= best + tolerance]
 
 
+def toggles(table_ui, bend, line_ui):
+    """Codes at which the phase output toggles, as the bench models it (one each UI of line delay)."""
+    u = delay_ui(table_ui, bend, CODES)
+    phase = ((line_ui + u) / 2.0) % 1.0 < 0.5
+    return [int(m) for m in CODES[1:] if phase[m] != phase[m - 1]]
+
+
+def complete_runs(passes):
+    """Runs of passing codes with a failing code at both ends, as (first, last)."""
+    runs = []
+    start = None
+    for m in range(64):
+        if passes[m] and start is None:
+            start = m
+        if not passes[m] and start is not None:
+            if start > 0:
+                runs.append((start, m - 1))
+            start = None
+    return runs
+
+
+def clamp(value):
+    return min(max(value, 0), 63)
+
+
+def landing(period, reach):
+    """Code that a hop from code 0 lands on, or 0 when it is not made."""
+    fits = period + reach < 63
+    if not (period != 0 if fits else (period >> 2) + reach < 62):
+        return 0
+    return period if fits else 62 - reach
+
+
 def run_case(folder, table_ui, width, bend, shift, line_ui, hop_test=0):
     arguments = [f"+table_ui={table_ui}", f"+eye_width={width}", f"+bend={bend}", f"+shift={shift}",
                  f"+line_ui={line_ui}", f"+hop_test={hop_test}"]
@@ -57,6 +90,20 @@ def test_model_of_a_two_ui_line():
     assert target_centres(2.0, 0.0, 0.0, 0.45) == pytest.approx([0.5, 1.5])
     assert passing(2.0, 0.0, 0.0, 0.45)[16]
     assert not passing(2.0, 0.0, 0.0, 0.45)[0]
+    # a UI of line delay is 31.5 codes, so the phase turns at codes 32 and 63
+    assert toggles(2.0, 0.0, 0.0) == [32, 63]
+    assert complete_runs([False, True, True, False] + [True] * 60) == [(1, 2)]
+    assert complete_runs([False, True, True, False] + [True] * 59 + [False]) == [(1, 2), (4, 62)]
+    assert complete_runs([True, False] + [False] * 62) == []
+
+
+def test_landing_of_a_hop():
+    # a whole period fits below code 63; one that does not stops its reach short of the end
+    assert landing(31, 2) == 31
+    assert landing(62, 3) == 59
+    assert landing(0, 2) == 0
+    # cut short to 62 - reach, which from code 0 always moves more than a quarter period
+    assert landing(120, 15) == 47
 
 
 @pytest.mark.parametrize("table_ui", TABLES)
@@ -106,3 +153,60 @@ def test_hop_moves_one_clock_period_with_the_matching_slip(tmp_path, table_ui, p
         assert values[f"high hop advance {n}"] == 1 and values[f"high hop slip {n}"] == 0
         assert values[f"high undone {n}"] == values[f"high before {n}"]
         assert values[f"high undo slip {n}"] == 1 and values[f"high undo advance {n}"] == 0
+
+
+@pytest.mark.parametrize("table_ui", [1.0, 2.0, 4.0])
+@pytest.mark.parametrize("width", [0.45, 0.93])
+@pytest.mark.parametrize("shift", [0.0, 0.5])
+def test_reach_and_landing_search(tmp_path, table_ui, width, shift):
+    bend, line_ui = 0.15, 0.7
+    arguments = [f"+table_ui={table_ui}", f"+eye_width={width}", f"+bend={bend}", f"+shift={shift}",
+                 f"+line_ui={line_ui}", "+hop_test=2"]
+    text = run_bench(tmp_path, "deskew_search_bench", SOURCES, arguments)
+    groups = ["chosen", "found", "probe low", "probe high"] + [f"retry {index}" for index in range(16)]
+    groups += ["first before", "first landing", "first hop slip", "first hop advance", "settled", "second before",
+               "second landing", "second hop slip", "second hop advance", "given up trial", "given up",
+               "given up undo slip", "given up undo advance"]
+    values = figures(text, [f"{group} {n}" for group in groups for n in range(LANES)])
+    marks = toggles(table_ui, bend, line_ui)
+    for n in range(LANES):
+        lane = {group: int(values[f"{group} {n}"]) for group in groups}
+        chosen = lane["chosen"]
+        assert lane["found"] == 1
+
+        # the probes lie the reach either side, clamped to the line
+        reach = max(lane["probe high"] - chosen, chosen - lane["probe low"])
+        assert 0 <= reach <= 15
+        assert lane["probe low"] == clamp(chosen - reach) and lane["probe high"] == clamp(chosen + reach)
+
+        # trials at the reach, twice, three times... above then below
+        step = max(reach, 1)
+        for index in range(16):
+            multiple = (index // 2 + 1) * (1 if index % 2 == 0 else -1)
+            assert lane[f"retry {index}"] == clamp(chosen + multiple * step), (n, index, lane)
+
+        # Tables of 2 UI or more show two phase toggles, so each lane has its
+        # own codes a UI and a period, and the reach is known exactly.
+        if table_ui < 2.0:
+            continue
+        unit = marks[1] - marks[0]
+        period = marks[2] - marks[0] if len(marks) >= 3 else 2 * unit
+        lane_passes = passing(table_ui, bend, (n + shift) / LANES, width)
+        reaches = {(last - first) >> 2 for first, last in complete_runs(lane_passes) if first <= chosen <= last}
+        assert reach in reaches | {unit >> 3}, (n, reach, reaches, unit)
+
+        # a hop from code 0, a landing one reach higher kept, and a second hop by that distance
+        assert lane["first before"] == 0 and lane["second before"] == 0
+        first = landing(period, reach)
+        assert lane["first landing"] == first
+        assert lane["first hop slip"] == (first != 0) and lane["first hop advance"] == 0
+        settled = clamp(first + step) if first != 0 else 0
+        assert lane["settled"] == settled
+        second = landing(settled if first != 0 else period, reach)
+        assert lane["second landing"] == second
+        assert lane["second hop slip"] == (second != 0) and lane["second hop advance"] == 0
+
+        # given up after a trial below the landing, the undo takes the lane back to code 0
+        assert lane["given up trial"] == clamp(second - step)
+        assert lane["given up"] == 0
+        assert lane["given up undo advance"] == (second != 0) and lane["given up undo slip"] == 0

@@ -27,6 +27,9 @@ module deskew_search_bench;
     logic [LANES-1:0]   low_pass = '0;
     logic [LANES-1:0]   high_pass = '0;
     logic               hop = 1'b0;
+    logic               hop_retry = 1'b0;
+    logic [3:0]         retry_index = 4'd0;
+    logic               hop_settle = 1'b0;
     logic               hop_undo = 1'b0;
     logic [LANES-1:0]   slip_two;
     logic [LANES-1:0]   advance_two;
@@ -42,7 +45,7 @@ module deskew_search_bench;
         .use_chosen(use_chosen), .probe_low(probe_low), .probe_high(probe_high),
         .recentre(recentre), .low_pass(low_pass), .high_pass(high_pass),
         .hop(hop), .hop_enable({LANES{1'b1}}), .bit_delay({LANES{6'd20}}),
-        .hop_retry(1'b0), .retry_index(4'd0), .hop_settle(1'b0),
+        .hop_retry(hop_retry), .retry_index(retry_index), .hop_settle(hop_settle),
         .hop_undo(hop_undo), .hop_lanes({LANES{1'b1}}),
         .slip_two(slip_two), .advance_two(advance_two), .hopped(hopped),
         .code(code)
@@ -92,22 +95,30 @@ module deskew_search_bench;
         last_code <= code;
     end
 
-    typedef enum {START, CHOSEN, RECENTRE, HOP, UNDO} command_t;
+    typedef enum {START, CHOSEN, PROBE_LOW, PROBE_HIGH, RECENTRE, HOP, RETRY, SETTLE, UNDO} command_t;
 
     task automatic pulse(input command_t command);
         @(negedge clk);
         case (command)
-            START:    sweep_start = 1'b1;
-            CHOSEN:   use_chosen = 1'b1;
-            RECENTRE: recentre = 1'b1;
-            HOP:      hop = 1'b1;
-            default:  hop_undo = 1'b1;
+            START:      sweep_start = 1'b1;
+            CHOSEN:     use_chosen = 1'b1;
+            PROBE_LOW:  probe_low = 1'b1;
+            PROBE_HIGH: probe_high = 1'b1;
+            RECENTRE:   recentre = 1'b1;
+            HOP:        hop = 1'b1;
+            RETRY:      hop_retry = 1'b1;
+            SETTLE:     hop_settle = 1'b1;
+            default:    hop_undo = 1'b1;
         endcase
         @(negedge clk);
         sweep_start = 1'b0;
         use_chosen  = 1'b0;
+        probe_low   = 1'b0;
+        probe_high  = 1'b0;
         recentre    = 1'b0;
         hop         = 1'b0;
+        hop_retry   = 1'b0;
+        hop_settle  = 1'b0;
         hop_undo    = 1'b0;
         @(negedge clk);
         while (busy) @(negedge clk);
@@ -166,7 +177,50 @@ module deskew_search_bench;
         for (int n = 0; n < LANES; n++)
             $display("found %0d = %0d", n, lane_found[n]);
 
-        if (hop_test != 0) begin
+        if (hop_test == 2) begin
+            // the reach from the probes either side of the chosen code
+            pulse(PROBE_LOW);
+            show("probe low");
+            pulse(PROBE_HIGH);
+            show("probe high");
+
+            // every trial of the landing search around the chosen code
+            for (int index = 0; index < 16; index++) begin
+                retry_index = 4'(index);
+                pulse(RETRY);
+                show($sformatf("retry %0d", index));
+            end
+
+            // a hop from the bottom, its landing's neighbour taken as the
+            // lane's code, then a second hop by the distance so measured
+            low_pass  = '1;
+            high_pass = '0;
+            repeat (64) pulse(RECENTRE);
+            slip_seen    = '0;
+            advance_seen = '0;
+            show("first before");
+            pulse(HOP);
+            show("first landing");
+            pulses("first hop");
+            retry_index = 4'd0;
+            pulse(RETRY);
+            pulse(SETTLE);
+            pulse(CHOSEN);
+            show("settled");
+            repeat (64) pulse(RECENTRE);
+            show("second before");
+            pulse(HOP);
+            show("second landing");
+            pulses("second hop");
+
+            // a landing search given up: the undo returns to the code before the hop
+            retry_index = 4'd1;
+            pulse(RETRY);
+            show("given up trial");
+            pulse(UNDO);
+            show("given up");
+            pulses("given up undo");
+        end else if (hop_test != 0) begin
             watching = 1'b1;
             // walk every lane to the bottom of the line, then the top
             low_pass  = '1;
