@@ -139,9 +139,9 @@ After the choice the 44 bits of the last five rows hold the chosen code (6), the
 
 For each lane the passing codes are grouped into runs on the linear code axis, never wrapping from code 63 to code 0. A run bounded by failing codes at both ends is complete, and the complete run whose middle is nearest code 31.5 is kept. A failing run bounded by passing codes at both ends is a crossing between two eyes, and the crossing nearest code 31.5 is kept. Runs and crossings close in rising order of code, so a newly closed middle x lies nearer the middle of the line than the kept middle k exactly when x + k < 126 in half codes, and no distance is computed. The codes a UI (N) come from the lane's first two phase toggles, since the phase output toggles every UI of line delay, or else from its first two crossings. The first and third toggles give the codes of one clock period (two UI), and without a third toggle the period is taken as 2N.
 
-After the sweep three more turns of the ring and two cycles make the choice. The first turn collects, for the slice, the largest N measured on any lane and a lower bound on N. A lane whose only runs are cut at both ends (the low run ending at a, the high one starting at b) bounds N from below by max(b, 63 − a), and a lane with a single phase toggle at code t by max(t, 63 − t). The first turn also keeps the widest complete run of any lane and the narrowest crossing between a low run and a high run of any lane. The lanes are alike, so an eye and a crossing add up to one UI. The slice's N is formed from these figures in the next two cycles. When no lane measured one, N is the widest complete run plus the narrowest crossing plus one, or the slice's lower bound if that is larger, and when no lane shows both a complete run and such a crossing, N is taken a quarter of the way from the slice's bound to 63 (a line of exactly one UI).
+After the sweep four more turns of the ring and two cycles make the choice. The first turn collects, for the slice, the largest N measured on any lane and a lower bound on N. A lane whose only runs are cut at both ends (the low run ending at a, the high one starting at b) bounds N from below by max(b, 63 − a), and a lane with a single phase toggle at code t by max(t, 63 − t). The first turn also keeps the widest complete run of any lane and the narrowest crossing between a low run and a high run of any lane. The lanes are alike, so an eye and a crossing add up to one UI. The slice's N is formed from these figures in the next two cycles. When no lane measured one, N is the widest complete run plus the narrowest crossing plus one, or the slice's lower bound if that is larger, and when no lane shows both a complete run and such a crossing, N is taken a quarter of the way from the slice's bound to 63 (a line of exactly one UI).
 
-The second turn gives a lane without its own N the slice's, and replaces the kept crossing by the eye centre beside it that lies nearest the middle of the line. Of the points N/2 and 3N/2 codes either side of the crossing, that centre lies on the middle's side of the crossing, and 3N/2 away only when the crossing lies more than N codes from the middle. It always lies inside the line. The third turn chooses each lane's code. The candidates are the kept complete run's middle, if the run is shorter than N codes (a longer run holds two eyes whose crossing no code hit), and the eye centre beside the crossing. The run's middle is taken when it lies within N/4 of that centre, because it measures the eye directly, and otherwise the candidate nearer the middle of the line. A run cut by an end of the line is never taken as centred while a crossing exists. A lane with no passing code is dead, and no lane passing ends in the failed state with cause 3.
+The second turn gives a lane without its own N the slice's. The third replaces the kept crossing by the eye centre beside it that lies nearest the middle of the line. Of the points N/2 and 3N/2 codes either side of the crossing, that centre lies on the middle's side of the crossing, and 3N/2 away only when the crossing lies more than N codes from the middle. It always lies inside the line. The fourth turn chooses each lane's code. The candidates are the kept complete run's middle, if the run is shorter than N codes (a longer run holds two eyes whose crossing no code hit), and the eye centre beside the crossing. The run's middle is taken when it lies within N/4 of that centre, because it measures the eye directly, and otherwise the candidate nearer the middle of the line. A run cut by an end of the line is never taken as centred while a crossing exists. A lane with no passing code is dead, and no lane passing ends in the failed state with cause 3.
 
 Each lane keeps a reach for recentring: a quarter of its run's width, or N/8 when its code came from a crossing.
 

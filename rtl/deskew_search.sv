@@ -48,12 +48,13 @@ module deskew_search #(
         $error("WALK_STEP must be a power of two");
     end
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         COMMAND_NONE,
         COMMAND_START,
         COMMAND_STEP,
         COMMAND_GATHER,
         COMMAND_ESTIMATE,
+        COMMAND_UNIT,
         COMMAND_CANDIDATE,
         COMMAND_CHOICE,
         COMMAND_CHOSEN,
@@ -114,7 +115,7 @@ module deskew_search #(
     // place, they are compared and the lane's new state is registered, and
     // a cycle after that it is written back. No cycle holds more than one
     // addition, so a command takes one turn of the ring, a hop two, and the
-    // choice after the sweep three turns and two cycles.
+    // choice after the sweep four turns and two cycles.
     lane_state_t           ring [LANES];
     logic [INDEX_BITS-1:0] head;
     command_t              command;
@@ -122,12 +123,14 @@ module deskew_search #(
     logic [INDEX_BITS:0]   remaining;
     logic                  accept;
     command_t              incoming;
-    logic [5:0]            sweep_code;
+    logic [5:0]            sweep_next;
     logic [5:0]            measured_code;
     logic [LANES-1:0]      held_pass;
     logic [LANES-1:0]      held_mark;
     logic [3:0]            held_multiple;
     logic                  held_below;
+    logic [LANES-1:0]      held_room;
+    logic [LANES-1:0]      held_spare;
     logic [LANES*6-1:0]    target;
     logic                  target_known;
     logic [1:0]            walk_timer;
@@ -151,7 +154,8 @@ module deskew_search #(
     choice_t               early_choice;
     logic                  early_pass;
     logic                  early_mark;
-    logic [5:0]            early_delay;
+    logic                  early_room;
+    logic                  early_spare;
     logic                  toggle;
     logic [5:0]            toggle_span;
     logic [6:0]            closed_middle;
@@ -175,6 +179,7 @@ module deskew_search #(
     logic [5:0]            centre_code;
     logic [5:0]            crossing_code;
     logic [5:0]            low_code;
+    logic                  at_low;
     logic [6:0]            reach_above;
     logic [6:0]            reach_below;
     logic [3:0]            step_size;
@@ -219,6 +224,7 @@ module deskew_search #(
     logic [5:0]            late_span;
     logic [5:0]            late_code;
     logic [5:0]            late_down_code;
+    logic                  late_at_low;
     logic [6:0]            late_reach_above;
     logic [6:0]            late_reach_below;
     logic [7:0]            late_offset;
@@ -259,12 +265,11 @@ module deskew_search #(
     logic                  broadcast;
     logic [5:0]            broadcast_code;
 
-    assign accept = (remaining == '0) && (chain == COMMAND_NONE);
 
     // the next code of a sweep, and forced codes for the coarse trim
     assign broadcast      = set_all ||
-                            (accept && (incoming == COMMAND_START || (incoming == COMMAND_STEP && sweep_code != 6'd63)));
-    assign broadcast_code = set_all ? set_value : (incoming == COMMAND_START) ? 6'd0 : sweep_code + 1'b1;
+                            (accept && (incoming == COMMAND_START || (incoming == COMMAND_STEP && sweep_next != '0)));
+    assign broadcast_code = set_all ? set_value : (incoming == COMMAND_START) ? 6'd0 : sweep_next;
 
     always_comb begin
         if (sweep_start)
@@ -295,14 +300,16 @@ module deskew_search #(
     // last one, so only the final step, the choice and the lane-by-lane
     // commands hold the measurements back. busy is made of registers: a
     // command holds it from its acceptance to its last lane's second place,
-    // and a target from its writing until the walk has reached it.
+    // and a target from its writing until the walk has reached it. accept,
+    // no command running or following, is a register too.
     assign busy = holding || write_pending || written || walking;
 
     assign early       = ring[0];
     assign late        = ring[LANES-1];
     assign early_pass  = held_pass[head];
     assign early_mark  = held_mark[head];
-    assign early_delay = bit_delay[6*head +: 6];
+    assign early_room  = held_room[head];
+    assign early_spare = held_spare[head];
 
     always_comb begin
         early_sweep  = sweep_t'(early.record);
@@ -349,18 +356,20 @@ module deskew_search #(
             slice_unit <= quarter_unit;
     end
 
+    // the lane's own codes a UI, else the slice's
+    assign lane_unit = early.unit_known ? early.unit_codes : slice_unit;
+
     // candidate
     // Eye centres lie N/2 and 3N/2 codes either side of the crossing (N and
     // 3N in half codes). They rise with the multiple, so the one nearest the
     // middle lies on the middle's side of the crossing, 3N/2 away only when
     // the middle is more than N codes off. That one always lies inside the
     // line.
-    assign lane_unit       = early.unit_known ? early.unit_codes : slice_unit;
     assign upper           = early_sweep.crossing >= MIDDLE;
-    assign three_units     = 7'(lane_unit) + 7'({lane_unit, 1'b0});
-    assign far             = upper ? 9'(early_sweep.crossing) > 9'(MIDDLE) + 9'({lane_unit, 1'b0}) :
-                                     9'(early_sweep.crossing) + 9'({lane_unit, 1'b0}) < 9'(MIDDLE);
-    assign centre_distance = far ? three_units : 7'(lane_unit);
+    assign three_units     = 7'(early.unit_codes) + 7'({early.unit_codes, 1'b0});
+    assign far             = upper ? 9'(early_sweep.crossing) > 9'(MIDDLE) + 9'({early.unit_codes, 1'b0}) :
+                                     9'(early_sweep.crossing) + 9'({early.unit_codes, 1'b0}) < 9'(MIDDLE);
+    assign centre_distance = far ? three_units : 7'(early.unit_codes);
 
     // Below the crossing by inversion: 127 - ((127 - c) + d) = c - d.
     assign turned          = early_sweep.crossing ^ {7{upper}};
@@ -376,6 +385,7 @@ module deskew_search #(
     assign low_code      = 6'((7'(early_sweep.low_end) + 7'd1) >> 1);
 
     // landing of a hop
+    assign at_low      = early_choice.chosen <= 6'(early_choice.reach);
     assign reach_above = 7'(early_choice.chosen) + 7'(early_choice.reach);
     assign reach_below = 7'(early_choice.chosen) - 7'(early_choice.reach) - 7'd1;
 
@@ -448,8 +458,7 @@ module deskew_search #(
     assign down_short      = !late_reach_below[6] && late_reach_below > 7'(late.period_codes[6:2]);
     assign up_code         = up_fits ? late_code : 6'd62 - 6'(late_choice.reach);
     assign down_code       = down_fits ? late_down_code : 6'(late_choice.reach) + 6'd1;
-    assign up_ready        = late_choice.chosen <= 6'(late_choice.reach) &&
-                             (up_fits ? late.period_codes != '0 : up_short) && late_delay_room;
+    assign up_ready        = late_at_low && (up_fits ? late.period_codes != '0 : up_short) && late_delay_room;
     assign down_ready      = late_reach_above >= 7'd63 &&
                              (down_fits ? late.period_codes != '0 : down_short) && late_delay_spare;
     assign hop_up          = late_pass && late.unit_known && late_choice.up_ready;
@@ -557,13 +566,16 @@ module deskew_search #(
                 end
             end
 
-            // the eye centre beside the crossing nearest the middle
-            COMMAND_CANDIDATE: begin
-                updated.unit_codes     = late_unit;
-                updated.unit_known     = late.unit_known || shared_known;
-                updated_sweep.crossing = candidate;
+            COMMAND_UNIT: begin
+                updated.unit_codes = late_unit;
+                updated.unit_known = late.unit_known || shared_known;
                 if (late.toggles != 2'd3)
                     updated.period_codes = {late_unit, 1'b0};
+            end
+
+            // the eye centre beside the crossing nearest the middle
+            COMMAND_CANDIDATE: begin
+                updated_sweep.crossing = candidate;
             end
 
             // A run still open after code 63 starts at run_start. A run cut
@@ -643,7 +655,7 @@ module deskew_search #(
         endcase
 
         case (late_command)
-            COMMAND_START, COMMAND_STEP, COMMAND_CANDIDATE:
+            COMMAND_START, COMMAND_STEP, COMMAND_UNIT, COMMAND_CANDIDATE:
                 updated.record = updated_sweep;
             default:
                 updated.record = updated_choice;
@@ -690,10 +702,11 @@ module deskew_search #(
         late_span          <= trial_span;
         late_code          <= early_code;
         late_down_code     <= 6'(7'(early_choice.chosen) - early.period_codes);
+        late_at_low        <= at_low;
         late_reach_above   <= reach_above;
         late_reach_below   <= reach_below;
-        late_delay_room    <= early_delay <= 6'd61;
-        late_delay_spare   <= early_delay >= 6'd2;
+        late_delay_room    <= early_room;
+        late_delay_spare   <= early_spare;
         late_offset        <= trial_offset;
         late_write         <= early_write;
 
@@ -737,14 +750,19 @@ module deskew_search #(
             held_mark <= lane_phase;
             case (incoming)
                 COMMAND_STEP: begin
-                    measured_code <= sweep_code;
+                    measured_code <= sweep_next - 1'b1;
                 end
                 COMMAND_RECENTRE: begin
                     held_pass <= high_pass;
                     held_mark <= low_pass;
                 end
+                // the bit delay keeps its range after a slip of two either way
                 COMMAND_LANDING: begin
                     held_pass <= hop_enable;
+                    for (int n = 0; n < LANES; n++) begin
+                        held_room[n]  <= bit_delay[6*n +: 6] <= 6'd61;
+                        held_spare[n] <= bit_delay[6*n +: 6] >= 6'd2;
+                    end
                 end
                 COMMAND_RETRY: begin
                     held_pass     <= hop_lanes;
@@ -769,7 +787,7 @@ module deskew_search #(
             settled_active <= 1'b0;
             write_pending  <= 1'b0;
             written        <= 1'b0;
-            sweep_code     <= '0;
+            sweep_next     <= 6'd1;
             target_known   <= 1'b0;
             lane_found     <= '0;
             hopped         <= '0;
@@ -779,6 +797,7 @@ module deskew_search #(
             walk_timer     <= '0;
             walking        <= 1'b0;
             holding        <= 1'b0;
+            accept         <= 1'b1;
         end else begin
             head           <= (head == INDEX_BITS'(LANES - 1)) ? '0 : head + 1'b1;
             late_active    <= remaining != '0;
@@ -820,7 +839,9 @@ module deskew_search #(
             end
             walking <= target_known && code != target;
             holding <= (remaining != '0 && command != COMMAND_STEP) || chain != COMMAND_NONE ||
-                       (accept && incoming != COMMAND_NONE && (incoming != COMMAND_STEP || sweep_code == 6'd63));
+                       (accept && incoming != COMMAND_NONE && (incoming != COMMAND_STEP || sweep_next == '0));
+            accept  <= chain == COMMAND_NONE &&
+                       (remaining == (INDEX_BITS + 1)'(1) || (remaining == '0 && incoming == COMMAND_NONE));
 
             if (remaining != '0) begin
                 remaining <= remaining - 1'b1;
@@ -831,7 +852,8 @@ module deskew_search #(
                                                            (INDEX_BITS + 1)'(LANES);
                 case (chain)
                     COMMAND_GATHER:    chain <= COMMAND_ESTIMATE;
-                    COMMAND_ESTIMATE:  chain <= COMMAND_CANDIDATE;
+                    COMMAND_ESTIMATE:  chain <= COMMAND_UNIT;
+                    COMMAND_UNIT:      chain <= COMMAND_CANDIDATE;
                     COMMAND_CANDIDATE: chain <= COMMAND_CHOICE;
                     default:           chain <= COMMAND_NONE;
                 endcase
@@ -842,15 +864,15 @@ module deskew_search #(
                 if (incoming == COMMAND_LANDING)
                     chain <= COMMAND_HOP;
                 if (incoming == COMMAND_START) begin
-                    sweep_code   <= '0;
+                    sweep_next   <= 6'd1;
                     lane_found   <= '0;
                     hopped       <= '0;
                     target_known <= 1'b1;
                 end
                 // the next code on every lane while the ring records this one
                 if (incoming == COMMAND_STEP) begin
-                    if (sweep_code != 6'd63)
-                        sweep_code <= sweep_code + 1'b1;
+                    if (sweep_next != '0)
+                        sweep_next <= sweep_next + 1'b1;
                     else
                         chain <= COMMAND_GATHER;
                 end
