@@ -147,7 +147,7 @@ Each lane keeps a reach for recentring: a quarter of its run's width, or N/8 whe
 
 A hop takes two turns. The first works out where each lane would land and in which direction, and the second moves the lanes that ``hop_enable`` allows and pulses their slips. A trial of the landing search, its settling and the undo take one turn each.
 
-Each lane's code walks to its target every four cycles by one step, which ends at the next multiple of ``WALK_STEP`` (8) toward the target, or at the target once both lie in one block of ``WALK_STEP`` codes. A step is therefore at most ``WALK_STEP`` codes, never passes the target and needs no subtraction, and a walk of d codes takes at most d/8 + 1 steps. ``WALK_STEP`` must be a power of two. The walk stays with each lane rather than with the ring, because a walker at the ring's head would step a lane once in 17 cycles instead of every four, which would lengthen every recentring slot and landing search.
+Each lane's code walks to its target every four cycles by one step, which ends at the next multiple of ``WALK_STEP`` (8) toward the target, or at the target once both lie in one block of ``WALK_STEP`` codes. A step is therefore at most ``WALK_STEP`` codes, never passes the target and needs no subtraction, and a walk takes at most one step more than it would in whole steps of ``WALK_STEP`` codes. ``WALK_STEP`` must be a power of two. The walk stays with each lane rather than with the ring, because a walker at the ring's head would step a lane once in 17 cycles instead of every four, which would lengthen every recentring slot and landing search.
 
 ``busy`` is made of registers. It holds from a command's acceptance until its last lane's new state is registered, and from a target's writing until the walk has reached it, one cycle after the code. A step other than the last does not hold it, because the ring records a step while the next measurement runs. The ring, the registers between its places and the targets carry no reset, because a command writes every field before any command reads it, and the walk starts only once a sweep start or a coarse-trim code has set every target. The codes, ``busy`` and the per-lane outputs are reset.
 
