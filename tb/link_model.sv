@@ -7,6 +7,9 @@ module link_model #(
     parameter int SAMPLES = 4096,
     parameter int TAPS    = 16,
     parameter int NOISE   = 65536,
+    parameter int RAIL_TAPS = 8,
+    parameter int RAIL_MEASURE = 4096,
+    parameter int PHASES_MAX = 64,
     parameter real VREF_STEP_PS = 2000.0
 ) (
     input  logic                 tx_clk2,
@@ -38,13 +41,11 @@ module link_model #(
     real offset_sigma;
     real noise_rms;
     real jitter_rms_ps;
-    real bump_h;
-    real bump_ohm;
-    real bumps;
-    real decap_f;
-    real decap_ohm;
     real supply_lanes;
-    real lane_current [0:1];
+    real rail_pulse [0:1][0:SAMPLES-1];
+    real rail_ripple [0:1][0:SAMPLES-1];
+    integer rail_pulse_count [0:1];
+    integer rail_ripple_count [0:1];
     real rail_pp_expected;
     real ladder_settle_ps;
     logic short_known [0:1];
@@ -70,12 +71,14 @@ module link_model #(
     real blend;
     integer blend_epoch;
 
-    // sent bits and the rail difference, indexed by the sending clk8 edge
+    // sent bits and each edge's drive of the rail difference, indexed by the sending clk8 edge
     logic [7:0] sent_byte [0:LANES*GROUPS-1];
-    real    rail_difference [0:HISTORY-1];
     integer sent_mode [0:HISTORY-1];
+    real    rail_drive [0:HISTORY-1];
+    integer in_step [0:HISTORY-1];
     real    rail_min;
     real    rail_max;
+    integer rail_measured;
 
     integer merged_edges [0:LANES-1];
     integer check_errors [0:LANES-1];
@@ -165,6 +168,9 @@ module link_model #(
             drifting = 1;
         end
         read_file(settings_path, 2);
+        supply_check(0);
+        if (drifting != 0)
+            supply_check(1);
     end
 
     initial gap_end_ps = 0.0;
@@ -188,100 +194,166 @@ module link_model #(
     end
 
     // sending side: the group taken on a clk2 edge leaves on the clk8 edges of the next clk2 cycle
-    logic [LANES*8-1:0] bit_mask [0:7];
     initial begin
         for (int i = 0; i < LANES * GROUPS; i++)
             sent_byte[i] = '0;
         for (int i = 0; i < HISTORY; i++) begin
-            rail_difference[i] = 0.0;
             sent_mode[i] = 0;
-        end
-        for (int i = 0; i < 8; i++) begin
-            bit_mask[i] = '0;
-            for (int lane = 0; lane < LANES; lane++)
-                bit_mask[i][lane * 8 + i] = 1'b1;
+            rail_drive[i] = 0.0;
+            in_step[i] = 0;
         end
         rail_min = 1.0;
         rail_max = -1.0;
-        #1;
-        supply_matrices();
+        rail_measured = 0;
     end
 
     always @(negedge tx_clk2) begin
         integer first;
         integer slot;
         integer ones;
-        real current;
         first = 8 * (int'($floor($realtime / (8.0 * ui_ps))) + 1);
         slot = first % HISTORY;
         for (int lane = 0; lane < LANES; lane++)
             sent_byte[lane * GROUPS + slot / 8] = tx_lane_bits[lane * 8 +: 8];
+        // Lanes are counted one by one, because Icarus miscounts $countones of a masked vector in this process.
         for (int bit_index = 0; bit_index < 8; bit_index++) begin
+            ones = 0;
+            for (int lane = 0; lane < LANES; lane++)
+                ones += tx_lane_bits[lane * 8 + bit_index] === 1'b1;
             sent_mode[slot + bit_index] = tx_long_mode;
-            ones = tx_long_mode ? $countones(tx_lane_bits & bit_mask[bit_index]) : 0;
-            current = tx_long_mode ? ones * lane_current[1] + (LANES - ones) * lane_current[0]
-                                   : LANES * (lane_current[0] + lane_current[1]) / 2.0;
-            rail_difference[slot + bit_index] = supply_step(current);
-            if ($realtime > 200000.0 && tx_long_mode) begin
-                if (rail_difference[slot + bit_index] < rail_min)
-                    rail_min = rail_difference[slot + bit_index];
-                if (rail_difference[slot + bit_index] > rail_max)
-                    rail_max = rail_difference[slot + bit_index];
-            end
+            rail_drive[slot + bit_index] = tx_long_mode ? real'(ones) / LANES - 0.5 : 0.0;
+            in_step[slot + bit_index] = tx_long_mode && (ones == 0 || ones == LANES);
         end
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            measure_rail(first + bit_index);
     end
 
-    // package supply of each die
-    // Each die's rail is its decap node behind its VDD and VSS bumps. The two dies' lane currents sum
-    // to a constant, so the receiving die's rail is the sending die's mirrored and the difference is
-    // twice the sending die's move. The loop is stepped once a UI by matrices found at the start by
-    // integrating it over one UI in 256 steps.
-    real supply_a [0:3];
-    real supply_b [0:1];
-    real supply_state [0:1];
+    // package supply of both dies
+    // The step run puts one lane on its seventeenth of both dies' bumps and decap, and the network is linear,
+    // so the slice's rail difference is the run's periodic part plus the mean of every lane's rail pulse.
+    integer phases;
+    real    step_weight [0:PHASES_MAX-1][0:RAIL_TAPS-1];
+    real    step_periodic [0:PHASES_MAX-1][0:1];
+    integer step_epoch;
+    real    rail_cache [0:PHASES_MAX*HISTORY-1];
+    integer rail_cache_edge [0:PHASES_MAX*HISTORY-1];
+    integer rail_cache_epoch [0:PHASES_MAX*HISTORY-1];
 
-    function automatic void supply_matrices();
-        real loop_h;
-        real loop_ohm;
-        real dt;
-        real current_l;
-        real voltage_c;
-        real next_l;
-        real next_c;
-        loop_h   = 2.0 * bump_h / bumps;
-        loop_ohm = 2.0 * bump_ohm / bumps;
-        dt = ui_ps * 1.0e-12 / 256.0;
-        for (int column = 0; column < 3; column++) begin
-            current_l = column == 0 ? 1.0 : 0.0;
-            voltage_c = column == 1 ? 1.0 : 0.0;
-            for (int i = 0; i < 256; i++) begin
-                next_l = current_l - dt / loop_h * (voltage_c + decap_ohm * (current_l - (column == 2 ? 1.0 : 0.0))
-                                                     + loop_ohm * current_l);
-                next_c = voltage_c + dt / decap_f * (next_l - (column == 2 ? 1.0 : 0.0));
-                current_l = next_l;
-                voltage_c = next_c;
+    task automatic supply_check(input int set);
+        if (supply_lanes != LANES) begin
+            $display("FATAL: the rail responses are one lane's share of %0.0f lanes, not of %0d", supply_lanes, LANES);
+            $finish;
+        end
+        if (rail_ripple_count[set] * step_ps - period_ps > 0.01 * step_ps
+            || period_ps - rail_ripple_count[set] * step_ps > 0.01 * step_ps) begin
+            $display("FATAL: long_rail_ripple_v holds %0d steps, not one clock period", rail_ripple_count[set]);
+            $finish;
+        end
+        phases = int'(ui_ps / step_ps);
+        if (phases < 1 || phases > PHASES_MAX || phases * step_ps - ui_ps > 0.01 * step_ps
+            || ui_ps - phases * step_ps > 0.01 * step_ps) begin
+            $display("FATAL: step_s does not divide the UI into at most %0d steps", PHASES_MAX);
+            $finish;
+        end
+        step_epoch = -1;
+        for (int i = 0; i < PHASES_MAX * HISTORY; i++) begin
+            rail_cache_edge[i] = -1;
+            rail_cache_epoch[i] = -1;
+        end
+    endtask
+
+    function automatic real rail_response(input int set, input real time_ps);
+        real position;
+        integer index;
+        position = time_ps / step_ps;
+        if (position < 0.0 || position >= rail_pulse_count[set] - 1)
+            return 0.0;
+        index = $floor(position);
+        return rail_pulse[set][index] + (rail_pulse[set][index + 1] - rail_pulse[set][index]) * (position - index);
+    endfunction
+
+    function automatic real ripple_response(input int set, input real time_ps);
+        real position;
+        integer index;
+        integer next;
+        position = time_ps / step_ps;
+        position = position - rail_ripple_count[set] * $floor(position / rail_ripple_count[set]);
+        index = $floor(position);
+        next = (index + 1) % rail_ripple_count[set];
+        return rail_ripple[set][index] + (rail_ripple[set][next] - rail_ripple[set][index]) * (position - index);
+    endfunction
+
+    // pulse taps and periodic part at each step of the UI, the periodic part from a rising clk8 edge
+    function automatic void step_weights();
+        real time_ps;
+        for (int step = 0; step < phases; step++) begin
+            for (int j = 0; j < RAIL_TAPS; j++) begin
+                time_ps = step * step_ps + j * ui_ps;
+                step_weight[step][j] = blend == 0.0 ? rail_response(0, time_ps)
+                                                    : table_blend(rail_response(0, time_ps), rail_response(1, time_ps));
             end
-            if (column < 2) begin
-                supply_a[column] = current_l;
-                supply_a[2 + column] = voltage_c;
-            end else begin
-                supply_b[0] = current_l;
-                supply_b[1] = voltage_c;
+            for (int parity = 0; parity < 2; parity++) begin
+                time_ps = step * step_ps + parity * ui_ps;
+                step_periodic[step][parity] = blend == 0.0 ? ripple_response(0, time_ps)
+                                                           : table_blend(ripple_response(0, time_ps),
+                                                                         ripple_response(1, time_ps));
             end
         end
-        supply_state[0] = 0.0;
-        supply_state[1] = 0.0;
+        step_epoch = blend_epoch;
     endfunction
 
-    function automatic real supply_step(input real current);
-        real change;
-        real current_l;
-        change = current - LANES * (lane_current[0] + lane_current[1]) / 2.0;
-        current_l = supply_a[0] * supply_state[0] + supply_a[1] * supply_state[1] + supply_b[0] * change;
-        supply_state[1] = supply_a[2] * supply_state[0] + supply_a[3] * supply_state[1] + supply_b[1] * change;
-        supply_state[0] = current_l;
-        return 2.0 * (supply_state[1] + decap_ohm * (supply_state[0] - change));
+    // Rail difference at a step of the UI after sending edge at. The value is kept for every lane that samples
+    // at that step, because the edges that it depends on have all been sent when the first lane asks.
+    function automatic real rail_at(input int at, input int step);
+        integer slot;
+        integer entry;
+        real value;
+        if (step_epoch != blend_epoch)
+            step_weights();
+        slot = (at % HISTORY + HISTORY) % HISTORY;
+        entry = step * HISTORY + slot;
+        if (rail_cache_edge[entry] == at && rail_cache_epoch[entry] == blend_epoch)
+            return rail_cache[entry];
+        value = sent_mode[slot] != 0 ? step_periodic[step][at & 1] : 0.0;
+        for (int j = 0; j < RAIL_TAPS; j++)
+            value += rail_drive[(slot - j + HISTORY) % HISTORY] * step_weight[step][j];
+        rail_cache[entry] = value;
+        rail_cache_edge[entry] = at;
+        rail_cache_epoch[entry] = blend_epoch;
+        return value;
     endfunction
+
+    // Peak to peak at every step of the UI, over the first RAIL_MEASURE edges whose pulse taps all come
+    // from edges on which every lane sent the same bit and which hold a change, as the model's own
+    // figure takes one lane's share to stand for all lanes switching with it.
+    function automatic void measure_rail(input int at);
+        integer slot;
+        integer switching;
+        real value;
+        if (rail_measured >= RAIL_MEASURE)
+            return;
+        slot = at % HISTORY;
+        switching = 0;
+        for (int j = 0; j < RAIL_TAPS; j++) begin
+            if (in_step[(slot - j + HISTORY) % HISTORY] == 0)
+                return;
+            if (rail_drive[(slot - j + HISTORY) % HISTORY] != rail_drive[slot])
+                switching = 1;
+        end
+        if (switching == 0)
+            return;
+        for (int step = 0; step < phases; step++) begin
+            value = rail_at(at, step);
+            if (value < rail_min)
+                rail_min = value;
+            if (value > rail_max)
+                rail_max = value;
+        end
+        rail_measured += 1;
+    endfunction
+
+    final
+        $display("result rail_measured_edges 1 %0d", rail_measured);
 
     // slicer noise, drawn once and walked by each lane with its own stride
     real gaussian [0:NOISE-1];
@@ -335,7 +407,8 @@ module link_model #(
         real    aggressor_table [0:2*256-1];
         real    zeros_level;
         real    tap_level;
-        integer rail_lead;
+        integer rail_shift;
+        integer rail_step;
         integer group_edge [0:1];
         integer group_code [0:1];
         integer group_mode [0:1];
@@ -387,7 +460,11 @@ module link_model #(
                     position = j;
             noise_sigma = $sqrt(noise_rms * noise_rms + jitter_rms_ps * jitter_rms_ps * slope[position] * slope[position]);
             zeros_level = zeros_below[0][mode] * (1.0 - blend) + zeros_below[1][mode] * blend + level_shift;
-            rail_lead = int'(sampling_at(at_code) / ui_ps) - 2;
+            // the rail difference is taken at the step of the UI nearest the sampling instant, which the
+            // lane's clock sets whatever the skew of its data
+            rail_step = int'($floor(sampling_at(at_code) / step_ps + 0.5));
+            rail_shift = int'($floor(real'(rail_step) / phases));
+            rail_step = rail_step - rail_shift * phases;
             weight_code  = at_code;
             weight_mode  = mode;
             weight_epoch = blend_epoch;
@@ -485,14 +562,14 @@ module link_model #(
                              {sent_byte[(lane + 1) * GROUPS + (slot + 3) % GROUPS], sent_byte[(lane + 1) * GROUPS + (slot + 2) % GROUPS],
                               sent_byte[(lane + 1) * GROUPS + (slot + 1) % GROUPS], sent_byte[(lane + 1) * GROUPS + slot]};
                 level = vref_below - zeros_level + offset_v[lane];
-                slot = (group_edge[half] + rail_lead + HISTORY) % HISTORY;
                 for (int i = 0; i < 8; i++) begin
                     window = victim_bits >> (shift + i);
                     left = left_bits >> (shift + i);
                     right = right_bits >> (shift + i);
                     bits[i] = level + victim_table[window[7:0]] + victim_table[256 + window[15:8]]
                               + aggressor_table[256 + left[15:8]] + aggressor_table[256 + right[15:8]]
-                              + rail_difference[(slot + i) % HISTORY] + noise_sigma * gaussian[noise_index] > 0.0;
+                              + rail_at(group_edge[half] + rail_shift + i, rail_step)
+                              + noise_sigma * gaussian[noise_index] > 0.0;
                     noise_index = (noise_index + 40503) % NOISE;
                 end
             end

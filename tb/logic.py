@@ -22,10 +22,9 @@ VVP_TIMEOUT = 1800
 # of three or not at all, because a set made for long mode alone leaves them out
 PARAMETER_KEYS = {
     "ui_s": 1, "step_s": 1, "long_zeros_below_rail_v": 1, "long_pulse_v": 0, "long_crosstalk_v": 0,
-    "sampling_delay_s": CODES, "line_delay_s": CODES, "clock_period_s": 1, "ladder_tap_below_rail_v": TAP_CODES,
-    "ladder_settle_s": 1, "slicer_offset_sigma_v": 1, "slicer_noise_rms_v": 1, "clock_jitter_rms_s": 1,
-    "bump_h": 1, "bump_ohm": 1, "bumps": 1, "decap_f": 1, "decap_ohm": 1, "lanes": 1, "long_lane_current_a": 2,
-    "rail_difference_pp_v": 1,
+    "long_rail_pulse_v": 0, "long_rail_ripple_v": 0, "sampling_delay_s": CODES, "line_delay_s": CODES,
+    "clock_period_s": 1, "ladder_tap_below_rail_v": TAP_CODES, "ladder_settle_s": 1, "slicer_offset_sigma_v": 1,
+    "slicer_noise_rms_v": 1, "clock_jitter_rms_s": 1, "lanes": 1, "rail_difference_pp_v": 1,
 }
 SHORT_KEYS = {"short_zeros_below_rail_v": 1, "short_pulse_v": 0, "short_crosstalk_v": 0}
 
@@ -74,6 +73,13 @@ def read_params(path):
             raise ValueError(f"{path.name}: {name} does not rise with the code")
     if values["ui_s"][0] <= 0 or values["step_s"][0] <= 0:
         raise ValueError(f"{path.name}: ui_s and step_s must be positive")
+    # the rail pulse is one lane's share of the network, and its periodic part spans one clock period
+    if values["lanes"][0] != LANES:
+        raise ValueError(f"{path.name}: lanes is {values['lanes'][0]:g}, not {LANES}")
+    steps = values["clock_period_s"][0] / values["step_s"][0]
+    if abs(len(values["long_rail_ripple_v"]) - steps) > 0.01:
+        raise ValueError(f"{path.name}: long_rail_ripple_v holds {len(values['long_rail_ripple_v'])} steps, "
+                         f"not one clock period of {steps:g}")
     return values
 
 

@@ -43,8 +43,8 @@
         end
         $fclose(fd);
         // the short-mode keys come as a set of three or not at all
-        if (set < 2 && (seen != 21 || (short_seen != 0 && short_seen != 3))) begin
-            $display("FATAL: %s holds %0d of the 21 keys that the model needs and %0d of the 3 short-mode keys",
+        if (set < 2 && (seen != 17 || (short_seen != 0 && short_seen != 3))) begin
+            $display("FATAL: %s holds %0d of the 17 keys that the model needs and %0d of the 3 short-mode keys",
                      path, seen, short_seen);
             $finish;
         end
@@ -89,6 +89,14 @@
             crosstalk_count[set][name == "long_crosstalk_v"] = count;
             if (name == "short_crosstalk_v")
                 return 2;
+        end else if (name == "long_rail_pulse_v") begin
+            for (int i = 0; i < count; i++)
+                rail_pulse[set][i] = file_values[i];
+            rail_pulse_count[set] = count;
+        end else if (name == "long_rail_ripple_v") begin
+            for (int i = 0; i < count; i++)
+                rail_ripple[set][i] = file_values[i];
+            rail_ripple_count[set] = count;
         end else if (name == "sampling_delay_s") begin
             void'(expect_count(name, count, CODES));
             for (int i = 0; i < CODES; i++)
@@ -107,25 +115,14 @@
             noise_rms = file_values[0];
         else if (name == "clock_jitter_rms_s")
             jitter_rms_ps = file_values[0] * 1.0e12;
-        else if (name == "bump_h")
-            bump_h = file_values[0];
-        else if (name == "bump_ohm")
-            bump_ohm = file_values[0];
-        else if (name == "bumps")
-            bumps = file_values[0];
-        else if (name == "decap_f")
-            decap_f = file_values[0];
-        else if (name == "decap_ohm")
-            decap_ohm = file_values[0];
-        else if (name == "lanes")
+        else if (name == "lanes") begin
+            void'(expect_count(name, count, 1));
             supply_lanes = file_values[0];
-        else if (name == "long_lane_current_a") begin
-            void'(expect_count(name, count, 2));
-            lane_current[0] = file_values[0];
-            lane_current[1] = file_values[1];
-        end else if (name == "rail_difference_pp_v")
-            rail_pp_expected = file_values[0];
-        else if (name == "ladder_settle_s")
+        end else if (name == "rail_difference_pp_v") begin
+            // the figure of the set that the case trains on
+            if (set == 0)
+                rail_pp_expected = file_values[0];
+        end else if (name == "ladder_settle_s")
             ladder_settle_ps = file_values[0] * 1.0e12;
         else
             return 0;

@@ -27,8 +27,8 @@ def params_text(pulse=None, sampling=None, **changes):
         "short_crosstalk_v": np.zeros(10), "sampling_delay_s": sampling, "line_delay_s": sampling + 50e-12,
         "clock_period_s": [2 * UI], "ladder_tap_below_rail_v": 0.005 * np.arange(41), "ladder_settle_s": [91e-9],
         "slicer_offset_sigma_v": [0.004], "slicer_noise_rms_v": [0.001], "clock_jitter_rms_s": [0.5e-12],
-        "bump_h": [25e-12], "bump_ohm": [0.01], "bumps": [8], "decap_f": [1e-9], "decap_ohm": [0.08],
-        "lanes": [17], "long_lane_current_a": [0.004, 0.008], "rail_difference_pp_v": [0.05],
+        "long_rail_pulse_v": triangle(20e-12, height=0.005), "long_rail_ripple_v": np.zeros(125), "lanes": [17],
+        "rail_difference_pp_v": [0.05],
     }
     values.update(changes)
     lines = ["# made for the tests"]
@@ -243,7 +243,10 @@ def test_missing_parameter_file(tmp_path):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"bumps": None}, "bumps is missing"),
+    ({"long_rail_pulse_v": None}, "long_rail_pulse_v is missing"),
+    ({"lanes": [16]}, "lanes is 16, not 17"),
+    ({"lanes": [17, 17]}, "lanes has 2 values"),
+    ({"long_rail_ripple_v": np.zeros(124)}, "not one clock period of 125"),
     ({"sampling_delay_s": np.arange(63) * 1e-12}, "not 64"),
     ({"line_delay_s": np.linspace(1e-10, 0, 64)}, "does not rise"),
 ])
@@ -370,7 +373,9 @@ def test_reset_test_counts_unknown_bits(tmp_path, released, unknown):
 
 def test_line_merges_on_a_move_down_and_skips_on_a_move_up(tmp_path):
     # codes 60 and 4 of the typical table lie 2.01 UI apart: a move down merges two output edges and the
-    # sampled PRBS7 runs on unbroken, a move up skips two bits, which breaks the recurrence twice
+    # sampled PRBS7 runs on unbroken, a move up skips two bits, which breaks the recurrence twice. Both codes
+    # sample near the eye's late edge, where the rail difference has its edge spikes, so the supply is held
+    # quiet: the rule under test is the line's.
     vvp = tmp_path / "hop.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-I", str(logic.ROOT / "tb"), "-s", "hop_check", "-o", str(vvp),
                              str(logic.ROOT / "tb" / "hop_check.sv"), str(logic.ROOT / "tb" / "link_model.sv"),
@@ -378,8 +383,13 @@ def test_line_merges_on_a_move_down_and_skips_on_a_move_up(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     (tmp_path / "settings.txt").write_text("noise_seed 1 5\n")
-    text = logic.run_vvp(vvp, tmp_path, ["+settings=settings.txt", f"+params={logic.PARAMS_FOLDER / 'tb_tt.txt'}"],
-                         timeout=300)
+    values = logic.read_params(logic.PARAMS_FOLDER / "tb_tt.txt")
+    values["long_rail_pulse_v"] = np.zeros_like(values["long_rail_pulse_v"])
+    values["long_rail_ripple_v"] = np.zeros_like(values["long_rail_ripple_v"])
+    lines = [f"{name} {len(numbers)} " + " ".join(f"{value:.9g}" for value in numbers)
+             for name, numbers in values.items()]
+    (tmp_path / "quiet.txt").write_text("\n".join(lines) + "\n")
+    text = logic.run_vvp(vvp, tmp_path, ["+settings=settings.txt", "+params=quiet.txt"], timeout=300)
     results = logic.read_results(text, "hop check")
     assert results["steady_errors"][0] == 0
     assert results["down_errors"][0] == 0

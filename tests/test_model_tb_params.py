@@ -55,3 +55,60 @@ def test_sampling_and_line_delays_follow_the_table():
     assert tb_params.line_delays(timing)[10] == pytest.approx(50e-12)
     with pytest.raises(ValueError):
         tb_params.line_delays(timing._replace(line_lag=float("nan")))
+
+
+def rails_characterisation(rise, fall, ripple, tau):
+    return {"modes": {"long": {"tau": tau, "responses": {"rails": {"rise": rise, "fall": fall, "ripple": ripple}}}}}
+
+
+def test_rail_pulse_is_the_mean_of_both_edges_for_one_bit():
+    tau = np.arange(-100e-12, 1100e-12, 0.5e-12)
+    step = np.where(tau >= -1e-12, 1e-3, 0.0)
+    ripple = np.zeros(250)
+    characterisation = rails_characterisation(2 * step, np.zeros_like(tau), ripple, tau)
+    pulse, periodic = tb_params.rail_responses(characterisation, 2 * tb_params.STEP, 0.0)
+    # 2 mV on the rising edge and nothing on the falling one average to 1 mV for one UI from the origin
+    assert pulse.size == tb_params.SAMPLES
+    assert pulse[1] == pytest.approx(0.0, abs=1e-9)
+    assert np.allclose(pulse[2:2 + SHIFT], 1e-3, atol=1e-9)
+    assert np.allclose(pulse[2 + SHIFT:], 0.0, atol=1e-9)
+    assert np.all(periodic == 0.0)
+
+
+def test_rail_pulse_keeps_its_sign():
+    tau = np.arange(-100e-12, 1100e-12, 0.5e-12)
+    step = np.where(tau >= 0, -1e-3, 0.0)
+    characterisation = rails_characterisation(step, step, np.zeros(250), tau)
+    pulse, _ = tb_params.rail_responses(characterisation, 0.0, 0.0)
+    assert pulse[5] == pytest.approx(-1e-3)
+
+
+@pytest.mark.parametrize("rising", [12.6e-12, 70e-12])
+def test_periodic_part_starts_at_the_rising_clock_edge(rising):
+    # the record begins at the step run's rising data edge; the bench's grid begins at a rising clk8 edge
+    tau = np.arange(-100e-12, 1100e-12, 0.5e-12)
+    phase = np.arange(250) * 0.5e-12
+    ripple = np.cos(2 * np.pi * phase / tb_params.CLOCK_PERIOD)
+    characterisation = rails_characterisation(np.zeros_like(tau), np.zeros_like(tau), ripple, tau)
+    _, periodic = tb_params.rail_responses(characterisation, 0.0, rising)
+    grid = np.arange(32) * tb_params.STEP
+    assert periodic.size == 32
+    assert np.allclose(periodic, np.cos(2 * np.pi * (grid - rising) / tb_params.CLOCK_PERIOD), atol=1e-4)
+
+
+def test_rising_edge_phase_spans_a_clock_period():
+    # clk8 crosses mid-rail 7.5 ps after each edge starts, and rises at 0.5 ns in the step run
+    assert tb_params.rising_edge_phase(145.1e-12, 0.5e-9) == pytest.approx(12.6e-12)
+    assert tb_params.rising_edge_phase(207.6e-12, 0.5e-9) == pytest.approx(75.1e-12)
+    with pytest.raises(ValueError):
+        tb_params.rising_edge_phase(float("nan"), 0.5e-9)
+
+
+def test_rails_are_needed():
+    tau = np.arange(-100e-12, 1100e-12, 0.5e-12)
+    characterisation = {"modes": {"long": {"tau": tau, "responses": {}}}}
+    with pytest.raises(ValueError, match="no rails"):
+        tb_params.rail_responses(characterisation, 0.0, 0.0)
+    bad = rails_characterisation(np.zeros_like(tau), np.zeros_like(tau), np.zeros(249), tau)
+    with pytest.raises(ValueError):
+        tb_params.rail_responses(bad, 0.0, 0.0)
