@@ -7,7 +7,7 @@ module link_model #(
     parameter int SAMPLES = 4096,
     parameter int TAPS    = 16,
     parameter int NOISE   = 65536,
-    parameter int RAIL_TAPS = 8,
+    parameter int RAIL_TAPS = 6,
     parameter int RAIL_MEASURE = 4096,
     parameter int PHASES_MAX = 64,
     parameter real VREF_STEP_PS = 2000.0
@@ -76,6 +76,7 @@ module link_model #(
     integer sent_mode [0:HISTORY-1];
     real    rail_drive [0:HISTORY-1];
     integer in_step [0:HISTORY-1];
+    integer rail_quiet [0:HISTORY-1];
     real    rail_min;
     real    rail_max;
     integer rail_measured;
@@ -201,10 +202,25 @@ module link_model #(
             sent_mode[i] = 0;
             rail_drive[i] = 0.0;
             in_step[i] = 0;
+            rail_quiet[i] = 1;
         end
         rail_min = 1.0;
         rail_max = -1.0;
         rail_measured = 0;
+    end
+
+    // per edge: the lanes that send a one, whether all lanes agree, and how many edges the sending die
+    // has been in short mode
+    logic [LANES*8-1:0] bit_mask [0:7];
+    logic [LANES*8-1:0] masked;
+    integer short_edges;
+    initial begin
+        for (int i = 0; i < 8; i++) begin
+            bit_mask[i] = '0;
+            for (int lane = 0; lane < LANES; lane++)
+                bit_mask[i][lane * 8 + i] = 1'b1;
+        end
+        short_edges = RAIL_TAPS;
     end
 
     always @(negedge tx_clk2) begin
@@ -215,17 +231,17 @@ module link_model #(
         slot = first % HISTORY;
         for (int lane = 0; lane < LANES; lane++)
             sent_byte[lane * GROUPS + slot / 8] = tx_lane_bits[lane * 8 +: 8];
-        // Lanes are counted one by one, because Icarus miscounts $countones of a masked vector in this process.
         for (int bit_index = 0; bit_index < 8; bit_index++) begin
-            ones = 0;
-            for (int lane = 0; lane < LANES; lane++)
-                ones += tx_lane_bits[lane * 8 + bit_index] === 1'b1;
+            // The masked vector is stored first, because Icarus miscounts $countones of the expression.
+            masked = tx_lane_bits & bit_mask[bit_index];
+            ones = $countones(masked);
+            short_edges = tx_long_mode ? 0 : short_edges + 1;
             sent_mode[slot + bit_index] = tx_long_mode;
             rail_drive[slot + bit_index] = tx_long_mode ? real'(ones) / LANES - 0.5 : 0.0;
             in_step[slot + bit_index] = tx_long_mode && (ones == 0 || ones == LANES);
-        end
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+            rail_quiet[slot + bit_index] = short_edges >= RAIL_TAPS;
             measure_rail(first + bit_index);
+        end
     end
 
     // package supply of both dies
@@ -235,9 +251,9 @@ module link_model #(
     real    step_weight [0:PHASES_MAX-1][0:RAIL_TAPS-1];
     real    step_periodic [0:PHASES_MAX-1][0:1];
     integer step_epoch;
-    real    rail_cache [0:PHASES_MAX*HISTORY-1];
-    integer rail_cache_edge [0:PHASES_MAX*HISTORY-1];
-    integer rail_cache_epoch [0:PHASES_MAX*HISTORY-1];
+    real    group_rail [0:PHASES_MAX*HISTORY*8-1];
+    integer group_edge_tag [0:PHASES_MAX*HISTORY-1];
+    integer group_epoch_tag [0:PHASES_MAX*HISTORY-1];
 
     task automatic supply_check(input int set);
         if (supply_lanes != LANES) begin
@@ -257,8 +273,8 @@ module link_model #(
         end
         step_epoch = -1;
         for (int i = 0; i < PHASES_MAX * HISTORY; i++) begin
-            rail_cache_edge[i] = -1;
-            rail_cache_epoch[i] = -1;
+            group_edge_tag[i] = -1;
+            group_epoch_tag[i] = -1;
         end
     endtask
 
@@ -302,25 +318,33 @@ module link_model #(
         step_epoch = blend_epoch;
     endfunction
 
-    // Rail difference at a step of the UI after sending edge at. The value is kept for every lane that samples
-    // at that step, because the edges that it depends on have all been sent when the first lane asks.
-    function automatic real rail_at(input int at, input int step);
+    // rail difference at a step of the UI after sending edge at
+    function real rail_value(input int at, input int step);
         integer slot;
-        integer entry;
         real value;
         if (step_epoch != blend_epoch)
             step_weights();
         slot = (at % HISTORY + HISTORY) % HISTORY;
-        entry = step * HISTORY + slot;
-        if (rail_cache_edge[entry] == at && rail_cache_epoch[entry] == blend_epoch)
-            return rail_cache[entry];
+        if (rail_quiet[slot] != 0)
+            return 0.0;
         value = sent_mode[slot] != 0 ? step_periodic[step][at & 1] : 0.0;
         for (int j = 0; j < RAIL_TAPS; j++)
             value += rail_drive[(slot - j + HISTORY) % HISTORY] * step_weight[step][j];
-        rail_cache[entry] = value;
-        rail_cache_edge[entry] = at;
-        rail_cache_epoch[entry] = blend_epoch;
         return value;
+    endfunction
+
+    // Eight values from edge first on, returned as their place in group_rail. They are kept for every lane
+    // whose group starts there at the same step, because its edges have all been sent when the first asks.
+    function integer rail_group(input int first, input int step);
+        integer entry;
+        entry = step * HISTORY + (first % HISTORY + HISTORY) % HISTORY;
+        if (group_edge_tag[entry] != first || group_epoch_tag[entry] != blend_epoch) begin
+            for (int i = 0; i < 8; i++)
+                group_rail[entry * 8 + i] = rail_value(first + i, step);
+            group_edge_tag[entry] = first;
+            group_epoch_tag[entry] = blend_epoch;
+        end
+        return entry * 8;
     endfunction
 
     // Peak to peak at every step of the UI, over the first RAIL_MEASURE edges whose pulse taps all come
@@ -343,7 +367,7 @@ module link_model #(
         if (switching == 0)
             return;
         for (int step = 0; step < phases; step++) begin
-            value = rail_at(at, step);
+            value = rail_value(at, step);
             if (value < rail_min)
                 rail_min = value;
             if (value > rail_max)
@@ -542,6 +566,7 @@ module link_model #(
             integer first;
             integer shift;
             integer slot;
+            integer rail_base;
             real level;
             if (dead[lane] != 0 || group_mode[half] < 0) begin
                 bits = $random(seed);
@@ -562,13 +587,14 @@ module link_model #(
                              {sent_byte[(lane + 1) * GROUPS + (slot + 3) % GROUPS], sent_byte[(lane + 1) * GROUPS + (slot + 2) % GROUPS],
                               sent_byte[(lane + 1) * GROUPS + (slot + 1) % GROUPS], sent_byte[(lane + 1) * GROUPS + slot]};
                 level = vref_below - zeros_level + offset_v[lane];
+                rail_base = rail_group(group_edge[half] + rail_shift, rail_step);
                 for (int i = 0; i < 8; i++) begin
                     window = victim_bits >> (shift + i);
                     left = left_bits >> (shift + i);
                     right = right_bits >> (shift + i);
                     bits[i] = level + victim_table[window[7:0]] + victim_table[256 + window[15:8]]
                               + aggressor_table[256 + left[15:8]] + aggressor_table[256 + right[15:8]]
-                              + rail_at(group_edge[half] + rail_shift + i, rail_step)
+                              + group_rail[rail_base + i]
                               + noise_sigma * gaussian[noise_index] > 0.0;
                     noise_index = (noise_index + 40503) % NOISE;
                 end

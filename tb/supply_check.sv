@@ -14,12 +14,14 @@ module supply_check;
     logic [LANES*8-1:0] lane_bits;
     integer pattern;
     integer pulse_lanes;
+    logic long_mode;
+    integer base;
     logic [6:0] prbs = 7'h7f;
 
     always #250 clk2 = ~clk2;
 
     link_model link (
-        .tx_clk2(clk2), .tx_lane_bits(sent_bits), .tx_long_mode(1'b1), .deskew_code('0), .trim_code(6'd20),
+        .tx_clk2(clk2), .tx_lane_bits(sent_bits), .tx_long_mode(long_mode), .deskew_code('0), .trim_code(6'd20),
         .rx_long_mode(1'b1), .lane_clk2(lane_clk2), .lane_bits(lane_bits), .lane_phase(lane_phase)
     );
 
@@ -48,13 +50,20 @@ module supply_check;
             pattern = 0;
         if (!$value$plusargs("lanes=%d", pulse_lanes))
             pulse_lanes = LANES;
+        long_mode = !$test$plusargs("short");
         #60000;
         $write("result rail %0d", PROBES * link.phases);
         for (int at = FIRST_PROBE; at < FIRST_PROBE + PROBES; at++)
             for (int step = 0; step < link.phases; step++)
-                $write(" %g", link.rail_at(at, step));
+                $write(" %g", link.rail_value(at, step));
         $display("");
         $display("result rail_pp 1 %g", link.rail_max - link.rail_min);
+        // a lane's group of eight at step 9, as the lanes take it
+        base = link.rail_group(PULSE_EDGE - 3, 9);
+        $write("result group 8");
+        for (int i = 0; i < 8; i++)
+            $write(" %g", link.group_rail[base + i]);
+        $display("");
         $display("result measured 1 %0d", link.rail_measured);
         $display("result end 1 1");
         $finish;

@@ -15,7 +15,7 @@ PHASES = 16
 PULSE_EDGE = 808
 FIRST_PROBE = PULSE_EDGE - 4
 PROBES = 16
-TAPS = 8
+TAPS = 6
 PEAK_V = 0.01
 PEAK_S = UI + 9 * STEP
 
@@ -62,7 +62,7 @@ def run(harness, folder, text, *arguments):
 
 def expected_rail(pulse, ripple, drive):
     """Rail difference at each step after each probed edge: the periodic part from a rising clk8 edge on
-    the even edges, and the first eight pulse taps weighted by each edge's drive (zero before the record)."""
+    the even edges, and the first six pulse taps weighted by each edge's drive (zero before the record)."""
     table = np.zeros((PROBES, PHASES))
     grid = np.arange(len(pulse)) * STEP
     for row, edge in enumerate(range(FIRST_PROBE, FIRST_PROBE + PROBES)):
@@ -83,8 +83,10 @@ def test_a_lone_one_gives_its_share_of_the_rail_pulse(harness, tmp_path, lanes):
     assert rail[PULSE_EDGE + 1 - FIRST_PROBE, 9] - rail[0, 9] == pytest.approx(PEAK_V * lanes / 17, rel=1e-5)
     table = expected_rail(pulse, np.zeros(32), lambda edge: (lanes / 17 if edge == PULSE_EDGE else 0.0) - 0.5)
     assert np.allclose(rail, table, rtol=0, atol=1e-7)
+    # the lanes take eight edges at a time from the same values
+    assert np.allclose(results["group"], rail[PULSE_EDGE - 3 - FIRST_PROBE:PULSE_EDGE + 5 - FIRST_PROBE, 9], atol=1e-9)
     # a one sent on every lane switches them in step; a part of the lanes does not
-    assert results["measured"][0] == (8 if lanes == 17 else 0)
+    assert results["measured"][0] == (TAPS if lanes == 17 else 0)
 
 
 def test_periodic_part_starts_at_a_rising_clock_edge(harness, tmp_path):
@@ -94,6 +96,12 @@ def test_periodic_part_starts_at_a_rising_clock_edge(harness, tmp_path):
     assert rail[0 if even else 1, 8] == pytest.approx(0.005, rel=1e-5)
     assert rail[1 if even else 0, 8] == pytest.approx(-0.005, rel=1e-5)
     assert np.allclose(rail, expected_rail(np.zeros(256), sine(), lambda edge: -0.5), rtol=0, atol=1e-7)
+
+
+def test_short_mode_carries_no_rail_difference(harness, tmp_path):
+    results = run(harness, tmp_path, params_text(triangle(), sine()), "+pattern=1", "+short")
+    assert np.all(results["rail"] == 0.0)
+    assert results["measured"][0] == 0
 
 
 def test_peak_to_peak_of_prbs7_in_step(harness, tmp_path):
