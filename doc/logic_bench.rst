@@ -45,7 +45,15 @@ with D_l the line delay. The code is taken once a clk2 cycle. An output edge tha
 
 When the forwarded clock is missing or stopped, no output edge is made and lane_clk2 holds. A change of either die's long_mode stops the forwarded clock for the case's gap (100 ns unless the case says otherwise), as the clock receiver's hysteresis filters the runt pulses of a mode change. While the two dies' modes differ, and on a dead lane, the slicers return random bits. A parameter set made for long mode alone has no short-mode keys, and the slicers return random bits in short mode on it, as they do for a few tens of nanoseconds after reset before the long mode is written. A case that trains in short mode, or writes it, cannot be read on such a set.
 
-Each die's package supply is its decap C with its series resistance behind the loop of its VDD and VSS bumps (2·L_bump/N and 2·R_bump/N for N bumps of each rail). In long mode the sending die's current is the sum of each lane's current on a zero or a one (``long_lane_current_a``). The two dies' currents sum to a constant, so the receiving die's rail moves against the sending die's, and the rail difference is twice the sending die's move. The network is stepped once a UI with discrete-time matrices found by integrating it over 256 steps of the UI. In short mode the sending current is constant.
+Both dies take their slice supply from the shared package plane through their own bumps, with the decap between each die's rails. In long mode a lane's far termination carries half of the current that the driver's data side pulls from the pad, 0 to 4 mA. It flows from the plane through the receiving die's VDD bumps, the termination and the channel into the driver's tail, and leaves the sending die through its bumps back to the plane, while the sending die's VDD bumps carry that much less. The two dies' currents therefore sum to a constant, but every edge of this current passes the bump inductance of both dies, the sending die's as its pad switches and the receiving die's a channel delay later. The current enters and leaves each die through its pad and its bumps rather than between its rails, so the decap cannot hold the rails against it, and the sending rail moves against the receiving rail in short spikes at the edges of both pads. The forwarded clock lane's current moves the rails in the same way on every clk8 edge.
+
+The bench takes both movements from the model's long step run, in which one data lane and the clock lane switch on a seventeenth of both dies' bumps and decap. ``model/tb_params.py`` writes the sending rail against the receiving rail after one bit as the rail pulse r (``long_rail_pulse_v``, the mean of the rising and falling steps, on the grid of p), and the part of it that repeats with the clocks as R (``long_rail_ripple_v``, one clk8 period from a rising sending clk8 edge). The network is linear and a lane's seventeenth of it is that lane's share of the whole, so with N₁(m) of the 17 lanes sending a one at sending edge m, the rail difference at a time φ after edge m (0 ≤ φ < UI) is
+
+    ΔV(m, φ) = R(m·UI + φ) + Σ_j (N₁(m−j)/17 − ½) · r(φ + j·UI)
+
+over the first six taps while the sending die is in long mode, and zero in short mode. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
+
+The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 54.56 mV against the model's 58.75 mV (``run_bench`` with two jobs on commit 26c3534, 2026-12-21). The bench's figure is the lower because it takes the mean of the two edges, which the model superposes apart, and samples the narrowest spikes on the grid of step_s.
 
 The drift case blends two parameter sets linearly from a start time over a duration, every 25 ns: tables, pulses, crosstalk and the zeros level all move together.
 
@@ -124,7 +132,9 @@ Not modelled
 ------------
 
 - The code is taken once a clk2 cycle, so a merge or a gap falls on a group boundary.
-- The rail difference carries only the lanes' data-dependent current through each die's bumps and decap. The signal current's own return through the bumps at each edge is not modelled, so the bench's rail difference in long mode (about 19 mV peak to peak at tt with all lanes in step) is below the model's figure (59 mV), which includes it.
+- The slicer adds the whole rail difference to its input, while its pulse p, from the same step run, already carries the lane's own share of both rails as the pad against the receiving rail sees it. That share is far smaller than the rail difference. In the model's long step deck at tt without the clock lane, ideal rails in place of the bumps moved p by at most 1.5 mV (ngspice, 2026-12-21), while r peaks at −8.4 and 11.0 mV. The bench's slicers therefore see more of the supply than the transistor lane does, mostly near the eye's edges, where the spikes fall.
+- The periodic part R is the step run's, in which the clock lane draws from the same seventeenth of the network as the data lane. In the slice the clock lane shares the whole network with the 17 data lanes, so R carries about seventeen times the clock lane's part. The same deck at tt without the clock lane (ngspice, 2026-12-21) gave 0.76 mV peak to peak for R and 30.87 mV for the model's figure, against 27.78 mV and 58.75 mV with it. In the whole run of the bench on commit 26c3534, R at the slicer costs 11 checks in six cases: threshold_minus_24p5_eye_80 (trim and a dead spare), threshold_plus_24p5_eye_80 and word_skew_bits (a lane 0.40 and 0.35 UI from an eye centre, and a dead lane in word_skew_bits), timeout_repair (training runs about 0.15 µs longer, as repair_one_dead_lane does, so the held request finds the logic still in word align), drift_ff_to_ss (two dead lanes in training) and drift_ss_to_ff (payload errors on lane 12). Each of the six passes every check with R set to zero in a copy of its sets (single runs, 2026-12-21). The misses stand as listed.
+- In short mode the bench carries no rail difference, although the pads' edges still pass the bumps.
 - Crosstalk comes from the two neighbouring lanes launched at the same edge, through the first eight taps, and at the victim's skew.
 - The clock jitter enters as voltage noise through the pulse's slope at its main cursor. Duty-cycle error and the deskew line's own jitter are not modelled.
 - The pulse is cut at 16 UI after the first tap.
