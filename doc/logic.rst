@@ -217,7 +217,7 @@ cause code   name         meaning
 Registers
 ---------
 
-The register port runs on clk1. Read data is valid the cycle after ``reg_read``. A write with a value outside its field's range, or to a read-only or unused address, is refused: ``reg_refused`` pulses for one cycle and the sticky bit in ``STATUS`` is set. Reserved bits read as 0 and must be written as 0.
+The register port runs on clk1. Read data is valid the cycle after ``reg_read``. A write is registered at the port and takes effect two cycles after ``reg_write``, so that the range checks do not share the core's half of the cycle. A write with a value outside its field's range, or to a read-only or unused address, is refused: ``reg_refused`` pulses for one cycle, two cycles after ``reg_write``, and the sticky bit in ``STATUS`` is set. Reserved bits read as 0 and must be written as 0.
 
 ======= ============ ====== ==========================================================================
 address name         access fields

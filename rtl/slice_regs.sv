@@ -55,19 +55,36 @@ module slice_regs #(
     localparam int ERROR_REGISTERS = (LANES + 3) / 4;
 
     logic        refused_sticky;
+    logic        write_pending;
+    logic [4:0]  write_address;
+    logic [31:0] write_data;
     logic        mode_fits;
     logic        control_fits;
     logic        interval_fits;
     logic        accepted;
     logic [31:0] read_value;
 
+    // A write is taken into registers at the port and applied a cycle later, so that the
+    // core's half of the word clock is not shared with the range checks.
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset)
+            write_pending <= 1'b0;
+        else
+            write_pending <= reg_write;
+    end
+
+    always_ff @(posedge clk) begin
+        write_address <= reg_address;
+        write_data    <= reg_write_data;
+    end
+
     // a write outside a field's range, or to a read-only address, is refused
-    assign mode_fits     = (reg_write_data[31:1] == '0);
-    assign control_fits  = (reg_write_data[31:3] == '0);
-    assign interval_fits = (reg_write_data[31:16] == '0) && (reg_write_data[15:0] >= 16'(INTERVAL_MINIMUM));
+    assign mode_fits     = (write_data[31:1] == '0);
+    assign control_fits  = (write_data[31:3] == '0);
+    assign interval_fits = (write_data[31:16] == '0) && (write_data[15:0] >= 16'(INTERVAL_MINIMUM));
 
     always_comb begin
-        case (reg_address)
+        case (write_address)
             MODE:     accepted = mode_fits;
             CONTROL:  accepted = control_fits;
             INTERVAL: accepted = interval_fits;
@@ -86,23 +103,23 @@ module slice_regs #(
         end else begin
             retrain     <= 1'b0;
             reg_refused <= 1'b0;
-            if (reg_write) begin
+            if (write_pending) begin
                 if (!accepted) begin
                     reg_refused    <= 1'b1;
                     refused_sticky <= 1'b1;
                 end else begin
-                    case (reg_address)
+                    case (write_address)
                         MODE: begin
-                            long_mode_request <= reg_write_data[0];
+                            long_mode_request <= write_data[0];
                             retrain           <= 1'b1;
                         end
                         CONTROL: begin
-                            retrain         <= reg_write_data[0];
-                            recentre_enable <= reg_write_data[1];
-                            if (reg_write_data[2])
+                            retrain         <= write_data[0];
+                            recentre_enable <= write_data[1];
+                            if (write_data[2])
                                 refused_sticky <= 1'b0;
                         end
-                        default: recentre_interval <= reg_write_data[15:0];
+                        default: recentre_interval <= write_data[15:0];
                     endcase
                 end
             end

@@ -58,7 +58,8 @@ module slice_regs_bench;
         reg_write      = 1'b1;
         @(negedge clk);
         reg_write = 1'b0;
-        @(negedge clk);
+        // the write is registered at the port, so it lands and its refusal pulses a cycle later
+        repeat (2) @(negedge clk);
     endtask
 
     task automatic read(input logic [4:0] address, output logic [31:0] value);
