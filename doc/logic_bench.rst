@@ -49,11 +49,11 @@ Both dies take their slice supply from the shared package plane through their ow
 
 The bench takes both movements from the model's long step run, in which one data lane and the clock lane switch on a seventeenth of both dies' bumps and decap. ``model/tb_params.py`` writes the sending rail against the receiving rail after one bit as the rail pulse r (``long_rail_pulse_v``, the mean of the rising and falling steps, on the grid of p), and the part of it that repeats with the clocks as R (``long_rail_ripple_v``, one clk8 period from a rising sending clk8 edge). The network is linear and a lane's seventeenth of it is that lane's share of the whole, so with N₁(m) of the 17 lanes sending a one at sending edge m, the rail difference at a time φ after edge m (0 ≤ φ < UI) is
 
-    ΔV(m, φ) = R(m·UI + φ) + Σ_j (N₁(m−j)/17 − ½) · r(φ + j·UI)
+    ΔV(m, φ) = R(m·UI + φ)/17 + Σ_j (N₁(m−j)/17 − ½) · r(φ + j·UI)
 
-over the first six taps while the sending die is in long mode, and zero in short mode. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
+over the first six taps while the sending die is in long mode, and zero in short mode. R is almost wholly the forwarded clock lane's: the same step deck at tt without the clock lane gave 0.76 mV peak to peak for it, against 27.78 mV with it (ngspice, 2026-12-21). The step run carries that lane on one lane's seventeenth of the network, while the slice has one clock lane on the whole network beside its 17 data lanes, so R enters at a seventeenth, its share in the slice. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
 
-The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 54.56 mV against the model's 58.75 mV (``run_bench`` with two jobs on commit 26c3534, 2026-12-21). The bench's figure is the lower because it takes the mean of the two edges, which the model superposes apart, and samples the narrowest spikes on the grid of step_s.
+The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 28.95 mV against the model's 58.75 mV (``run_bench`` with four jobs, 2026-12-21, on the logic and bench of this release). With R taken whole, as the model takes it, the bench measured 54.56 mV (two jobs on commit 26c3534, 2026-12-21), 7% under the model's figure, which shows that the bench carries the signal current through both dies' bumps as the model does. That residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s. The model's own figure still carries the clock lane seventeen times over (30.87 mV without the clock lane in the same deck), so the bench's figure lies 51% under it until the model's deck is mended; that comparison is open (``logic_bench_supply`` in ``signoff/pending``).
 
 The drift case blends two parameter sets linearly from a start time over a duration, every 25 ns: tables, pulses, crosstalk and the zeros level all move together.
 
@@ -97,7 +97,7 @@ register_out_of_range           mode 2, interval 10, control 8 and interval 6553
                                 interval 1000 taken                                         interval read back
 =============================== =========================================================== ===========================================
 
-The state times of the time-out cases (coarse trim from 0.4 µs, deskew from 3.4 µs, fine trim from 4.85 µs, word align from 7.55 µs, repair near 7.65 µs and active from 7.7 µs at tt in long mode) follow the logic's own timing. A change in the logic's dwell or sweep can move a planted fault into another state, and the case then fails on its failed_state check.
+The state times of the time-out cases (coarse trim from 0.4 µs, deskew from 3.45 µs, fine trim from 4.9 µs, word align from 7.65 µs, repair near 7.72 µs and active from 7.77 µs at tt in long mode, from the training trace of repair_one_dead_lane, sampled every 50 ns) follow the logic's own timing. The restructured receiving logic trains about 0.1 µs longer than before, so timeout_repair now holds the sideband from 7.7 µs instead of 7.6 µs; held from 7.6 µs the time-out fell in word align, from 7.70 and 7.73 µs it falls in repair, and from 7.76 µs training had already ended. A change in the logic's dwell or sweep can move a planted fault into another state, and the case then fails on its failed_state check.
 
 Checks
 ------
@@ -138,7 +138,7 @@ Not modelled
 
 - The code is taken once a clk2 cycle, so a merge or a gap falls on a group boundary.
 - The slicer adds the whole rail difference to its input, while its pulse p, from the same step run, already carries the lane's own share of both rails as the pad against the receiving rail sees it. That share is far smaller than the rail difference. In the model's long step deck at tt without the clock lane, ideal rails in place of the bumps moved p by at most 1.5 mV (ngspice, 2026-12-21), while r peaks at −8.4 and 11.0 mV. The bench's slicers therefore see more of the supply than the transistor lane does, mostly near the eye's edges, where the spikes fall.
-- The periodic part R is the step run's, in which the clock lane draws from the same seventeenth of the network as the data lane. In the slice the clock lane shares the whole network with the 17 data lanes, so R carries about seventeen times the clock lane's part. The same deck at tt without the clock lane (ngspice, 2026-12-21) gave 0.76 mV peak to peak for R and 30.87 mV for the model's figure, against 27.78 mV and 58.75 mV with it. In the whole run of the bench on commit 26c3534, R at the slicer costs 11 checks in six cases: threshold_minus_24p5_eye_80 (trim and a dead spare), threshold_plus_24p5_eye_80 and word_skew_bits (a lane 0.40 and 0.35 UI from an eye centre, and a dead lane in word_skew_bits), timeout_repair (training runs about 0.15 µs longer, as repair_one_dead_lane does, so the held request finds the logic still in word align), drift_ff_to_ss (two dead lanes in training) and drift_ss_to_ff (payload errors on lane 12). Each of the six passes every check with R set to zero in a copy of its sets (single runs, 2026-12-21). The misses stand as listed.
+- The periodic part R is taken at a seventeenth as a whole, although 0.76 mV of its 27.78 mV at tt are the data lane's own, so that part enters 0.7 mV too small. With R taken whole, the whole run of the bench on commit 26c3534 missed 11 checks in six cases: threshold_minus_24p5_eye_80 (trim and a dead spare), threshold_plus_24p5_eye_80 and word_skew_bits (a lane 0.40 and 0.35 UI from an eye centre, and a dead lane in word_skew_bits), timeout_repair (the held request found the logic still in word align), drift_ff_to_ss (two dead lanes in training) and drift_ss_to_ff (payload errors on lane 12). Each of the six passed every check with R set to zero in a copy of its sets (single runs, 2026-12-21).
 - In short mode the bench carries no rail difference, although the pads' edges still pass the bumps.
 - Crosstalk comes from the two neighbouring lanes launched at the same edge, through the first eight taps, and at the victim's skew.
 - The clock jitter enters as voltage noise through the pulse's slope at its main cursor. Duty-cycle error and the deskew line's own jitter are not modelled.
