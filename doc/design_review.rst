@@ -170,3 +170,113 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - serious
      - The lane prints its sampling instant on transistors against its eye's centre at its codes, the model its prediction, and an own row holds the two within 0.1 UI.
      - Own row ``sampling_instant`` on the lane bench at every corner and wire load. The model's clock timing (``model/clock_timing.py``) gives the code and the predicted instant, and the lane measures the even and odd slicers' instants on transistors against its eye (``doc/lane_bench.rst``, ``tests/test_sampling_instant.py``).
+
+Review of the corners, the model and the logic
+----------------------------------------------
+
+The landed slice was read as at a design review: the netlists of the clock path, the driver, the slicer and the reference ladder, the lane, channel and deskew benches, the CI record and the pending list, the eye, margin and training plots, and ``des8to16``. The driver-and-channel bench was rerun at ss, the unit tests were run on a fresh clone, and rx_logic was taken through the kit's stock flow as it stood. No circuit was changed in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The deskew bench's two slicers take their reference from a bench source 100 mV below the receiving rail behind 1 kΩ and 1 pF, where the lane has ``reference_ladder``, so a bench source stands between two of the IP's analog blocks.
+     - serious
+     - The deskew bench is to use ``reference_ladder`` at its nominal code, as the lane does.
+     - Open (``deskew_bench_reference`` in ``signoff/pending``).
+   * - R24
+     - After the forwarded clock stops in the active state, ``payload_valid`` stayed high for up to 30 word cycles while the FIFOs drained and underflowed, so words that the link never carried reached the core die marked valid.
+     - serious
+     - ``payload_valid`` is the active state and every used lane's FIFO word valid together (the repaired lane's taken from the spare), and it leaves with the payload through registers at the port. A FIFO word is valid only when it and the word before it were read in consecutive cycles.
+     - Logic bench case ``clock_lost_active``: every valid word after the stop is compared whole with the word sent (``stopped_errors``). In the whole run of the bench on the logic of this release, 6 words were valid after the stop and none differed. On the logic before the fix the same check found 10 of 14 such words wrong.
+   * - R25
+     - The logic bench's package supply gave the two rails' difference in long mode as 19 mV peak to peak at tt against the model's 59 mV, because it left out the signal current's return through the far die's bumps.
+     - moderate
+     - The bench takes the rail pulse of one bit from the model's long step run, in which the signal current passes both dies' bumps, and sums it over the lanes' bits, with the periodic part of the run at the clock lane's share (C2). Part of the old 19 mV figure also rested on an Icarus miscount of ``$countones`` over a masked expression.
+     - The logic bench prints ``rail_difference_long_mv``. With the periodic part taken whole it gave 54.56 mV at tt against the model's 58.75 mV, so the signal current is carried as the model carries it. With the clock lane at its share it gives 28.95 mV, against 30.87 mV from the model's deck without the clock lane. The comparison with the model's own figure stays open until the model's deck is mended (``logic_bench_supply`` and ``model_clock_lane_share`` in ``signoff/pending``).
+   * - R26
+     - The stock flow's synthesis gave rx_logic 42,000 cells and 5,940 µm² against 8,000 for both tops, and the flow took 37 minutes before its detailed route began.
+     - serious
+     - The FIFO words, alignment history and payload registers carry no reset, the checker and aligner act only on valid words, ``deskew_search`` keeps 60 bits a lane without reset with its arithmetic shared in a three-place ring, and the sequencer stores the trim ranges without reset. rx_logic now synthesises to 27,468 cells.
+     - Cell counts before and after in ``doc/logic.rst``, the flow's time in the README and ``runs/flow.txt``. The budget of 8,000 cells is still missed (``logic_cells`` in ``signoff/pending``).
+   * - R27
+     - The worst setup slack of rx_logic after the clock tree was −1,603 ps, on about 64 cells of ``deskew_search``'s distance and centre arithmetic.
+     - serious
+     - The search forms one sum a cycle at the ring's head, compares it a cycle later and writes back the cycle after, so no cycle holds more than one addition, and its choice takes four turns of the ring. The timing after synthesis was read before the flow was run to its end.
+     - Rows ``flow_setup_slow`` and ``flow_setup_fast`` (bench ``flow``, ``runs/flow.txt``).
+
+Review of the receive equaliser and the restructured logic
+-----------------------------------------------------------
+
+A reviewer who had no part in the plan read the specification and the revised plan (the receive equaliser and the restructured receiving logic) with the measured figures of the landed slice, by reading and arithmetic only. Its findings were checked against the plan and the logic as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - With the payload registers and FIFO words both without reset, the payload bits hold X in Icarus until a word is written and read, and never clear with no forwarded clock; a checker or aligner that takes an unwritten word passes X into the error counts and status.
+     - serious
+     - The payload is ANDed with the registered ``payload_valid`` after its registers, ``prbs_check`` updates its history and counts only on valid words, and the aligner takes markers only from valid words.
+     - Row ``logic_reset``: the reset test counts unknown output bits of both tops with the lane clocks running and of a second receiving die whose lane clocks never toggle, 0 in all (logic bench and ``tests/test_rtl_reset.py``).
+   * - R29
+     - Running every peaking code of the equaliser on the transistor benches would pass the CI budget, and choosing the code at each corner would give each corner its own value.
+     - serious
+     - The code of each mode is chosen once on the model at ss and held as the register's reset value.
+     - Open: the equaliser is not built.
+   * - R30
+     - A whole-word delay taken from the FIFO's read pointer needs 10 words of depth, so 16 with Gray pointers, against the FIFO's 8.
+     - serious
+     - The FIFO depth (8) and the delayed-word chain are kept as built.
+     - Logic bench cases ``word_skew_bits``, ``drift_ff_to_ss`` and ``drift_ss_to_ff``, with no payload error.
+   * - R31
+     - An upward hop leaves two bits unsampled, and the word that spans it would be wrong while marked valid.
+     - serious
+     - Held by the logic as built: recentring runs only in slots with ``payload_valid`` low, and the restructure keeps it.
+     - Both drift cases, with 3 and 2 kept hops and no payload error in the whole run of the bench on the logic of this release.
+   * - R32
+     - A 2 mV offset sigma for the equaliser needs about 50 fins a side, over the 3 fF input row.
+     - moderate
+     - The input capacitance binds at 3 fF, and the offset sigma follows at 3 mV.
+     - Open: the equaliser is not built.
+
+Findings while closing the logic
+--------------------------------
+
+Closing the logic through the flow and the logic bench found the following. They are not from a reviewer's reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - tx_logic launched ``lane_bits`` on clk2's rising edge for ``mux8to2`` to latch on the falling edge, 250 ps later. Through the logic's clock tree (141 ps at ss), its flip-flop and the port buffer the bits arrived 310 ps after the edge at ss and 150 ps at ff, so the latched group changed between corners, and setup failed by 185 ps at ss. The lane bench fed ``mux8to2`` bits 1 to 16 ps after the edge and could not see it.
+     - serious
+     - ``ser16to8`` launches each group on clk2's falling edge for ``mux8to2`` to latch on the next one, from a register released by its own falling-edge flip-flop, and takes the word toggle on the rising edge. The lane bench's bits now reach ``mux8to2`` 251 ps after their launch, inside the 150 to 310 ps of the logic's clock tree and output stage.
+     - Rows ``flow_setup_slow``, ``flow_hold_fast`` (tx_logic's figures in ``runs/flow.txt``); ``make cosim-smoke`` and the lane rows in CI.
+   * - C2
+     - The model's long step deck and the lane deck carry the whole forwarded clock lane on one lane's seventeenth of both dies' bumps and decap, while the slice has one clock lane for all 17 lanes. Its periodic bounce is therefore counted about seventeen times: the model's rail difference at tt is 58.75 mV with the clock lane and 30.87 mV without it. Taken whole in the logic bench, it made 11 checks in six cases miss.
+     - serious
+     - The logic bench takes the periodic part at a seventeenth. The model's step deck and the lane deck are to carry the clock lane at its share.
+     - Open (``model_clock_lane_share`` in ``signoff/pending``). The logic bench's whole run passes every check with the share.
+   * - C3
+     - After the restructure, rx_logic gated its payload with ``payload_valid`` between its registers and the port, within the core's 500 ps. The global route's timing repair could not close −115 ps on 286 payload endpoints. The range checks of a register write took −52 ps after synthesis in the same budget.
+     - moderate
+     - The payload and ``payload_valid`` leave through registers at the port, and a write is registered at the port and applied a cycle later.
+     - Rows ``flow_setup_slow`` and ``flow_setup_fast``; ``tests/test_rtl_regs.py``.

@@ -50,8 +50,8 @@ The constraints are in ps, as the asap7 libraries are. Both tops carry a derate 
      - output delay 500 ps on clk1
      - registered on clk1
    * - ``lane_bits``
-     - output delay 125 ps on clk2's falling edge
-     - mux8to2 latches the bits on clk2's falling edge, in the middle of the bit that ser16to8 launches on the rising edge. The bits must settle in the first half of those 250 ps, which leaves the other half to the wire, the clock skew to mux8to2 and its latch.
+     - output delay 125 ps (max) and −20 ps (min) on clk2's falling edge
+     - ser16to8 launches the bits on clk2's falling edge and mux8to2 latches them on the next one, so the bits have a whole cycle less 125 ps for the wire, the clock skew to mux8to2 and the latch's setup, and must stay 20 ps past the latch's edge.
    * - ``sideband_in``
      - false path
      - from the other die, taken through two flops on clk1

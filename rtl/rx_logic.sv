@@ -108,7 +108,6 @@ module rx_logic #(
     logic               no_spare;
     logic               sequence_payload_valid;
     logic               word_valid;
-    logic [16*16-1:0]   payload_words;
     logic [SPARE-1:0]   used_valid;
     logic               lanes_valid;
     logic [LANES*16-1:0] repaired_words;
@@ -253,25 +252,25 @@ module rx_logic #(
 
     assign word_valid = sequence_payload_valid && lanes_valid;
 
+    // payload words are zero while not valid
     lane_repair #(.LANES(LANES), .RECEIVE(1'b1)) repair (
         .clk(clk1), .lanes_in(lane_words), .spare_idle(16'h0000),
         .repair_valid(repair_valid), .repair_lane(repair_lane),
-        .enable(1'b1), .lanes_out(repaired_words)
+        .enable(word_valid), .lanes_out(repaired_words)
     );
 
-    // The payload leaves through registers at the port, so that the core's half of the
-    // word clock carries no gating. The words carry no reset and are zero while not valid.
-    always_ff @(posedge clk1)
-        payload_words <= repaired_words[16*16-1:0];
-
+    // The payload leaves through registers at the port, because the clock tree takes
+    // about 270 ps of the core's half cycle at ss and leaves no room for gating there.
+    // Only these registers of the payload path are reset, so that no output is unknown.
     always_ff @(posedge clk1 or posedge die_reset) begin
-        if (die_reset)
+        if (die_reset) begin
+            payload       <= '0;
             payload_valid <= 1'b0;
-        else
+        end else begin
+            payload       <= repaired_words[16*16-1:0];
             payload_valid <= word_valid;
+        end
     end
-
-    assign payload = payload_words & {16*16{payload_valid}};
 
     slice_regs #(.LANES(LANES), .INTERVAL_DEFAULT(INTERVAL_DEFAULT)) registers (
         .clk(clk1), .reset(die_reset),
