@@ -217,3 +217,30 @@ Codes a UI on a one-UI line
 
 Hops counted as single steps
    The logic bench counted a hop only as one code step of 24 codes or more, and so saw none once the logic walked its hops in steps of 8 codes. A hop is now counted from each lane's code at the start and the end of a recentring slot.
+
+Arithmetic of the deskew search in one cycle
+   The first ``deskew_search`` chose a lane's code in one cycle from the slice's codes a UI, the crossing's four candidate centres and their distances to the middle, through about 64 cells, mostly chained adders. After synthesis its worst path had −1,989 ps of slack against the 1 ns word clock at ss. The ring now works in three places, a sum formed at its head, compared a cycle later and written back the cycle after, and the choice takes four turns of the ring. "Nearer the middle" is tested as a sum against a constant instead of two distances. The worst path through the search after synthesis has +245 ps of slack, with every chosen code the same as before on the 510 runs of the deskew testbench.
+
+Sending die's bits past mux8to2's latch
+   ``ser16to8`` launched its bits on clk2's rising edge for ``mux8to2`` to latch on the falling edge, and the flow showed them arriving 310 ps after the edge at ss through the logic's clock tree, its flip-flop and the port buffer, 60 ps after the latch had closed. The lane bench placed the bits 1 ps after the edge and could not see it. The group now leaves on the falling edge and is latched on the next one, and a falling-edge flip-flop releases the output register, because a reset released on clk1 left the register half a cycle of recovery. The word toggle, which a falling-edge flip-flop took half a cycle ahead of the rising edge, is now taken on the rising edge as a whole-cycle path, since the tree's inverter on the falling edge took the rest of that half cycle.
+
+Payload gated after its registers
+   The restructured rx_logic gated its payload words with ``payload_valid`` between their registers and the port. With the clock tree taking about 270 ps at ss and the core's 500 ps beyond the port, the global route's timing repair stayed at −87 to −115 ps on 277 payload endpoints. The payload and ``payload_valid`` now leave from registers at the port, reset so that no output is unknown, and loaded after the gating. The ports facing the core are budgeted against a virtual clock at the core's leaves, because even registered outputs missed by up to 100 ps against the clock at the port.
+
+Register write checks in the core's half cycle
+   The range checks of a register write ran from ``reg_write_data`` to the written field within the 500 ps left after the core's half of the cycle, −52 ps after synthesis. A write is now registered at the port and applied a cycle later, so ``reg_refused`` pulses two cycles after ``reg_write``.
+
+Forwarded clock lane counted seventeen times
+   Taking the model's long step run into the logic bench, with its periodic part whole, missed 11 checks in six cases. That part comes almost wholly from the forwarded clock lane, which the step deck puts on the data lane's seventeenth of the bumps and decap, while the slice has one clock lane for all seventeen lanes. The bench now takes the part at a seventeenth and passes every case. The model's deck and the lane deck still carry it whole (``model_clock_lane_share`` in ``signoff/pending``).
+
+Icarus miscounting a masked vector
+   ``$countones(vector & mask)`` in Icarus returned 25, 22 and 5 where 17 or 0 were right, and the logic bench's earlier supply figure of 19 mV rested on those counts. The masked vector is now stored first and counted after.
+
+A time-out case behind the training's timing
+   The restructured receiving logic trains about 0.1 µs longer, so ``timeout_repair``'s sideband, held from 7.6 µs, stopped the logic in word align instead of repair. The hold now starts at 7.7 µs. From 7.70 and 7.73 µs the case times out in repair, and from 7.76 µs training has already ended.
+
+Ports of rx_logic against the block's own clock tree
+   rx_logic's registered outputs to the core were budgeted 500 ps against clk1 at the block's port, while its own clock tree takes about 270 ps at ss, so they had under 250 ps. The core's side takes the same die clock at the leaves of its own tree, so those ports are now budgeted against a virtual copy of clk1 with 200 ps of source latency (``flow/rx_logic.sdc``), under the block's own tree.
+
+Lane clock trees without parasitics
+   The first whole flow run of rx_logic routed clean, but the bench stopped on 306 drivers whose parasitics the timer had not found: the clock tree's buffers and nets of each lane clock are named after the bus bit ``lane_clk2[n]``, and OpenROAD does not read back its own escaped names (STA-1648). The flow now renames them with ``_n`` before the final database (``flow/clock_names.tcl``; see Logic flow, Configuration).

@@ -194,7 +194,7 @@ The landed slice was read as at a design review: the netlists of the clock path,
      - After the forwarded clock stops in the active state, ``payload_valid`` stayed high for up to 30 word cycles while the FIFOs drained and underflowed, so words that the link never carried reached the core die marked valid.
      - serious
      - ``payload_valid`` is the active state and every used lane's FIFO word valid together (the repaired lane's taken from the spare), and it leaves with the payload through registers at the port. A FIFO word is valid only when it and the word before it were read in consecutive cycles.
-     - Logic bench case ``clock_lost_active``: every valid word after the stop is compared whole with the word sent (``stopped_errors``). In the whole run of the bench on the logic of this release, 6 words were valid after the stop and none differed. On the logic before the fix the same check found 10 of 14 such words wrong.
+     - Logic bench case ``clock_lost_active``: every valid word after the stop is compared whole with the word sent (``stopped_errors``). In the whole run of the bench recorded in ``runs/logic.txt`` (commit 33dbbc7), 6 words were valid after the stop and none differed. On the logic before the fix the same check found 10 of 14 such words wrong.
    * - R25
      - The logic bench's package supply gave the two rails' difference in long mode as 19 mV peak to peak at tt against the model's 59 mV, because it left out the signal current's return through the far die's bumps.
      - moderate
@@ -228,7 +228,7 @@ A reviewer who had no part in the plan read the specification and the revised pl
    * - R28
      - With the payload registers and FIFO words both without reset, the payload bits hold X in Icarus until a word is written and read, and never clear with no forwarded clock; a checker or aligner that takes an unwritten word passes X into the error counts and status.
      - serious
-     - The payload is ANDed with the registered ``payload_valid`` after its registers, ``prbs_check`` updates its history and counts only on valid words, and the aligner takes markers only from valid words.
+     - The payload words are zero unless ``payload_valid`` is about to be set (``lane_repair`` passes them only then), and the payload leaves through registers at the port that are the only reset registers of its path; ``prbs_check`` updates its history and counts only on valid words, and the aligner takes markers only from valid words.
      - Row ``logic_reset``: the reset test counts unknown output bits of both tops with the lane clocks running and of a second receiving die whose lane clocks never toggle, 0 in all (logic bench and ``tests/test_rtl_reset.py``).
    * - R29
      - Running every peaking code of the equaliser on the transistor benches would pass the CI budget, and choosing the code at each corner would give each corner its own value.
@@ -244,7 +244,7 @@ A reviewer who had no part in the plan read the specification and the revised pl
      - An upward hop leaves two bits unsampled, and the word that spans it would be wrong while marked valid.
      - serious
      - Held by the logic as built: recentring runs only in slots with ``payload_valid`` low, and the restructure keeps it.
-     - Both drift cases, with 3 and 2 kept hops and no payload error in the whole run of the bench on the logic of this release.
+     - Both drift cases, with 3 and 2 kept hops and no payload error in the whole run of the bench recorded in ``runs/logic.txt``.
    * - R32
      - A 2 mV offset sigma for the equaliser needs about 50 fins a side, over the 3 fF input row.
      - moderate

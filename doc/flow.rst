@@ -18,16 +18,19 @@ SLOW_LIB_FILES          ``$(WC_NLDM_LIB_FILES)``                the kit's SS lib
 FAST_LIB_FILES          ``$(BC_NLDM_LIB_FILES)``                the kit's FF libraries (0.77 V, 25 °C)
 HOLD_SLACK_MARGIN       20 (ps)                                 the flow repairs hold on its own parasitic estimate with both corners in one session, while the bench times one corner at a time on the extracted parasitics
 NUM_CORES               4                                       the flow's share of the machine in CI
+PRE_FINAL_REPORT_TCL    ``flow/clock_names.tcl``                renames the clock tree's buffers and nets whose names end in a bus bit, ``[n]`` to ``_n``, before the final database is written (below)
 CORE_UTILIZATION        50 (both tops)                          die size from the synthesised area
 PLACE_DENSITY           0.60 (both tops)                        the platform's default
 ======================= ======================================= ==============================================================
+
+The clock tree builder names its buffers and nets after the clock's root net, so rx_logic's lane clocks, bits of the port bus ``lane_clk2``, gave names such as ``clkbuf_4_3_0_lane_clk2[11]``. The flow's extractor writes them escaped in ``6_final.spef``, and OpenROAD's timer reading that file back found none of them (warning STA-1648): 578 instances and nets of the seventeen lane clock trees, whose 306 drivers were left partly without parasitics. The bench's check of unannotated drivers stopped the first whole run of rx_logic there (21 December 2026). ``flow/clock_names.tcl`` renames them in the flow's final step, before the database, netlist and parasitics are written; it changes names only. The final step rerun with it on that run's routed database gave no STA-1648 warning and no unannotated driver with a load.
 
 Every other setting is the stock flow's. In particular the repair steps keep their defaults (every violating endpoint is worked on, last gasp included), and the detailed route runs up to its default 64 iterations.
 
 Constraints
 -----------
 
-The constraints are in ps, as the asap7 libraries are. Both tops carry a derate of 5 % (``set_timing_derate -early 0.95`` and ``-late 1.05``) on every cell and net delay. Ports on the word clock that face the die's own core logic get half the period on each side of the port (500 ps of input or output delay).
+The constraints are in ps, as the asap7 libraries are. Both tops carry a derate of 5 % (``set_timing_derate -early 0.95`` and ``-late 1.05``) on every cell and net delay. Ports on the word clock that face the die's own core logic get half the period on each side of the port (500 ps of input or output delay). tx_logic's are timed against clk1 at its port, which its clock tree of about 145 ps at ss allows; rx_logic's against a virtual copy of clk1 at the core's leaves (below).
 
 ``tx_logic`` (``flow/tx_logic.sdc``):
 
@@ -79,14 +82,17 @@ The constraints are in ps, as the asap7 libraries are. Both tops carry a derate 
    * - ``lane_bits[8n+7:8n]``
      - input delay 330 ps (max) and 250 ps (min) on ``lane_clk2_n``
      - demux2to8 changes its outputs 250 ps before its clk2 rises and has them settled 170 ps before it at ss
+   * - ``clk1_core``
+     - virtual clock, 1,000 ps, 200 ps of source latency, synchronous to clk1
+     - The core logic and the registers beside the block take the same die clock at the leaves of their own tree. rx_logic's own tree takes about 270 ps at ss, so a budget against clk1 at the port would give its registered outputs under 250 ps. The ports facing the core are budgeted against this copy instead, which arrives later than the port's clock by less than the block's own tree.
    * - ``reg_write``, ``reg_read``, ``reg_address``, ``reg_write_data``
-     - input delay 500 ps on clk1
-     - core side
+     - input delay 500 ps on clk1_core
+     - core side; a write is registered at the port
    * - ``payload``, ``payload_valid``, ``active``, ``failed``, ``reg_read_data``, ``reg_refused``
-     - output delay 500 ps on clk1
-     - core side
+     - output delay 500 ps on clk1_core
+     - core side; the payload and payload_valid leave from registers at the port
    * - ``deskew_code``, ``trim_code``, ``long_mode``, ``sideband_out``
-     - output delay 500 ps on clk1
+     - output delay 500 ps on clk1_core
      - registered on clk1 and held to the same budget
    * - ``sideband_in``, ``lane_phase``
      - false path

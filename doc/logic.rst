@@ -252,14 +252,24 @@ rx_logic takes the time-outs of the table above as parameters, and also ``FIFO_D
 Cell count
 ----------
 
-Both tops are counted with Yosys on the kit's slow (SS, RVT) Liberty files from ``$FLOW_HOME/platforms/asap7/lib/NLDM``, the compressed ones unpacked first, one top a run:
+Both tops are counted with the flow's own synthesis (the flow manual's configuration: slang front end, ``CORNER = WC``), which reports cells and area in ``reports/asap7/<top>/base/synth_stat.txt`` of its run folder.
+
+========== ============================ ============================
+top        before the restructure       now
+========== ============================ ============================
+tx_logic   2,363 cells, 404 µm²         2,625 cells, 462 µm²
+rx_logic   42,000 cells, 5,940 µm²      27,468 cells, 4,916 µm²
+total      44,363 cells                 30,093 cells
+========== ============================ ============================
+
+The figures before are of commit 78bc3bc and those now of the flow bench's run recorded in ``runs/flow.txt``, both on 21 December 2026. tx_logic grew by the falling-edge output stage of ``ser16to8`` (eight flip-flops a lane) and the registered lane choice of ``lane_repair``.
+
+Each module was also counted alone with Yosys on the kit's slow (SS, RVT) Liberty files from ``$FLOW_HOME/platforms/asap7/lib/NLDM``, the compressed ones unpacked first:
 
 .. code-block:: text
 
-   read_slang rtl/tx_logic.sv rtl/rx_logic.sv rtl/ser16to8.sv rtl/des8to16.sv rtl/prbs_gen.sv \
-       rtl/prbs_check.sv rtl/lane_repair.sv rtl/training_pattern.sv rtl/clock_detect.sv \
-       rtl/deskew_search.sv rtl/train_seq.sv rtl/slice_regs.sv --top rx_logic
-   synth -flatten -top rx_logic
+   read_slang rtl/*.sv --top deskew_search
+   synth -flatten -top deskew_search
    dfflibmap -liberty asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
    abc -liberty asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib -liberty asap7sc7p5t_AO_RVT_SS_nldm_211120.lib \
        -liberty asap7sc7p5t_OA_RVT_SS_nldm_211120.lib -liberty asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib \
@@ -267,24 +277,30 @@ Both tops are counted with Yosys on the kit's slow (SS, RVT) Liberty files from 
    opt_clean
    stat
 
-and the same with ``--top tx_logic`` and ``-top tx_logic``. Note that ``read_slang`` keeps only the last of several ``--top`` options, so two tops in one run are given as ``--top tx_logic,rx_logic``.
+with the receiving ``lane_repair`` read as ``-G RECEIVE=1``. Note that ``read_slang`` keeps only the last of several ``--top`` options.
 
-========== ======== ===============
-top        cells    flip-flops
-========== ======== ===============
-tx_logic   2,785    661
-rx_logic   41,150   7,291
-total      43,935   7,952
-========== ======== ===============
+================ ============ ============
+module           before       now
+================ ============ ============
+des8to16         1,408        781
+prbs_check       179          165
+deskew_search    9,303        5,229
+train_seq        4,868        3,648
+slice_regs       525          471
+clock_detect     165          175
+lane_repair      553          345
+================ ============ ============
 
-The count was made before the last change to deskew_search, which added two 6-bit registers for the slice's widest eye and narrowest crossing, and was not repeated after it. The total misses the budget of 8,000 cells by a factor of five. Counted alone, one des8to16 takes 1,399 cells (128 of them FIFO storage, and most flip-flops with an asynchronous reset need a second cell, because the kit's only such flip-flop has an inverted output), so the seventeen lanes' FIFOs and alignment take about 23,800 cells before any checker or sequencer. prbs_check takes 179 cells a lane, deskew_search 9,156 (its per-lane ring, code targets and walk), train_seq 4,868 and slice_regs 524. The budget cannot be met with a FIFO of eight 16-bit words a lane, so either the budget or the crossing into the receiving die's clock must change (a word delay taken from the FIFO's read pointer, for example, would remove three words of registers a lane, about 2,500 cells in all).
+The counts now are of the modules as restructured, before the write port of ``slice_regs`` was registered (38 more flip-flops). Most of the saving is in flip-flops without reset: the kit's only flip-flop with an asynchronous reset has an inverted output, so each such register takes a second cell. rx_logic has 2,943 flip-flops with a reset of its 7,753 (Yosys count), against 5,127 of 7,303 before.
+
+The total still misses the budget of 8,000 cells by a factor of 3.8. The seventeen lanes' ``des8to16`` alone take about 13,300 cells, of which the FIFO storage is 2,176 flip-flops, and the depth budget of review R30 keeps the FIFO at eight words and the three delayed words. The budget is listed as missed in ``signoff/pending`` (``logic_cells``).
 
 Known limits
 ------------
 
-The cell count misses its budget, as given above.
+The cell count misses its budget by a factor of 3.8, as given above.
 
-On deskew tables shorter than 2 UI with a single phase toggle in the line, the codes a UI are estimated (see the deskew search). With the estimate from a quarter of the way to 63 alone, the logic bench's 1.0 UI table placed its worst lane 0.109 UI from an eye centre; with the eye-and-crossing estimate the worst lanes of the 1.0 to 4.0 UI tables lie 0.032 to 0.079 UI from an eye centre (the logic bench's own run).
+On deskew tables shorter than 2 UI with a single phase toggle in the line, the codes a UI are estimated (see the deskew search). With the estimate from a quarter of the way to 63 alone, the logic bench's 1.0 UI table placed its worst lane 0.109 UI from an eye centre; with the eye-and-crossing estimate the worst lanes of the 1.0 to 4.0 UI tables lie 0.036 to 0.077 UI from an eye centre (the logic bench's run recorded in ``runs/logic.txt``).
 
 A lane follows drift of at most one code a slot. Drift faster than one code step per interval and slot walks the sampling point out of the eye, and the lane's payload words are wrong until it is retrained.
 
@@ -298,7 +314,7 @@ file                         checks
 ============================ ================================================================================
 test_rtl_icarus.py           the shared runner: figures are read strictly, a bench that fails to compile or never finishes fails
 test_rtl_prbs.py             prbs_check against prbs_gen: zero errors and lock on a clean stream, a flipped bit counted once at the fixed phase and once or twice (bit 2, bit 12) when self-synchronising, a word of slip passing only the self-synchronising check, five unknown words marked invalid leaving the count at zero and the lock set, a flip in the first word after them still counted, a silent lane never locking, lock after four words, saturation at 255
-test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8
+test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8; on 1, 2 and 4 UI tables the probes and retries at the lane's reach either side of its code, the reach taken from the lane's own run on tables of 2 UI or more, and the landing of a hop, the second hop and the undo after giving up
 test_rtl_des8to16.py         des8to16 on a PRBS7 stream: one slip moves the words one bit later, slip_two two, advance_two two earlier, eight slips of two cross a word boundary (1 to 17 bits), each word of delay adds sixteen up to the largest (49 bits); a stopped lane clock: the words left in the FIFO and the delayed ones leave valid and match the stream, then no word is valid and the FIFO flags its underflow; reading restarts when the clock returns
 test_rtl_regs.py             slice_regs: reset values, accepted writes, six refused writes with their pulses and sticky bit, the sticky bit cleared, every field's packing
 test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown, and the receiving die again with no forwarded clock (no lane clock toggles)
@@ -306,5 +322,7 @@ test_rtl_repair.py           lane_repair: every received word zero while not ena
 test_rtl_synth.py            both tops read by Yosys with read_slang, processed and checked, and a missing module failing
 test_rtl_loop.py             both tops around a behavioural link: training, repair, closed spare, two dead lanes, missing clock, thresholds 24.5 mV off with a 40 mV eye, a mode change, a time-out planted in each state, drift in both directions through hops, lanes 1, 15 and 17 bits apart
 ============================ ================================================================================
+
+Two changes were planted in copies of ``deskew_search`` on 21 December 2026 and ``tests/test_rtl_deskew.py`` run on each. With ``far`` inverted where it chooses the centre's distance from the crossing, 9 of its 26 tests failed. With ``ESTIMATE_CYCLES`` set to 0, so that the step that sets each lane's codes a UI may start before the slice's estimate has passed its two registers, all 26 passed. By reading the RTL, the first lanes of that step take a stale estimate only when the last lanes of the gather change it, which no case of the test may do; no waveform was read to confirm it. That miss stands listed here; the logic bench and the loop tests were not run on that copy.
 
 The loop tests take about 15 CPU minutes, so ``make unit`` and CI leave them out and ``make rtl-loop`` runs them and records the result in ``runs/rtl_loop.txt``. The loop testbench (``tests/cases/rtl/loop_bench.sv``) models each lane's sampling instant as its code's delay on a slightly bent table plus the lane's offset, with random bits outside the eye or outside the threshold window, and closes the sideband directly.

@@ -53,7 +53,7 @@ The bench takes both movements from the model's long step run, in which one data
 
 over the first six taps while the sending die is in long mode, and zero in short mode. R is almost wholly the forwarded clock lane's: the same step deck at tt without the clock lane gave 0.76 mV peak to peak for it, against 27.78 mV with it (ngspice, 2026-12-21). The step run carries that lane on one lane's seventeenth of the network, while the slice has one clock lane on the whole network beside its 17 data lanes, so R enters at a seventeenth, its share in the slice. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
 
-The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 28.95 mV against the model's 58.75 mV (``run_bench`` with four jobs, 2026-12-21, on the logic and bench of this release). With R taken whole, as the model takes it, the bench measured 54.56 mV (two jobs on commit 26c3534, 2026-12-21), 7% under the model's figure, which shows that the bench carries the signal current through both dies' bumps as the model does. That residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s. The model's own figure still carries the clock lane seventeen times over (30.87 mV without the clock lane in the same deck), so the bench's figure lies 51% under it until the model's deck is mended; that comparison is open (``logic_bench_supply`` in ``signoff/pending``).
+The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 28.95 mV against the model's 58.75 mV (the run of ``runs/logic.txt``, on commit 33dbbc7). With R taken whole, as the model takes it, the bench measured 54.56 mV (two jobs on commit 26c3534, 2026-12-21), 7% under the model's figure, which shows that the bench carries the signal current through both dies' bumps as the model does. That residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s. The model's own figure still carries the clock lane seventeen times over (30.87 mV without the clock lane in the same deck), so the bench's figure lies 51% under it until the model's deck is mended; that comparison is open (``logic_bench_supply`` in ``signoff/pending``).
 
 The drift case blends two parameter sets linearly from a start time over a duration, every 25 ns: tables, pulses, crosstalk and the zeros level all move together.
 
@@ -147,28 +147,27 @@ Not modelled
 Results
 -------
 
-The last whole run of the bench took 979 s of wall time with two simulations at once and 1,899 CPU seconds over its cases, of which the two drift cases and the mode changes took about 200 s each. It printed cases = 30, reset_unknown_outputs = 0 and train_repair_us = 7.670. Three case files were then changed and their cases run again: timeout_fine_trim runs 16 µs instead of 10 µs, because the fine trim's time-out now ends at 13.0 µs, and the drift cases run 39 µs instead of 36 µs, because training now ends near 8 µs and leaves fewer payload words before the end. The drift cases ran again on a later build of the logic, with moves counted from the first activation. With those runs, 3 checks fail. train() on the typical set in long mode returned codes 23 and 24 and trim 18 (90 mV against an eye centre 86.8 mV below the rail), active after 7.38 µs, in 38 s including the build.
+The last whole run of the bench (``python3 benches/logic.py`` on the logic, bench and cases of commit 33dbbc7, 21 December 2026, recorded in ``runs/logic.txt``) took 629 s of wall time with eight Icarus runs held to four cores beside a flow run; its cases' own run times add up to 4,071 s. It printed failures = 0, cases = 30, reset_unknown_outputs = 0 and train_repair_us = 7.751, and the rail figure given under the package supply. Every case's checks passed; its outcomes were read from each case's log.
 
 =============================== ========= ====================================================================
 case                            failures  outcome
 =============================== ========= ====================================================================
-deskew_table_1p0_ui             1         active after 10.81 µs, no payload error, but a lane 0.109 UI from an eye centre
-deskew_table_1p1_ui … 4p0_ui    0         active after 10.55 to 10.78 µs; worst lane 0.050, 0.060, 0.051, 0.049, 0.052 and 0.032 UI from an eye centre; no payload error in about 1,000 words each
-word_skew_bits                  0         active after 7.50 µs, 1,504 words with no error, worst lane 0.026 UI
-clock_missing                   0         failed with no_clock in clock detect at 8.23 µs
-mode_changes                    0         active after 7.88, 10.82 (to short mode) and 8.05 µs (to long mode) from reset and each mode write, 8,240 words with no error
-repair_one_dead_lane            0         active after 7.67 µs with lane 5 on the spare, 2,012 words with no error
-closed_spare                    0         active with no_spare, 1,506 words with no error
+deskew_table_1p0_ui … 4p0_ui    0         active after 10.60 to 10.84 µs; worst lane 0.063, 0.067, 0.060, 0.051, 0.077, 0.052 and 0.036 UI from an eye centre; no payload error in 1,004 to 1,011 words each
+word_skew_bits                  0         active after 7.83 µs, 1,504 words with no error, worst lane 0.025 UI
+clock_missing                   0         failed with no_clock in clock detect at 8.21 µs
+mode_changes                    0         active 7.93 µs after reset (7.88 after the first mode write), 10.87 µs after the write to short mode and 7.95 µs after the write back to long mode, 8,146 words with no error
+repair_one_dead_lane            0         active after 7.75 µs with lane 5 on the spare, 2,010 words with no error, worst lane 0.026 UI
+closed_spare                    0         active with no_spare and lane 16 dead, 1,504 words with no error
 two_dead_lanes                  0         failed with two_dead in repair
 dead_lane_closed_spare          0         failed with spare_dead in repair
-timeout_reset … timeout_active  0         each failed with timeout in its own state (0.53, 8.55, 5.45, 13.01, 8.57, 8.19 and 12.83 µs)
-clock_lost_active               0         failed with clock_lost in active, 10 ns after the clock stopped
-calibration_impossible          0         failed with no_eye in coarse trim at 3.40 µs
-threshold_plus_24p5_eye_40, 80  0         trim 25 (125 mV) against a centre of 124.5 mV, no lane dead
-threshold_minus_24p5_eye_40, 80 0         trim 15 (75 mV) against a centre of 75.5 mV, no lane dead
-drift_ff_to_ss                  1         no payload error in over 15,000 words, but no code step of 24 codes or more is seen, although lane 7 ends at code 55, about a clock period above where the drift leaves its eye
-drift_ss_to_ff                  1         no payload error in over 15,000 words, and no code step of 24 codes or more is seen, although lanes 11 and 16 end at code 7
+timeout_reset … timeout_active  0         each failed with timeout in its own state, after reset's release: reset 0.51, coarse trim 8.56, deskew 5.46, fine trim 13.06, word alignment 8.63, repair 8.25 and active 12.89 µs
+clock_lost_active               0         failed with clock_lost in active; 1,216 payload words with no error, and none of the 6 words marked valid after the clock stopped differs from the words sent
+calibration_impossible          0         failed with no_eye in coarse trim at 3.41 µs
+threshold_plus_24p5_eye_40, 80  0         trim 25 and 24 against a centre of 124.5 mV, worst lane 0.026 UI, no lane dead
+threshold_minus_24p5_eye_40, 80 0         trim 16 and 15 against a centre of 75.5 mV, worst lane 0.049 and 0.026 UI, no lane dead
+drift_ff_to_ss                  0         3 moves of a clock period, all kept and made after the first activation, 15,477 words with no error
+drift_ss_to_ff                  0         2 moves of a clock period, both kept, 15,125 words with no error
 register_out_of_range           0         four refusals, sticky flag set, mode and interval read back unchanged and 1000
 =============================== ========= ====================================================================
 
-In the bench's line a move down by a clock period merges two output edges and leaves the sampled stream whole, while a move up leaves two bits unsampled. This rule is checked on its own in ``tests/test_logic_bench.py`` with ``tb/hop_check.sv``: between codes 60 and 4 of the typical table (2.01 UI apart) a move down merges two edges with no break in the sampled PRBS7, and a move up skips two bits. The drift misses stand as listed. The final codes of lanes 7, 11 and 16 can only be reached by a move of about a clock period, so the move is made in steps below 24 codes or the bench's count of moves misses it, and the drift cases do not yet show a clean payload through a counted move.
+In the bench's line a move down by a clock period merges two output edges and leaves the sampled stream whole, while a move up leaves two bits unsampled. This rule is checked on its own in ``tests/test_logic_bench.py`` with ``tb/hop_check.sv``: between codes 60 and 4 of the typical table (2.01 UI apart) a move down merges two edges with no break in the sampled PRBS7, and a move up skips two bits.

@@ -22,5 +22,9 @@ export HOLD_SLACK_MARGIN   = 20
 
 export NUM_CORES           = 4
 
+# Clock tree buffers and nets named after a bit of the lane_clk2 bus end in [n], which the timer cannot
+# find again in the extracted parasitics; they are renamed before the final database is written.
+export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/clock_names.tcl
+
 # per top: floorplan, density and repair effort
 include $(FLOW_DIR)/$(DESIGN_NAME).mk
