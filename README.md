@@ -66,14 +66,14 @@ The limits are those of the specification. Every row that is not yet met, and ev
 
 ## Set-up
 
-The project needs the machine's ngspice 45 (with the OSDI BSIM-CMG model and d_cosim for Icarus), Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+The project needs the machine's ngspice 45 (with the OSDI BSIM-CMG model and d_cosim for Icarus), Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, OpenROAD and Yosys (with `read_slang`) with the stock OpenROAD flow scripts in `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
 
 ```
 make lane    # the transistor lane at tt (signoff sim signoff/slice.toml lane --corner tt)
 make test    # unit tests, signoff run signoff/slice.toml, then the pending list (what .ci/run calls)
 ```
 
-Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder).
+Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder), `make flow` (both logic tops through the kit's stock OpenROAD flow and their figures, as bench `flow` runs them, into build/flow), `make flow-place` (one top through placement only) and `make flow-test` (the unit tests of the flow bench's readers).
 
 ## Layout of the repository
 
@@ -81,6 +81,7 @@ Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supp
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | SystemVerilog of the slice's logic: the tops tx_logic and rx_logic and their modules |
+| flow/ | the logic's flow through the kit's stock OpenROAD flow: its configuration and constraints for each top, the bench's script and its timer session |
 | tb/ | the self-checking logic testbench and its real-number models |
 | channel/ | channel and package models, their generator and check |
 | benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, reference_ladder, model, logic, tb_params), their shared deck pieces, the lane's Icarus wrappers and the co-simulation smoke test |
