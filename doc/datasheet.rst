@@ -3,7 +3,7 @@ lazuli-span slice datasheet
 
 lazuli-span is a die-to-die data slice in the style of UCIe for the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 105 °C. A slice carries sixteen data lanes, one spare lane and a half-rate forwarded clock from a sending die to a receiving die on one organic package, at 16 Gb/s a lane. The unit interval is 62.5 ps and the forwarded clock runs at 8 GHz, with both of its edges sampling data. A link uses two slices, one in each direction. Both dies run from the shared package VDD plane, and the receiving die's rail may sit 10 mV from the sending die's. No compliance with UCIe or any other standard is claimed.
 
-The design is pre-layout. Every circuit figure in this datasheet comes from schematic netlists of the blocks or from the real-number model that is characterised on them at the same corner, and each figure says which. No figure comes from an extracted layout, because no analog block is drawn on this kit. The clock path's wire loads are simulated at their estimate (``wire`` = 1) and doubled (``wire`` = 2), which stands for the layout step.
+The design is pre-layout. Every circuit figure in this datasheet comes from schematic netlists of the blocks or from the real-number model that is characterised on them at the same corner, and each figure says which. No analog figure comes from an extracted layout, because no analog block is drawn on this kit; the logic's timing, cells and power come from its routed layout in the kit's stock OpenROAD flow, timed on the parasitics that the flow extracts (Logic). The clock path's wire loads are simulated at their estimate (``wire`` = 1) and doubled (``wire`` = 2), which stands for the layout step.
 
 Design
 ------
@@ -219,16 +219,55 @@ The register block (``slice_regs`` in ``rx_logic``) holds the mode, control, sta
 Figures
 -------
 
-The tables below are generated from the report of one CI run by ``make datasheet-tables``, and name that run. The source column says whether a figure comes from the schematic, from the model or from the logic bench, which runs the logic on the real-number models. A row marked (own) is one of the slice's own rows beside the specification's. The margin of every row against its limit is in the margins table (Margins), which also lists every missed row with the reason recorded for it.
+The tables below are generated from the report of one CI run by ``make datasheet-tables``, and name that run. The source column says whether a figure comes from the schematic, from the model, from the logic bench, which runs the logic on the real-number models, or from the logic flow. A row marked (own) is one of the slice's own rows beside the specification's. The margin of every row against its limit is in the margins table (Margins), which also lists every missed row with the reason recorded for it.
 
 The PRBS7 bit counts are the bits simulated and compared in the transistor lane. Because ngspice's devices are noiseless in a transient run, the counts prove no low error rate. The timing margin at 1e-12 is a model estimate that states the noise and jitter it assumes (Plots, margin scan).
 
 .. include:: datasheet_figures.rst
 
+Logic
+-----
+
+Both logic tops are placed and routed by the kit's stock OpenROAD flow and timed on its extracted parasitics with the kit's SS and FF libraries, one corner a session, with a derate of 5 % on every delay; the manual Logic flow gives the configuration and constraints. The figures are of the flow bench in the CI run that the tables name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tx_logic
+     - rx_logic
+     - limit
+   * - route violations
+     - 0
+     - 0
+     - 0
+   * - worst setup slack at ss / ff
+     - 15.3 / 185.5 ps
+     - 53.8 / 165.8 ps
+     - at least 0
+   * - worst hold slack at ss / ff
+     - 44.2 / 18.6 ps
+     - 44.7 / 18.0 ps
+     - at least 0
+   * - cells after the flow's synthesis (in the final database)
+     - 2,625 (4,356)
+     - 27,761 (29,742)
+     - 8,000 for both, after synthesis (missed)
+   * - area after synthesis (in the final database)
+     - 462 µm² (576 µm²)
+     - 5,006 µm² (5,368 µm²)
+     - reported
+   * - power at tt, vectorless
+     - 2.90 mW
+     - 30.3 mW
+     - reported
+
+The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to it and to each other. The cell count misses its budget by a factor of 3.8, mostly in the seventeen lanes' FIFOs (manual Slice logic, Cell count).
+
 Energy per bit
 --------------
 
-The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above.
+The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.3 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
 
 Supply
 ------
@@ -251,28 +290,26 @@ The plots below are copied or drawn from the build folder of the CI run that the
 Bench times
 -----------
 
-CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 89e2569 (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
+CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 5236152 (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - one run
+   * - flow
+     - 46 minutes and 143 CPU minutes on 4 cores, both logic tops
    * - lane
-     - 28.5 to 32.1 CPU minutes, of which the lane deck takes 21.6 to 24.5 at 3.7 to 4.2 CPU seconds a simulated bit
+     - 13.2 to 15.1 CPU minutes, of which the lane deck takes 1.59 to 1.87 CPU seconds a simulated bit
    * - deskew
-     - 10 to 12.5 CPU minutes
+     - 241 to 268 CPU seconds
    * - clock_mismatch
-     - about 13 minutes a wire load at ss (wall time, single-threaded)
+     - about 10 minutes a wire load at ss (wall time, single-threaded)
    * - model
-     - 290 to 306 CPU seconds of characterisation
-   * - channel
-     - about 7.5 minutes (wall time)
-   * - slicer
-     - about 4 minutes (wall time)
-   * - driver
-     - about 6.5 minutes (wall time)
-   * - clock_receiver
-     - 16 CPU seconds
+     - 118 to 135 CPU seconds of characterisation
+   * - logic
+     - 630 s of wall time with eight Icarus runs at once
+   * - channel, slicer, driver, clock_receiver, reference_ladder
+     - 0.5 to 3 minutes each (wall time)
 
-The benches of one CI run add up to about 350 CPU minutes.
+The benches and faults of one CI run add up to about 450 CPU minutes, and the run took 72 minutes.

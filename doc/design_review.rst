@@ -203,8 +203,8 @@ The landed slice was read as at a design review: the netlists of the clock path,
    * - R26
      - The stock flow's synthesis gave rx_logic 42,000 cells and 5,940 µm² against 8,000 for both tops, and the flow took 37 minutes before its detailed route began.
      - serious
-     - The FIFO words, alignment history and payload registers carry no reset, the checker and aligner act only on valid words, ``deskew_search`` keeps 60 bits a lane without reset with its arithmetic shared in a three-place ring, and the sequencer stores the trim ranges without reset. rx_logic now synthesises to 27,468 cells.
-     - Cell counts before and after in ``doc/logic.rst``, the flow's time in the README and ``runs/flow.txt``. The budget of 8,000 cells is still missed (``logic_cells`` in ``signoff/pending``).
+     - The FIFO words and alignment history carry no reset, and of the payload path only the registers at the port do; the checker and aligner act only on valid words, ``deskew_search`` keeps 60 bits a lane without reset with its arithmetic shared in a three-place ring, and the sequencer stores the trim ranges without reset. rx_logic now synthesises to 27,761 cells in the flow's own synthesis.
+     - Cell counts before and after in ``doc/logic.rst``, the flow's time in the README and ``runs/ci.txt``. The budget of 8,000 cells is still missed (``logic_cells`` in ``signoff/pending``).
    * - R27
      - The worst setup slack of rx_logic after the clock tree was −1,603 ps, on about 64 cells of ``deskew_search``'s distance and centre arithmetic.
      - serious

@@ -146,46 +146,46 @@ The bench is ``flow`` in ``signoff/slice.toml``, a command bench with no corners
 Results
 -------
 
-tx_logic ran end to end on 21 December 2026 (``python3 flow/run_flow.py``, the bench's command, into a scratch run folder), and the bench stopped after it because tx_logic fails the setup rows. rx_logic as it stands was run through placement only (``python3 flow/run_flow.py --tops rx_logic --through place``, the same day), so the bench's figures are tx_logic's alone.
+The bench ran in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 5236152, 21 December 2026), where it started 18 minutes in, beside the other benches for its first quarter of an hour and nearly alone after that. Its printed lines are in ``runs/flow.txt``. Both tops meet every row.
 
-================================= ===========
-figure                            tx_logic
-================================= ===========
-route_violations                  0
-setup_slack_slow_ns               −0.1848
-hold_slack_slow_ns                0.0439
-setup_slack_fast_ns               −0.0248
-hold_slack_fast_ns                0.0189
-derate_pct                        5.0
-cells (after synthesis)           3,575 (2,363)
-area_um2                          496.2
-power_tt_mw                       2.23
-minutes, cpu_minutes              7.3, 17.1
-================================= ===========
+================================= =============== ===============
+figure                            tx_logic        rx_logic
+================================= =============== ===============
+route_violations                  0               0
+setup_slack_slow_ns               0.0153          0.0538
+hold_slack_slow_ns                0.0442          0.0447
+setup_slack_fast_ns               0.1855          0.1658
+hold_slack_fast_ns                0.0186          0.0180
+derate_pct                        5.0             5.0
+cells (after synthesis)           4,356 (2,625)   29,742 (27,761)
+area_um2 (after synthesis)        575.8 (462.2)   5,367.5 (5,006.0)
+power_tt_mw                       2.90            30.3
+minutes, cpu_minutes              5.7, 13.6       40.4, 129.9
+================================= =============== ===============
 
-============================ ========= =========
-step (tx_logic)              wall s    CPU s
-============================ ========= =========
-synth                        15        15
-floorplan                    31        35
-place                        55        68
-cts                          22        29
-route                        270       827
-finish                       32        34
-============================ ========= =========
+============================ ============== ===============
+step, wall s (CPU s)         tx_logic       rx_logic
+============================ ============== ===============
+synth                        10 (9)         52 (53)
+floorplan                    22 (22)        51 (53)
+place                        43 (52)        202 (307)
+cts                          15 (17)        72 (114)
+route                        219 (682)      1,893 (7,089)
+finish                       22 (23)        112 (136)
+============================ ============== ===============
 
-Of the route, the global route took 39 s and the detailed route 222 s (702 CPU s), which started at 802 violations, reached 0 in its fourth iteration and held up to 2.3 GB of memory. A run with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 (the same day, on a copy of the project) started its detailed route at 725 violations and also needed four iterations, and its route took longer (307 s, 934 CPU s), so tx_logic keeps 50 and 0.60.
+Of rx_logic's route, the global route with its repair took 299 s (984 CPU s) and the detailed route 1,587 s (6,098 CPU s, up to 10.4 GB), of which pin access took about 3.5 minutes; the detailed route started at 8,918 violations and reached 0 in its seventh iteration. tx_logic's detailed route took 176 s (568 CPU s, up to 2.6 GB). The whole bench took 46 minutes and 143 CPU minutes, of which rx_logic's detailed route was about 70 %. The timing paths behind the slacks are described in the slice logic manual (Timing).
 
-rx_logic as it stands synthesised to 42,000 cells and 5,940 µm². Its synthesis took 103 s, its floorplan 98 s and its placement 449 s (657 CPU s, of which the global placement 217 s), 10.8 minutes in all. After placement, with ideal clocks and the placer's parasitic estimate at ss, the worst setup slack is −1,800 ps on clk1 (deskew_search's arithmetic, which is being restructured) and −118 ps on the lane clocks, where each lane's FIFO full flag, decoded from the synchronised Gray read pointer, enables the sixteen bits of a FIFO word through eleven cells. The worst path from lane_bits[8], timed alone, had 3 ps of slack there, before the clock tree adds its delay to the capture side.
+Earlier runs on 21 December 2026, each noted with its cause and fix in the design notes:
 
-Sending die's lane bits
-~~~~~~~~~~~~~~~~~~~~~~~
-
-tx_logic fails setup at both corners, on lane_bits alone. At ss a bit reaches the port 310 ps after clk2's rising edge at the port: 141 ps through the clock tree (three buffer levels), 103 ps from the clock of the DFFASRHQNx1 that ser16to8's output register maps to, and 65 ps through an inverter and the port's buffer. mux8to2 latches the bits on clk2's falling edge, 250 ps after the rising edge, so at ss they arrive after it even with no budget for the wire or the latch, and at ff (150 ps) they arrive in the second half of the window. The sampled group of bits then changes from one corner to the other, and somewhere between them the bits change at the latch's edge. The lane bench fed mux8to2 with bits 1 to 16 ps after the edge, so it does not see this. Repair cannot close it. The mend belongs to the clocking or the RTL, for example a clk2 for mux8to2 taken from the logic's own clock tree, so that the tree's 141 ps cancels.
+- tx_logic first failed setup at both corners on ``lane_bits`` (−0.1848 ns at ss, −0.0248 ns at ff), because ``ser16to8`` launched its bits on clk2's rising edge for mux8to2 to latch on the falling edge through 141 ps of the logic's clock tree. ``ser16to8`` now launches on the falling edge (design review C1).
+- rx_logic before the restructure synthesised to 42,000 cells and had −1,800 ps of setup slack on clk1 after placement (review R26 and R27).
+- A run of the restructured rx_logic through the clock tree, with the payload still gated after its registers, ended the tree's repair with −123 ps on 347 payload endpoints (design review C3). With the payload's registers at the port, their outputs still had under 250 ps of a budget taken against clk1 at the port, because the block's own clock tree takes about 270 ps at ss; the ports facing the core are now budgeted against a virtual copy of clk1 at the core's leaves (Constraints).
+- The first whole run with those constraints routed clean and met its slacks in the flow's own report, but the bench stopped on 306 lane clock tree drivers whose parasitics the timer had not found, named after bits of ``lane_clk2`` (Configuration). With the names changed in the final step of that run, the bench's measurement gave the figures above to the last digit.
 
 Layout fault
 ------------
 
-``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with 61 violations, the bench stops after tx_logic, and row flow_route fails. On 21 December 2026 two planted runs (the bench's command on a patched copy, the second on the committed tree) each gave route_violations = 61, in 9.7 and 10.7 minutes (21 CPU minutes), on a machine with a load average of 7 to 9.
+``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with violations left, the bench stops after tx_logic, and row flow_route fails. In the CI run of ``runs/ci.txt`` signoff's fault check caught it through flow_route with 51 violations; the planted run took 4.6 minutes (11.4 CPU minutes) against the clean bench's 46 minutes (143 CPU minutes), and the fault check with both planted faults side by side took 438 s. Two earlier planted runs on 21 December 2026, on the sending logic before ``ser16to8``'s falling-edge launch, gave 61 violations each in 9.7 and 10.7 minutes on a machine with a load average of 7 to 9.
 
 The fast libraries left out of CORNERS for tx_logic were tried first and are not caught: with hold repaired at the slow corner alone, the fast corner's worst hold slack was still 0.0172 ns (0.0189 ns with both corners), because in the clean run the flow's hold repair of tx_logic found a worst hold slack of 14 ps before it inserted any buffer.

@@ -161,6 +161,6 @@ An earlier ff run with the first reworked clock receiver stopped with gear at 0.
 Cost
 ----
 
-At tt with wire = 1, before the deskew line's and the receiver's changes and on a quieter machine, the clock-path run took about 2.5 minutes, the deskew table 1.6 minutes with its Fourier replay (8.2 minutes with the former PWL replay) and the lane deck 16.7 minutes of CPU time (2.86 CPU seconds a simulated bit), and the whole bench 21.8 CPU minutes. In the CI run of 626a6a4 that ``runs/ci.txt`` records, with the trimmed ladder and the logic's training on the model added, the whole bench took 25.5 to 29.0 CPU minutes at the six corners and wire loads, and the lane deck 3.0 to 3.5 CPU seconds a bit, so the six lane runs take about 165 CPU minutes. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
+At tt with wire = 1, before the deskew line's and the receiver's changes and on a quieter machine, the clock-path run took about 2.5 minutes, the deskew table 1.6 minutes with its Fourier replay (8.2 minutes with the former PWL replay) and the lane deck 16.7 minutes of CPU time (2.86 CPU seconds a simulated bit), and the whole bench 21.8 CPU minutes. In the CI run of 626a6a4 that ``runs/ci.txt`` records, with the trimmed ladder and the logic's training on the model added, the whole bench took 25.5 to 29.0 CPU minutes at the six corners and wire loads, and the lane deck 3.0 to 3.5 CPU seconds a bit, so the six lane runs take about 165 CPU minutes. In the CI run of 5236152, with ``ser16to8`` launching its bits on clk2's falling edge so that they reach mux8to2 well before its latch edge, the whole bench took 13.2 to 15.1 CPU minutes and the lane deck 1.59 to 1.87 CPU seconds a bit; the model's characterisation took about half its earlier CPU time in the same run, and what made the difference was not measured. The lane deck holds 1,459 BSIM-CMG instances, the clock-path run 1,096 and the deskew table 1,520 (five deskew lines of 304). With gear and a 2 ps cap on the time step, a 4 ns piece of the deck (with the 18-stage deskew line, 1,384 instances) takes 3,051 time points (1.31 ps on average, a third of them at the cap), about 3.4 Newton iterations a point and 14 ms of device evaluation an iteration, which is 80% of its CPU time. Trapezoidal integration saved 4% of that piece (runs/attempts/lane_cpu_s_per_bit_1.txt), and without the 2 ps cap the deck stopped on a too small time step at 0.36 ns (runs/attempts/lane_cpu_s_per_bit_2.txt). The deck therefore misses the budget of 1.5 CPU seconds a simulated bit. The clock-path run and the table were first 6 ns and nine codes on a 2 ns replay, and took 9.5 CPU minutes with the 18-stage line. The co-simulated deck took 5.4 CPU seconds a bit on the same cells with the 18-stage line.
 
 signoff gives the bench 60 minutes, and each ngspice run 35.

@@ -258,11 +258,11 @@ Both tops are counted with the flow's own synthesis (the flow manual's configura
 top        before the restructure       now
 ========== ============================ ============================
 tx_logic   2,363 cells, 404 µm²         2,625 cells, 462 µm²
-rx_logic   42,000 cells, 5,940 µm²      27,468 cells, 4,916 µm²
-total      44,363 cells                 30,093 cells
+rx_logic   42,000 cells, 5,940 µm²      27,761 cells, 5,006 µm²
+total      44,363 cells                 30,386 cells
 ========== ============================ ============================
 
-The figures before are of commit 78bc3bc and those now of the flow bench's run recorded in ``runs/flow.txt``, both on 21 December 2026. tx_logic grew by the falling-edge output stage of ``ser16to8`` (eight flip-flops a lane) and the registered lane choice of ``lane_repair``.
+The figures before are of commit 78bc3bc and those now of the flow bench in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 5236152), both on 21 December 2026. tx_logic grew by the falling-edge output stage of ``ser16to8`` (eight flip-flops a lane) and the registered lane choice of ``lane_repair``.
 
 Each module was also counted alone with Yosys on the kit's slow (SS, RVT) Liberty files from ``$FLOW_HOME/platforms/asap7/lib/NLDM``, the compressed ones unpacked first:
 
@@ -294,6 +294,26 @@ lane_repair      553          345
 The counts now are of the modules as restructured, before the write port of ``slice_regs`` was registered (38 more flip-flops). Most of the saving is in flip-flops without reset: the kit's only flip-flop with an asynchronous reset has an inverted output, so each such register takes a second cell. rx_logic has 2,943 flip-flops with a reset of its 7,753 (Yosys count), against 5,127 of 7,303 before.
 
 The total still misses the budget of 8,000 cells by a factor of 3.8. The seventeen lanes' ``des8to16`` alone take about 13,300 cells, of which the FIFO storage is 2,176 flip-flops, and the depth budget of review R30 keeps the FIFO at eight words and the three delayed words. The budget is listed as missed in ``signoff/pending`` (``logic_cells``).
+
+Timing
+------
+
+Both tops meet the word clock of 1 ns and the lane clocks' 500 ps at both corners with a 5 % derate, on the flow's extracted parasitics (the logic flow manual gives the constraints and the measurement). The figures are of the flow bench in the clean-clone CI run recorded in ``runs/ci.txt``; the paths were read from that run's timer logs.
+
+========== ======== ============ ====================================================================================
+top        corner   worst slack  path
+========== ======== ============ ====================================================================================
+tx_logic   ss setup 15.3 ps      ``ser16to8``'s falling-edge register to ``lane_bits``, against the 125 ps that mux8to2's latch and the wire take; reset recovery of the serialiser's registers 17.3 ps
+tx_logic   ss hold  44.2 ps      ``ser16to8``'s word register to its group register, on clk2
+tx_logic   ff setup 185.5 ps     ``ser16to8``'s group register to its falling-edge output register, half a clk2 cycle
+tx_logic   ff hold  18.6 ps      ``ser16to8``'s word register to its group register, on clk2
+rx_logic   ss setup 53.8 ps      ``reg_address`` from the core to the read data register of ``slice_regs``; the lane clocks' worst is 143.2 ps, from ``lane_bits`` into a FIFO word
+rx_logic   ss hold  44.7 ps      removal at a lane's write pointer, from its reset synchroniser
+rx_logic   ff setup 165.8 ps     ``lane_bits`` into a FIFO word
+rx_logic   ff hold  18.0 ps      removal at a lane's write pointer, from its reset synchroniser
+========== ======== ============ ====================================================================================
+
+While it was restructured, ``deskew_search`` was timed alone at ss in development runs of the flow's steps: its worst path had +245 ps after synthesis and +140.6 ps after placement, with the flow's parasitic estimate. Before the restructure the worst setup slack of rx_logic after the clock tree was −1,603 ps (review R27).
 
 Known limits
 ------------

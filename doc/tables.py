@@ -490,8 +490,9 @@ def margins_text(entries, corners, commit, date, verdict, digest):
             "its cells give the figure itself in parentheses. An empty cell is a point at which the row "
             "does not run.", "",
             run_sentence(commit, date, verdict) + " The source column says whether a figure comes from the "
-            "model, the schematic, the logic bench (the logic on the real-number models) or the logic flow. No "
-            "figure comes from an extracted layout, because no analog block is drawn on this kit.", ""]
+            "model, the schematic, the logic bench (the logic on the real-number models) or the logic flow. "
+            "The logic flow's figures are timed on the parasitics that the flow extracts from the logic's routed "
+            "layout; no analog block is drawn on this kit, so no analog figure comes from an extracted layout.", ""]
     out += ["Bit counts are the bits simulated and compared in a noiseless transient, and prove no low error "
             "rate. A rate from the model is an estimate with the noise and jitter that the model states. "
             "No compliance with any standard is claimed."]

@@ -16,20 +16,20 @@ Each lane is driven by a single-ended CML stage. The data side of its pair pulls
 
 ## Results
 
-Every figure below is from schematic netlists of the blocks (nothing is drawn or extracted) or from the model, as the column says, and comes from the clean-clone CI run recorded in `runs/ci.txt`, which keeps every row's figure at every corner. The files `runs/BENCH_CORNER.txt` keep the printed figures of the development runs. The lane runs in long mode over the 20 mm channel with both aggressors, at each locked corner with the clock path's wire loads at 1 and 2 (tt: 0.70 V, 25 °C; ss: 0.665 V, 105 °C, passives +15 %, receiving rail −10 mV; ff: 0.735 V, 0 °C, passives −15 %, receiving rail +10 mV).
+Every figure below is from schematic netlists of the blocks (no analog block is drawn or extracted), from the model, from the logic bench or from the logic's routed layout in the flow, as the column says, and comes from the clean-clone CI run recorded in `runs/ci.txt`, which keeps every row's figure at every corner. The files `runs/BENCH_CORNER.txt` keep the printed figures of the development runs. The lane runs in long mode over the 20 mm channel with both aggressors, at each locked corner with the clock path's wire loads at 1 and 2 (tt: 0.70 V, 25 °C; ss: 0.665 V, 105 °C, passives +15 %, receiving rail −10 mV; ff: 0.735 V, 0 °C, passives −15 %, receiving rail +10 mV).
 
 | figure | from | tt w=1 | tt w=2 | ss w=1 | ss w=2 | ff w=1 | ff w=2 | limit |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (lane) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared (lane) | schematic | 280 | 280 | 280 | 280 | 280 | 280 | at least 254 |
-| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.5 mV | 57.0 mV | 48.1 mV | 47.9 mV | 59.3 mV | 59.2 mV | at least 40 mV |
-| energy per data bit, long mode (lane) | schematic | 0.600 pJ | 0.609 pJ | | | | | at most 2.0 pJ at tt |
-| model eye against the lane's | model | 5.6 % | 4.7 % | 8.3 % | 8.7 % | 11.8 % | 11.6 % | at most 20 % |
-| sampling instant, lane against the model's prediction | schematic and model | 0.024 UI | 0.009 UI | 0.047 UI | 0.013 UI | 0.030 UI | 0.042 UI | at most 0.1 UI (own row) |
-| deskew and trim codes that the logic found on the model (lane) | logic on the model | 23, 18 | 31, 18 | 29, 17 | 26, 17 | 23, 18 | 38, 18 | reported |
-| sending rail against the receiving rail, long mode (lane) | schematic | 55.6 mV | 55.8 mV | 42.6 mV | 43.3 mV | 68.4 mV | 67.1 mV | reported |
-| worst rail ripple of either die (lane) | schematic | 17.3 mV | 17.2 mV | 15.7 mV | 15.7 mV | 17.4 mV | 16.7 mV | reported |
-| lane deck CPU seconds a simulated bit | | 3.40 | 3.34 | 3.03 | 3.04 | 3.49 | 3.44 | budget 1.5 |
+| bits compared (lane) | schematic | 280 | 280 | 272 | 272 | 280 | 280 | at least 254 |
+| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 56.0 mV | 56.1 mV | 49.3 mV | 49.1 mV | 58.3 mV | 58.3 mV | at least 40 mV |
+| energy per data bit, long mode (lane) | schematic | 0.599 pJ | 0.608 pJ | | | | | at most 2.0 pJ at tt |
+| model eye against the lane's | model | 0.25 % | 0.40 % | 5.4 % | 5.8 % | 6.2 % | 6.3 % | at most 20 % |
+| sampling instant, lane against the model's prediction | schematic and model | 0.009 UI | 0.011 UI | 0.067 UI | 0.028 UI | 0.009 UI | 0.011 UI | at most 0.1 UI (own row) |
+| deskew and trim codes that the logic found on the model (lane) | logic on the model | 22, 18 | 29, 18 | 28, 17 | 25, 17 | 22, 18 | 37, 18 | reported |
+| sending rail against the receiving rail, long mode (lane) | schematic | 63.3 mV | 63.5 mV | 49.1 mV | 49.9 mV | 76.8 mV | 75.4 mV | reported |
+| worst rail ripple of either die (lane) | schematic | 20.3 mV | 20.3 mV | 18.5 mV | 18.5 mV | 20.1 mV | 20.1 mV | reported |
+| lane deck CPU seconds a simulated bit | | **1.80** | **1.84** | **1.59** | **1.61** | **1.87** | **1.82** | budget 1.5 |
 | deskew range (deskew) | schematic | 140.8 ps | 142.2 ps | 155.4 ps | 154.2 ps | 140.7 ps | 140.1 ps | at least 62.5 ps, 2.08 UI at ff |
 | largest deskew step (deskew) | schematic | 2.98 ps | 2.90 ps | 3.11 ps | 3.09 ps | 2.79 ps | 2.74 ps | at most 4 ps |
 | smallest deskew step (deskew) | schematic | 1.78 ps | 1.78 ps | 2.11 ps | 2.00 ps | 1.63 ps | 1.87 ps | at least 0 |
@@ -47,14 +47,27 @@ Every figure below is from schematic netlists of the blocks (nothing is drawn or
 | short-mode eye at the slicer input, 0.5 UI (channel) | schematic | 94.0 mV | **67.2 mV** | 120.2 mV | at least 80 mV |
 | driver return loss to 8 GHz, long / short (driver) | schematic | 14.3 / 14.3 dB | 12.2 / 12.3 dB | 15.2 / 15.3 dB | at least 10 dB |
 | supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.28 % | 0.60 / 0.31 % | 0.88 / 0.25 % | at most 15 % |
-| slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 10.9 / 4.7 mV | 11.1 / 4.9 mV | 12.4 / 5.1 mV | reported |
+| slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 10.9 / 4.7 mV | 11.1 / 4.9 mV | 12.3 / 5.1 mV | reported |
 | reference ladder: worst tap error / one-tap settling (reference_ladder) | schematic | 0.04 mV / 66 ns | 1.52 mV / 91 ns | 1.30 mV / 46 ns | at most 2.5 mV / 128 ns (own rows) |
 | logic bench: failed checks / cases / unknown outputs after reset | logic on the model | 0 / 30 / 0 | | | at most 0 / at least 12 / 0 |
-| training with one lane repaired (logic bench) | logic on the model | 7.67 us | | | stretch, at most 10 us |
+| training with one lane repaired (logic bench) | logic on the model | 7.75 us | | | stretch, at most 10 us |
+
+The logic's flow (bench `flow`, both tops through the kit's stock OpenROAD flow, timed on the flow's extracted parasitics with the kit's SS and FF libraries one corner a session and a derate of 5 %; the rows take the worst over both tops):
+
+| figure | from | tx_logic | rx_logic | limit |
+|---|---|---|---|---|
+| route violations after the detailed route | extracted layout (flow) | 0 | 0 | 0 |
+| worst setup slack, slow / fast | extracted layout (flow) | 15.3 / 185.5 ps | 53.8 / 165.8 ps | at least 0 |
+| worst hold slack, slow / fast | extracted layout (flow) | 44.2 / 18.6 ps | 44.7 / 18.0 ps | at least 0 |
+| derate | constraints | 5.0 % | 5.0 % | at least 5 % |
+| cells in the final database (after the flow's synthesis) | extracted layout (flow) | 4,356 (2,625) | 29,742 (27,761) | budget 8,000 for both, after synthesis |
+| area of those cells | extracted layout (flow) | 576 µm² | 5,368 µm² | reported |
+| power at tt, vectorless (0.1 transitions a cycle on every input) | extracted layout (flow) | 2.90 mW | 30.3 mW | reported |
+| flow and measurement, wall / CPU | | 5.7 / 13.6 min | 40.4 / 129.9 min | reported |
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner and wire load with its source, and `doc/margins.rst` each row's margin against its limit; both tables and the datasheet's plots are generated from this CI run by `make datasheet-tables` and `make datasheet-plots`.
 
-Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture) and the model's timing margin at ss, a stretch row that gates nothing. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), and assumes 0.5 ps rms of random jitter, 3.75 ps of duty-cycle error and a 4 ps deskew step. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture), the model's timing margin at ss, a stretch row that gates nothing, and the lane deck's CPU time a simulated bit against its budget. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), and assumes 0.5 ps rms of random jitter, 3.75 ps of duty-cycle error and a 4 ps deskew step. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
 The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from the CI run's tt run with wire = 1. The channel plot is written by `make channel-check`.
 
@@ -97,18 +110,19 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 
 | bench | one run |
 |---|---|
-| lane | 25.5 to 29.0 CPU minutes, of which the 22 ns lane deck takes 3.0 to 3.5 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table, long-mode, slicer and ladder characterisation and the logic's training in Icarus the rest |
-| deskew | 10 to 12.5 CPU minutes (617 to 753 CPU seconds) |
-| clock_mismatch | about 13 minutes a wire load, at ss only (wall time of the single-threaded run) |
-| model | 241 to 255 CPU seconds of characterisation, the ladder's operating points under 2 of them (budget 240) |
-| channel | about 7.5 minutes (wall time) |
-| slicer | about 4 minutes (wall time) |
-| driver | about 6.5 minutes (wall time) |
-| clock_receiver | 16 CPU seconds |
-| reference_ladder | about 63 CPU seconds |
-| logic | 571 s of wall time with eight Icarus runs at once in CI, the 30 cases' own run times adding up to 3,943 s on the loaded machine; the planted fault's rerun took 283 s |
+| flow | 46 minutes and 143 CPU minutes on its 4 cores: tx_logic 5.7 minutes (13.6 CPU), rx_logic 40.4 (129.9 CPU), of which its detailed route 26.5 (102 CPU, up to 10.4 GB); the planted fault's rerun stops after tx_logic, 4.6 minutes (11.4 CPU) |
+| lane | 13.2 to 15.1 CPU minutes, of which the 22 ns lane deck takes 1.59 to 1.87 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table, long-mode, slicer and ladder characterisation and the logic's training in Icarus the rest |
+| deskew | 241 to 268 CPU seconds |
+| clock_mismatch | about 10 minutes a wire load, at ss only (wall time of the single-threaded run) |
+| model | 118 to 135 CPU seconds of characterisation (budget 240), 2 to 5 minutes a run (wall time) |
+| channel | about 3 minutes (wall time) |
+| slicer | about 1.7 minutes (wall time) |
+| driver | about 1.2 minutes (wall time) |
+| clock_receiver | about 0.5 minutes (wall time) |
+| reference_ladder | 2.2 to 2.6 minutes (wall time) |
+| logic | 630 s of wall time with eight Icarus runs at once, the 30 cases' own run times adding up to 4,105 s; the planted fault's rerun took 436 s (2,612 s over its cases) |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
 | `make cosim-smoke` | 1 s |
 
-The benches add up to about 420 CPU minutes, over the 240 that CI is budgeted, and `.ci/run` took 56 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with seven others. On a quieter machine, and before this run's changes to clock_receiver and deskew_line, the model's characterisation at tt took 178 CPU seconds and the lane deck at tt 2.9 CPU seconds a bit; how much of the difference is the load and how much the faster deskew line's smaller time steps was not measured.
+The benches and faults add up to about 450 CPU minutes, a third of them the logic flow, over the 240 that CI is budgeted, and `.ci/run` took 72 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with others; the flow bench started 18 minutes in and ran alone for its last half hour. The lane deck and the model's characterisation took about half the CPU time that the CI run before this one recorded (3.0 to 3.5 CPU seconds a bit and 241 to 255 CPU seconds); between the two runs the lane deck's bits moved away from mux8to2's latch edge and the load on the machine changed, and the cause of the difference was not measured. The pending row for the model's characterisation time is closed by this run's figure.
