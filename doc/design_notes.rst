@@ -243,4 +243,4 @@ Ports of rx_logic against the block's own clock tree
    rx_logic's registered outputs to the core were budgeted 500 ps against clk1 at the block's port, while its own clock tree takes about 270 ps at ss, so they had under 250 ps. The core's side takes the same die clock at the leaves of its own tree, so those ports are now budgeted against a virtual copy of clk1 with 200 ps of source latency (``flow/rx_logic.sdc``), under the block's own tree.
 
 Lane clock trees without parasitics
-   The first whole flow run of rx_logic routed clean, but the bench stopped on 306 drivers whose parasitics the timer had not found: the clock tree's buffers and nets of each lane clock are named after the bus bit ``lane_clk2[n]``, and OpenROAD does not read back its own escaped names (STA-1648). The flow now renames them with ``_n`` before the final database (``flow/clock_names.tcl``; see Logic flow, Configuration).
+   The first whole flow run of rx_logic (21 December 2026, ``python3 flow/run_flow.py --tops rx_logic`` into a scratch folder, on 934fd53 without the renaming) routed clean, but the bench stopped on 306 drivers whose parasitics the timer had not found: the clock tree's buffers and nets of each lane clock are named after the bus bit ``lane_clk2[n]``, and OpenROAD does not read back its own escaped names (STA-1648). The flow now renames them with ``_n`` before the final database (``flow/clock_names.tcl``; see Logic flow, Configuration).

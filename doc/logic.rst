@@ -291,7 +291,7 @@ clock_detect     165          175
 lane_repair      553          345
 ================ ============ ============
 
-The counts now are of the modules as restructured, before the write port of ``slice_regs`` was registered (38 more flip-flops). Most of the saving is in flip-flops without reset: the kit's only flip-flop with an asynchronous reset has an inverted output, so each such register takes a second cell. rx_logic has 2,943 flip-flops with a reset of its 7,753 (Yosys count), against 5,127 of 7,303 before.
+The counts before are of commit 78bc3bc. Those now were made with the recipe above on 21 December 2026 on the restructured modules, before the write port of ``slice_regs`` was registered (38 more flip-flops), and were not repeated on the final commit; the tops' counts above are the final ones. Most of the saving is in flip-flops without reset: the kit's only flip-flop with an asynchronous reset has an inverted output, so each such register takes a second cell. rx_logic has 2,943 flip-flops with a reset of its 7,753 (Yosys count), against 5,127 of 7,303 before.
 
 The total still misses the budget of 8,000 cells by a factor of 3.8. The seventeen lanes' ``des8to16`` alone take about 13,300 cells, of which the FIFO storage is 2,176 flip-flops, and the depth budget of review R30 keeps the FIFO at eight words and the three delayed words. The budget is listed as missed in ``signoff/pending`` (``logic_cells``).
 

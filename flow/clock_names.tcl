@@ -10,14 +10,14 @@ set block [ord::get_db_block]
 set renamed 0
 foreach inst [$block getInsts] {
     set name [$inst getName]
-    if {[regexp {^clk(buf|load|inv)_.*\[[0-9]+\]$} $name]} {
+    if {[regexp {^clkbuf_.*\[[0-9]+\]$} $name]} {
         $inst rename [string map {[ _ ] {}} $name]
         incr renamed
     }
 }
 foreach net [$block getNets] {
     set name [$net getName]
-    if {[regexp {^clk(buf|net)_.*\[[0-9]+\]$} $name]} {
+    if {[regexp {^clknet_.*\[[0-9]+\]$} $name]} {
         $net rename [string map {[ _ ] {}} $name]
         incr renamed
     }
