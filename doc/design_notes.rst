@@ -225,7 +225,7 @@ Sending die's bits past mux8to2's latch
    ``ser16to8`` launched its bits on clk2's rising edge for ``mux8to2`` to latch on the falling edge, and the flow showed them arriving 310 ps after the edge at ss through the logic's clock tree, its flip-flop and the port buffer, 60 ps after the latch had closed. The lane bench placed the bits 1 ps after the edge and could not see it. The group now leaves on the falling edge and is latched on the next one, and a falling-edge flip-flop releases the output register, because a reset released on clk1 left the register half a cycle of recovery. The word toggle, which a falling-edge flip-flop took half a cycle ahead of the rising edge, is now taken on the rising edge as a whole-cycle path, since the tree's inverter on the falling edge took the rest of that half cycle.
 
 Payload gated after its registers
-   The restructured rx_logic gated its payload words with ``payload_valid`` between their registers and the port. With the clock tree taking about 270 ps at ss and the core's 500 ps beyond the port, the global route's timing repair stayed at −87 to −115 ps on 277 payload endpoints. The payload and ``payload_valid`` now leave from registers at the port, reset so that no output is unknown, and loaded after the gating. The ports facing the core are budgeted against a virtual clock at the core's leaves, because even registered outputs missed by up to 100 ps against the clock at the port.
+   The restructured rx_logic gated its payload words with ``payload_valid`` between their registers and the port. With the clock tree taking about 270 ps at ss and the core's 500 ps beyond the port, the global route's timing repair stayed at −87 to −115 ps on 277 payload endpoints. The payload and ``payload_valid`` now leave from registers at the port, reset so that no output is unknown, and loaded after the gating. The registered outputs still missed against the clock at the port (see Ports of rx_logic against the block's own clock tree, below).
 
 Register write checks in the core's half cycle
    The range checks of a register write ran from ``reg_write_data`` to the written field within the 500 ps left after the core's half of the cycle, −52 ps after synthesis. A write is now registered at the port and applied a cycle later, so ``reg_refused`` pulses two cycles after ``reg_write``.

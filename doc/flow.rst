@@ -23,7 +23,7 @@ CORE_UTILIZATION        50 (both tops)                          die size from th
 PLACE_DENSITY           0.60 (both tops)                        the platform's default
 ======================= ======================================= ==============================================================
 
-The clock tree builder names its buffers and nets after the clock's root net, so rx_logic's lane clocks, bits of the port bus ``lane_clk2``, gave names such as ``clkbuf_4_3_0_lane_clk2[11]``. The flow's extractor writes them escaped in ``6_final.spef``, and OpenROAD's timer reading that file back found none of them (warning STA-1648): 578 instances and nets of the seventeen lane clock trees, whose 306 drivers were left partly without parasitics. The bench's check of unannotated drivers stopped the first whole run of rx_logic there (21 December 2026). ``flow/clock_names.tcl`` renames them in the flow's final step, before the database, netlist and parasitics are written; it changes names only. The final step rerun with it on that run's routed database gave no STA-1648 warning and no unannotated driver with a load. After the CI run of ``runs/ci.txt`` its patterns were narrowed to the two kinds of name seen there, ``clkbuf_`` instances and ``clknet_`` nets (289 each); the final step rerun on the same routed database with the narrowed script renamed the same 578 and the bench's measurement gave the same figures, but CI has not run it.
+The clock tree builder names its buffers and nets after the clock's root net, so rx_logic's lane clocks, bits of the port bus ``lane_clk2``, gave names such as ``clkbuf_4_3_0_lane_clk2[11]``. The flow's extractor writes them escaped in ``6_final.spef``, and OpenROAD's timer reading that file back found none of them (warning STA-1648): 578 instances and nets of the seventeen lane clock trees, whose 306 drivers were left partly without parasitics. The bench's check of unannotated drivers stopped the first whole run of rx_logic there (21 December 2026). ``flow/clock_names.tcl`` renames them in the flow's final step, before the database, netlist and parasitics are written; it changes names only. The final step rerun with it on that run's routed database gave no STA-1648 warning and no unannotated driver with a load. After the CI run of ``runs/ci.txt`` its patterns were narrowed to the two kinds of name seen there, ``clkbuf_`` instances and ``clknet_`` nets (289 each); the final step rerun on the same routed database with the narrowed script renamed the same 578 and the bench's measurement gave the same figures, as did the later clean-clone CI run of ff4566e (``runs/ci.txt``).
 
 Every other setting is the stock flow's. In particular the repair steps keep their defaults (every violating endpoint is worked on, last gasp included), and the detailed route runs up to its default 64 iterations.
 
