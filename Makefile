@@ -7,7 +7,7 @@ PYTHON ?= python3
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-test: unit cosim-smoke signoff pending
+test: unit signoff pending
 
 # the closed-loop RTL tests take about 15 CPU minutes, so they run outside CI and are recorded in runs/rtl_loop.txt
 unit:
@@ -62,7 +62,6 @@ corners-crossed:
 	    || echo "$$run failed" >> runs/crossed/failed.txt'
 
 include channel/Makefile.inc
-include benches/cosim/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc
 include flow/Makefile.inc

@@ -8,8 +8,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import slice_netlist  # noqa: E402
-from benches.slice_netlist import (  # noqa: E402
+from decks import slice_netlist  # noqa: E402
+from decks.slice_netlist import (  # noqa: E402
     DATA_SOURCE_OHM, EDGE, TRIM_NOMINAL, UI, Corner, bias_sources, channel_initial_conditions, crossings, includes,
     initial_conditions, ladder_line, mean_level, nrz_points, prbs7, pwl, rail_levels, read_run, supplies,
     transmit_clocks)

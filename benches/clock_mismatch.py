@@ -10,8 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import clock_path  # noqa: E402
-from benches.slice_netlist import (  # noqa: E402
+from decks import clock_path  # noqa: E402
+from decks.slice_netlist import (  # noqa: E402
     TRIM_NOMINAL, Corner, bias_sources, includes, initial_conditions, ladder_line, require, run_ngspice, supplies,
     transmit_clocks)
 

@@ -10,9 +10,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import clock_path  # noqa: E402
-from benches import slice_netlist  # noqa: E402
-from benches.slice_netlist import (  # noqa: E402
+from decks import clock_path  # noqa: E402
+from decks import slice_netlist  # noqa: E402
+from decks.slice_netlist import (  # noqa: E402
     EDGE, UI, Corner, bias_sources, channel_initial_conditions, clock_source, crossings, includes,
     initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies)
 

@@ -9,11 +9,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import clock_path  # noqa: E402
-from benches.slice_netlist import (  # noqa: E402
+from decks import clock_path  # noqa: E402
+from decks.slice_netlist import (  # noqa: E402
     DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, includes,
     initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
-from benches import slice_netlist  # noqa: E402
+from decks import slice_netlist  # noqa: E402
 from benches.lane_logic import icarus  # noqa: E402
 from model import bench, clock_timing, lane_model, measure, tb_params  # noqa: E402
 from model.slicer import characterise_slicer  # noqa: E402

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.slice_netlist import Corner, require  # noqa: E402
+from decks.slice_netlist import Corner, require  # noqa: E402
 from model.slicer import (  # noqa: E402
     CELL, aperture_run, cell_lines, input_gm, ladder_operating_point, mismatch_copy, noise_estimate,
     offset_statistics, offsets)

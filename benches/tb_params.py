@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.slice_netlist import Corner  # noqa: E402
+from decks.slice_netlist import Corner  # noqa: E402
 from model import tb_params  # noqa: E402
 
 

@@ -114,7 +114,7 @@ The trim code selects one tap onto ``vref`` through two PMOS switches in series 
    * - ``vdd``, ``vss``
      - receiving rail and ground
 
-Benches that do not train instantiate the ladder at code 20 through ``trim_nodes`` in ``benches/slice_netlist.py``, which gives the six trim nodes for a code, most significant bit first.
+Benches that do not train instantiate the ladder at code 20 through ``trim_nodes`` in ``decks/slice_netlist.py``, which gives the six trim nodes for a code, most significant bit first.
 
 ``benches/reference_ladder.sp`` (bench ``reference_ladder``) is a plain deck. The ladder takes its bias through the current sense of its own rail, and its trim pins are driven from CMOS-level sources behind 1 kΩ. Two ``strongarm`` slicers sit on ``vref``, one on each clock phase, and a current-controlled source beside each draws 16 more copies of its reference current, so the ladder carries the load of 34 slicers at the cost of two. The deck makes three kinds of runs.
 

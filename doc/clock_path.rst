@@ -1,7 +1,7 @@
 Forwarded clock path
 ====================
 
-The forwarded clock leaves the sending die as a cml_mux with its data inputs held at the rails, driven by its own cml_driver through the 20 mm clock channel. At the receiving pad it swings about 95 mV at ss around VDD − 90 mV. ``clock_receiver`` turns it into two CMOS phases, ``clk8`` and ``clk8b``, and each phase is carried both ways along the slice by a ``clock_spine``. Both edges of the clock sample data, so the duty cycle at the deskew line's output is held to 50 ± 3 % at the worst of 32 mismatch seeds at ss. ``benches/clock_path.py`` builds the clock lane for the lane, deskew and clock_mismatch benches.
+The forwarded clock leaves the sending die as a cml_mux with its data inputs held at the rails, driven by its own cml_driver through the 20 mm clock channel. At the receiving pad it swings about 95 mV at ss around VDD − 90 mV. ``clock_receiver`` turns it into two CMOS phases, ``clk8`` and ``clk8b``, and each phase is carried both ways along the slice by a ``clock_spine``. Both edges of the clock sample data, so the duty cycle at the deskew line's output is held to 50 ± 3 % at the worst of 32 mismatch seeds at ss. ``decks/clock_path.py`` builds the clock lane for the lane, deskew and clock_mismatch benches.
 
 clock_receiver
 --------------
@@ -89,7 +89,7 @@ The output stage is sized for full swing at every tap at ss with wire = 2, where
 Mismatch bench
 --------------
 
-``benches/clock_mismatch.py`` (bench ``clock_mismatch``) runs at ss and prints ``duty_cycle_min_pct``, ``duty_cycle_max_pct`` and ``seeds``. Its deck is the clock lane of ``benches/clock_path.py`` with the lane's slicers on the deskew line's outputs, code 0. The supplies, bumps and decap are the lane's.
+``benches/clock_mismatch.py`` (bench ``clock_mismatch``) runs at ss and prints ``duty_cycle_min_pct``, ``duty_cycle_max_pct`` and ``seeds``. Its deck is the clock lane of ``decks/clock_path.py`` with the lane's slicers on the deskew line's outputs, code 0. The supplies, bumps and decap are the lane's.
 
 Every device of clock_receiver, of the three repeaters of spine east and of the lane's deskew line input, gain stages, phase splitter and output inverters gets a threshold shift ``delvtrand`` of 10 mV over the square root of its fin count, drawn from a generator seeded by the seed number (seeds 1 to 32). The other spines, the other lanes' input stages and the deskew line's stages carry none.
 

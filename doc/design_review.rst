@@ -269,7 +269,7 @@ Closing the logic through the flow and the logic bench found the following. They
      - tx_logic launched ``lane_bits`` on clk2's rising edge for ``mux8to2`` to latch on the falling edge, 250 ps later. Through the logic's clock tree (141 ps at ss), its flip-flop and the port buffer the bits arrived 310 ps after the edge at ss and 150 ps at ff, so the latched group changed between corners, and setup failed by 185 ps at ss. The lane bench fed ``mux8to2`` bits 1 to 16 ps after the edge and could not see it.
      - serious
      - ``ser16to8`` launches each group on clk2's falling edge for ``mux8to2`` to latch on the next one, from a register released by its own falling-edge flip-flop, and takes the word toggle on the rising edge. The lane bench's bits now reach ``mux8to2`` 251 ps after their launch, inside the 150 to 310 ps of the logic's clock tree and output stage.
-     - Rows ``flow_setup_slow``, ``flow_hold_fast`` (tx_logic's figures in ``runs/flow.txt``); ``make cosim-smoke`` and the lane rows in CI.
+     - Rows ``flow_setup_slow``, ``flow_hold_fast`` (tx_logic's figures in ``runs/flow.txt``); the lane rows in CI.
    * - C2
      - The model's long step deck and the lane deck carry the whole forwarded clock lane on one lane's seventeenth of both dies' bumps and decap, while the slice has one clock lane for all 17 lanes. Its periodic bounce is therefore counted about seventeen times: the model's rail difference at tt is 58.75 mV with the clock lane and 30.87 mV without it. Taken whole in the logic bench, it made 11 checks in six cases miss.
      - serious

@@ -6,7 +6,7 @@ The deskew bench (``benches/deskew.py``, bench ``deskew`` in ``signoff/slice.tom
 Circuit
 -------
 
-The deck holds the whole forwarded clock lane of ``benches/clock_path.py``: the sending die's cml_mux and cml_driver on the bench's 8 GHz clock, its pad, the 20 mm clock channel, the receiving pad with rx_termination, clock_receiver and the four clock_spine halves with an input stage of a deskew line at every tap. The lane under test is the deskew_line at tap9 of spine east. Supplies, bumps and decap are the lane's, and the line runs from its own sensed branch of the receiving rail. The transient starts from the working levels of the rails, pads, receiver and channel (uic), as the lane deck does.
+The deck holds the whole forwarded clock lane of ``decks/clock_path.py``: the sending die's cml_mux and cml_driver on the bench's 8 GHz clock, its pad, the 20 mm clock channel, the receiving pad with rx_termination, clock_receiver and the four clock_spine halves with an input stage of a deskew line at every tap. The lane under test is the deskew_line at tap9 of spine east. Supplies, bumps and decap are the lane's, and the line runs from its own sensed branch of the receiving rail. The transient starts from the working levels of the rails, pads, receiver and channel (uic), as the lane deck does.
 
 Each clkout phase drives a strongarm slicer and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The slicers take a bench pattern and a bench reference 100 mV below the receiving rail behind 1 kΩ and 1 pF. The pattern is PRBS7, 50 mV either side of the reference with 15 ps edges, behind 50 Ω into a pad. It holds until the first code change and then changes with the codes, one bit for each code.
 

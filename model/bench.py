@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from benches.slice_netlist import LANES, TRIM_NOMINAL, TRIM_TAPS, Corner, prbs7
+from decks.slice_netlist import LANES, TRIM_NOMINAL, TRIM_TAPS, Corner, prbs7
 from model import bathtub, energy, eye
 from model.characterise import MODES, characterise, cpu_of_children
 from model.ladder import SOURCE as LADDER_SOURCE, characterise_ladder

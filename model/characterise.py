@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benches import slice_netlist
-from benches.slice_netlist import (
+from decks import slice_netlist
+from decks.slice_netlist import (
     DATA_SOURCE_OHM, EDGE, ROOT, UI, bias_sources, channel_initial_conditions, clock_source,
     includes, initial_conditions, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
 

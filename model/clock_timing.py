@@ -3,8 +3,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from benches import clock_path
-from benches.slice_netlist import (
+from decks import clock_path
+from decks.slice_netlist import (
     EDGE, ROOT, TRIM_NOMINAL, UI, bias_sources, channel_initial_conditions, crossings, includes, initial_conditions,
     ladder_line, mean_level, rail_levels, read_run, run_ngspice, supplies, transient_control, transmit_clocks)
 from model import bench, characterise, lane_model, measure

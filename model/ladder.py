@@ -2,7 +2,7 @@
 import math
 import re
 
-from benches import slice_netlist
+from decks import slice_netlist
 from model.characterise import cell_ports
 
 MARKER = "ladder taps done"

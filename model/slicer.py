@@ -5,8 +5,8 @@ import resource
 
 import numpy as np
 
-from benches import slice_netlist
-from benches.slice_netlist import EDGE, UI, crossings, pwl, read_run, transient_control
+from decks import slice_netlist
+from decks.slice_netlist import EDGE, UI, crossings, pwl, read_run, transient_control
 
 SIGMA_ONE_FIN = 0.010
 CELL = "strongarm"

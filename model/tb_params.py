@@ -1,7 +1,7 @@
 """Parameter set of the logic testbench's real-number models, from a corner's characterisation."""
 import numpy as np
 
-from benches.slice_netlist import LANES
+from decks.slice_netlist import LANES
 from model import characterise, clock_timing, eye
 from model.characterise import cpu_of_children
 from model.eye import AGGRESSOR_TAIL, AGGRESSOR_OHM, UI

@@ -5,7 +5,7 @@ import pytest
 
 from benches import channel
 from benches.channel import aggressor_levels, edge_phase, slicer_errors
-from benches.slice_netlist import UI, prbs7
+from decks.slice_netlist import UI, prbs7
 
 PS = 1e-12
 

@@ -4,8 +4,8 @@ import subprocess
 
 import pytest
 
-from benches import slice_netlist
-from benches.slice_netlist import ladder_line, trim_node, trim_nodes
+from decks import slice_netlist
+from decks.slice_netlist import ladder_line, trim_node, trim_nodes
 from model import bench, ladder
 from model import slicer as slicer_model
 

@@ -72,7 +72,7 @@ def settle_deck(corner, end, snapshot):
     by 30 to 60 mV over several nanoseconds. The run writes every node and inductor current over
     its last picoseconds as an ASCII raw file, from which shorter runs start.
     """
-    from benches.slice_netlist import (
+    from decks.slice_netlist import (
         ROOT, bias_sources, channel_initial_conditions, includes, initial_conditions, rail_levels, supplies,
         transmit_clocks)
 

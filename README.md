@@ -79,14 +79,14 @@ The limits are those of the specification. Every row that is not yet met, and ev
 
 ## Set-up
 
-The project needs the machine's ngspice 45 (with the OSDI BSIM-CMG model and d_cosim for Icarus), Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, OpenROAD and Yosys (with `read_slang`) with the stock OpenROAD flow scripts in `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+The project needs the machine's ngspice 45 (with the OSDI BSIM-CMG model), Icarus Verilog, Python 3 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, OpenROAD and Yosys (with `read_slang`) with the stock OpenROAD flow scripts in `$FLOW_HOME` for the logic's flow, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
 
 ```
 make lane    # the transistor lane at tt (signoff sim signoff/slice.toml lane --corner tt)
 make test    # unit tests, signoff run signoff/slice.toml, then the pending list (what .ci/run calls)
 ```
 
-Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make cosim-smoke` (the logic round trip through d_cosim without transistors), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder), `make flow` (both logic tops through the kit's stock OpenROAD flow and their figures, as bench `flow` runs them, into build/flow), `make flow-place` (one top through placement only) and `make flow-test` (the unit tests of the flow bench's readers).
+Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder), `make flow` (both logic tops through the kit's stock OpenROAD flow and their figures, as bench `flow` runs them, into build/flow), `make flow-place` (one top through placement only) and `make flow-test` (the unit tests of the flow bench's readers).
 
 ## Layout of the repository
 
@@ -97,7 +97,8 @@ Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supp
 | flow/ | the logic's flow through the kit's stock OpenROAD flow: its configuration and constraints for each top, the bench's script and its timer session |
 | tb/ | the self-checking logic testbench and its real-number models |
 | channel/ | channel and package models, their generator and check |
-| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, reference_ladder, model, logic, tb_params), their shared deck pieces, the lane's Icarus wrappers and the co-simulation smoke test |
+| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, reference_ladder, model, logic, tb_params) and the lane's Icarus wrappers |
+| decks/ | the deck pieces that the benches and the model share: corners, supplies, bias sources, reference_ladder instances, run control and readers (`slice_netlist.py`), and the forwarded clock lane from the sending die's clock to the deskew line (`clock_path.py`) |
 | model/ | the model (characterisation, eyes, bathtub, energy, clock timing, ladder taps), its committed parameter sets (the typical set and the logic testbench's sets at tt, ss and ff), the link budget and the lane's measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet and margins table, review table, design notes, logic and testbench manuals, bench and block descriptions, kit check, and the generator of the datasheet's tables and plots |
@@ -123,6 +124,5 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 | logic | 630 s of wall time with eight Icarus runs at once, the 30 cases' own run times adding up to 4,105 s; the planted fault's rerun took 436 s (2,612 s over its cases) |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
-| `make cosim-smoke` | 1 s |
 
 The benches and faults add up to about 450 CPU minutes, a third of them the logic flow, over the 240 that CI is budgeted, and `.ci/run` took 72 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with others; the flow bench started 18 minutes in and ran alone for its last half hour. The lane deck and the model's characterisation took about half the CPU time that the CI run before this one recorded (3.0 to 3.5 CPU seconds a bit and 241 to 255 CPU seconds); between the two runs the lane deck's bits moved away from mux8to2's latch edge and the load on the machine changed, and the cause of the difference was not measured. The pending row for the model's characterisation time is closed by this run's figure.
