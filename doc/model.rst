@@ -49,7 +49,7 @@ The offset sigma is not taken from seeds. Each of the cell's 23 transistors gets
 Timing margin
 -------------
 
-The timing margin is the eye width at a bit error rate of 1e-12 in the worse mode, with the aggressors on the victim's clock. At each of 128 phases the lowest one and the highest zero are taken after an average over the slicer's window T, placed at its measured centre. A phase passes when its opening about the threshold clears the slicer offset and Q times the noise, with the threshold at the middle of the widest opening, where training trims the reference. The longest run of passing phases is then reduced by the sampling clock's deterministic jitter and by Q times its random jitter on each side. ngspice's transient is noiseless, so the noise is estimated from the slicer's operating point, the jitter is assumed, and every term is printed. The rate is an estimate from these terms, not a count of errors.
+The timing margin is the eye width at a bit error rate of 1e-12 in the worse mode, with the aggressors on the victim's clock. At each of 128 phases the lowest one and the highest zero are taken after an average over the slicer's window T, placed at its measured centre. A phase passes when its opening about the threshold clears the slicer offset and Q times the noise, with the threshold at the middle of the widest opening, where training trims the reference. The longest run of passing phases is then reduced by the sampling clock's deterministic jitter and by Q times its random jitter on each side. ngspice's transient is noiseless, so the noise is estimated from the slicer's operating point, the random jitter is assumed, and every term is printed. The rate is an estimate from these terms, not a count of errors.
 
 .. list-table::
    :header-rows: 1
@@ -73,13 +73,13 @@ The timing margin is the eye width at a bit error rate of 1e-12 in the worse mod
      - 0.5 ps rms
      - assumed, the part that the forwarded clock does not track
    * - duty-cycle error
-     - 3.75 ps
-     - assumed, 3% of the 125 ps clock period
+     - 1.84 % of the 125 ps clock period at tt, 2.96 at ss, 2.38 at ff and 2.68 at ss with wire = 2 (2.30, 3.71, 2.98 and 3.35 ps)
+     - characterised, the slicer clocks' duty cycle in the clock path run at code 0 moved by the deskew table's change over its codes
    * - deskew quantisation
-     - 4 ps
-     - assumed, the largest step allowed
+     - 2.33 ps at tt, 2.52 at ss, 2.26 at ff and 2.57 at ss with wire = 2
+     - characterised, the largest step of the deskew table
 
-With the characterised slicer the timing margin is 0.357 UI at tt, 0.287 UI at ss and 0.342 UI at ff with either wire load (CI run in ``runs/ci.txt``), against the 0.3 UI stretch row. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
+With the characterised slicer and clock the timing margin is 0.407 UI at tt, 0.311 UI at ss and 0.374 UI at ff with wire = 1, and 0.316 UI at ss with wire = 2, against the 0.3 UI stretch row (``signoff sim signoff/slice.toml model --corner CORNER --at wire=N``, 2026-12-22). Runs of the bench on the same day with the clock terms assumed (3 % and 4 ps) gave 0.357, 0.287, 0.334 and 0.287 UI. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
 
 Energy
 ------
@@ -89,12 +89,18 @@ Energy
 Parameters
 ----------
 
-Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the characterised slicer with what was measured and what was estimated, the assumed clock and deskew figures and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
+Each run writes ``model_params.json`` into its folder: driver levels, edge and delay, pulse and crosstalk taps at UI spacing about the sampling instant, the rail difference, the block energies, the characterised slicer with what was measured and what was estimated, the clock and deskew figures with the measured duty cycles and the source of each, and the supply network. ``model/params/typical.json`` is a generated copy of the tt run with wire = 1 (``make model-params``).
 
 Ladder and clock timing
 -----------------------
 
-The model also runs ``reference_ladder`` alone at the corner (``model/ladder.py``), one operating point at each trim code from 0 to 40, and reads each tap below the receiving rail. The clock timing of ``model/clock_timing.py`` (the clock path at code 0 and the deskew table, described in the lane bench manual) is run by the lane bench and by the bench ``tb_params``, not by the model bench, whose characterisation it would lengthen by 4 to 5 CPU minutes a corner. The bathtub therefore takes the largest step allowed (4 ps) and an assumed duty-cycle error.
+The model also runs ``reference_ladder`` alone at the corner (``model/ladder.py``), one operating point at each trim code from 0 to 40, and reads each tap below the receiving rail.
+
+The bathtub's duty-cycle error and deskew step come from the clock timing of ``model/clock_timing.py`` at the corner: the clock path at code 0 and the deskew table, described in the lane bench manual, which the lane bench and the bench ``tb_params`` also run. The model bench runs both shorter than the lane does. Its clock path stops 0.75 ns (six clock periods) after 3.75 ns, where the lane's reading starts, and that piece is replayed twice into the table (1.5 ns), where the lane replays 1.25 ns three times. At the lane's lengths the two runs took 131 CPU seconds at tt, 116 at ss and 101 at ss with wire = 2, which would have put the characterisation over its 240 CPU seconds at tt. At the model's lengths they took 69 to 92 CPU seconds, and the whole characterisation 179 to 213 CPU seconds a corner at tt, ss and ff (wire = 1) and at ss with wire = 2, with the shared 8-core machine at a load average of 11 to 13. Against the lane's lengths at tt, ss and ss with wire = 2, the largest step moved by 0.004 ps at most and the duty-cycle error rose by 0.14 to 0.26 %, because the clock's duty cycle is still settling towards 50 % at the end of both runs.
+
+Each slicer samples on the rising edge of its own clock (``clkout`` for the even slicer, ``clkoutb`` for the odd one), so the duty cycle that sets the sampling instants is the share of the clock period from the even clock's rising edge to the odd one's. The clock path gives it, and ``clkout``'s own duty cycle, at code 0 over its settled part with the lane's slicers and demux as loads. The table's lines drive 4 fF each, and at ss their duty cycle at code 0 lies 1.4 % below the clock path's. The table therefore gives only the change of ``clkout``'s duty cycle from code 0 to each of its codes, read over the run's last four clock periods, and both clock path figures are moved by it, as the lane's sampling instant is moved by the table's delay. The duty-cycle error is the largest distance from 50 % of these ten figures, and ``clock_duty_error_pct`` prints it with each measured duty cycle.
+
+The deskew step (``deskew_step_largest_ps``) is the largest step between neighbouring codes of the table, whose delays are interpolated between codes 0, 16, 32, 48 and 63, so it is the mean step of the table's steepest stretch. The deskew bench reads every code and finds single steps of up to 2.98 ps at tt and 3.11 ps at ss (``runs/deskew_tt.txt``, ``runs/deskew_ss.txt``), 0.5 to 0.7 ps more than the table's. Both figures are of nominal devices. Over 32 mismatch seeds at ss the clock_mismatch bench finds the duty cycle at the deskew line's output between 48.7 and 52.0 % (``runs/clock_mismatch_ss.txt``), which the bathtub does not include.
 
 Testbench parameters
 --------------------

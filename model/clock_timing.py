@@ -34,9 +34,10 @@ class ClockTiming(NamedTuple):
     launch is the sending clock pad's mean crossing within [0, UI) of the deck's time, pad_phase
     the even slicer clock's rising edge after the receiving clock pad's mean crossing at code 0,
     slicer_clocks each slicer clock's rising edge through half the rail after the clk8 edge
-    before it at code 0, delays the deskew line's extra delay over code 0 at every code, and
+    before it at code 0, delays the deskew line's extra delay over code 0 at every code,
     line_lag the line's output edge after its input's rising mean crossing at code 0, within one
-    clock period.
+    clock period, and duties the duty cycles at the line's output by name, as fractions of the
+    period (read_clock_duty and read_table_duty).
     """
 
     launch: float
@@ -44,9 +45,10 @@ class ClockTiming(NamedTuple):
     slicer_clocks: dict
     delays: object
     line_lag: float = float("nan")
+    duties: dict = None
 
 
-def clock_path_deck(corner):
+def clock_path_deck(corner, end=CLOCK_PATH_END):
     """Clock lane at code 0 with the real loads, for the launch time and the fixed clock delay."""
     levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": corner.rx_vdd - 0.1}
     return (f"lane clock path at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
@@ -60,7 +62,7 @@ def clock_path_deck(corner):
 xslicer_odd vref vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rclk2 vdd_rx_data vss_rx demux2to8
 """ + clock_path.demux_loads() + initial_conditions(levels)
-            + transient_control(CLOCK_PATH_END, "clock_path", CLOCK_PATH_SAVES, "clock path done", max_step=2e-12))
+            + transient_control(end, "clock_path", CLOCK_PATH_SAVES, "clock path done", max_step=2e-12))
 
 
 def deskew_table_deck(corner, replay):
@@ -121,18 +123,19 @@ def circular_median(times, period=UI):
     return float(np.mod(measure.circular_median_ui(np.asarray(times) / period) * period, period))
 
 
-def read_clock_path(path, count=8):
+def read_clock_path(path, count=8, end=CLOCK_PATH_END, tiles=REPLAY_TILES):
     """Clock lane at code 0: the launch phase, the slicer clocks' phases and the spine's replay.
 
     Returns (launch, pad_phase, slicer_clocks, replay, span). launch is the sending clock pad's
     mean crossing after clk8, pad_phase the even slicer clock's rising edge after the receiving
     clock pad's last mean crossing, and slicer_clocks the rising edge of each slicer clock saved
     (even on clkout, odd on clkoutb) after clk8, all within [0, UI). A run that saved no
-    clkoutb has count 7 and gives the even clock alone.
+    clkoutb has count 7 and gives the even clock alone. The replay holds the run from
+    CLOCK_SETTLED to end, played tiles times over.
     """
     if count not in (7, 8):
         raise ValueError(f"a clock path run holds 7 or 8 vectors, not {count!r}")
-    t, vectors = read_run(path, count, CLOCK_PATH_END)
+    t, vectors = read_run(path, count, end)
     _, tx_pad, rx_pad, spine, clkout, vdd_rx, vss_rx = vectors[:7]
     settled = CLOCK_SETTLED
     tx_edges = crossings(t, tx_pad, mean_level(t, tx_pad, settled), after=settled)
@@ -156,11 +159,11 @@ def read_clock_path(path, count=8):
     slicer_clocks = {name: circular_median(after_clk8(found)) for name, found in edges.items()}
 
     # replay of the spine output once settled, shifted to start at zero
-    # The table runs three settled pieces long: at ss with wire = 2 a line at code 63 has not reached a
-    # steady edge within one piece.
+    # The lane's table runs three settled pieces long: at ss with wire = 2 a line at code 63 has not
+    # reached a steady edge within one piece.
     keep = t >= settled
-    span = CLOCK_PATH_END - settled
-    replay = fourier_replay(t[keep] - t[keep][0], spine[keep], span)
+    span = end - settled
+    replay = fourier_replay(t[keep] - t[keep][0], spine[keep], span, tiles=tiles)
     return launch, pad_phase, slicer_clocks, replay, span
 
 
@@ -192,14 +195,109 @@ def read_deskew_table(path, rx_vdd, end, span, with_lag=False):
     return (delays, float(lag)) if with_lag else delays
 
 
-def characterise_clock(corner, folder):
-    """Run the clock path at code 0 and the deskew table in folder and read them."""
+def period_share(starts, middles, least=3):
+    """Mean share of the clock period from each start to the one middle before the next start,
+    over the whole periods between the starts."""
+    starts = np.asarray(starts, dtype=float)
+    middles = np.asarray(middles, dtype=float)
+    if starts.size < least + 1:
+        raise ValueError(f"{max(starts.size - 1, 0)} whole clock periods, fewer than {least}")
+    periods = np.diff(starts)
+    if not np.all(np.isfinite(periods)) or np.any(np.abs(periods - 2 * UI) > 0.2 * 2 * UI):
+        raise ValueError("the clock's period is not 2 UI")
+    shares = []
+    for first, following in zip(starts[:-1], starts[1:]):
+        inside = middles[(middles > first) & (middles < following)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} crossings between two rising edges, not one")
+        shares.append(inside[0] - first)
+    return float(np.sum(shares) / np.sum(periods))
+
+
+def duty_cycle(t, v, level, start):
+    """High time over the whole periods after start, from the first rising crossing of level."""
+    return period_share(crossings(t, v, level, rising=True, after=start),
+                        crossings(t, v, level, rising=False, after=start))
+
+
+def slicer_duty_cycle(t, even, odd, level, start):
+    """Share of the period from each rising edge of the even slicer clock to the odd one's after it,
+    the duty cycle that both slicers see, since each samples on its own clock's rising edge."""
+    return period_share(crossings(t, even, level, rising=True, after=start),
+                        crossings(t, odd, level, rising=True, after=start))
+
+
+def read_clock_duty(path, end=CLOCK_PATH_END):
+    """Duty cycles at the deskew line's output at code 0 with the lane's loads, from the settled part
+    of the clock path run: clkout's own and the slicer clocks' (clkout rising to clkoutb rising)."""
+    t, vectors = read_run(path, 8, end)
+    clkout, vdd_rx, vss_rx, clkoutb = vectors[4:8]
+    half = mean_level(t, vdd_rx - vss_rx, CLOCK_SETTLED) / 2
+    return {"path_clkout": duty_cycle(t, clkout, half, CLOCK_SETTLED),
+            "path_slicer_clocks": slicer_duty_cycle(t, clkout, clkoutb, half, CLOCK_SETTLED)}
+
+
+def read_table_duty(path, rx_vdd, end, span, periods=4):
+    """Duty cycle of each table line's clkout at half the rail over the run's last periods, after span.
+
+    At ss a line's duty cycle settles more slowly than its delay: at code 63 it rose by 0.4 % between
+    0.85 ns and 1.6 ns into the table run, and was steady after that.
+    """
+    t, vectors = read_run(path, len(TABLE_CODES) + 1, end)
+    start = max(span, end - periods * 2 * UI)
+    return {f"table_code{code}": duty_cycle(t, vectors[index + 1], rx_vdd / 2, start)
+            for index, code in enumerate(TABLE_CODES)}
+
+
+def duty_cycles_at_codes(duties):
+    """Duty cycles at the deskew line's output at each table code, as the slicers see them.
+
+    Each of the clock path's figures at code 0, taken with the lane's slicers and demux as loads, is
+    moved by the change of the table line's duty cycle from code 0, as sampling_instants moves the
+    slicer clocks by the table's delays. The table's lines drive 4 fF, and at ss their duty cycle at
+    code 0 lay 1.4 % below the clock path's, so their own figures are not used alone.
+    """
+    moved = {}
+    for name in ("path_clkout", "path_slicer_clocks"):
+        for code in TABLE_CODES:
+            change = duties[f"table_code{code}"] - duties["table_code0"]
+            moved[f"{name.removeprefix('path_')}_code{code}"] = duties[name] + change
+    return moved
+
+
+def duty_error(duties):
+    """Largest distance of any duty cycle from a half, as a fraction of the period."""
+    values = np.asarray(list(duties.values()) if isinstance(duties, dict) else list(duties), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any((values <= 0) | (values >= 1)):
+        raise ValueError(f"duty cycles must be fractions of the period, got {values!r}")
+    return float(np.max(np.abs(values - 0.5)))
+
+
+def largest_step(delays):
+    """Largest delay step between neighbouring codes; on the table's delays, which are interpolated
+    between TABLE_CODES, the mean step of its steepest stretch."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("a deskew step needs two or more finite delays")
+    steps = np.diff(delays)
+    if np.any(steps <= 0):
+        raise ValueError(f"deskew delays do not rise with the code: {delays * 1e12} ps")
+    return float(steps.max())
+
+
+def characterise_clock(corner, folder, end=CLOCK_PATH_END, tiles=REPLAY_TILES):
+    """Run the clock path at code 0 and the deskew table in folder and read them.
+
+    The clock path runs to end, and its piece from CLOCK_SETTLED on is replayed tiles times into the table.
+    """
     path_folder = folder / "clock_path"
     path_folder.mkdir(parents=True, exist_ok=True)
     deck = path_folder / "clock_path.sp"
-    deck.write_text(clock_path_deck(corner))
+    deck.write_text(clock_path_deck(corner, end))
     run_ngspice(deck, path_folder / "clock_path.log", "clock path done", TIMEOUT)
-    launch, pad_phase, slicer_clocks, replay, span = read_clock_path(path_folder / "clock_path.txt")
+    launch, pad_phase, slicer_clocks, replay, span = read_clock_path(path_folder / "clock_path.txt", end=end,
+                                                                     tiles=tiles)
+    duties = read_clock_duty(path_folder / "clock_path.txt", end)
 
     table_folder = folder / "deskew_table"
     table_folder.mkdir(parents=True, exist_ok=True)
@@ -207,7 +305,8 @@ def characterise_clock(corner, folder):
     deck.write_text(deskew_table_deck(corner, replay))
     run_ngspice(deck, table_folder / "deskew_table.log", "deskew table done", TIMEOUT)
     delays, lag = read_deskew_table(table_folder / "deskew_table.txt", corner.rx_vdd, replay.end, span, with_lag=True)
-    return ClockTiming(launch, pad_phase, slicer_clocks, delays, lag)
+    duties.update(read_table_duty(table_folder / "deskew_table.txt", corner.rx_vdd, replay.end, span))
+    return ClockTiming(launch, pad_phase, slicer_clocks, delays, lag, duties)
 
 
 def sampling_instants(timing, code, aperture_centre=APERTURE_CENTRE):

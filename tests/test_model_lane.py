@@ -1,3 +1,4 @@
+import math
 import pathlib
 
 import numpy as np
@@ -75,6 +76,50 @@ def test_assumptions_state_every_noise_and_jitter_term():
     for name in ("noise_rms_v", "rj_rms_s", "offset_v", "aperture_s", "dj_pp_s"):
         assert assumed[name] > 0
     assert assumed["dj_pp_s"] == pytest.approx(0.03 * 125e-12 + 4e-12)
+
+
+def timing_of(duties, delays):
+    from model.clock_timing import ClockTiming
+
+    return ClockTiming(0.0, 0.0, {}, np.asarray(delays), 0.0, duties)
+
+
+def test_bathtub_clock_terms_come_from_the_clock_timing():
+    delays = np.cumsum([0.0] + [2e-12] * 30 + [3e-12] + [2e-12] * 32)
+    duties = {"path_clkout": 0.495, "path_slicer_clocks": 0.497, "table_code0": 0.48, "table_code16": 0.479,
+              "table_code32": 0.478, "table_code48": 0.47, "table_code63": 0.467}
+    clock = bench.clock_terms(timing_of(duties, delays))
+    # the slicer clocks at code 0 with the lane's loads, 1.3 % lower at code 63 as on the table's line
+    assert clock["duty_cycle_error"] == pytest.approx(0.018)
+    assert clock["deskew_step_s"] == pytest.approx(3e-12)
+    assumed = bench.assumptions(clock=clock)
+    assert assumed["dj_duty_s"] == pytest.approx(0.016 * 125e-12)
+    assert assumed["dj_pp_s"] == pytest.approx(0.016 * 125e-12 + 3e-12)
+    doubled = bench.assumptions(clock={"duty_cycle_error": 0.032, "deskew_step_s": 3e-12})
+    assert doubled["dj_duty_s"] == pytest.approx(2 * assumed["dj_duty_s"])
+
+
+@pytest.mark.parametrize("clock", [{"duty_cycle_error": 1.6, "deskew_step_s": 3e-12},
+                                   {"duty_cycle_error": -0.01, "deskew_step_s": 3e-12},
+                                   {"duty_cycle_error": 0.016, "deskew_step_s": 0.0},
+                                   {"duty_cycle_error": 0.016, "deskew_step_s": 3.0},
+                                   {"duty_cycle_error": math.nan, "deskew_step_s": 3e-12}])
+def test_bathtub_clock_terms_refuse_what_is_out_of_range(clock):
+    with pytest.raises(ValueError):
+        bench.assumptions(clock=clock)
+
+
+def test_clock_terms_refuse_a_timing_without_duty_cycles():
+    with pytest.raises(ValueError):
+        bench.clock_terms(timing_of(None, np.arange(64) * 2e-12))
+    with pytest.raises(KeyError):
+        bench.clock_terms(timing_of({"path_clkout": 0.49, "path_slicer_clocks": 0.49}, np.arange(64) * 2e-12))
+    duties = {"path_clkout": 0.49, "path_slicer_clocks": 0.49, "table_code0": 0.49, "table_code16": 0.49,
+              "table_code32": 0.49, "table_code48": 0.49, "table_code63": 0.49}
+    with pytest.raises(ValueError):
+        bench.clock_terms(timing_of(duties, np.arange(64)[::-1] * 2e-12))
+    with pytest.raises(KeyError):
+        bench.assumptions(clock={"duty_cycle_error": 0.016})
 
 
 def leaning_characterisation(delay):

@@ -403,3 +403,33 @@ def test_parameters_carry_the_characterised_slicer():
     assert result["noise_rms_v"] == pytest.approx(1.1e-3)
     assert result["device_offset_v"] == {"NM2": -2e-3, "NM3": 2e-3}
     assert "Measured" in result["source"] and "Estimated" in result["source"]
+    assert parameters_of(figures, bench.assumptions(figures))["clock"]["source"] == "assumed"
+
+
+def parameters_of(figures, assumed, timing=None):
+    link = FakeLink()
+    mode = {"responses": {"slicer": {"rise": link.rise, "low": -0.2}}, "tau": link.tau, "tx_low": 0.2,
+            "tx_high": 0.0, "delay": 20e-12}
+    characterisation = {"corner": "tt", "vdd": 0.7, "rx_vdd": 0.7, "res_spread": 1.0, "cap_spread": 1.0, "wire": 1.0,
+                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {}}
+    return bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
+                            {"long": 0.05, "short": 0.03}, [0.005 * code for code in range(41)], timing)
+
+
+def test_parameters_say_where_the_clock_terms_came_from():
+    from model.clock_timing import ClockTiming
+
+    figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
+                   offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3}, pair_gm_s=2.1e-3)
+    duties = {"path_clkout": 0.495, "path_slicer_clocks": 0.493, "table_code0": 0.49, "table_code16": 0.49,
+              "table_code32": 0.49, "table_code48": 0.49, "table_code63": 0.481}
+    timing = ClockTiming(0.0, 0.0, {}, np.arange(64) * 2.5e-12, 0.0, duties)
+    assumed = bench.assumptions(figures, bench.clock_terms(timing))
+    result = parameters_of(figures, assumed, timing)
+    assert result["clock"]["duty_cycle_error"] == pytest.approx(0.016)
+    assert result["clock"]["duty_cycles"] == duties
+    assert result["clock"]["source"].startswith("characterised: ")
+    assert result["clock"]["rj_source"] == "assumed"
+    assert result["deskew"]["step_s"] == pytest.approx(2.5e-12)
+    assert result["deskew"]["source"].startswith("characterised: ")
+    assert result["deskew"]["table_delays_s"]["63"] == pytest.approx(63 * 2.5e-12)

@@ -440,3 +440,203 @@ def test_fourier_replay_refuses_a_bad_piece(case):
         t = t + 5e-12
     with pytest.raises(ValueError):
         clock_timing.fourier_replay(t, v, span)
+
+
+# duty cycle at the deskew line's output
+
+def duty_wave(high, first_rise=20e-12, stop=2e-9, invert=False):
+    return clock_wave(first_rise, stop, high=high, invert=invert)
+
+
+@pytest.mark.parametrize("high", [0.45, 0.5, 0.53])
+def test_duty_cycle_of_a_known_clock(high):
+    t, clock = duty_wave(high)
+    assert clock_timing.duty_cycle(t, clock, RAIL / 2, 0.3e-9) == pytest.approx(high, abs=1e-3)
+
+
+def test_duty_cycle_of_the_inverted_clock_is_the_rest_of_the_period():
+    t, clock = duty_wave(0.45, invert=True)
+    assert clock_timing.duty_cycle(t, clock, RAIL / 2, 0.3e-9) == pytest.approx(0.55, abs=1e-3)
+
+
+def test_slicer_duty_cycle_runs_from_the_even_edge_to_the_odd_one():
+    t, even = duty_wave(0.5)
+    _, odd = duty_wave(0.5, first_rise=20e-12 + 0.46 * 2 * UI)
+    assert clock_timing.slicer_duty_cycle(t, even, odd, RAIL / 2, 0.3e-9) == pytest.approx(0.46, abs=1e-3)
+    assert clock_timing.slicer_duty_cycle(t, odd, even, RAIL / 2, 0.3e-9) == pytest.approx(0.54, abs=1e-3)
+
+
+def test_duty_cycle_refuses_a_clock_it_cannot_read():
+    t, clock = duty_wave(0.5)
+    with pytest.raises(ValueError, match="fewer than"):
+        clock_timing.duty_cycle(t, clock, RAIL / 2, t[-1] - 3 * UI)
+    with pytest.raises(ValueError):
+        clock_timing.duty_cycle(t, np.zeros(t.shape), RAIL / 2, 0.3e-9)
+    slow, _ = clock_wave(20e-12, 4e-9), None
+    half_rate = np.interp(t, slow[0] / 2, slow[1])
+    with pytest.raises(ValueError, match="period"):
+        clock_timing.duty_cycle(t, half_rate, RAIL / 2, 0.3e-9)
+    starts = 20e-12 + np.arange(5) * 2 * UI
+    with pytest.raises(ValueError, match="not one"):
+        clock_timing.period_share(starts, starts[:3] + UI)
+
+
+def with_duty(t, high, first_rise, invert=False):
+    grid, wave = clock_wave(first_rise, t[-1] + 1e-12, high=high, invert=invert)
+    return np.interp(t, grid, wave)
+
+
+def test_read_clock_duty_of_known_slicer_clocks(tmp_path):
+    even = clock_timing.CLK8_EDGE + 20e-12
+    t, vectors = clock_path_vectors(even, even + 0.47 * 2 * UI, 12e-12)
+    vectors[4] = with_duty(t, 0.48, even)
+    write_wrdata(tmp_path / "run.txt", t, vectors)
+    duties = clock_timing.read_clock_duty(tmp_path / "run.txt")
+    assert duties["path_clkout"] == pytest.approx(0.48, abs=1e-3)
+    assert duties["path_slicer_clocks"] == pytest.approx(0.47, abs=1e-3)
+    assert clock_timing.duty_error(duties) == pytest.approx(0.03, abs=1e-3)
+
+
+def test_read_clock_duty_refuses_bad_runs(tmp_path):
+    t, vectors = clock_path_vectors(30e-12, 60e-12, 12e-12)
+    with pytest.raises(FileNotFoundError):
+        clock_timing.read_clock_duty(tmp_path / "missing.txt")
+    write_wrdata(tmp_path / "seven.txt", t, vectors[:7])
+    with pytest.raises(ValueError):
+        clock_timing.read_clock_duty(tmp_path / "seven.txt")
+    write_wrdata(tmp_path / "garbled.txt", t, vectors)
+    text = (tmp_path / "garbled.txt").read_text().splitlines()
+    text[4200] = text[4200].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        clock_timing.read_clock_duty(tmp_path / "garbled.txt")
+    keep = t < 4.2e-9
+    write_wrdata(tmp_path / "short.txt", t[keep], [vector[keep] for vector in vectors])
+    with pytest.raises(SystemExit):
+        clock_timing.read_clock_duty(tmp_path / "short.txt")
+    duties = clock_timing.read_clock_duty(tmp_path / "short.txt", end=4.1e-9)
+    assert duties["path_clkout"] == pytest.approx(0.5, abs=1e-3)
+    stopped = list(vectors)
+    stopped[7] = np.zeros(t.shape)
+    write_wrdata(tmp_path / "stopped.txt", t, stopped)
+    with pytest.raises(ValueError):
+        clock_timing.read_clock_duty(tmp_path / "stopped.txt")
+
+
+def test_read_table_duty_of_each_code(tmp_path):
+    t, vectors, end = deskew_vectors(lambda code: 15e-12 + code * 1.5e-12)
+    vectors[5] = with_duty(t, 0.46, 20e-12 + 15e-12 + 63 * 1.5e-12)
+    write_wrdata(tmp_path / "table.txt", t, vectors)
+    duties = clock_timing.read_table_duty(tmp_path / "table.txt", RAIL, end, end / 3)
+    assert list(duties) == [f"table_code{code}" for code in clock_timing.TABLE_CODES]
+    assert duties["table_code63"] == pytest.approx(0.46, abs=1e-3)
+    assert duties["table_code0"] == pytest.approx(0.5, abs=1e-3)
+    assert clock_timing.duty_error(duties) == pytest.approx(0.04, abs=1e-3)
+    with pytest.raises(ValueError):
+        clock_timing.read_table_duty(tmp_path / "table.txt", RAIL, end, end - 2 * UI)
+
+
+def test_read_table_duty_waits_for_the_line_to_settle(tmp_path):
+    t, vectors, end = deskew_vectors(lambda code: 15e-12 + code * 1.5e-12)
+    first = 20e-12 + 15e-12 + 63 * 1.5e-12
+    late = t > end - 6 * 2 * UI
+    vectors[5] = np.where(late, with_duty(t, 0.46, first), with_duty(t, 0.40, first))
+    write_wrdata(tmp_path / "table.txt", t, vectors)
+    duties = clock_timing.read_table_duty(tmp_path / "table.txt", RAIL, end, end / 3)
+    assert duties["table_code63"] == pytest.approx(0.46, abs=1e-3)
+    assert clock_timing.read_table_duty(tmp_path / "table.txt", RAIL, end, end / 3, periods=8)["table_code63"] < 0.45
+
+
+def table_duties(path_clkout, path_slicer_clocks, table):
+    duties = {"path_clkout": path_clkout, "path_slicer_clocks": path_slicer_clocks}
+    duties.update({f"table_code{code}": duty for code, duty in zip(clock_timing.TABLE_CODES, table)})
+    return duties
+
+
+def test_duty_cycles_at_codes_move_the_clock_path_by_the_table():
+    moved = clock_timing.duty_cycles_at_codes(table_duties(0.49, 0.485, [0.476, 0.472, 0.471, 0.468, 0.463]))
+    assert moved["clkout_code0"] == pytest.approx(0.49)
+    assert moved["slicer_clocks_code0"] == pytest.approx(0.485)
+    assert moved["clkout_code63"] == pytest.approx(0.477)
+    assert moved["slicer_clocks_code63"] == pytest.approx(0.472)
+    assert clock_timing.duty_error(moved) == pytest.approx(0.028)
+    rising = clock_timing.duty_cycles_at_codes(table_duties(0.51, 0.515, [0.5, 0.505, 0.51, 0.515, 0.52]))
+    assert rising["slicer_clocks_code63"] == pytest.approx(0.535)
+    assert clock_timing.duty_error(rising) == pytest.approx(0.035)
+
+
+def test_duty_cycles_at_codes_need_every_code():
+    duties = table_duties(0.49, 0.485, [0.476, 0.472, 0.471, 0.468, 0.463])
+    del duties["table_code48"]
+    with pytest.raises(KeyError):
+        clock_timing.duty_cycles_at_codes(duties)
+    with pytest.raises(KeyError):
+        clock_timing.duty_cycles_at_codes({"path_clkout": 0.5})
+
+
+@pytest.mark.parametrize("duties, error", [([0.49, 0.52], 0.02), ([0.52, 0.49], 0.02), ([0.47, 0.52], 0.03),
+                                           ([0.52, 0.47], 0.03), ({"a": 0.5, "b": 0.5}, 0.0)])
+def test_duty_error_is_the_largest_distance_from_a_half(duties, error):
+    assert clock_timing.duty_error(duties) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("duties", [[], [0.5, math.nan], [49.0, 51.0], {"a": -0.1}])
+def test_duty_error_refuses_what_is_no_fraction(duties):
+    with pytest.raises(ValueError):
+        clock_timing.duty_error(duties)
+
+
+def test_largest_step_of_known_delays():
+    delays = np.arange(64) * 2e-12
+    delays[40:] += 1e-12
+    assert clock_timing.largest_step(delays) == pytest.approx(3e-12)
+    assert clock_timing.largest_step(np.cumsum([0, 3e-12, 2e-12])) == pytest.approx(3e-12)
+    assert clock_timing.largest_step(np.cumsum([0, 2e-12, 3e-12])) == pytest.approx(3e-12)
+
+
+def test_largest_step_of_a_table_is_its_steepest_stretch(tmp_path):
+    lags = {0: 15e-12, 16: 47e-12, 32: 95e-12, 48: 127e-12, 63: 157e-12}
+    t, vectors, end = deskew_vectors(lambda code: lags[code])
+    write_wrdata(tmp_path / "table.txt", t, vectors)
+    delays = clock_timing.read_deskew_table(tmp_path / "table.txt", RAIL, end, end / 3)
+    assert clock_timing.largest_step(delays) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("delays", [[0.0], [0.0, math.nan], [0.0, 2e-12, 1e-12], [[0.0, 1e-12]]])
+def test_largest_step_refuses_what_is_no_table(delays):
+    with pytest.raises(ValueError):
+        clock_timing.largest_step(delays)
+
+
+def test_characterise_clock_reads_both_runs_at_the_given_length(tmp_path, monkeypatch):
+    end = clock_timing.CLOCK_SETTLED + 1e-9
+    t = np.arange(0.0, end + 0.5e-12, 1e-12)
+    even = clock_timing.CLK8_EDGE + 20e-12
+    _, path = clock_path_vectors(even, even + 0.48 * 2 * UI, 12e-12)
+    full = np.arange(0.0, clock_timing.CLOCK_PATH_END + 0.5e-12, 1e-12)
+    path = [np.interp(t, full, vector) for vector in path]
+    decks = []
+
+    def run(deck, log, marker, timeout):
+        decks.append(deck.read_text())
+        if deck.name == "clock_path.sp":
+            write_wrdata(deck.parent / "clock_path.txt", t, path)
+            return
+        table_t = np.arange(0.0, 2 * 1e-9 + 0.5e-12, 1e-12)
+        lines = [square(table_t, 20e-12)] + [square(table_t, 35e-12 + code * 2e-12)
+                                             for code in clock_timing.TABLE_CODES]
+        write_wrdata(deck.parent / "deskew_table.txt", table_t, lines)
+
+    monkeypatch.setattr(clock_timing, "run_ngspice", run)
+    corner = type("Corner", (), {"name": "tt", "rx_vdd": RAIL, "header": tmp_path / "header.spice",
+                                 "netlist": tmp_path / "cells.spice"})()
+    corner.header.write_text("* header\n")
+    corner.netlist.write_text("* cells\n")
+    monkeypatch.setattr(clock_timing, "clock_path_deck", lambda corner, end: f"clock path to {end:.4e}")
+    (tmp_path / "clock_path").mkdir()
+    timing = clock_timing.characterise_clock(corner, tmp_path, end=end, tiles=2)
+    assert decks[0] == f"clock path to {end:.4e}"
+    assert "tran 1p 2.0000e-09" in decks[1]
+    assert timing.duties["path_slicer_clocks"] == pytest.approx(0.48, abs=1e-3)
+    assert timing.duties["table_code63"] == pytest.approx(0.5, abs=1e-3)
+    assert clock_timing.largest_step(timing.delays) == pytest.approx(2e-12, abs=0.05e-12)
