@@ -85,9 +85,11 @@ def scan_levels(folder):
     try:
         corner = SimpleNamespace(vdd=float(parameters["corner"]["vdd"]))
         slicer = parameters["slicer"]
+        clock = {"duty_cycle_error": float(parameters["clock"]["duty_cycle_error"]),
+                 "deskew_step_s": float(parameters["deskew"]["step_s"])}
     except (KeyError, TypeError, ValueError):
-        raise PlotError(f"{folder / 'model_params.json'}: no corner or slicer entry") from None
-    assumed = assumptions(slicer)
+        raise PlotError(f"{folder / 'model_params.json'}: no corner, slicer, clock or deskew entry") from None
+    assumed = assumptions(slicer, clock)
     characterisation = {"modes": {}}
     for mode in MODES:
         for name in (f"step_{mode}/step_{mode}.txt", f"passive_{mode}/passive_{mode}.txt"):
