@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/slice.toml
 PYTHON ?= python3
 
-.PHONY: lane test unit rtl-loop signoff pending budget corners-lane corners-crossed
+.PHONY: lane test unit rtl-loop signoff pending budget corners-lane corners-crossed sweep-opposite-spreads
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
@@ -60,6 +60,19 @@ corners-crossed:
 	done | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'bench=$$0 corner=$$1 run=$$2; shift 2; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner "$$@" --out build/crossed/$$run > runs/crossed/$$run.log 2>&1 \
 	    || echo "$$run failed" >> runs/crossed/failed.txt'
+
+# the lane with the sending die's resistors 15% high and the receiving die's 15% low, and the reverse, at ss and ff
+# (reviews R10 and R18), outside CI; two lanes at a time, each in build/spreads/, record in runs/opposite_spreads.txt
+SPREAD_POINTS := ss:1.15:0.85 ss:0.85:1.15 ff:1.15:0.85 ff:0.85:1.15
+SPREAD_JOBS ?= 2
+
+sweep-opposite-spreads:
+	mkdir -p build/spreads runs
+	for point in $(SPREAD_POINTS); do echo $$point | tr ':' ' '; done | xargs -P $(SPREAD_JOBS) -L 1 sh -c \
+	  'corner=$$0 sending=$$1 receiving=$$2; run=$${corner}_tx$${sending}_rx$${receiving}; \
+	  $(SIGNOFF) sim $(CONFIG) lane -j 1 --corner $$corner --at wire=1 --at res_spread=$$sending \
+	    --at rx_res_spread=$$receiving --out build/spreads/$$run > build/spreads/$$run.log 2>&1 || true'
+	$(PYTHON) benches/opposite_spreads.py build/spreads runs/opposite_spreads.txt $(SPREAD_POINTS)
 
 include channel/Makefile.inc
 include model/Makefile.inc

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from decks import clock_path  # noqa: E402
 from decks.slice_netlist import (  # noqa: E402
     DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, includes,
-    initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
+    initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, receiving_parameter, supplies, transmit_clocks)
 from decks import slice_netlist  # noqa: E402
 from benches.lane_logic import icarus  # noqa: E402
 from model import bench, clock_timing, lane_model, measure, tb_params  # noqa: E402
@@ -83,7 +83,7 @@ def aggressors(corner, launch, count):
                  f"raggressor{index} aggressor{index}_src aggressor{index}_tx 50\n"
                  f"caggressor{index}_tx aggressor{index}_tx vss_tx {{150f*cap_spread}}\n"
                  f"caggressor{index}_rx aggressor{index}_rx vss_rx {{150f*cap_spread}}\n"
-                 f"raggressor{index}_far aggressor{index}_rx vdd_rx {{50*res_spread}}\n")
+                 f"raggressor{index}_far aggressor{index}_rx vdd_rx {{50*{receiving_parameter(corner)}}}\n")
     return text
 
 

@@ -27,6 +27,13 @@ TRIM_NOMINAL = 20
 TRIM_STEP = 5e-3
 TRIM_TAPS = 41
 
+# each die's cells; with the dies' resistors spread apart the receiving die's cells read rx_res_spread
+SENDING_CELLS = ("mux8to2", "cml_mux", "cml_driver")
+RECEIVING_CELLS = ("rx_termination", "reference_ladder", "clock_receiver", "clock_spine", "deskew_line",
+                   "strongarm", "demux2to8")
+BOTH_DIES = ("pad", "decap")
+SPLIT_NETLIST = "cells_split.spice"
+
 # bench stimulus
 EDGE = 15e-12
 CLOCK_SOURCE_OHM = 200
@@ -38,6 +45,8 @@ class Corner:
         self.name = require("SIGNOFF_CORNER")
         self.vdd = float(require("SIGNOFF_VDD"))
         self.res_spread = float(require("SIGNOFF_RES_SPREAD"))
+        # the receiving die's own spread, from --at rx_res_spread=VALUE
+        self.rx_res_spread = float(os.environ.get("SIGNOFF_RX_RES_SPREAD") or self.res_spread)
         self.cap_spread = float(require("SIGNOFF_CAP_SPREAD"))
         self.rx_rail_offset = float(require("SIGNOFF_RX_RAIL_OFFSET"))
         self.wire = float(require("SIGNOFF_WIRE"))
@@ -158,7 +167,7 @@ vsense_tx_clock vdd_tx vdd_tx_clock 0
 * receiving die supply
 vplane_rx plane_vdd_rx 0 {corner.rx_vdd}
 xbumps_rx plane_vdd_rx 0 vdd_rx vss_rx package_bumps share={{1/{LANES}}}
-xdecap_rx vdd_rx vss_rx decap share={{1/{LANES}}}
+xdecap_rx vdd_rx vss_rx {receiving_cell(corner, 'decap')} share={{1/{LANES}}}
 vsense_rx_data vdd_rx vdd_rx_data 0
 vsense_rx_clock vdd_rx vdd_rx_clock 0
 vsense_rx_other vdd_rx vdd_rx_other 0
@@ -194,10 +203,13 @@ def trim_node(port, code, high, low):
 
 
 def bias_sources(corner, names):
-    """names: (instance, cell, rail) for each ibias pin; the source pushes into ibias_<instance>."""
+    """names: (instance, cell, rail) for each ibias pin; the source pushes into ibias_<instance>.
+
+    Each current is its nominal value over the spread of the die that the cell sits on.
+    """
     lines = ["* bias currents, bandgap over an on-die resistor"]
     for instance, cell, rail in names:
-        value = BIAS[cell] / corner.res_spread
+        value = BIAS[cell] / die_spread(corner, cell)
         lines.append(f"ibias_{instance} {rail} ibias_{instance} {value:.4e}")
     return "\n".join(lines) + "\n"
 
@@ -219,7 +231,132 @@ def includes(corner, *extra):
     for path in files:
         if not path.exists():
             raise SystemExit(f"missing {path}")
-    return "".join(f".include {path}\n" for path in files)
+    return cell_includes(corner) + "".join(f".include {path}\n" for path in files[2:])
+
+
+# the two dies' resistor spreads
+
+def receiving_spread(corner):
+    """The receiving die's resistor spread; a corner that sets none spreads both dies alike."""
+    return getattr(corner, "rx_res_spread", corner.res_spread)
+
+
+def spread_apart(corner):
+    return receiving_spread(corner) != corner.res_spread
+
+
+def die_spread(corner, cell):
+    if cell in RECEIVING_CELLS:
+        return receiving_spread(corner)
+    if cell in SENDING_CELLS:
+        return corner.res_spread
+    raise SystemExit(f"{cell} sits on neither die's list of cells")
+
+
+def receiving_parameter(corner):
+    """The parameter that a receiving-die resistor written in a deck reads."""
+    return "rx_res_spread" if spread_apart(corner) else "res_spread"
+
+
+def receiving_cell(corner, cell):
+    """The subcircuit placed on the receiving die for a cell of both dies."""
+    return f"{cell}_rx" if spread_apart(corner) and cell in BOTH_DIES else cell
+
+
+def cell_includes(corner):
+    """The header and the cells; with the dies spread apart, the cells' receiving copy and its spread."""
+    if not spread_apart(corner):
+        return f".include {corner.header}\n.include {corner.netlist}\n"
+    for path in (corner.header, corner.netlist):
+        if not path.exists():
+            raise SystemExit(f"missing {path}")
+    spread = receiving_spread(corner)
+    defined = re.findall(r"(?im)^\.param\s+rx_res_spread\s*=\s*(\S+)", corner.header.read_text())
+    if defined and any(float(value) != spread for value in defined):
+        raise SystemExit(f"{corner.header} sets rx_res_spread to {defined}, not {spread}")
+    parameter = "" if defined else f".param rx_res_spread={spread}\n"
+    path = corner.folder / SPLIT_NETLIST
+    text = split_netlist(corner.netlist.read_text(), str(corner.netlist))
+    # written whole and then renamed, because the model's decks of one run may write it at once
+    partial = path.with_name(f"{path.name}.{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
+    return f".include {corner.header}\n{parameter}.include {path}\n"
+
+
+def split_netlist(text, source="the netlist"):
+    """The cells with every subcircuit of a receiving-die cell reading rx_res_spread in place of
+    res_spread, and a receiving copy <cell>_rx of each cell of both dies that reads it."""
+    lines = text.splitlines()
+    blocks = {}
+    current = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt" and len(fields) > 1:
+            current = fields[1]
+            blocks[current] = [index, None]
+        elif fields and fields[0].lower() == ".ends" and current is not None:
+            blocks[current][1] = index
+            current = None
+    if current is not None or any(end is None for _, end in blocks.values()):
+        raise SystemExit(f"spreads: a subcircuit in {source} has no .ends")
+
+    def body(name):
+        start, end = blocks[name]
+        return lines[start:end + 1]
+
+    def reads_spread(name):
+        return any(re.search(r"\bres_spread\b", line) for line in body(name) if not line.lstrip().startswith("*"))
+
+    def children(name):
+        joined = "\n".join(body(name)[1:-1]).replace("\n+", " ")
+        found = set()
+        for line in joined.splitlines():
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) > 1 and fields[0][0].lower() == "x" and fields[-1] in blocks:
+                found.add(fields[-1])
+        return found
+
+    def closure(tops):
+        seen, stack = set(), [top for top in tops if top in blocks]
+        while stack:
+            name = stack.pop()
+            if name not in seen:
+                seen.add(name)
+                stack += children(name)
+        return seen
+
+    receiving = closure(RECEIVING_CELLS)
+    sending = closure(SENDING_CELLS)
+    if not receiving:
+        raise SystemExit(f"spreads: {source} holds none of the receiving die's cells")
+    if "decap" not in blocks:
+        raise SystemExit(f"spreads: {source} has no decap for the receiving die's supply")
+    for name in blocks:
+        if not reads_spread(name):
+            continue
+        if name in receiving and name in sending:
+            raise SystemExit(f"spreads: {name} reads res_spread and serves cells of both dies")
+        if name in BOTH_DIES and name != "decap":
+            raise SystemExit(f"spreads: {name} reads res_spread, but both dies place it under one name")
+        if name not in receiving | sending | {"decap"}:
+            raise SystemExit(f"spreads: {name} reads res_spread and sits on neither die's list of cells")
+    if closure(["decap"]) != {"decap"}:
+        raise SystemExit("spreads: decap holds subcircuits, which its receiving copy does not rename")
+
+    def receiving_text(line):
+        return line if line.lstrip().startswith("*") else re.sub(r"\bres_spread\b", "rx_res_spread", line)
+
+    out = []
+    for index, line in enumerate(lines):
+        owner = next((name for name, (start, end) in blocks.items() if start <= index <= end), None)
+        out.append(receiving_text(line) if owner in receiving else line)
+    copy = [receiving_text(line) for line in body("decap")]
+    copy[0] = re.sub(r"^(\s*\.subckt\s+)decap\b", r"\1decap_rx", copy[0], flags=re.I)
+    copy[-1] = re.sub(r"^(\s*\.ends)(\s+decap\b)?", lambda m: m.group(1) + (" decap_rx" if m.group(2) else ""),
+                      copy[-1], flags=re.I)
+    return "\n".join([f"* {source} with the receiving die's cells on rx_res_spread"] + out
+                      + ["* decap on the receiving die"] + copy) + "\n"
 
 
 # rails, bumps and decap plates at their working levels

@@ -8,7 +8,8 @@ import numpy as np
 from decks import slice_netlist
 from decks.slice_netlist import (
     DATA_SOURCE_OHM, EDGE, ROOT, UI, bias_sources, channel_initial_conditions, clock_source,
-    includes, initial_conditions, prbs7, pwl, rail_levels, read_run, supplies, transmit_clocks)
+    includes, initial_conditions, prbs7, pwl, rail_levels, read_run, receiving_parameter, receiving_spread, supplies,
+    transmit_clocks)
 
 MODES = ("long", "short")
 CHANNEL = {"long": "channel_long", "short": "channel_short"}
@@ -155,7 +156,7 @@ def quiet_aggressors(mode):
                  f"caggressor{index}_tx aggressor{index}_tx vss_tx {{150f*cap_spread}}\n"
                  f"caggressor{index}_rx aggressor{index}_rx vss_rx {{150f*cap_spread}}\n")
         if mode == "long":
-            text += f"raggressor{index}_far aggressor{index}_rx vdd_rx {{50*res_spread}}\n"
+            text += f"raggressor{index}_far aggressor{index}_rx vdd_rx {{50*{receiving_parameter(corner)}}}\n"
     return text
 
 
@@ -395,7 +396,7 @@ def clock_deck(corner, bias_level):
 
 def passive_deck(corner, mode):
     """Three copies of the channel with unit steps on the victim, aggressor 1 and aggressor 2."""
-    res, cap = corner.res_spread, corner.cap_spread
+    res, rx_res, cap = corner.res_spread, receiving_spread(corner), corner.cap_spread
     sending = (PAD_F + SENDING_WIRING_F) * cap
     receiving = (PAD_F + RECEIVING_WIRING_F) * cap
     text = f"model channel steps, {mode} mode, at {corner.name}\n"
@@ -415,7 +416,7 @@ def passive_deck(corner, mode):
             text += f"c{case}_{line}_near {near} 0 {near_f:.4e}\n"
             text += f"c{case}_{line}_far {far} 0 {far_f:.4e}\n"
             if mode == "long":
-                text += f"r{case}_{line}_far {far} 0 {TERMINATION_OHM * res:g}\n"
+                text += f"r{case}_{line}_far {far} 0 {TERMINATION_OHM * rx_res:g}\n"
         text += (f"x{case} {case}_v_near {case}_a1_near {case}_a2_near {case}_v_far {case}_a1_far {case}_a2_far 0 "
                  f"{CHANNEL[mode]}\n")
     saves = "v(v_v_near) v(v_v_far) v(a1_v_far) v(a2_v_far)"
@@ -561,8 +562,8 @@ def characterise(corner, folder, modes=MODES, energy=True):
     """Run every deck of the corner in folder; returns the characterisation and the CPU it took."""
     cpu = Cpu()
     result = {"corner": corner.name, "vdd": corner.vdd, "rx_vdd": corner.rx_vdd,
-              "res_spread": corner.res_spread, "cap_spread": corner.cap_spread, "wire": corner.wire,
-              "modes": {}}
+              "res_spread": corner.res_spread, "rx_res_spread": receiving_spread(corner),
+              "cap_spread": corner.cap_spread, "wire": corner.wire, "modes": {}}
     run_deck(folder / "bias", "bias", bias_deck(corner), "bias deck done", cpu)
     bias = read_bias(folder / "bias")
     for mode in modes:

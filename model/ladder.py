@@ -28,9 +28,10 @@ def deck(corner):
         raise SystemExit(f"ladder: reference_ladder has trim ports for bits {sorted(bits)}, not 0 to 5")
 
     high = corner.rx_vdd
-    text = (f"reference ladder taps at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
-            f"vrail vdd_rx 0 {high:.4f}\n"
-            f"ibias_ladder vdd_rx ibias_ladder {slice_netlist.BIAS['reference_ladder'] / corner.res_spread:.4e}\n"
+    bias = slice_netlist.BIAS["reference_ladder"] / slice_netlist.receiving_spread(corner)
+    text = (f"reference ladder taps at {corner.name}\n" + slice_netlist.cell_includes(corner)
+            + f"vrail vdd_rx 0 {high:.4f}\n"
+            f"ibias_ladder vdd_rx ibias_ladder {bias:.4e}\n"
             + "".join(f"vtrim{bit} trim{bit} 0 0\n" for bit in range(slice_netlist.TRIM_BITS))
             + f"xladder {' '.join(nodes)} reference_ladder\n"
             + ".control\nset num_threads=1\noption sparse\n")

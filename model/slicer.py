@@ -248,7 +248,7 @@ def boxcar_width(aperture_width):
 # decks
 
 def header(corner, title, cells):
-    return (f"{title} at {corner.name}\n" + f".include {corner.header}\n.include {corner.netlist}\n"
+    return (f"{title} at {corner.name}\n" + slice_netlist.cell_includes(corner)
             + f".include {cells}\n" + f"vrail vdd_rx 0 {corner.rx_vdd:.4f}\n")
 
 
@@ -283,7 +283,7 @@ def ladder_instance(corner, code=slice_netlist.TRIM_NOMINAL, suffix=""):
 
 
 def ladder_source(corner, suffix=""):
-    current = slice_netlist.BIAS["reference_ladder"] / corner.res_spread
+    current = slice_netlist.BIAS["reference_ladder"] / slice_netlist.receiving_spread(corner)
     return f"ibias_ladder{suffix} vdd_rx ibias_ladder{suffix} {current:.4e}\n"
 
 
@@ -466,10 +466,9 @@ def ladder_operating_point(corner, folder, cpu=None):
     From zero the ladder's decoupling takes tens of nanoseconds to settle, which would move the
     reference under the ramps.
     """
-    text = (f"slicer reference ladder at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
-            f"vrail vdd_rx 0 {corner.rx_vdd:.4f}\n"
-            f"ibias_ladder vdd_rx ibias_ladder {slice_netlist.BIAS['reference_ladder'] / corner.res_spread:.4e}\n"
-            f"iprobe vref 0 0\n"
+    text = (f"slicer reference ladder at {corner.name}\n" + slice_netlist.cell_includes(corner)
+            + f"vrail vdd_rx 0 {corner.rx_vdd:.4f}\n" + ladder_source(corner)
+            + "iprobe vref 0 0\n"
             + ladder_instance(corner) + ".control\nop\nprint all\nlet level = v(vref)\n"
             f"alter iprobe dc = {PROBE_CURRENT:g}\nop\nlet resistance = (op1.level - v(vref))/{PROBE_CURRENT:g}\n"
             "echo \"ladder resistance = $&resistance\"\necho ladder op done\n.endc\n.end\n")
