@@ -149,7 +149,7 @@ vsense_demux vdd_rx vdd_demux 0
 """
 
 
-def quiet_aggressors(mode):
+def quiet_aggressors(corner, mode):
     text = "* aggressor lines held quiet at their drivers' impedance\n"
     for index in (1, 2):
         text += (f"raggressor{index} aggressor{index}_tx vdd_tx {AGGRESSOR_OHM:g}\n"
@@ -188,7 +188,7 @@ def lane_text(corner, mode, with_mux):
                                                            "vdd": "vdd_driver", "vss": "vss_tx"})
              + "xtx_pad tx_pad vdd_tx vss_tx pad\n"
              + f"xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 {CHANNEL[mode]}\n"
-             + quiet_aggressors(mode)
+             + quiet_aggressors(corner, mode)
              + "\n* receiving die, slicer clocks from the bench\n"
              + clock_source("rclk8", "rclk8", "vss_rx", 2 * UI, corner.rx_vdd)
              + clock_source("rclk8b", "rclk8b", "vss_rx", 2 * UI, corner.rx_vdd, invert=True)
