@@ -209,7 +209,8 @@ def bias_sources(corner, names):
     """
     lines = ["* bias currents, bandgap over an on-die resistor"]
     for instance, cell, rail in names:
-        value = BIAS[cell] / die_spread(corner, cell)
+        spread = die_spread(corner, cell)
+        value = BIAS[cell] / spread
         lines.append(f"ibias_{instance} {rail} ibias_{instance} {value:.4e}")
     return "\n".join(lines) + "\n"
 
