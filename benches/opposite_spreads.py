@@ -6,15 +6,19 @@ import re
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ladder  # noqa: E402
+from decks.slice_netlist import UI, read_run  # noqa: E402
+from model import ladder, measure  # noqa: E402
 
 LIMITS = ROOT / "signoff/slice.limits.toml"
 # the lane rows that judge a point, and the lane's figure for each
 ROWS = ("prbs", "prbs_bits", "eye_long")
 SHOWN = ("errors", "bits", "eye_height_mv", "deskew_code", "deskew_codes_spread", "trim_code")
+CENTRE_COLUMNS = 4
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -98,25 +102,66 @@ def tap_below_rail_mv(run, trim):
     return 1e3 * taps[min(int(trim), len(taps) - 1)]
 
 
+def eye_levels(t, v, bits, start, centre, width=0.5, points=33):
+    """Lowest one and highest zero of v over the window `width` UI wide about the time centre,
+    bit k occupying start + k*UI onwards."""
+    bits = np.asarray(bits)
+    offsets = (np.linspace(-0.5, 0.5, points) * width + np.arange(-2 * bits.size, 2 * bits.size)[:, None]) * UI
+    times = (centre + offsets).ravel()
+    index = np.floor((times - start) / UI).astype(int)
+    keep = (times >= t[0]) & (times <= t[-1]) & (index >= 0) & (index < bits.size)
+    samples = np.interp(times[keep], t, v)
+    own = bits[index[keep]]
+    if not (np.any(own == 1) and np.any(own == 0)):
+        raise ValueError("the eye window holds no ones or no zeros")
+    return float(samples[own == 1].min()), float(samples[own == 0].max())
+
+
+def eye_centre(t, rx_pad, vref, vdd_rx, sent):
+    """(eye centre below the receiving rail, eye centre above the reference, time mean of the
+    reference below the rail), in mV, at the alignment and centre phase that the lane's eye takes."""
+    from benches import lane
+
+    origin, latencies = lane.coarse_alignment(t, rx_pad, sent)
+    eye = measure.search_eye(t, rx_pad, UI, sent, origin, latencies)
+    centre = eye.start + np.mod(origin + eye.centre_ps * 1e-12 - eye.start, UI)
+    one, zero = eye_levels(t, rx_pad - vdd_rx, sent, eye.start, centre)
+    above_one, above_zero = eye_levels(t, rx_pad - vref, sent, eye.start, centre)
+    reference = np.trapezoid(vdd_rx - vref, t) / (t[-1] - t[0])
+    return -1e3 * (one + zero) / 2, 1e3 * (above_one + above_zero) / 2, 1e3 * reference
+
+
+def lane_centre(run):
+    """eye_centre of a lane run's own waveforms from the start of its measurement."""
+    from benches import lane
+
+    t, vectors = read_run(run / "lane/lane.txt", 23, lane.SIM_END)
+    sent = measure.read_words((run / "lane/tx_words.txt").read_text().splitlines())
+    keep = t >= lane.MEASURE_START
+    return eye_centre(t[keep], vectors[1][keep], vectors[2][keep], vectors[7][keep], sent)
+
+
 def outcome(folder, point, rows):
-    """(values, tap in mV or None, failures) of one point; a point that did not run is a failure."""
+    """(values, centre figures, failures) of one point; a point that did not run is a failure.
+
+    The centre figures are the chosen tap and the three of eye_centre, all in mV.
+    """
     try:
         run = run_folder(folder, point)
         log = run / "command.log"
         text = log.read_text(errors="replace")
         values = read_values(text)
     except (OSError, ValueError) as error:
-        return {}, None, [f"no lane figures: {error}"]
+        return {}, (), [f"no lane figures: {error}"]
     if not values:
         lines = [line for line in text.splitlines() if line.strip()]
-        return {}, None, [f"the lane stopped: {lines[-1] if lines else 'empty log'} ({log})"]
-    tap = None
-    if "trim_code" in values:
-        try:
-            tap = tap_below_rail_mv(run, values["trim_code"])
-        except (OSError, ValueError) as error:
-            return values, None, [f"trim tap not read: {error}"]
-    return values, tap, judge(values, rows)
+        return {}, (), [f"the lane stopped: {lines[-1] if lines else 'empty log'} ({log})"]
+    failures = judge(values, rows)
+    try:
+        centre = (tap_below_rail_mv(run, values["trim_code"]),) + lane_centre(run)
+    except (OSError, KeyError, ValueError, SystemExit) as error:
+        return values, (), failures + [f"eye centre or tap not measured: {error}"]
+    return values, centre, failures
 
 
 def record(folder, points, rows, date):
@@ -129,7 +174,11 @@ def record(folder, points, rows, date):
         "at the corner's own rails and temperature, in build/spreads/CORNER_txSENDING_rxRECEIVING.",
         "The logic trained on the model characterised at the same spreads; the deskew and trim codes are "
         "the ones training chose.",
-        "The lane prints no vertical eye centre, so the chosen tap is given below the receiving rail only.",
+        "The lane prints no vertical eye centre. The record takes it from each run's lane/lane.txt from 4 ns on, at "
+        "the alignment and centre phase of the lane's eye, as the middle of the lowest one and the highest zero over "
+        "the eye's 0.5 UI window: below the receiving rail, and above the lane's reference (rx_pad - vref sample by "
+        "sample). The tap is the model's ladder run at the chosen trim code, the reference in the lane the time mean "
+        "of vdd_rx - vref over the same window.",
         "Limits from the lane rows: " + ", ".join(
             f"{name} ({figure}{' >= %g' % low if low is not None else ''}{' <= %g' % high if high is not None else ''})"
             for name, (figure, low, high) in rows.items()) + ".",
@@ -137,15 +186,16 @@ def record(folder, points, rows, date):
         "closes with these codes.",
         "",
         "| corner | sending | receiving | errors | bits | eye mV | deskew code | code spread | trim code "
-        "| tap below rail mV | result |",
-        "|---" * 11 + "|",
+        "| tap below rail mV | eye centre below rail mV | eye centre above reference mV "
+        "| reference in lane below rail mV | result |",
+        "|---" * 14 + "|",
     ]
     failed = []
     for point in points:
-        values, tap, failures = outcome(folder, point, rows)
+        values, centre, failures = outcome(folder, point, rows)
         cells = [point.corner, f"{point.sending:g}", f"{point.receiving:g}"]
         cells += [f"{values[name]:g}" if name in values else "-" for name in SHOWN]
-        cells.append(f"{tap:.1f}" if tap is not None else "-")
+        cells += [f"{figure:.1f}" for figure in centre] or ["-"] * CENTRE_COLUMNS
         cells.append("fail" if failures else "pass")
         lines.append("| " + " | ".join(cells) + " |")
         if failures:

@@ -158,6 +158,17 @@ The figures below are from the clean-clone CI run recorded in ``runs/ci.txt`` (`
 
 An earlier ff run with the first reworked clock receiver stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``decks/slice_netlist.py`` makes. With the receiver's spine feeds modelled (design notes) the clock-path deck passes with gear at every corner.
 
+Opposite resistor spreads
+-------------------------
+
+The locked corners spread the resistors of both dies alike. ``make sweep-opposite-spreads`` runs the lane with the two dies spread apart (reviews R10 and R18): at ss and at ff, the sending die's resistors 15 % high and the receiving die's 15 % low, and the reverse. Each point runs at its corner's own rails, temperature and ``cap_spread`` with ``wire`` at 1, and the logic trains on the model characterised at the same spreads, so the lane runs at the codes that training chose there.
+
+The receiving die's spread is the parameter ``rx_res_spread``, which the target gives as ``--at rx_res_spread=VALUE`` beside ``--at res_spread=VALUE``. For a command bench, signoff accepts a parameter that no corner defines, writes it into the corner header as a ``.param`` and hands it to the bench as ``SIGNOFF_RX_RES_SPREAD``, which ``decks.slice_netlist.Corner`` reads. Without it both dies take ``res_spread``.
+
+When the two spreads differ, every deck that the lane bench and the model's characterisation write includes a copy of the cells' netlist, written in the run folder as ``cells_split.spice``. In it the subcircuits of the receiving die's cells (``rx_termination``, ``reference_ladder``, ``clock_receiver``, ``clock_spine``, ``deskew_line``, ``strongarm`` and ``demux2to8``, with every subcircuit that they place) read ``rx_res_spread``, and ``decap_rx``, a copy of ``decap`` on ``rx_res_spread``, is placed on the receiving die's supply. The sending die's cells (``mux8to2``, ``cml_mux``, ``cml_driver``) and its decap keep ``res_spread``, and ``pad`` holds no resistor. Each bias current is its nominal value over the spread of its own die. The aggressors' far-end terminations in the lane deck and the far-end terminations of the model's passive channel runs take the receiving spread. The copy is refused when a subcircuit that reads ``res_spread`` serves cells of both dies or of neither, or when a cell of both dies other than ``decap`` reads it. With equal spreads no copy is written and every deck is the same, byte for byte, as without the parameter.
+
+RESULTS
+
 Cost
 ----
 

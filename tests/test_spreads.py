@@ -2,12 +2,13 @@ import os
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
 import benches.lane as lane
 from benches import opposite_spreads
 from decks import clock_path, slice_netlist
-from decks.slice_netlist import BIAS, bias_sources, includes, split_netlist
+from decks.slice_netlist import BIAS, UI, bias_sources, includes, prbs7, split_netlist
 from model import characterise, clock_timing, ladder
 from model import slicer as slicer_model
 
@@ -248,7 +249,8 @@ def write_point(folder, point, log, taps=True):
         (run / "ladder/ladder.log").write_text("".join(f"tap {code} = {0.005 * code:.4f}\n" for code in range(41)))
 
 
-def test_the_record_lists_every_failing_point(tmp_path):
+def test_the_record_lists_every_failing_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(opposite_spreads, "lane_centre", lambda run: (80.72, 8.57, 88.61))
     points = [opposite_spreads.Point.parse(text) for text in ("ss:1.15:0.85", "ss:0.85:1.15", "ff:1.15:0.85",
                                                                    "ff:0.85:1.15")]
     figures = "deskew_code = 28\ntrim_code = 17\ndeskew_codes_spread = 1\nerrors = {}\nbits = 272\neye_height_mv = {}\n"
@@ -257,15 +259,53 @@ def test_the_record_lists_every_failing_point(tmp_path):
     write_point(tmp_path, points[2], "lane: the logic ended training failed with status 4\n", taps=False)
     text, failed = opposite_spreads.record(tmp_path, points, opposite_spreads.lane_rows(), "2026-12-22")
     rows = [line for line in text.splitlines() if line.startswith("| ss") or line.startswith("| ff")]
-    assert rows[0] == "| ss | 1.15 | 0.85 | 0 | 272 | 49.26 | 28 | 1 | 17 | 85.0 | pass |"
-    assert rows[1].endswith("| 31.5 | 28 | 1 | 17 | 85.0 | fail |")
-    assert rows[2].endswith("| - | fail |") and rows[3].endswith("| - | fail |")
+    assert rows[0] == "| ss | 1.15 | 0.85 | 0 | 272 | 49.26 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | pass |"
+    assert rows[1].endswith("| 31.5 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | fail |")
+    assert rows[2].endswith("| - | - | - | - | fail |") and rows[3].endswith("| - | - | - | - | fail |")
     assert len(failed) == 3
     assert failed[0].startswith("ss_tx0.85_rx1.15: errors = 3 over 0") and "eye_height_mv = 31.5 under 40" in failed[0]
     assert "training failed with status 4" in failed[1]
     assert failed[2].startswith("ff_tx0.85_rx1.15: no lane figures")
     assert "make sweep-opposite-spreads on 2026-12-22" in text and "prove no low error rate" in text
     assert text.count("\n- ") == 3
+
+
+def test_a_point_whose_centre_cannot_be_measured_fails(tmp_path):
+    point = opposite_spreads.Point.parse("ss:1.15:0.85")
+    write_point(tmp_path, point, "deskew_code = 28\ntrim_code = 17\nerrors = 0\nbits = 272\neye_height_mv = 49\n")
+    values, centre, failures = opposite_spreads.outcome(tmp_path, point, opposite_spreads.lane_rows())
+    assert values["errors"] == 0 and centre == ()
+    assert len(failures) == 1 and failures[0].startswith("eye centre or tap not measured")
+
+
+def nrz(bits, one, zero, edge=15e-12, step=1e-12):
+    t = np.arange(0.0, len(bits) * UI, step)
+    levels = np.where(np.asarray(bits) == 1, one, zero).astype(float)
+    edges = np.arange(len(bits)) * UI
+    v = np.interp(t, np.ravel(np.column_stack((edges + edge / 2, edges + UI - edge / 2))), np.repeat(levels, 2))
+    return t, v
+
+
+@pytest.mark.parametrize("one, zero, reference, centre, above", [
+    (0.050, 0.130, 0.095, 90.0, 5.0),
+    (0.040, 0.100, 0.060, 70.0, -10.0),
+])
+def test_eye_centre_of_a_known_eye(one, zero, reference, centre, above):
+    rail = 0.655
+    bits = prbs7(0x35, 180)
+    t, below = nrz(bits, one, zero)
+    pad = rail - below
+    figures = opposite_spreads.eye_centre(t, pad, np.full(t.shape, rail - reference), np.full(t.shape, rail),
+                                          bits + prbs7(0x5a, 20))
+    assert figures == pytest.approx((centre, above, 1e3 * reference), abs=0.3)
+
+
+def test_eye_levels_need_ones_and_zeros():
+    t, v = nrz([1] * 40, 0.6, 0.5)
+    with pytest.raises(ValueError):
+        opposite_spreads.eye_levels(t, v, [1] * 40, 0.0, UI / 2)
+    low, high = opposite_spreads.eye_levels(*nrz([1, 0] * 20, 0.6, 0.5), [1, 0] * 20, 0.0, UI / 2)
+    assert (low, high) == pytest.approx((0.6, 0.5))
 
 
 def test_a_point_needs_three_fields_and_positive_spreads():
