@@ -167,7 +167,60 @@ The receiving die's spread is the parameter ``rx_res_spread``, which the target 
 
 When the two spreads differ, every deck that the lane bench and the model's characterisation write includes a copy of the cells' netlist, written in the run folder as ``cells_split.spice``. In it the subcircuits of the receiving die's cells (``rx_termination``, ``reference_ladder``, ``clock_receiver``, ``clock_spine``, ``deskew_line``, ``strongarm`` and ``demux2to8``, with every subcircuit that they place) read ``rx_res_spread``, and ``decap_rx``, a copy of ``decap`` on ``rx_res_spread``, is placed on the receiving die's supply. The sending die's cells (``mux8to2``, ``cml_mux``, ``cml_driver``) and its decap keep ``res_spread``, and ``pad`` holds no resistor. Each bias current is its nominal value over the spread of its own die. The aggressors' far-end terminations in the lane deck and the far-end terminations of the model's passive channel runs take the receiving spread. The copy is refused when a subcircuit that reads ``res_spread`` serves cells of both dies or of neither, or when a cell of both dies other than ``decap`` reads it. With equal spreads no copy is written and every deck is the same, byte for byte, as without the parameter.
 
-RESULTS
+The record ``runs/opposite_spreads.txt`` (``make sweep-opposite-spreads``, run on 2026-12-22) holds every point, and every point passed the lane rows with 0 errors. The eye's centre is the middle of the lowest one and the highest zero over the eye's 0.5 UI window at the receiving pad, and the tap is the model's ladder figure at the trim code that training chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sending spread
+     - receiving spread
+     - errors in bits
+     - eye (mV)
+     - deskew code
+     - trim code
+     - tap below the rail (mV)
+     - eye centre below the rail (mV)
+   * - ss
+     - 1.15
+     - 0.85
+     - 0 in 272
+     - 46.50
+     - 28
+     - 15
+     - 74.1
+     - 80.7
+   * - ss
+     - 0.85
+     - 1.15
+     - 0 in 288
+     - 52.89
+     - 28
+     - 18
+     - 89.4
+     - 94.9
+   * - ff
+     - 1.15
+     - 0.85
+     - 0 in 280
+     - 51.86
+     - 22
+     - 16
+     - 80.5
+     - 87.3
+   * - ff
+     - 0.85
+     - 1.15
+     - 0 in 280
+     - 65.67
+     - 21
+     - 20
+     - 101.1
+     - 111.7
+
+Training follows the centre across the spreads, from tap 15 to tap 20. The chosen tap lies within 1.5 mV of the model's own centre, which is its level after a run of zeros less half its swing (75.1, 87.9, 79.8 and 101.6 mV below the rail in the four rows), but 5.5 to 10.6 mV nearer the rail than the centre of the transistor eye. After a run of four equal bits the lane's ones sit 4.3 to 7.5 mV and its zeros 1.4 to 6.8 mV further below the rail than the model's, and the cause of that difference has not been found. By the eye's own levels the chosen tap still lies at least 16 mV inside each eye.
+
+The lane deck starts ``vref`` at 100 mV below the rail, the nominal tap, whatever the trim code, and the ladder's decoupling settles in about 90 ns at ss, so within the 22 ns deck the reference moves towards the chosen tap and does not reach it. At tap 15 (ss, sending die high) it moves from 94.7 mV below the rail at 4 ns to 83.7 mV at the end, against a tap of 74.1 mV. The figures above are therefore measured against a reference between the nominal and the chosen tap.
 
 Cost
 ----
