@@ -102,10 +102,18 @@ LANE_SAVES = ("v(tx_pad) v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v
               + " ".join(f"v(rxd{bit})" for bit in range(8)) + " v(clkoutb)")
 
 
+def trim_tap(code):
+    """Nominal depth of reference_ladder's tap below the rail at a trim code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << slice_netlist.TRIM_BITS:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to {(1 << slice_netlist.TRIM_BITS) - 1}")
+    return slice_netlist.TRIM_STEP * min(code, slice_netlist.TRIM_TAPS - 1)
+
+
 def lane_deck(corner, code, trim, launch, transmit_times, transmit_groups):
     saves = LANE_SAVES
     tx, rx = corner.vdd, corner.rx_vdd
-    levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": rx - 0.1,
+    # vref starts at the trained tap: the ladder's 10 pF decoupling settles over about 90 ns, longer than the deck
+    levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": rx - trim_tap(trim),
               "tx_pad": tx - 0.1, "rx_pad": rx - 0.1, "aggressor1_tx": tx - 0.1, "aggressor1_rx": rx - 0.1,
               "aggressor2_tx": tx - 0.1, "aggressor2_rx": rx - 0.1}
     return (f"lane at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
