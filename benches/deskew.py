@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from decks import clock_path  # noqa: E402
 from decks import slice_netlist  # noqa: E402
 from decks.slice_netlist import (  # noqa: E402
-    EDGE, UI, Corner, bias_sources, channel_initial_conditions, clock_source, crossings, includes,
-    initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, supplies)
+    EDGE, TRIM_NOMINAL, TRIM_STEP, UI, Corner, bias_sources, channel_initial_conditions, clock_source, crossings,
+    includes, initial_conditions, ladder_line, nrz_points, prbs7, pwl, rail_levels, read_run, supplies)
 
 PERIOD = 2 * UI
 CODES = 64
@@ -33,7 +33,8 @@ LOOKBACK = 1                # stages ahead of a segment that must also have swit
 TAIL = 16 * UI              # code 63 holds this much longer, so that its bits leave demux2to8
 CODE_SOURCE_OHM = 1000
 
-# data into the slicers, 50 mV either side of vref, one bit a code window
+# data into the slicers, 50 mV either side of the nominal reference, one bit a code window
+DATA_CENTRE = TRIM_NOMINAL * TRIM_STEP
 DATA_SWING = 0.05
 DATA_SEED = 0x2d
 DATA_GUARD = 20e-12         # samples this close to a data crossing are not judged
@@ -260,25 +261,27 @@ SAVES = (["v(clock_rx_pad)", "v(rclk8)", "v(spine_east_tap9)"] + [f"v({tap})" fo
          + ["v(vdd_rx_line)", "v(vss_rx)", "i(vsense_rx_line)"])
 
 
+BIASES = clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data")]
+
+
 def deck(corner, changes, stop):
     rx = corner.rx_vdd
     levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vdd_rx_line": rx,
-              "vref": rx - 0.1, "data": rx - 0.1 - DATA_SWING}
+              "vref": rx - DATA_CENTRE, "data": rx - DATA_CENTRE - DATA_SWING}
     words = " ".join(f"d{bit}" for bit in range(8))
     saves = " ".join(SAVES)
     return (f"deskew bench at {corner.name}\n" + includes(corner, clock_path.CHANNEL_FILE) + supplies(corner)
             + "vsense_rx_line vdd_rx vdd_rx_line 0\n"
-            + bias_sources(corner, clock_path.BIASES)
+            + bias_sources(corner, BIASES)
             + "* sending die clock\n" + clock_source("clk8", "clk8", "vss_tx", PERIOD, corner.vdd)
             + clock_source("clk8n", "clk8n", "vss_tx", PERIOD, corner.vdd, invert=True)
             + clock_path.TRANSMIT + clock_path.CHANNEL + lane_receive()
             + code_sources(corner, changes)
             + f"""
-* reference and data, a slow known pattern behind 50 ohm into a pad
-vreference vdd_rx_data vref_source 0.1
-rreference vref_source vref 1k
-creference vref vss_rx {{1p*cap_spread}}
-vdata data_source vref_source pwl({data_pattern(stop)})
+* the lane's reference at its nominal code
+{ladder_line(TRIM_NOMINAL, "ibias_ladder", "vref", "vdd_rx_data", "vss_rx")}* data, a slow known pattern behind 50 ohm into a pad, centred 100 mV below the rail by its own source
+vcentre vdd_rx_data data_centre {DATA_CENTRE:.4f}
+vdata data_source data_centre pwl({data_pattern(stop)})
 rdata data_source data 50
 xdata_pad data vdd_rx vss_rx pad
 
@@ -333,6 +336,7 @@ def main():
     t, waves = simulate(corner, folder, changes, stop)
     line_rail = waves["v(vdd_rx_line)"] - waves["v(vss_rx)"]
     rail = float(np.mean(line_rail[t >= CHECK_START]))
+    reference = slice_netlist.mean_level(t, waves["v(vdd_rx_line)"] - waves["v(vref)"], CHECK_START)
     level = rail / 2
     windows = [DELAY_START] + changes[1:]
 
@@ -382,6 +386,7 @@ def main():
     print(f"demux_latency_bits = {latency}")
     print(f"clock_duty_pct = {duty:.2f}")
     print(f"delay_code0_ps = {rise[0] * 1e12:.2f}")
+    print(f"reference_mv = {reference * 1e3:.2f}")
     print(f"line_power_code63_mw = {abs(power) * 1e3:.3f}")
     print(f"cpu_s = {cpu:.0f}")
 

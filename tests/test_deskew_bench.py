@@ -329,3 +329,61 @@ def test_missing_words_counts_absent_clk2_edges():
     edges = 1e-9 + 8 * UI * np.arange(10)
     assert deskew.missing_words(edges, 1e-9, 1e-9 + 8 * UI * 11) == 0
     assert deskew.missing_words(edges[:6], 1e-9, 1e-9 + 8 * UI * 11) == 4
+
+
+class DeckCorner:
+    name = "tt"
+    vdd = 0.7
+    rx_vdd = 0.71
+    res_spread = 1.15
+    cap_spread = 1.0
+    wire = 1.0
+
+
+def deck_elements(tmp_path):
+    corner = DeckCorner()
+    corner.header = tmp_path / "header.spice"
+    corner.netlist = tmp_path / "cells.spice"
+    corner.header.write_text("")
+    corner.netlist.write_text("")
+    changes = [0.0] + [deskew.FIRST_CHANGE + (code - 1) * deskew.CODE_WINDOW for code in range(1, 64)]
+    text = deskew.deck(corner, changes, changes[-1] + deskew.CODE_WINDOW + deskew.TAIL)
+    elements = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+" or line == text.splitlines()[0]:
+            continue
+        if fields[0][0].lower() == "x":
+            nodes = [field for field in fields[1:-1] if "=" not in field]
+        else:
+            nodes = fields[1:3]
+        elements[fields[0]] = (nodes, fields)
+    return text, elements
+
+
+def test_deck_takes_the_reference_from_the_ladder_at_its_nominal_code(tmp_path):
+    text, elements = deck_elements(tmp_path)
+    ladders = [name for name, (nodes, fields) in elements.items() if fields[-1] == "reference_ladder"]
+    assert ladders == ["xladder"]
+    nodes = elements["xladder"][0]
+    assert nodes[1:7] == ["vss_rx", "vdd_rx_data", "vss_rx", "vdd_rx_data", "vss_rx", "vss_rx"]  # code 20
+    assert nodes[0] == "ibias_ladder" and nodes[7:] == ["vref", "vdd_rx_data", "vss_rx"]
+
+    # the ladder's output alone drives vref, into the two slicers' reference pins
+    touching = sorted(name for name, (nodes, fields) in elements.items() if "vref" in nodes)
+    assert touching == ["xladder", "xslicer_even", "xslicer_odd"]
+    assert all(elements[name][0][1] == "vref" for name in ("xslicer_even", "xslicer_odd"))
+    assert not any(name.lower().startswith(("vreference", "rreference", "creference")) for name in elements)
+
+    # its bias as in the lane, and vref starting at the nominal tap
+    assert elements["ibias_ladder"][1][1:4] == ["vdd_rx_data", "ibias_ladder", f"{20e-6 / 1.15:.4e}"]
+    assert "v(vref)=0.6100" in text
+
+
+def test_deck_centres_the_data_on_its_own_source(tmp_path):
+    text, elements = deck_elements(tmp_path)
+    assert elements["vcentre"][1][1:4] == ["vdd_rx_data", "data_centre", "0.1000"]
+    assert elements["vdata"][0] == ["data_source", "data_centre"]
+    assert elements["rdata"][0] == ["data_source", "data"]
+    assert elements["xslicer_even"][0][0] == elements["xslicer_odd"][0][0] == "data"
+    assert "vref" not in elements["vdata"][0] + elements["vcentre"][0]
