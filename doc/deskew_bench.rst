@@ -8,7 +8,9 @@ Circuit
 
 The deck holds the whole forwarded clock lane of ``decks/clock_path.py``: the sending die's cml_mux and cml_driver on the bench's 8 GHz clock, its pad, the 20 mm clock channel, the receiving pad with rx_termination, clock_receiver and the four clock_spine halves with an input stage of a deskew line at every tap. The lane under test is the deskew_line at tap9 of spine east. Supplies, bumps and decap are the lane's, and the line runs from its own sensed branch of the receiving rail. The transient starts from the working levels of the rails, pads, receiver and channel (uic), as the lane deck does.
 
-Each clkout phase drives a strongarm slicer and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The slicers take a bench pattern and a bench reference 100 mV below the receiving rail behind 1 kΩ and 1 pF. The pattern is PRBS7, 50 mV either side of the reference with 15 ps edges, behind 50 Ω into a pad. It holds until the first code change and then changes with the codes, one bit for each code.
+Each clkout phase drives a strongarm slicer and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The slicers' reference is reference_ladder at its nominal trim code (20, 100 mV below the receiving rail), instanced as in the lane deck, with its trim pins tied to its own rails and its bias from a 20 µA source that scales with the resistors as the lane's does. Nothing but the ladder drives ``vref``, which feeds only the two slicers' reference inputs and starts the transient at the nominal level. The ladder's output therefore carries the kickback of both slicers, as it does in the lane.
+
+The data is a bench pattern, PRBS7 with 15 ps edges, behind 50 Ω into a pad. It is 50 mV either side of a level 100 mV below the receiving rail, which its own source sets, so the data does not follow the ladder's tap error. It holds until the first code change and then changes with the codes, one bit for each code.
 
 Code sweep
 ----------
@@ -22,7 +24,7 @@ The rising edges at line0 give the delay figures. The falling edges give a secon
 Data check
 ----------
 
-The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data and reference nodes, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 2.2 ns on, and the eight samples before that only fill the first word.
+The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data node and the ladder's output, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 2.2 ns on, and the eight samples before that only fill the first word.
 
 Figures
 -------
@@ -39,6 +41,7 @@ demux_bits                     judged bits compared at demux2to8's outputs
 demux_latency_bits             samples between the last sample of a word and its clk2 edge
 clock_duty_pct           %     duty cycle at clkout, the code farthest from 50%
 delay_code0_ps           ps    line0 to clkout at code 0
+reference_mv             mV    receiving rail less the ladder's output, mean from 2.2 ns on
 line_power_code63_mw     mW    deskew_line supply power at code 63
 cpu_s                    s     CPU time of the ngspice run
 ======================== ===== ===============================================================
@@ -48,17 +51,19 @@ The bench exits with an error, and prints no figure, when ngspice fails or stops
 Results
 -------
 
-Schematic netlists, from the clean-clone CI run that ``runs/ci.txt`` records (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt).
+Schematic netlists, from the runs ``signoff sim signoff/slice.toml deskew -j 1 --corner CORNER --at wire=WIRE`` of 2026-12-22 on the bench of commit acab143, the first with reference_ladder (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt). The clean-clone CI run that ``runs/ci.txt`` records is older and used the bench reference.
 
-====== ==== ======== ======== =========== =========== ============ ========= ===== ============
-corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty %    CPU s line mW at 63
-====== ==== ======== ======== =========== =========== ============ ========= ===== ============
-tt     1    140.75   2.252    2.978       1.778       0 of 214     47.83     713   0.469
-tt     2    142.17   2.275    2.896       1.784       0 of 214     48.75     714   0.486
-ss     1    155.42   2.487    3.113       2.106       0 of 210     47.83     652   0.358
-ss     2    154.18   2.467    3.092       2.004       0 of 212     48.94     617   0.381
-ff     1    140.73   2.252    2.788       1.634       0 of 207     47.68     736   0.639
-ff     2    140.13   2.242    2.743       1.865       0 of 214     51.16     753   0.662
-====== ==== ======== ======== =========== =========== ============ ========= ===== ============
+====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
+corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty %    reference mV CPU s line mW at 63
+====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
+tt     1    140.75   2.252    2.978       1.796       0 of 214     47.83     100.02       299   0.469
+tt     2    142.17   2.275    2.919       1.786       0 of 215     48.75     100.02       294   0.486
+ss     1    155.42   2.487    3.114       2.106       0 of 211     47.83     99.82        259   0.358
+ss     2    154.18   2.467    3.092       2.005       0 of 212     48.94     99.82        259   0.381
+ff     1    140.72   2.251    2.788       1.644       0 of 209     47.69     100.35       320   0.639
+ff     2    140.13   2.242    2.739       1.863       0 of 214     51.16     100.35       325   0.661
+====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
 
-The line's stages are slvt, which keeps each stage's rising and falling edges alike and short at ss, so the duty cycle at clkout stays within 47.7 to 51.2 % over every code. Before that change the duty cycle rose to 62.9 % at the top codes at ss with wire = 2 (doc/design_notes.rst). The worst code is now on the low side, 0.7 % from the 47 % floor at ff with wire = 1. Each code is read over 3.5 UI after a change, so the figures are those of a code change: with code 63 held at ss with wire = 2, the earlier line reached 61.8 % against the 59.6 % that the sweep read. The run costs 617 to 753 CPU seconds in CI, over the 8 minutes that a CI bench is budgeted, because the whole clock lane, the line, both slicers and demux2to8 run for 17.6 ns.
+Every deskew row is met at every corner and wire load. The ladder's output sits 99.82 mV (ss) to 100.35 mV (ff) below the receiving rail and moves with it, and against the bench reference of the earlier runs the range and duty cycle are unchanged to 0.01 ps and 0.01 %, each step moves by 0.03 ps at most, and demux2to8 still makes no error. The reference enters only the data check, so the line's figures are not expected to move with it.
+
+The line's stages are slvt, which keeps each stage's rising and falling edges alike and short at ss, so the duty cycle at clkout stays within 47.7 to 51.2 % over every code. Before that change the duty cycle rose to 62.9 % at the top codes at ss with wire = 2 (doc/design_notes.rst). The worst code is now on the low side, 0.7 % from the 47 % floor at ff with wire = 1. Each code is read over 3.5 UI after a change, so the figures are those of a code change: with code 63 held at ss with wire = 2, the earlier line reached 61.8 % against the 59.6 % that the sweep read. A run cost 259 to 325 CPU seconds on a machine shared with other benches, within the 8 minutes that a CI bench is budgeted. The bench has not run in CI with the ladder yet.
