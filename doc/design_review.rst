@@ -66,7 +66,7 @@ Architecture findings
      - The locked corners spread both dies alike. A sending die at +15% and a receiving die at -15% put the long-mode centre 15 to 21 mV away from the reference.
      - moderate
      - The resistor string stays. A make target sweeps opposite spreads and records the result.
-     - Open: the opposite-spread sweep is not built. See also S1.
+     - ``make sweep-opposite-spreads``: the transistor lane at ss and ff with the sending die at +15 % and the receiving die at -15 %, and the reverse, trained on the model at the same spreads (``runs/opposite_spreads.txt``). See also S1.
    * - R11
      - A closed spare with sixteen good lanes ended in the failed state.
      - moderate
@@ -89,7 +89,7 @@ Second reading of the plan
      - Long mode with the sending die's resistors at +15%, the receiving die's at -15% and the receiving rail 10 mV low. The signal centre sits about 81 mV below the receiving rail while the fixed reference sits 100 mV below it, an error of about 19 mV against a half-eye of about 17 mV.
      - serious
      - Trim taps on the resistor string covering at least 20 mV each way, with training choosing the tap that gives the widest passing runs.
-     - Open: the trim needs a port on ``reference_ladder`` and a training step, which is a change to the architecture. Listed in ``signoff/pending``.
+     - The trim of ``reference_ladder`` and training's tap sweeps (R16 and R18); the transistor lane at both opposite spreads at ss and ff, trained on the model at the same spreads (``make sweep-opposite-spreads``, ``runs/opposite_spreads.txt``).
    * - S2
      - Training at 0.735 V and then running at 0.665 V moves the roughly 200 ps clock path by about 20 ps, more than the 15.6 ps half-window of a 0.5 UI eye, and the active state never recentres.
      - serious
@@ -149,7 +149,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - A trim of ±20 mV passes every eye over 40 mV at every tap, so its middle is the untrimmed tap. With opposite spreads at ss the long-mode centre sits 24.5 mV off, and a 40 mV eye run before the trim passes at no code.
      - serious
      - Trim taps from 0 to 200 mV below the rail (41 taps), a coarse sweep before the deskew search and a fine sweep after, taking the middle only when both eye edges were found.
-     - Logic bench cases ``threshold_plus_24p5_eye_40``, ``threshold_plus_24p5_eye_80``, ``threshold_minus_24p5_eye_40`` and ``threshold_minus_24p5_eye_80``: the chosen tap lies within 5 mV of the eye's centre and no good lane is declared dead.
+     - Logic bench cases ``threshold_plus_24p5_eye_40``, ``threshold_plus_24p5_eye_80``, ``threshold_minus_24p5_eye_40`` and ``threshold_minus_24p5_eye_80``: the chosen tap lies within 5 mV of the eye's centre and no good lane is declared dead. The transistor lane at opposite spreads in ``runs/opposite_spreads.txt``.
    * - R19
      - The counter that detects the forwarded clock lived in the domain held in reset, so every mode change on a working link ended failed.
      - serious
@@ -188,8 +188,8 @@ The landed slice was read as at a design review: the netlists of the clock path,
    * - R23
      - The deskew bench's two slicers take their reference from a bench source 100 mV below the receiving rail behind 1 kΩ and 1 pF, where the lane has ``reference_ladder``, so a bench source stands between two of the IP's analog blocks.
      - serious
-     - The deskew bench is to use ``reference_ladder`` at its nominal code, as the lane does.
-     - Open (``deskew_bench_reference`` in ``signoff/pending``).
+     - The deskew bench uses ``reference_ladder`` at its nominal code (20, 100 mV below the rail), as the lane does. Only the ladder drives the slicers' reference, and the bench's data is centred by its own source.
+     - Deskew rows at tt, ss and ff with wire = 1 and 2 (``runs/deskew_tt.txt``, ``runs/deskew_ss.txt``, ``runs/deskew_ff.txt``, and in CI); a deck test in ``tests/test_deskew_bench.py`` holds one ladder at code 20 and no bench reference source.
    * - R24
      - After the forwarded clock stops in the active state, ``payload_valid`` stayed high for up to 30 word cycles while the FIFOs drained and underflowed, so words that the link never carried reached the core die marked valid.
      - serious
