@@ -327,22 +327,26 @@ A lane follows drift of at most one code a slot. Drift faster than one code step
 Tests
 -----
 
-The tests in ``tests/test_rtl_*.py`` compile Icarus testbenches from ``tests/cases/rtl`` into a temporary folder.
+The tests in ``tests/test_rtl_*.py`` compile Icarus testbenches from ``tests/cases/rtl`` into a temporary folder. The reset test compiles the logic bench's own reset testbench, ``tb/reset_bench.sv``, so that the unit test and the logic bench's ``logic_reset`` row read one bench.
 
 ============================ ================================================================================
 file                         checks
 ============================ ================================================================================
 test_rtl_icarus.py           the shared runner: figures are read strictly, a bench that fails to compile or never finishes fails
 test_rtl_prbs.py             prbs_check against prbs_gen: zero errors and lock on a clean stream, a flipped bit counted once at the fixed phase and once or twice (bit 2, bit 12) when self-synchronising, a word of slip passing only the self-synchronising check, five unknown words marked invalid leaving the count at zero and the lock set, a flip in the first word after them still counted, a silent lane never locking, lock after four words, saturation at 255
-test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8; on 1, 2 and 4 UI tables the probes and retries at the lane's reach either side of its code, the reach taken from the lane's own run on tables of 2 UI or more, and the landing of a hop, the second hop and the undo after giving up
+test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8; on 1, 2 and 4 UI tables the probes and retries at the lane's reach either side of its code, the reach taken from the lane's own run on tables of 2 UI or more, and the landing of a hop, the second hop and the undo after giving up; sixteen lanes at one phase and one lane half a UI away with a 0.93 UI eye on 1.0 to 1.2 UI tables, the odd lane in each of the 17 places of the ring in turn, so that in one run it is the gather's last lane and alone changes the slice's codes a UI, each lane's chosen code within 0.1 UI of the centre nearest the middle
 test_rtl_des8to16.py         des8to16 on a PRBS7 stream: one slip moves the words one bit later, slip_two two, advance_two two earlier, eight slips of two cross a word boundary (1 to 17 bits), each word of delay adds sixteen up to the largest (49 bits); a stopped lane clock: the words left in the FIFO and the delayed ones leave valid and match the stream, then no word is valid and the FIFO flags its underflow; reading restarts when the clock returns
 test_rtl_regs.py             slice_regs: reset values, accepted writes, six refused writes with their pulses and sticky bit, the sticky bit cleared, every field's packing
-test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown, and the receiving die again with no forwarded clock (no lane clock toggles)
+test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown, and the receiving die again with no forwarded clock (no lane clock toggles); the bench is the logic bench's reset test
 test_rtl_repair.py           lane_repair: every received word zero while not enabled, each lane's own word, the repaired lane's word from the spare a cycle after the repair, and the sending die's spare carrying the repaired lane or its idle word
 test_rtl_synth.py            both tops read by Yosys with read_slang, processed and checked, and a missing module failing
 test_rtl_loop.py             both tops around a behavioural link: training, repair, closed spare, two dead lanes, missing clock, thresholds 24.5 mV off with a 40 mV eye, a mode change, a time-out planted in each state, drift in both directions through hops, lanes 1, 15 and 17 bits apart
 ============================ ================================================================================
 
-Two changes were planted in copies of ``deskew_search`` on 21 December 2026 and ``tests/test_rtl_deskew.py`` run on each. With ``far`` inverted where it chooses the centre's distance from the crossing, 9 of its 26 tests failed. With ``ESTIMATE_CYCLES`` set to 0, so that the step that sets each lane's codes a UI may start before the slice's estimate has passed its two registers, all 26 passed. By reading the RTL, the first lanes of that step take a stale estimate only when the last lanes of the gather change it, which no case of the test may do; no waveform was read to confirm it. That miss stands listed here; the logic bench and the loop tests were not run on that copy.
+Two changes were planted in copies of ``deskew_search`` on 21 December 2026 and ``tests/test_rtl_deskew.py`` run on each. With ``far`` inverted where it chooses the centre's distance from the crossing, 9 of its 26 tests failed. With ``ESTIMATE_CYCLES`` set to 0, so that the step that sets each lane's codes a UI may start before the slice's estimate has passed its two registers, all 26 passed, because no case changed the estimate in the gather's last lanes.
+
+The case with one lane half a UI from the others was added for that reason. On 22 December 2026 the copy with ``ESTIMATE_CYCLES`` set to 0 failed 3 of the 32 tests: on the 1.1 UI table with the sixteen lanes at either phase and on the 1.2 UI table with them at phase 0, only in the run whose odd lane (lane 10) is gathered last, and only in the first lane of the next step (lane 13), which read 44 codes a UI in place of 57 on the 1.1 UI table and chose a code 0.12 to 0.15 UI from the centre. The product passed all of them. The logic bench and the loop tests were not run on that copy.
+
+The same case on the 1.0 UI table is a listed miss of the product (``deskew_estimate_one_ui`` in ``signoff/pending``) and is marked as an expected failure, so that the test fails once it passes. The whole eye's width (58 codes) and the cut lanes' gap (5 codes) add up to 64 codes, one more than the 63 of a UI, so the slice rejects the pair and falls back to 47 codes a UI from a quarter of the way to 63, and every lane whose eye is cut by both ends of the line chooses code 53, 0.14 UI from the centre at the line's end. A 0.6 UI eye on an unbent 1.0 UI table, with the line's own delay 0.7 or 1.3 UI from the sampling delay, misses in the same way (37 and 26 codes, 0.111 UI); it was found while the case was chosen and is not among the test's cases.
 
 The loop tests take about 15 CPU minutes, so ``make unit`` and CI leave them out and ``make rtl-loop`` runs them and records the result in ``runs/rtl_loop.txt``. The loop testbench (``tests/cases/rtl/loop_bench.sv``) models each lane's sampling instant as its code's delay on a slightly bent table plus the lane's offset, with random bits outside the eye or outside the threshold window, and closes the sideband directly.

@@ -705,13 +705,24 @@ def load_cases(folder=CASE_FOLDER):
 
 
 def reset_test(vvp, folder):
-    """Unknown output bits of both reset tests, with the lane clocks running and with no forwarded clock."""
+    """Unknown output bits of both reset tests, with the lane clocks running and with no forwarded clock.
+
+    The log holds `name = count` lines and the end of the run, and nothing else."""
     text = run_vvp(vvp, pathlib.Path(folder) / "reset", [], timeout=300)
-    results = read_results(text, "reset test")
-    missing = [name for name in ("unknown_outputs_clocked", "unknown_outputs_no_clock") if name not in results]
+    names = ("unknown_outputs_clocked", "unknown_outputs_no_clock")
+    results = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\d+)", line.strip())
+        if match and match.group(1) in names and match.group(1) not in results:
+            results[match.group(1)] = int(match.group(2))
+        elif line.strip() and "$finish called" not in line:
+            raise ValueError(f"reset test: unparsed line {line.strip()!r}")
+    if "$finish called" not in text:
+        raise ValueError("reset test: the run stopped before its end")
+    missing = [name for name in names if name not in results]
     if missing:
         raise ValueError(f"reset test: no {' or '.join(missing)} result")
-    return int(results["unknown_outputs_clocked"][0]) + int(results["unknown_outputs_no_clock"][0])
+    return results["unknown_outputs_clocked"] + results["unknown_outputs_no_clock"]
 
 
 def run_bench(folder, jobs=2, names=None):

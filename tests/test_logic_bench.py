@@ -390,13 +390,30 @@ def test_reset_test_counts_unknown_bits(tmp_path, released, unknown):
 
 def test_reset_test_needs_both_dies(tmp_path):
     bench = tmp_path / "half.sv"
-    bench.write_text("module half; initial begin $display(\"result unknown_outputs_clocked 1 0\");\n"
-                     "$display(\"result end 1 1\"); $finish; end endmodule\n")
+    bench.write_text("module half; initial begin $display(\"unknown_outputs_clocked = 0\"); $finish; end endmodule\n")
     vvp = tmp_path / "half.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(bench)], capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 0, result.stderr
     with pytest.raises(ValueError, match="unknown_outputs_no_clock"):
+        logic.reset_test(vvp, tmp_path)
+
+
+@pytest.mark.parametrize("lines, end", [
+    (["unknown_outputs_clocked = 0", "unknown_outputs_no_clock = 0", "garbage"], True),
+    (["unknown_outputs_clocked = 0", "unknown_outputs_no_clock = x"], True),
+    (["unknown_outputs_clocked = 0", "unknown_outputs_clocked = 0", "unknown_outputs_no_clock = 0"], True),
+    (["unknown_outputs_clocked = 0", "unknown_outputs_no_clock = 0"], False),
+])
+def test_reset_test_refuses_a_garbled_log(tmp_path, lines, end):
+    shown = " ".join(f"$display(\"{line}\");" for line in lines)
+    bench = tmp_path / "garbled.sv"
+    bench.write_text(f"module garbled; initial begin {shown}{' $finish;' if end else ''} end endmodule\n")
+    vvp = tmp_path / "garbled.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(bench)], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stderr
+    with pytest.raises(ValueError):
         logic.reset_test(vvp, tmp_path)
 
 

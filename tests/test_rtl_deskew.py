@@ -78,9 +78,13 @@ def landing(period, reach):
     return period if fits else 62 - reach
 
 
-def run_case(folder, table_ui, width, bend, shift, line_ui, hop_test=0):
+def run_case(folder, table_ui, width, bend, shift, line_ui, hop_test=0, odd=()):
     arguments = [f"+table_ui={table_ui}", f"+eye_width={width}", f"+bend={bend}", f"+shift={shift}",
                  f"+line_ui={line_ui}", f"+hop_test={hop_test}"]
+    if odd:
+        lane, odd_shift = odd
+        arguments += ["+spread=0", f"+odd_lane={lane}", f"+odd_shift={odd_shift}", f"+odd_width={width}",
+                      f"+odd_line={line_ui}"]
     names = [f"chosen {n}" for n in range(LANES)] + [f"found {n}" for n in range(LANES)]
     return figures(run_bench(folder, "deskew_search_bench", SOURCES, arguments), names)
 
@@ -126,6 +130,37 @@ def test_chosen_code_is_the_centre_nearest_the_middle(tmp_path, table_ui):
                                            int(values[f"chosen {n}"]), round(error, 3)))
     print(f"table_{table_ui}_ui_worst = {worst:.3f}")
     assert not misses, f"{table_ui} UI table: worst {worst:.3f} UI, misses {misses}"
+
+
+# On a 1.0 UI table the whole eye's width and the cut lanes' gap add up to 64
+# codes, one more than the 63 of a UI, the slice rejects the pair and falls back
+# to 47 codes a UI, and every lane whose eye is cut by both ends of the line
+# chooses code 53, 0.14 UI from the centre at its end.
+ONE_UI_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a wide eye on a 1.0 UI table with its lanes at two "
+                                                    "phases half a UI apart (deskew_estimate_one_ui)")
+
+
+@pytest.mark.parametrize("table_ui", [pytest.param(1.0, marks=ONE_UI_MISS), 1.1, 1.2])
+@pytest.mark.parametrize("shift", [0.0, LANES / 2])
+def test_estimate_made_by_one_lane_in_any_place_of_the_gather(tmp_path, table_ui, shift):
+    # Sixteen lanes at one phase and one lane half a UI away: with a 0.93 UI eye
+    # and no lane toggling twice, either the odd lane alone has its eye cut by
+    # both ends of the line or it alone has a whole one, so the slice's codes a
+    # UI change when it is gathered. It takes every place in the ring in turn,
+    # so that in one run it is the gather's last lane and the first lanes of the
+    # next step read the estimate as soon as it can be ready.
+    width, bend, line_ui = 0.93, 0.15, 1.3
+    misses = []
+    for odd_lane in range(LANES):
+        values = run_case(tmp_path, table_ui, width, bend, shift, line_ui, odd=(odd_lane, shift + LANES / 2))
+        for n in range(LANES):
+            lane_phase = (shift + (LANES / 2 if n == odd_lane else 0.0)) / LANES
+            assert values[f"found {n}"] == 1
+            chosen = delay_ui(table_ui, bend, values[f"chosen {n}"])
+            error = min(abs(chosen - c) for c in target_centres(table_ui, bend, lane_phase, width))
+            if error > 0.1:
+                misses.append((odd_lane, n, int(values[f"chosen {n}"]), round(error, 3)))
+    assert not misses, f"{table_ui} UI table, lanes at {shift / LANES} UI: misses (odd lane, lane, code, UI) {misses}"
 
 
 @pytest.mark.parametrize("table_ui, period_codes", [(4.0, 31.5), (3.0, 42.0)])

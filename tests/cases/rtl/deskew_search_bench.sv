@@ -10,6 +10,11 @@ module deskew_search_bench;
     real shift     = 0.0;
     real line_ui   = 0.0;
     int  hop_test  = 0;
+    real spread    = 1.0;
+    int  odd_lane  = -1;
+    real odd_shift = 0.0;
+    real odd_width = 0.45;
+    real odd_line  = 0.0;
 
     logic               clk = 1'b0;
     logic               reset = 1'b1;
@@ -66,10 +71,18 @@ module deskew_search_bench;
         return value - $floor(value);
     endfunction
 
+    // One lane may differ from the others in its eye's phase and width and
+    // in its line's own delay.
     always @* begin
         for (int n = 0; n < LANES; n++) begin
-            lane_pass[n]  = ($abs(fraction(delay_ui(code[6*n +: 6]) + (n + shift) / LANES) - 0.5) < eye_width / 2.0);
-            lane_phase[n] = (fraction((line_ui + delay_ui(code[6*n +: 6])) / 2.0) < 0.5);
+            if (n == odd_lane) begin
+                lane_pass[n]  = ($abs(fraction(delay_ui(code[6*n +: 6]) + odd_shift / LANES) - 0.5) < odd_width / 2.0);
+                lane_phase[n] = (fraction((odd_line + delay_ui(code[6*n +: 6])) / 2.0) < 0.5);
+            end else begin
+                lane_pass[n]  = ($abs(fraction(delay_ui(code[6*n +: 6]) + (spread * n + shift) / LANES) - 0.5) <
+                                 eye_width / 2.0);
+                lane_phase[n] = (fraction((line_ui + delay_ui(code[6*n +: 6])) / 2.0) < 0.5);
+            end
         end
     end
 
@@ -159,6 +172,11 @@ module deskew_search_bench;
         void'($value$plusargs("shift=%f", shift));
         void'($value$plusargs("line_ui=%f", line_ui));
         void'($value$plusargs("hop_test=%d", hop_test));
+        void'($value$plusargs("spread=%f", spread));
+        void'($value$plusargs("odd_lane=%d", odd_lane));
+        void'($value$plusargs("odd_shift=%f", odd_shift));
+        void'($value$plusargs("odd_width=%f", odd_width));
+        void'($value$plusargs("odd_line=%f", odd_line));
         slip_seen    = '0;
         advance_seen = '0;
         #1700 reset = 1'b0;
