@@ -345,8 +345,6 @@ test_rtl_loop.py             both tops around a behavioural link: training, repa
 
 Two changes were planted in copies of ``deskew_search`` on 21 December 2026 and ``tests/test_rtl_deskew.py`` run on each. With ``far`` inverted where it chooses the centre's distance from the crossing, 9 of its 26 tests failed. With ``ESTIMATE_CYCLES`` set to 0, so that the step that sets each lane's codes a UI may start before the slice's estimate has passed its two registers, all 26 passed, because no case changed the estimate in the gather's last lanes.
 
-The case with one lane half a UI from the others was added for that reason. On 22 December 2026 the copy with ``ESTIMATE_CYCLES`` set to 0 failed 3 of the 32 tests: on the 1.1 UI table with the sixteen lanes at either phase and on the 1.2 UI table with them at phase 0, only in the run whose odd lane (lane 10) is gathered last, and only in the first lane of the next step (lane 13), which read 44 codes a UI in place of 57 on the 1.1 UI table and chose a code 0.12 to 0.15 UI from the centre. The product passed all of them. The logic bench and the loop tests were not run on that copy.
-
-The same case on the 1.0 UI table is a listed miss of the product (``deskew_estimate_one_ui`` in ``signoff/pending``) and is marked as an expected failure, so that the test fails once it passes. The whole eye's width (58 codes) and the cut lanes' gap (5 codes) add up to 64 codes, one more than the 63 of a UI, so the slice rejects the pair and falls back to 47 codes a UI from a quarter of the way to 63, and every lane whose eye is cut by both ends of the line chooses code 53, 0.14 UI from the centre at the line's end. A 0.6 UI eye on an unbent 1.0 UI table, with the line's own delay 0.7 or 1.3 UI from the sampling delay, misses in the same way (37 and 26 codes, 0.111 UI); it was found while the case was chosen and is not among the test's cases.
+The case with one lane half a UI from the others was added for that reason. It first found a miss of the product on the 1.0 UI table. The whole eye's width (58 codes) and the cut lanes' gap (5 codes) added up to 64 codes, one more than the 63 of a UI, so the slice rejected the pair and fell back to 47 codes a UI from a quarter of the way to 63, and every lane whose eye was cut by both ends of the line chose code 53, 0.14 UI from the centre at the line's end. A 0.6 UI eye on an unbent 1.0 UI table, with the line's own delay 0.7 or 1.3 UI from the sampling delay, missed in the same way (37 and 26 codes, 0.111 UI); it was found while the case was chosen and is not among the test's cases. Each run is read to a code, so on a line of exactly one UI the sum can come to 64, and deskew_search now takes 64 as 63. On 22 December 2026, with that change, the product passed all 32 tests of ``tests/test_rtl_deskew.py``, and a copy with ``ESTIMATE_CYCLES`` set to 0 failed 4 of them, all of them cases of the new test. Before the change the same copy failed 3, on the 1.1 UI table at either phase and the 1.2 UI table at phase 0, only in the run whose odd lane (lane 10) is gathered last, and only in the first lane of the next step (lane 13), which read 44 codes a UI in place of 57 on the 1.1 UI table and chose a code 0.12 to 0.15 UI from the centre. The logic bench and the loop tests were not run on that copy.
 
 The loop tests take about 15 CPU minutes, so ``make unit`` and CI leave them out and ``make rtl-loop`` runs them and records the result in ``runs/rtl_loop.txt``. The loop testbench (``tests/cases/rtl/loop_bench.sv``) models each lane's sampling instant as its code's delay on a slightly bent table plus the lane's offset, with random bits outside the eye or outside the threshold window, and closes the sideband directly.

@@ -343,15 +343,17 @@ module deskew_search #(
     // else the slice's. Failing that, a whole eye bounded on both sides on
     // one lane and the narrowest crossing between two runs on another add up
     // to a UI, because the lanes are alike; else a quarter of the way from
-    // the slice's bound to a line of exactly one UI.
+    // the slice's bound to a line of exactly one UI. Each of the two runs is
+    // read to a code, so on a line of exactly one UI their sum can come to
+    // 64; it is taken as the 63 of that line.
     always_ff @(posedge clk) begin
         eye_and_gap  <= 7'(shared_width) + 7'(shared_gap) + 7'd1;
         pair_known   <= shared_width != '0 && shared_gap != 6'd63;
         quarter_unit <= shared_lower + ((6'd63 - shared_lower) >> 2);
         if (shared_known)
             slice_unit <= shared_unit;
-        else if (pair_known && eye_and_gap <= 7'd63)
-            slice_unit <= larger(6'(eye_and_gap), shared_lower);
+        else if (pair_known && eye_and_gap <= 7'd64)
+            slice_unit <= larger(eye_and_gap[6] ? 6'd63 : 6'(eye_and_gap), shared_lower);
         else
             slice_unit <= quarter_unit;
     end

@@ -132,15 +132,7 @@ def test_chosen_code_is_the_centre_nearest_the_middle(tmp_path, table_ui):
     assert not misses, f"{table_ui} UI table: worst {worst:.3f} UI, misses {misses}"
 
 
-# On a 1.0 UI table the whole eye's width and the cut lanes' gap add up to 64
-# codes, one more than the 63 of a UI, the slice rejects the pair and falls back
-# to 47 codes a UI, and every lane whose eye is cut by both ends of the line
-# chooses code 53, 0.14 UI from the centre at its end.
-ONE_UI_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a wide eye on a 1.0 UI table with its lanes at two "
-                                                    "phases half a UI apart (deskew_estimate_one_ui)")
-
-
-@pytest.mark.parametrize("table_ui", [pytest.param(1.0, marks=ONE_UI_MISS), 1.1, 1.2])
+@pytest.mark.parametrize("table_ui", [1.0, 1.1, 1.2])
 @pytest.mark.parametrize("shift", [0.0, LANES / 2])
 def test_estimate_made_by_one_lane_in_any_place_of_the_gather(tmp_path, table_ui, shift):
     # Sixteen lanes at one phase and one lane half a UI away: with a 0.93 UI eye
