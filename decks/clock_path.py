@@ -3,9 +3,9 @@
 # the sending die's clock lane is a cml_mux with its data inputs held at the rails
 TRANSMIT = """
 * forwarded clock lane, sending die
-xclock_mux vdd_tx_clock vss_tx clk8 clk8n ibias_clock_mux cmainp cmainn cpostp cpostn vdd_tx_clock vss_tx cml_mux
-xclock_driver cmainp cmainn cpostp cpostn vdd_tx_clock ibias_clock_driver clock_tx_pad vdd_tx_clock vss_tx cml_driver
-xclock_tx_pad clock_tx_pad vdd_tx vss_tx pad
+xclock_mux vdd_tx_clock vss_tx_clock clk8 clk8n ibias_clock_mux cmainp cmainn cpostp cpostn vdd_tx_clock vss_tx_clock cml_mux
+xclock_driver cmainp cmainn cpostp cpostn vdd_tx_clock ibias_clock_driver clock_tx_pad vdd_tx_clock vss_tx_clock cml_driver
+xclock_tx_pad clock_tx_pad vdd_tx_clock vss_tx_clock pad
 """
 
 CHANNEL = "xclock_channel clock_tx_pad clock_rx_pad 0 channel_clock_long\n"
@@ -22,9 +22,9 @@ TAPS = 9
 def spine(instance, phase, loaded_taps, other_rail):
     """One half-spine; each tap in loaded_taps carries a copy of a deskew line's input stage."""
     taps = [f"{instance}_tap{index}" for index in range(1, TAPS + 1)]
-    text = f"x{instance} {phase} {' '.join(taps)} vdd_rx_clock vss_rx clock_spine\n"
+    text = f"x{instance} {phase} {' '.join(taps)} vdd_rx_clock vss_rx_clock clock_spine\n"
     for index in loaded_taps:
-        text += (f"x{instance}_lane{index} {instance}_tap{index} {instance}_stage{index} {other_rail} vss_rx "
+        text += (f"x{instance}_lane{index} {instance}_tap{index} {instance}_stage{index} {other_rail} vss_rx_clock "
                  f"deskew_line_input\n")
     return text
 
@@ -39,9 +39,9 @@ def receive(code, lane_rail="vdd_rx_data", other_rail="vdd_rx_other"):
     bits = " ".join(lane_rail if (code >> bit) & 1 else "vss_rx" for bit in range(6))
     return (f"""
 * forwarded clock lane, receiving die
-xclock_rx_pad clock_rx_pad vdd_rx vss_rx pad
-xclock_term clock_rx_pad vdd_rx_clock vdd_rx_clock vss_rx rx_termination
-xclock_receiver clock_rx_pad ibias_clock_receiver rclk8 rclk8b vdd_rx_clock vss_rx clock_receiver
+xclock_rx_pad clock_rx_pad vdd_rx_clock vss_rx_clock pad
+xclock_term clock_rx_pad vdd_rx_clock vdd_rx_clock vss_rx_clock rx_termination
+xclock_receiver clock_rx_pad ibias_clock_receiver rclk8 rclk8b vdd_rx_clock vss_rx_clock clock_receiver
 
 * four half-spines, each tap loaded by a lane's input stage
 """
@@ -83,9 +83,9 @@ def settle_deck(corner, end, snapshot):
         spines += spine(instance, phase, (), "vdd_rx_other")
     return (f"clock line settling at {corner.name}\n" + includes(corner, CHANNEL_FILE) + supplies(corner)
             + bias_sources(corner, BIASES) + transmit_clocks(corner) + TRANSMIT + CHANNEL + """
-xclock_rx_pad clock_rx_pad vdd_rx vss_rx pad
-xclock_term clock_rx_pad vdd_rx_clock vdd_rx_clock vss_rx rx_termination
-xclock_receiver clock_rx_pad ibias_clock_receiver rclk8 rclk8b vdd_rx_clock vss_rx clock_receiver
+xclock_rx_pad clock_rx_pad vdd_rx_clock vss_rx_clock pad
+xclock_term clock_rx_pad vdd_rx_clock vdd_rx_clock vss_rx_clock rx_termination
+xclock_receiver clock_rx_pad ibias_clock_receiver rclk8 rclk8b vdd_rx_clock vss_rx_clock clock_receiver
 """ + spines + channel_initial_conditions(ROOT / CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
             + initial_conditions(levels) + f"""
 .control

@@ -147,21 +147,45 @@ def clock_source(name, node, ref, period, vdd, invert=False, delay=0.0):
 
 
 def supplies(corner):
+    """One lane's share of both dies' bumps and decap, and the forwarded clock lane's own rails.
+
+    The slice has one clock lane for its 17 lanes, so the clock lane runs from exact copies of the
+    share's rails and a seventeenth of its current is drawn from the share. The share's rails then
+    carry the clock lane's bounce once, as the slice's rails do, and the clock lane sees the bounce
+    of the lanes that the share stands for. The other lanes' deskew input stages on vdd_rx_other
+    load the clock spines and are drawn the same way.
+    """
+    share = 1 / LANES
     return f"""
 * sending die supply, one lane's share of the bumps and decap
 vplane_tx plane_vdd_tx 0 {corner.vdd}
 xbumps_tx plane_vdd_tx 0 vdd_tx vss_tx package_bumps share={{1/{LANES}}}
 xdecap_tx vdd_tx vss_tx decap share={{1/{LANES}}}
 vsense_tx_data vdd_tx vdd_tx_data 0
-vsense_tx_clock vdd_tx vdd_tx_clock 0
+
+* sending clock lane on copies of the rails, a seventeenth of its current drawn from the share
+ecopy_tx_vdd copy_tx_vdd 0 vdd_tx 0 1
+vsense_tx_clock copy_tx_vdd vdd_tx_clock 0
+fshare_tx_vdd vdd_tx 0 vsense_tx_clock {share:.8g}
+ecopy_tx_vss copy_tx_vss 0 vss_tx 0 1
+vsense_tx_clock_vss vss_tx_clock copy_tx_vss 0
+fshare_tx_vss 0 vss_tx vsense_tx_clock_vss {share:.8g}
 
 * receiving die supply
 vplane_rx plane_vdd_rx 0 {corner.rx_vdd}
 xbumps_rx plane_vdd_rx 0 vdd_rx vss_rx package_bumps share={{1/{LANES}}}
 xdecap_rx vdd_rx vss_rx decap share={{1/{LANES}}}
 vsense_rx_data vdd_rx vdd_rx_data 0
-vsense_rx_clock vdd_rx vdd_rx_clock 0
-vsense_rx_other vdd_rx vdd_rx_other 0
+
+* receiving clock lane and the spines' other loads, as on the sending die
+ecopy_rx_vdd copy_rx_vdd 0 vdd_rx 0 1
+vsense_rx_clock copy_rx_vdd vdd_rx_clock 0
+vsense_rx_other copy_rx_vdd vdd_rx_other 0
+fshare_rx_vdd vdd_rx 0 vsense_rx_clock {share:.8g}
+fshare_rx_other vdd_rx 0 vsense_rx_other {share:.8g}
+ecopy_rx_vss copy_rx_vss 0 vss_rx 0 1
+vsense_rx_clock_vss vss_rx_clock copy_rx_vss 0
+fshare_rx_vss 0 vss_rx vsense_rx_clock_vss {share:.8g}
 """
 
 
@@ -225,9 +249,9 @@ def includes(corner, *extra):
 # rails, bumps and decap plates at their working levels
 def rail_levels(corner):
     tx, rx = corner.vdd, corner.rx_vdd
-    return {"vdd_tx": tx, "vdd_tx_data": tx, "vdd_tx_clock": tx,
+    return {"vdd_tx": tx, "vdd_tx_data": tx, "vdd_tx_clock": tx, "copy_tx_vdd": tx,
             "xbumps_tx.vdd_bump": tx, "xbumps_rx.vdd_bump": rx, "xdecap_tx.plate": tx, "xdecap_rx.plate": rx,
-            "vdd_rx": rx, "vdd_rx_data": rx, "vdd_rx_clock": rx, "vdd_rx_other": rx}
+            "vdd_rx": rx, "vdd_rx_data": rx, "vdd_rx_clock": rx, "vdd_rx_other": rx, "copy_rx_vdd": rx}
 
 
 def initial_conditions(levels):

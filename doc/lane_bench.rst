@@ -8,7 +8,7 @@ Circuit
 
 The data lane is ``mux8to2``, ``cml_mux``, ``cml_driver`` and ``pad``, the 20 mm coupled channel, then ``pad``, ``rx_termination``, two ``strongarm`` slicers on ``reference_ladder`` and ``demux2to8``. Each output of ``demux2to8`` carries 1 fF and its ``clk2`` output 4 fF, as the inputs of ``des8to16``. The clock lane (``decks/clock_path.py``) is a ``cml_mux`` with its inputs tied high and low, its own ``cml_driver`` and ``pad``, the uncoupled 20 mm clock line, ``pad``, ``rx_termination`` and ``clock_receiver``, which drives four half-spines of ``clock_spine``. Every tap of the spines carries a copy of the deskew line's input stage, and the lane under test has its own ``deskew_line`` at the ninth tap of the east spine.
 
-Each die is fed from the shared plane through a seventeenth of its bumps and decap (``channel/package.sp`` and ``decap``), and the receiving plane sits ``rx_rail_offset`` from the sending one. The sending die's 8, 4 and 2 GHz clocks are rail-to-rail pulses with 15 ps edges behind 200 Ω, and the bias currents are ideal sources of their nominal value divided by ``res_spread``. The two aggressors are PRBS7 sources with other seeds behind 50 Ω, at the long-mode pad levels of the victim, with 15 ps edges launched on the victim's own bit boundaries, and are terminated at the far end like the victim.
+Each die is fed from the shared plane through a seventeenth of its bumps and decap (``channel/package.sp`` and ``decap``), and the receiving plane sits ``rx_rail_offset`` from the sending one. The clock lane and the other lanes' input stages on the spines run from copies of those rails and draw a seventeenth of their current from them, because the slice has one clock lane for its 17 lanes (the model manual, Supply). The sending die's 8, 4 and 2 GHz clocks are rail-to-rail pulses with 15 ps edges behind 200 Ω, and the bias currents are ideal sources of their nominal value divided by ``res_spread``. The two aggressors are PRBS7 sources with other seeds behind 50 Ω, at the long-mode pad levels of the victim, with 15 ps edges launched on the victim's own bit boundaries, and are terminated at the far end like the victim.
 
 The dividers and latches of the lane have no single operating point, so the transient starts from initial conditions. The rails, bump nodes, decap plates, pads, reference, clock receiver's averaging node and every capacitor node of both channels start at their working levels. Integration is gear.
 

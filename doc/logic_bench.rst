@@ -47,11 +47,11 @@ When the forwarded clock is missing or stopped, no output edge is made and lane_
 
 Both dies take their slice supply from the shared package plane through their own bumps, with the decap between each die's rails. In long mode a lane's far termination carries half of the current that the driver's data side pulls from the pad, 0 to 4 mA. It flows from the plane through the receiving die's VDD bumps, the termination and the channel into the driver's tail, and leaves the sending die through its bumps back to the plane, while the sending die's VDD bumps carry that much less. The two dies' currents therefore sum to a constant, but every edge of this current passes the bump inductance of both dies, the sending die's as its pad switches and the receiving die's a channel delay later. The current enters and leaves each die through its pad and its bumps rather than between its rails, so the decap cannot hold the rails against it, and the sending rail moves against the receiving rail in short spikes at the edges of both pads. The forwarded clock lane's current moves the rails in the same way on every clk8 edge.
 
-The bench takes both movements from the model's long step run, in which one data lane and the clock lane switch on a seventeenth of both dies' bumps and decap. ``model/tb_params.py`` writes the sending rail against the receiving rail after one bit as the rail pulse r (``long_rail_pulse_v``, the mean of the rising and falling steps, on the grid of p), and the part of it that repeats with the clocks as R (``long_rail_ripple_v``, one clk8 period from a rising sending clk8 edge). The network is linear and a lane's seventeenth of it is that lane's share of the whole, so with N₁(m) of the 17 lanes sending a one at sending edge m, the rail difference at a time φ after edge m (0 ≤ φ < UI) is
+The bench takes both movements from the model's long step run, in which one data lane switches on a seventeenth of both dies' bumps and decap and the forwarded clock lane draws a seventeenth of its supply current from them (the model manual, Supply). ``model/tb_params.py`` writes the sending rail against the receiving rail after one bit as the rail pulse r (``long_rail_pulse_v``, the mean of the rising and falling steps, on the grid of p), and the part of it that repeats with the clocks as R (``long_rail_ripple_v``, one clk8 period from a rising sending clk8 edge). The network is linear and a lane's seventeenth of it is that lane's share of the whole, so with N₁(m) of the 17 lanes sending a one at sending edge m, the rail difference at a time φ after edge m (0 ≤ φ < UI) is
 
-    ΔV(m, φ) = R(m·UI + φ)/17 + Σ_j (N₁(m−j)/17 − ½) · r(φ + j·UI)
+    ΔV(m, φ) = R(m·UI + φ) + Σ_j (N₁(m−j)/17 − ½) · r(φ + j·UI)
 
-over the first six taps while the sending die is in long mode, and zero in short mode. R is almost wholly the forwarded clock lane's: the same step deck at tt without the clock lane gave 0.76 mV peak to peak for it, against 27.78 mV with it (ngspice, 2026-12-21). The step run carries that lane on one lane's seventeenth of the network, while the slice has one clock lane on the whole network beside its 17 data lanes, so R enters at a seventeenth, its share in the slice. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
+over the first six taps while the sending die is in long mode, and zero in short mode. R is mostly the forwarded clock lane's (the same step deck at tt without the clock lane gave 0.76 mV peak to peak for it, ngspice, 2026-12-21). The step run draws a seventeenth of that lane's current from the share, so the share carries the bounce of the slice's one clock lane once and R enters whole. It is 1.41 mV peak to peak in ``model/params/tb_tt.txt``. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
 
 The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 28.95 mV against the model's 58.75 mV (the run of ``runs/logic.txt``, on commit 33dbbc7). With R taken whole, as the model takes it, the bench measured 54.56 mV (two jobs on commit 26c3534, 2026-12-21), 7% under the model's figure, which shows that the bench carries the signal current through both dies' bumps as the model does. That residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s. The model's own figure still carries the clock lane seventeen times over (30.87 mV without the clock lane in the same deck), so the bench's figure lies 51% under it until the model's deck is mended; that comparison is open (``logic_bench_supply`` in ``signoff/pending``).
 

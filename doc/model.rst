@@ -18,7 +18,7 @@ Every deck runs ngspice with one thread and is checked for its end marker, and a
      - cml_driver alone, inputs held, operating point
      - driver bias node level
    * - ``step_long``, ``step_short``
-     - cml_mux, cml_driver and pads through the mode's channel into rx_termination, reference_ladder and two strongarm slicers, with the forwarded clock lane's cml_mux, cml_driver, clock channel and termination on one lane's share of both dies' bumps and decap; cml_mux inputs behind 1 kΩ with 15 ps edges (zeros, 20 UI of ones, zeros)
+     - cml_mux, cml_driver and pads through the mode's channel into rx_termination, reference_ladder and two strongarm slicers, with the forwarded clock lane's cml_mux, cml_driver, clock channel and termination on its own rails (see Supply below); cml_mux inputs behind 1 kΩ with 15 ps edges (zeros, 20 UI of ones, zeros)
      - rising and falling steps of the receiving pad, of the pad against the receiving rail and of the sending rail against the receiving rail, 1.1 ns long, and the clock lane's periodic ripple on each
    * - ``passive_long``, ``passive_short``
      - three copies of the channel with 50 Ω sources, pad capacitance and the mode's far ends; a unit step on the victim, on aggressor 1 and on aggressor 2
@@ -31,6 +31,13 @@ Every deck runs ngspice with one thread and is checked for its end marker, and a
      - supply energy of the sending clock lane, the receiving clock lane and the deskew line
 
 The clock lane's supply current is periodic at clk8, so its ripple is folded over one clock period from two stretches of steady data (each detrended through its periods' means), taken out of the records and kept apart. The steps are timed from the rising edge's quarter-swing crossing at the sending pad. An open line in short mode holds the sending pad at half swing until its reflection returns, so the half-swing crossing is not a usable time reference. The falling edge is timed a whole number of UI later, because both edges leave on clk8.
+
+Supply
+------
+
+Each die's rails in the transistor runs are fed from the package plane through one lane's share of its bumps and decap, a seventeenth of the 8 VDD and 8 VSS bumps (25 pH and 10 mΩ each) and of the 1 nF decap behind 0.08 Ω (``supplies`` in ``decks/slice_netlist.py``). A lane's current therefore moves its share's rails as the 17 lanes switching with it would move the whole network. The slice has one forwarded clock lane for its 17 lanes, so the clock lane does not sit on the share. It runs from its own VDD and VSS nodes on each die, which voltage-controlled sources hold at the share's rail voltages, and current-controlled sources draw a seventeenth of its supply current from the share's rails. The share's rails then carry the clock lane's bounce once, as the whole network does, at DC as well, and its signal current in long mode crosses the receiving die's VDD bumps and the sending die's VSS bumps at that weight. The clock lane in turn sees the bounce of the lanes that the share stands for. The deskew input stages that the other lanes hang on the clock spines (lane bench and clock decks) are drawn in the same way, while the lane's own deskew_line sits on the share.
+
+With the clock lane on the share itself, as the decks had it before, its bounce counted about seventeen times (design review C2). The model's rail difference in long mode at tt was then 58.75 mV, and 30.87 mV with the clock lane left out of the step deck. With the clock lane drawn at its share it is 31.85 mV (``signoff sim signoff/slice.toml model --corner tt --at wire=1``, 22 December 2026).
 
 Eyes
 ----

@@ -234,25 +234,26 @@ def control(end, name, saves, marker):
 
 
 def clock_lane_load(corner, mode):
-    """Forwarded clock lane on the same bumps, for the periodic part of both dies' supply bounce."""
+    """Forwarded clock lane on its own rails, for the periodic part of both dies' supply bounce."""
     netlist = corner.netlist
-    long_tx = "vdd_tx" if mode == "long" else "vss_tx"
-    long_rx = "vdd_rx" if mode == "long" else "vss_rx"
+    long_tx = "vdd_tx_clock" if mode == "long" else "vss_tx_clock"
+    long_rx = "vdd_rx_clock" if mode == "long" else "vss_rx_clock"
     return ("\n* forwarded clock lane, sending die to the receiving pad\n"
-            + instance(netlist, "xclock_mux", "cml_mux", {"even": "vdd_tx", "odd": "vss_tx", "clk8p": "clk8",
-                                                          "clk8n": "clk8n", "ibias": "ibias_clock_mux",
+            + instance(netlist, "xclock_mux", "cml_mux", {"even": "vdd_tx_clock", "odd": "vss_tx_clock",
+                                                          "clk8p": "clk8", "clk8n": "clk8n", "ibias": "ibias_clock_mux",
                                                           "mainp": "cmainp", "mainn": "cmainn", "postp": "cpostp",
-                                                          "postn": "cpostn", "vdd": "vdd_tx", "vss": "vss_tx"})
+                                                          "postn": "cpostn", "vdd": "vdd_tx_clock",
+                                                          "vss": "vss_tx_clock"})
             + instance(netlist, "xclock_driver", "cml_driver", {"mainp": "cmainp", "mainn": "cmainn",
                                                                 "postp": "cpostp", "postn": "cpostn",
                                                                 "long": long_tx, "ibias": "ibias_clock_driver",
-                                                                "pad": "clock_tx_pad", "vdd": "vdd_tx",
-                                                                "vss": "vss_tx"})
-            + "xclock_tx_pad clock_tx_pad vdd_tx vss_tx pad\n"
+                                                                "pad": "clock_tx_pad", "vdd": "vdd_tx_clock",
+                                                                "vss": "vss_tx_clock"})
+            + "xclock_tx_pad clock_tx_pad vdd_tx_clock vss_tx_clock pad\n"
             + f"xclock_channel clock_tx_pad clock_rx_pad 0 {CLOCK_CHANNEL[mode]}\n"
-            + "xclock_rx_pad clock_rx_pad vdd_rx vss_rx pad\n"
+            + "xclock_rx_pad clock_rx_pad vdd_rx_clock vss_rx_clock pad\n"
             + instance(netlist, "xclock_term", "rx_termination", {"pad": "clock_rx_pad", "long": long_rx,
-                                                                  "vdd": "vdd_rx", "vss": "vss_rx"}))
+                                                                  "vdd": "vdd_rx_clock", "vss": "vss_rx_clock"}))
 
 
 def step_deck(corner, mode, bias_level):
@@ -263,8 +264,8 @@ def step_deck(corner, mode, bias_level):
             + bias_sources(corner, [("cml_mux", "cml_mux", "vdd_cml_mux"),
                                     ("driver", "cml_driver", "vdd_driver"),
                                     ("ladder", "reference_ladder", "vdd_ladder"),
-                                    ("clock_mux", "cml_mux", "vdd_tx"),
-                                    ("clock_driver", "cml_driver", "vdd_tx")])
+                                    ("clock_mux", "cml_mux", "vdd_tx_clock"),
+                                    ("clock_driver", "cml_driver", "vdd_tx_clock")])
             + transmit_clocks(corner) + step_sources(corner) + lane_text(corner, mode, with_mux=False)
             + clock_lane_load(corner, mode)
             + deck_levels(corner, mode, zero_level(mode)) + driver_bias(bias_level, mode)
@@ -333,11 +334,11 @@ def energy_deck(corner, bias_level):
 
 def spine_text(instance_name, phase):
     taps = [f"{instance_name}_tap{index}" for index in range(1, 10)]
-    text = f"x{instance_name} {phase} {' '.join(taps)} vdd_clock_rx vss_rx clock_spine\n"
+    text = f"x{instance_name} {phase} {' '.join(taps)} vdd_clock_rx vss_rx_clock clock_spine\n"
     for index, tap in enumerate(taps, 1):
         if instance_name == "spine_east" and index == 9:
             continue
-        text += (f"x{instance_name}_lane{index} {tap} {instance_name}_stage{index} vdd_rx_other vss_rx "
+        text += (f"x{instance_name}_lane{index} {tap} {instance_name}_stage{index} vdd_rx_other vss_rx_clock "
                  "deskew_line_input\n")
     return text
 
@@ -352,32 +353,33 @@ def clock_deck(corner, bias_level):
         f"i({source})" for source in CLOCK_BLOCKS.values())
     return (f"model clock lane, short mode, at {corner.name}\n"
             + includes(corner, "channel/channel_clock_short.sp") + supplies(corner)
-            + "vsense_clock_tx vdd_tx vdd_clock_tx 0\nvsense_clock_rx vdd_rx vdd_clock_rx 0\n"
+            + "vsense_clock_tx vdd_tx_clock vdd_clock_tx 0\nvsense_clock_rx vdd_rx_clock vdd_clock_rx 0\n"
             + "vsense_deskew vdd_rx vdd_deskew 0\n"
             + bias_sources(corner, [("clock_mux", "cml_mux", "vdd_clock_tx"),
                                     ("clock_driver", "cml_driver", "vdd_clock_tx"),
                                     ("clock_receiver", "clock_receiver", "vdd_clock_rx")])
             + transmit_clocks(corner)
             + "\n* sending clock lane, data inputs held at the rails\n"
-            + instance(netlist, "xclock_mux", "cml_mux", {"even": "vdd_clock_tx", "odd": "vss_tx", "clk8p": "clk8",
-                                                          "clk8n": "clk8n", "ibias": "ibias_clock_mux",
+            + instance(netlist, "xclock_mux", "cml_mux", {"even": "vdd_clock_tx", "odd": "vss_tx_clock",
+                                                          "clk8p": "clk8", "clk8n": "clk8n", "ibias": "ibias_clock_mux",
                                                           "mainp": "cmainp", "mainn": "cmainn", "postp": "cpostp",
-                                                          "postn": "cpostn", "vdd": "vdd_clock_tx", "vss": "vss_tx"})
+                                                          "postn": "cpostn", "vdd": "vdd_clock_tx",
+                                                          "vss": "vss_tx_clock"})
             + instance(netlist, "xclock_driver", "cml_driver", {"mainp": "cmainp", "mainn": "cmainn",
                                                                 "postp": "cpostp", "postn": "cpostn",
-                                                                "long": "vss_tx", "ibias": "ibias_clock_driver",
+                                                                "long": "vss_tx_clock", "ibias": "ibias_clock_driver",
                                                                 "pad": "clock_tx_pad", "vdd": "vdd_clock_tx",
-                                                                "vss": "vss_tx"})
-            + "xclock_tx_pad clock_tx_pad vdd_tx vss_tx pad\n"
+                                                                "vss": "vss_tx_clock"})
+            + "xclock_tx_pad clock_tx_pad vdd_clock_tx vss_tx_clock pad\n"
             + "xclock_channel clock_tx_pad clock_rx_pad 0 channel_clock_short\n"
             + "\n* receiving clock lane\n"
-            + "xclock_rx_pad clock_rx_pad vdd_rx vss_rx pad\n"
-            + instance(netlist, "xclock_term", "rx_termination", {"pad": "clock_rx_pad", "long": "vss_rx",
-                                                                  "vdd": "vdd_clock_rx", "vss": "vss_rx"})
+            + "xclock_rx_pad clock_rx_pad vdd_clock_rx vss_rx_clock pad\n"
+            + instance(netlist, "xclock_term", "rx_termination", {"pad": "clock_rx_pad", "long": "vss_rx_clock",
+                                                                  "vdd": "vdd_clock_rx", "vss": "vss_rx_clock"})
             + instance(netlist, "xclock_receiver", "clock_receiver", {"pad": "clock_rx_pad",
                                                                       "ibias": "ibias_clock_receiver",
                                                                       "clk8": "rclk8", "clk8b": "rclk8b",
-                                                                      "vdd": "vdd_clock_rx", "vss": "vss_rx"})
+                                                                      "vdd": "vdd_clock_rx", "vss": "vss_rx_clock"})
             + spine_text("spine_east", "rclk8") + spine_text("spine_west", "rclk8")
             + spine_text("spine_east_b", "rclk8b") + spine_text("spine_west_b", "rclk8b")
             + instance(netlist, "xdeskew", "deskew_line", {**code, "clk": "spine_east_tap9", "clkout": "clkout",

@@ -308,14 +308,13 @@ module link_model #(
                 step_weight[step][j] = blend == 0.0 ? rail_response(0, time_ps)
                                                     : table_blend(rail_response(0, time_ps), rail_response(1, time_ps));
             end
-            // The periodic part is almost wholly the forwarded clock lane's (the step run at tt without
-            // that lane leaves 0.76 of its 27.8 mV). The run carries the clock lane on one lane's share of
-            // the bumps, while the slice has one clock lane for all 17, so it enters at a seventeenth.
+            // The periodic part is mostly the forwarded clock lane's. The step run draws a seventeenth of
+            // that lane's current from the share, as the slice has one clock lane for all 17, so it enters whole.
             for (int parity = 0; parity < 2; parity++) begin
                 time_ps = step * step_ps + parity * ui_ps;
-                step_periodic[step][parity] = (blend == 0.0 ? ripple_response(0, time_ps)
-                                                            : table_blend(ripple_response(0, time_ps),
-                                                                          ripple_response(1, time_ps))) / LANES;
+                step_periodic[step][parity] = blend == 0.0 ? ripple_response(0, time_ps)
+                                                           : table_blend(ripple_response(0, time_ps),
+                                                                         ripple_response(1, time_ps));
             end
         end
         step_epoch = blend_epoch;

@@ -18,8 +18,6 @@ PROBES = 16
 TAPS = 6
 PEAK_V = 0.01
 PEAK_S = UI + 9 * STEP
-# the step run's periodic part is the forwarded clock lane's, which the slice shares among its 17 lanes
-CLOCK_SHARE = 1 / 17
 
 
 def triangle():
@@ -69,7 +67,7 @@ def expected_rail(pulse, ripple, drive):
     grid = np.arange(len(pulse)) * STEP
     for row, edge in enumerate(range(FIRST_PROBE, FIRST_PROBE + PROBES)):
         for step in range(PHASES):
-            value = CLOCK_SHARE * ripple[(edge % 2) * PHASES + step]
+            value = ripple[(edge % 2) * PHASES + step]
             for tap in range(TAPS):
                 value += drive(edge - tap) * np.interp(step * STEP + tap * UI, grid, pulse, right=0.0)
             table[row, step] = value
@@ -95,8 +93,8 @@ def test_periodic_part_starts_at_a_rising_clock_edge(harness, tmp_path):
     results = run(harness, tmp_path, params_text(np.zeros(256), sine()), "+lanes=0")
     rail = results["rail"]
     even = (FIRST_PROBE % 2 == 0)
-    assert rail[0 if even else 1, 8] == pytest.approx(0.005 * CLOCK_SHARE, rel=1e-5)
-    assert rail[1 if even else 0, 8] == pytest.approx(-0.005 * CLOCK_SHARE, rel=1e-5)
+    assert rail[0 if even else 1, 8] == pytest.approx(0.005, rel=1e-5)
+    assert rail[1 if even else 0, 8] == pytest.approx(-0.005, rel=1e-5)
     assert np.allclose(rail, expected_rail(np.zeros(256), sine(), lambda edge: -0.5), rtol=0, atol=1e-7)
 
 
@@ -114,7 +112,7 @@ def test_peak_to_peak_of_prbs7_in_step(harness, tmp_path):
     values = []
     for edge in range(127, 3 * 127):
         for step in range(PHASES):
-            value = CLOCK_SHARE * ripple[(edge % 2) * PHASES + step]
+            value = ripple[(edge % 2) * PHASES + step]
             for tap in range(TAPS):
                 value += (bits[edge - tap] - 0.5) * np.interp(step * STEP + tap * UI, grid, pulse, right=0.0)
             values.append(value)
