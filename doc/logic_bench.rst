@@ -53,7 +53,7 @@ The bench takes both movements from the model's long step run, in which one data
 
 over the first six taps while the sending die is in long mode, and zero in short mode. R is mostly the forwarded clock lane's (the same step deck at tt without the clock lane gave 0.76 mV peak to peak for it, ngspice, 2026-12-21). The step run draws a seventeenth of that lane's current from the share, so the share carries the bounce of the slice's one clock lane once and R enters whole. It is 1.41 mV peak to peak in ``model/params/tb_tt.txt``. The taps beyond the sixth would add at most 0.6 mV at any corner, the sum of their largest values in the three sets. ΔV is computed for the step_s of the UI at which a lane samples, eight edges at a time, and kept for the other lanes that sample there. A slicer takes ΔV at the step nearest its sampling instant k·UI + D_s(c), which its clock sets whatever the skew of its data. ΔV is not scaled with the case's eye, and it blends between the two sets of a drift case with the pulses.
 
-The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 28.95 mV against the model's 58.75 mV (the run of ``runs/logic.txt``, on commit 33dbbc7). With R taken whole, as the model takes it, the bench measured 54.56 mV (two jobs on commit 26c3534, 2026-12-21), 7% under the model's figure, which shows that the bench carries the signal current through both dies' bumps as the model does. That residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s. The model's own figure still carries the clock lane seventeen times over (30.87 mV without the clock lane in the same deck), so the bench's figure lies 51% under it until the model's deck is mended; that comparison is open (``logic_bench_supply`` in ``signoff/pending``).
+The bench measures ΔV at every step of the UI after each of the first 4,096 sending edges whose six taps all come from edges on which every lane sent the same bit, with at least one change among them, because the model's own figure (``rail_difference_pp_v`` in the set) takes one lane's share of the network to stand for all lanes switching with it. Each case prints the peak to peak as ``rail_difference_pp_v`` with the number of edges as ``rail_measured_edges``, and ``benches/logic.py`` prints that of repair_one_dead_lane as ``rail_difference_long_mv`` on stderr. In that case the lanes send PRBS7 in step while they train, and at tt the bench measured 29.59 mV against the model's 31.85 mV, 7% under it (``benches/logic.py``'s ``main`` with two jobs, 22 December 2026, on the parameter sets that ``make tb-params`` wrote with the clock lane drawn at its share). The residue is the mean of the two edges, which the model superposes apart, and the narrowest spikes sampled on the grid of step_s.
 
 The drift case blends two parameter sets linearly from a start time over a duration, every 25 ns: tables, pulses, crosstalk and the zeros level all move together.
 
@@ -138,7 +138,6 @@ Not modelled
 
 - The code is taken once a clk2 cycle, so a merge or a gap falls on a group boundary.
 - The slicer adds the whole rail difference to its input, while its pulse p, from the same step run, already carries the lane's own share of both rails as the pad against the receiving rail sees it. That share is far smaller than the rail difference. In the model's long step deck at tt without the clock lane, ideal rails in place of the bumps moved p by at most 1.5 mV (ngspice, 2026-12-21), while r peaks at −8.4 and 11.0 mV. The bench's slicers therefore see more of the supply than the transistor lane does, mostly near the eye's edges, where the spikes fall.
-- The periodic part R is taken at a seventeenth as a whole, although 0.76 mV of its 27.78 mV at tt are the data lane's own, so that part enters 0.7 mV too small. With R taken whole, the whole run of the bench on commit 26c3534 missed 11 checks in six cases: threshold_minus_24p5_eye_80 (trim and a dead spare), threshold_plus_24p5_eye_80 and word_skew_bits (a lane 0.40 and 0.35 UI from an eye centre, and a dead lane in word_skew_bits), timeout_repair (the held request found the logic still in word align), drift_ff_to_ss (two dead lanes in training) and drift_ss_to_ff (payload errors on lane 12). Each of the six passed every check with R set to zero in a copy of its sets (single runs, 2026-12-21).
 - In short mode the bench carries no rail difference, although the pads' edges still pass the bumps.
 - Crosstalk comes from the two neighbouring lanes launched at the same edge, through the first eight taps, and at the victim's skew.
 - The clock jitter enters as voltage noise through the pulse's slope at its main cursor. Duty-cycle error and the deskew line's own jitter are not modelled.
@@ -147,7 +146,7 @@ Not modelled
 Results
 -------
 
-The last whole run of the bench (``python3 benches/logic.py`` on the logic, bench and cases of commit 33dbbc7, 21 December 2026, recorded in ``runs/logic.txt``) took 629 s of wall time with eight Icarus runs held to four cores beside a flow run; its cases' own run times add up to 4,071 s. It printed failures = 0, cases = 30, reset_unknown_outputs = 0 and train_repair_us = 7.751, and the rail figure given under the package supply. Every case's checks passed; its outcomes were read from each case's log.
+The last whole run of the bench (``benches/logic.py``'s ``main`` with two jobs on commit 6edcbdb, 22 December 2026, recorded in ``runs/logic.txt``) took 1,569 s of wall time on a shared machine; its cases' own run times add up to 3,094 s. It printed failures = 0, cases = 30, reset_unknown_outputs = 0 and train_repair_us = 7.751, and the rail figure given under the package supply. Every case's checks passed (each ``case_<name>_failures`` line printed 0).
 
 =============================== ========= ====================================================================
 case                            failures  outcome

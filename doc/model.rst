@@ -37,7 +37,7 @@ Supply
 
 Each die's rails in the transistor runs are fed from the package plane through one lane's share of its bumps and decap, a seventeenth of the 8 VDD and 8 VSS bumps (25 pH and 10 mΩ each) and of the 1 nF decap behind 0.08 Ω (``supplies`` in ``decks/slice_netlist.py``). A lane's current therefore moves its share's rails as the 17 lanes switching with it would move the whole network. The slice has one forwarded clock lane for its 17 lanes, so the clock lane does not sit on the share. It runs from its own VDD and VSS nodes on each die, which voltage-controlled sources hold at the share's rail voltages, and current-controlled sources draw a seventeenth of its supply current from the share's rails. The share's rails then carry the clock lane's bounce once, as the whole network does, at DC as well, and its signal current in long mode crosses the receiving die's VDD bumps and the sending die's VSS bumps at that weight. The clock lane in turn sees the bounce of the lanes that the share stands for. The deskew input stages that the other lanes hang on the clock spines (lane bench and clock decks) are drawn in the same way, while the lane's own deskew_line sits on the share.
 
-With the clock lane on the share itself, as the decks had it before, its bounce counted about seventeen times (design review C2). The model's rail difference in long mode at tt was then 58.75 mV, and 30.87 mV with the clock lane left out of the step deck. With the clock lane drawn at its share it is 31.85 mV (``signoff sim signoff/slice.toml model --corner tt --at wire=1``, 22 December 2026).
+With the clock lane on the share itself, as the decks had it before, its bounce counted about seventeen times (design review C2). The model's rail difference in long mode at tt was then 58.75 mV, and 30.87 mV with the clock lane left out of the step deck. With the clock lane drawn at its share it is 31.85 mV, and 23.85 mV at ss against 43.98 mV before (``signoff sim signoff/slice.toml model --corner tt --at wire=1`` and the same at ss, 22 December 2026).
 
 Eyes
 ----
