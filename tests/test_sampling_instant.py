@@ -628,7 +628,7 @@ def test_characterise_clock_reads_both_runs_at_the_given_length(tmp_path, monkey
         write_wrdata(deck.parent / "deskew_table.txt", table_t, lines)
 
     monkeypatch.setattr(clock_timing, "run_ngspice", run)
-    corner = type("Corner", (), {"name": "tt", "rx_vdd": RAIL, "header": tmp_path / "header.spice",
+    corner = type("Corner", (), {"name": "tt", "rx_vdd": RAIL, "res_spread": 1.0, "header": tmp_path / "header.spice",
                                  "netlist": tmp_path / "cells.spice"})()
     corner.header.write_text("* header\n")
     corner.netlist.write_text("* cells\n")

@@ -14,7 +14,7 @@ BUMP_H = 25e-12 / 8
 DECAP_OHM = 0.08
 DECAP_F = 1e-9
 CLOCK_HZ = 8e9
-CORNER = types.SimpleNamespace(name="tt", vdd=0.7, rx_vdd=0.7)
+CORNER = types.SimpleNamespace(name="tt", vdd=0.7, rx_vdd=0.7, res_spread=1.0)
 
 
 def run(folder, loads):
@@ -122,7 +122,7 @@ def test_step_deck_clock_lane_sits_on_the_clock_rails(tmp_path, mode):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text()
                                for cell in ("cml_mux", "cml_driver", "rx_termination")))
-    corner = types.SimpleNamespace(name="tt", vdd=0.7, rx_vdd=0.7, netlist=netlist)
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, rx_vdd=0.7, res_spread=1.0, netlist=netlist)
     lines = instance_lines(characterise.clock_lane_load(corner, mode), ("xclock_",))
     assert len(lines) == 6
     for fields in lines:
