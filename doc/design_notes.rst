@@ -231,7 +231,7 @@ Register write checks in the core's half cycle
    The range checks of a register write ran from ``reg_write_data`` to the written field within the 500 ps left after the core's half of the cycle, −52 ps after synthesis. A write is now registered at the port and applied a cycle later, so ``reg_refused`` pulses two cycles after ``reg_write``.
 
 Forwarded clock lane counted seventeen times
-   Taking the model's long step run into the logic bench, with its periodic part whole, missed 11 checks in six cases. That part comes almost wholly from the forwarded clock lane, which the step deck puts on the data lane's seventeenth of the bumps and decap, while the slice has one clock lane for all seventeen lanes. The bench now takes the part at a seventeenth and passes every case. The model's deck and the lane deck still carry it whole (``model_clock_lane_share`` in ``signoff/pending``).
+   Taking the model's long step run into the logic bench, with its periodic part whole, missed 11 checks in six cases. That part comes almost wholly from the forwarded clock lane, which the step deck puts on the data lane's seventeenth of the bumps and decap, while the slice has one clock lane for all seventeen lanes. The clock lane now runs from its own rails, held at the share's voltages, and a seventeenth of its current is drawn from the share in the model's decks and the lane deck, so the bench takes the periodic part whole and passes every case.
 
 Icarus miscounting a masked vector
    ``$countones(vector & mask)`` in Icarus returned 25, 22 and 5 where 17 or 0 were right, and the logic bench's earlier supply figure of 19 mV rested on those counts. The masked vector is now stored first and counted after.

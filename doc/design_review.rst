@@ -198,8 +198,8 @@ The landed slice was read as at a design review: the netlists of the clock path,
    * - R25
      - The logic bench's package supply gave the two rails' difference in long mode as 19 mV peak to peak at tt against the model's 59 mV, because it left out the signal current's return through the far die's bumps.
      - moderate
-     - The bench takes the rail pulse of one bit from the model's long step run, in which the signal current passes both dies' bumps, and sums it over the lanes' bits, with the periodic part of the run at the clock lane's share (C2). Part of the old 19 mV figure also rested on an Icarus miscount of ``$countones`` over a masked expression.
-     - The logic bench prints ``rail_difference_long_mv``. With the periodic part taken whole it gave 54.56 mV at tt against the model's 58.75 mV, so the signal current is carried as the model carries it. With the clock lane at its share it gives 28.95 mV, against 30.87 mV from the model's deck without the clock lane. The comparison with the model's own figure stays open until the model's deck is mended (``logic_bench_supply`` and ``model_clock_lane_share`` in ``signoff/pending``).
+     - The bench takes the rail pulse of one bit from the model's long step run, in which the signal current passes both dies' bumps, and sums it over the lanes' bits, with the periodic part of the run taken whole now that the model's deck carries the clock lane at its share (C2). Part of the old 19 mV figure also rested on an Icarus miscount of ``$countones`` over a masked expression.
+     - The logic bench prints ``rail_difference_long_mv``: 29.59 mV at tt against the model's 31.85 mV, 7 % under (``runs/logic.txt`` and the model bench at tt, both on 22 December 2026).
    * - R26
      - The stock flow's synthesis gave rx_logic 42,000 cells and 5,940 µm² against 8,000 for both tops, and the flow took 37 minutes before its detailed route began.
      - serious
@@ -273,8 +273,8 @@ Closing the logic through the flow and the logic bench found the following. They
    * - C2
      - The model's long step deck and the lane deck carry the whole forwarded clock lane on one lane's seventeenth of both dies' bumps and decap, while the slice has one clock lane for all 17 lanes. Its periodic bounce is therefore counted about seventeen times: the model's rail difference at tt is 58.75 mV with the clock lane and 30.87 mV without it. Taken whole in the logic bench, it made 11 checks in six cases miss.
      - serious
-     - The logic bench takes the periodic part at a seventeenth. The model's step deck and the lane deck are to carry the clock lane at its share.
-     - Open (``model_clock_lane_share`` in ``signoff/pending``). The logic bench's whole run passes every check with the share.
+     - The forwarded clock lane runs from its own rails on both dies, held at the voltages of the lane's share, and a seventeenth of its supply current (and of the other lanes' loads on the spines) is drawn from the share, in the model's decks, the lane deck and every deck that uses the shared supplies. The logic bench takes the periodic part of the model's run whole.
+     - The model's long-mode rail difference at tt fell from 58.75 to 31.85 mV (30.87 mV without the clock lane), and the logic bench gives 29.59 mV with every case passing (``runs/logic.txt``); ``tests/test_supply_share.py``. The driver bench still carries the clock lane whole (``driver_bench_clock_share`` in ``signoff/pending``).
    * - C3
      - After the restructure, rx_logic gated its payload with ``payload_valid`` between its registers and the port, within the core's 500 ps. The global route's timing repair could not close −115 ps on 286 payload endpoints. The range checks of a register write took −52 ps after synthesis in the same budget.
      - moderate
