@@ -120,8 +120,9 @@ figure                 unit  meaning
 ====================== ===== ================================================================================
 failures               checks failed checks over all cases; a case whose simulation fails counts every check
 cases                        cases run
-reset_unknown_outputs  bits  output bits that are x or z in reset or 20 ns after its release: both tops with the
-                             lane clocks running, and a second rx_logic whose lane clocks never toggle
+reset_unknown_outputs  bits  output bits that are x or z while reset is held or in the 200 cycles after its
+                             release, the lanes' inputs unknown: both tops with the lane clocks running, and a
+                             second rx_logic whose lane clocks never toggle
 train_repair_us        µs    repair_one_dead_lane: reset release to active, simulated time
 case_NAME_failures     checks failed checks of one case
 ====================== ===== ================================================================================
