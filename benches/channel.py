@@ -63,10 +63,12 @@ def aggressor_levels(bits, vdd):
 
 
 def aggressors(corner, launch, count):
+    """The aggressor lanes draw their line current from their own shares of the bumps, so their
+    sources return to the plane and not through the victim's share."""
     text = "* aggressor lanes, PRBS7 on the victim's clock edges, short-mode levels, open far ends\n"
     for index, seed in enumerate(AGGRESSOR_SEEDS, 1):
         levels = aggressor_levels(prbs7(seed, count), corner.vdd)
-        text += (f"vaggressor{index} aggressor{index}_src vss_tx pwl({pwl(nrz_points(levels, launch, UI, EDGE))})\n"
+        text += (f"vaggressor{index} aggressor{index}_src 0 pwl({pwl(nrz_points(levels, launch, UI, EDGE))})\n"
                  f"raggressor{index} aggressor{index}_src aggressor{index}_tx 50\n"
                  f"caggressor{index}_tx aggressor{index}_tx vss_tx {{150f*cap_spread}}\n"
                  f"caggressor{index}_rx aggressor{index}_rx vss_rx {{150f*cap_spread}}\n")
@@ -76,7 +78,7 @@ def aggressors(corner, launch, count):
 def quiet_aggressors(corner):
     text = "* aggressor lanes held at their mean\n"
     for index in (1, 2):
-        text += (f"vaggressor{index} aggressor{index}_src vss_tx {corner.vdd - SWING / 2:.4f}\n"
+        text += (f"vaggressor{index} aggressor{index}_src 0 {corner.vdd - SWING / 2:.4f}\n"
                  f"raggressor{index} aggressor{index}_src aggressor{index}_tx 50\n"
                  f"caggressor{index}_tx aggressor{index}_tx vss_tx {{150f*cap_spread}}\n"
                  f"caggressor{index}_rx aggressor{index}_rx vss_rx {{150f*cap_spread}}\n")

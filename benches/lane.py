@@ -76,14 +76,16 @@ def aggressor_levels(bits, vdd):
 
 
 def aggressors(corner, launch, count):
+    """The aggressor lanes draw their line current from their own shares of the bumps, so their
+    sources and far ends return to the planes and not through the victim's share."""
     text = "* aggressor lanes, PRBS7 on the victim's clock edges, long-mode levels behind 50 ohm\n"
     for index, seed in enumerate(AGGRESSOR_SEEDS, 1):
         levels = aggressor_levels(prbs7(seed, count), corner.vdd)
-        text += (f"vaggressor{index} aggressor{index}_src vss_tx pwl({pwl(nrz_points(levels, launch, UI, EDGE))})\n"
+        text += (f"vaggressor{index} aggressor{index}_src 0 pwl({pwl(nrz_points(levels, launch, UI, EDGE))})\n"
                  f"raggressor{index} aggressor{index}_src aggressor{index}_tx 50\n"
                  f"caggressor{index}_tx aggressor{index}_tx vss_tx {{150f*cap_spread}}\n"
                  f"caggressor{index}_rx aggressor{index}_rx vss_rx {{150f*cap_spread}}\n"
-                 f"raggressor{index}_far aggressor{index}_rx vdd_rx {{50*{receiving_parameter(corner)}}}\n")
+                 f"raggressor{index}_far aggressor{index}_rx plane_vdd_rx {{50*{receiving_parameter(corner)}}}\n")
     return text
 
 

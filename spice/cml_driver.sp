@@ -56,6 +56,16 @@ rdump vdd dump {50*res_spread}
 mdump_switch dump_long short vdd vdd pmos_slvt L=20n nfin=660 $ 10 ohm at tt, 15 at ss
 rdump_long dump_long dump {40*res_spread} $ with the switch, 50 ohm more for 25 ohm in long mode
 
+* short-mode replica of the pad's load on the dump side
+* The pull-up charges the pad and the open line for a round trip at each rising edge, and the line
+* empties through the pad pair at each falling one. The line's current returns through the plane, so
+* half of it loads the rail pair. A replica of the pad and half the line keeps the current between
+* the rails flat in short mode, its line part behind a resistor so that it fills over the round trip.
+mreplica_switch replica long dump vdd pmos_slvt L=20n nfin=200 $ on in short mode only
+creplica_pad replica vss {0.15p*cap_spread} $ the pad's 155 fF
+rreplica_line replica replica_line {100*res_spread} $ 67 ps with the line part and rdump
+creplica_line replica_line vss {0.45p*cap_spread} $ half of 0.78 pF of line and of the 150 fF far pad
+
 * pad route estimate
 cpad_route pad vss {5f*cap_spread}
 
