@@ -23,10 +23,15 @@ MAX_STEP = 2e-12
 
 # schedule
 # The clock lane starts from its working levels and reaches the deskew line after 1.2 ns at tt and 1.7 ns
-# at ss with wire = 2, and its period there settles within 1 ns more.
-CHECK_START = 2.2e-9
-DELAY_START = 2.3e-9
-FIRST_CHANGE = 2.6e-9
+# at ss with wire = 2, and its period there settles within 1 ns more. Its duty cycle takes longer: the sending
+# driver's bias and the 20 mm line's mean settle over several nanoseconds, and the receiver's averaged threshold
+# follows them: with the sweep from 2.3 ns, codes 0 to 3 gave 44.2 to 46.7 % at the line's output at ff with
+# passives +15 % (wire = 1) and 46.5 to 47.5 % at ss and 0 C, and every code after about 4.5 ns 48.2 % or more.
+# The sweep therefore starts 2.4 ns later, where the worst codes there give 48.84 % and 49.25 %.
+SETTLE = 2.4e-9
+CHECK_START = 2.2e-9 + SETTLE
+DELAY_START = 2.3e-9 + SETTLE
+FIRST_CHANGE = 2.6e-9 + SETTLE
 CODE_WINDOW = 3.5 * UI      # every stage sees one whole edge within a code, whatever the clock phase
 CODE_SETTLE = 30e-12
 LOOKBACK = 1                # stages ahead of a segment that must also have switched under its code
