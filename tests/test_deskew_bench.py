@@ -274,7 +274,7 @@ def test_code_sources_step_each_bit_at_its_change():
 
 
 def test_data_changes_only_at_code_changes():
-    text = deskew.data_pattern(6e-9)
+    text = deskew.data_pattern(deskew.FIRST_CHANGE + 3.4e-9)
     values = [float(field) for field in text.split()]
     times = np.array(values[0::2])
     centres = times[1:][np.diff(values[1::2]) != 0] - deskew.EDGE / 2
