@@ -137,7 +137,6 @@ def lane_deck(corner, code, trim, launch, transmit_times, transmit_groups):
 set norefvalue
 option noinit
 option method=gear
-option klu
 save {saves}
 tran 1p {SIM_END:.4e} 0 2p uic
 wrdata lane.txt {saves}
