@@ -22,7 +22,7 @@ clock_receiver
 
 The threshold is the pad's own average through 4 kΩ and 50 fF (0.2 ns), so the receiver follows the pad's level in either mode and needs no reference. The ripple on the average is in quadrature with the clock and moves both edges alike. The first stage is a limiting CML pair of 256 fins a side on 500 µA, which keeps the offset at 0.9 mV sigma. Two further CML stages of 32 fins on 400 µA bring the signal to about 0.25 V pk-pk at ss. The third stage is AC-coupled (30 fF into 4 kΩ, 0.12 ns) onto inverters whose trip point is set by a replica of the same ratio, and a weak leak from the CML levels holds the inverters at a logic level when the pad is silent. Cross-coupled keepers pull the two phases together, and inverters of 36 to 24 fins drive the feeds of two half-spines each. The p to n ratio of the output inverters centres the duty cycle at the deskew line's output at ss. The deskew line's input stage pulls the duty cycle of its input towards 50 % and then shifts it by about −2.5 % at ss with wire = 2, so the receiver's output runs slightly above 50 %.
 
-The hysteresis comes from a feedback pair of 8 fins on 30 µA into the first stage's loads, steered by the two output phases averaged over 1 ns (20 kΩ into 50 fF). When the pad stops or moves slowly, the pair switches fully and the first stage needs a step of the ratio of that current to the input pair's transconductance to flip, so the window follows a current ratio over the corners. The running 8 GHz clock keeps the averaged phases near mid-rail, so it sees almost no hysteresis and its duty cycle is not moved by it. A cross-coupled pair on the first stage's own outputs could not latch with a window of about 10 mV, and feedback at clock speed, taken from the third stage or from the CMOS phases, widened the spread of the duty cycle over mismatch seeds at ss and failed the 53 % row. After the clock stops the window takes about 1 ns (1.3 ns at ss) to build, so a runt in that time meets only part of it.
+The hysteresis comes from a feedback pair of 8 fins on 30 µA into the first stage's loads, steered by the two output phases averaged over 1 ns (20 kΩ into 50 fF). When the pad stops or moves slowly, the pair switches fully and the first stage needs a step of the ratio of that current to the input pair's transconductance to flip, so the window follows a current ratio over the corners. The running 8 GHz clock keeps the averaged phases near mid-rail, so it sees almost no hysteresis and its duty cycle is not moved by it. A cross-coupled pair on the first stage's own outputs could not latch with a window of about 10 mV, and feedback at clock speed, taken from the third stage or from the CMOS phases, widened the spread of the duty cycle over mismatch seeds at ss and failed the 53 % row. After the clock stops the window takes about 1 ns (1.3 ns at ss) to build, so a runt in that time meets only part of it. At the crossings of the ranges the bench's window moved further than that current ratio explains: 5 mV at ff with the passives +15 % and 29.5 mV at ss with them −15 %. Probes of the bench's deck at ff with the passives +15 % showed why. Its threshold is the pad's own average over 0.2 ns, so a step held for 0.7 ns leaves no input after about 0.5 ns, and the step that flips ``clk8`` is the one whose edge, through that average, the three CML stages and the AC coupling, lifts the CMOS stage past its keepers' latch point before the 1 ns feedback follows. The window the bench reads therefore scales with the step's area against that latch point, roughly as 1/(RC), and with temperature (``runs/attempts/crossed_clock_hysteresis_1.txt`` to ``_4.txt``).
 
 The ``clock_receiver`` bench (``benches/clock_receiver.sp``) drives the pad through 50 Ω and its own 150 fF with 15 ps edges, loads each phase with two spine feeds, and runs three transients: the pad stepped up from its mean and back in steps growing by 0.5 mV, the same downwards, and an 8 GHz sine of 47 mV peak (the clock at ss with wire = 2). It prints the step that first flips ``clk8`` each way, their sum as ``hysteresis_mv``, the duty cycle of ``clk8`` on the sine and the receiver's power. Every measured value starts at a failing number, and the deck exits with an error and prints no figure when a measurement fails. The own row ``clock_hysteresis`` holds the window at 7 mV or more.
 

@@ -244,3 +244,18 @@ Ports of rx_logic against the block's own clock tree
 
 Lane clock trees without parasitics
    The first whole flow run of rx_logic (21 December 2026, ``python3 flow/run_flow.py --tops rx_logic`` into a scratch folder, on 934fd53 without the renaming) routed clean, but the bench stopped on 306 drivers whose parasitics the timer had not found: the clock tree's buffers and nets of each lane clock are named after the bus bit ``lane_clk2[n]``, and OpenROAD does not read back its own escaped names (STA-1648). The flow now renames them with ``_n`` before the final database (``flow/clock_names.tcl``; see Logic flow, Configuration).
+
+Lane reference started at the nominal tap
+   The lane deck started ``vref`` at the code-20 tap whatever trim code training had chosen, while the ladder's 10 pF of decoupling settles over about 90 ns, longer than the 22 ns deck. At ss with opposite spreads the reference drifted from 94.7 to 83.7 mV below the rail against a chosen tap of 74.1 mV, so the lane sampled against a reference the slice would not have. The deck now starts ``vref`` at the trained tap (``tests/test_lane_deck.py``).
+
+Aggressor current on the victim's share of the bumps
+   The channel and lane benches returned their two aggressor sources to the sending die's ``vss_tx`` and, in the lane, their far ends to ``vdd_rx``, both one lane's seventeenth of the bumps. The victim's share already stands for every lane switching with it, so the aggressors were counted on top, about 3 mV of the 11 mV of short-mode ripple on the sending rail. They now return to the planes, and ``cml_driver`` has a short-mode replica of the pad's load on its dump side, so its supply current stays flat (``runs/attempts/sending_rail_ripple_short_1.txt`` to ``_3.txt``).
+
+A one-UI line's eye and gap summing to 64 codes
+   On a 1.0 UI table with a 0.93 UI eye and the lanes at two phases half a UI apart, the whole eye's width (58 codes) and the cut lanes' gap (5) added up to 64, one more than the 63 codes of a one-UI line, because each is read to a code. ``deskew_search`` rejected the pair, estimated 47 codes a UI and placed the cut lanes 0.14 UI from the centre. A sum of 64 is now taken as 63 (``tests/test_rtl_deskew.py``).
+
+Deskew bench reading the clock before its duty cycle settled
+   The deskew bench swept its codes from 2.6 ns, while the sending driver's bias and the 20 mm line's mean were still settling from the flat start. Codes 0 to 3 then gave 44.2 to 46.7 % at the line's output at ff with the passives +15 % and every later code 48.2 % or more. The sweep now starts 2.4 ns later (``runs/attempts/crossed_clock_duty_1.txt``).
+
+KLU and the lane deck's initial conditions
+   With ``option klu`` the lane deck's ``.ic`` lines named matrix elements that KLU cannot create, and the ff runs of the opposite-spread sweep stopped out of memory. The lane deck stays on ngspice's sparse solver (``runs/attempts/lane_cpu_s_per_bit_3.txt``).

@@ -280,3 +280,38 @@ Closing the logic through the flow and the logic bench found the following. They
      - moderate
      - The payload and ``payload_valid`` leave through registers at the port, and a write is registered at the port and applied a cycle later.
      - Rows ``flow_setup_slow`` and ``flow_setup_fast``; ``tests/test_rtl_regs.py``.
+
+Findings while closing the specification
+----------------------------------------
+
+The opposite-spread sweep, the deskew test of the gather's last lanes and the runs at the crossings found the following. They are not from a reviewer's reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The lane deck started ``vref`` at the code-20 tap whatever the trained trim code, and the ladder's decoupling settles over about 90 ns against a 22 ns deck. At ss with the sending die's resistors +15 % and the receiving die's −15 % the lane's reference sat 94.7 to 83.7 mV below the rail against a chosen tap of 74.1 mV.
+     - serious
+     - The lane deck starts ``vref`` at the trained tap.
+     - ``tests/test_lane_deck.py``; the opposite-spread sweep (``runs/opposite_spreads.txt``), which prints the reference in the lane against the tap.
+   * - D2
+     - The channel and lane benches returned their aggressor lanes' current through the victim's seventeenth of the bumps, counting two more lanes on a share that already stands for every lane. It made about 3 mV of the 11 mV short-mode ripple on the sending rail.
+     - moderate
+     - The aggressors return to the planes. ``cml_driver`` gained a short-mode replica of the pad's load on its dump side, so the supply current stays flat.
+     - The channel bench's ``rail_ripple_tx_mv`` at every corner; ``runs/attempts/sending_rail_ripple_short_1.txt`` to ``_3.txt``.
+   * - D3
+     - On a 1.0 UI table with a 0.93 UI eye and the lanes at two phases half a UI apart, the eye's width and the cut lanes' gap summed to 64 codes, so ``deskew_search`` rejected the pair and placed the lanes cut at both ends 0.14 UI from the centre.
+     - serious
+     - A sum of 64 codes is taken as the 63 of a one-UI line.
+     - ``tests/test_rtl_deskew.py`` (the estimate made by one lane in each place of the gather, on 1.0 to 1.2 UI tables); ``runs/rtl_loop.txt``.
+   * - D4
+     - The deskew bench swept its codes while the clock lane's duty cycle was still settling from the flat start, so codes 0 to 3 read 44.2 to 46.7 % at the line's output at ff with the passives +15 %.
+     - moderate
+     - The sweep starts 2.4 ns later.
+     - Row ``deskew_clock_duty`` in CI; ``runs/attempts/crossed_clock_duty_1.txt`` for the crossings.
