@@ -15,7 +15,7 @@ The data is a bench pattern, PRBS7 with 15 ps edges, behind 50 Ω into a pad. It
 Code sweep
 ----------
 
-The six code bits come from sources with 15 ps edges behind 1 kΩ. The clock reaches the line about 1.2 ns into the run at tt and 1.7 ns at ss with wire = 2, and its period settles within 1 ns more. Code 0 holds until 2.6 ns, and every later code holds for 3.5 UI (218.75 ps). Code 63 holds 16 UI longer, so that its bits leave demux2to8 before the run ends at 17.6 ns. Code 0 is measured from 2.3 ns, and code 63 over its first 3.5 UI like the other codes.
+The six code bits come from sources with 15 ps edges behind 1 kΩ. The clock reaches the line about 1.2 ns into the run at tt and 1.7 ns at ss with wire = 2, and its period settles within 1 ns more. The clock's duty cycle takes longer, because the sending driver's bias and the 20 mm line's mean settle over several nanoseconds and the receiver's averaged threshold follows them, so the sweep starts 2.4 ns after the period has settled. Code 0 holds until 5.0 ns, and every later code holds for 3.5 UI (218.75 ps). Code 63 holds 16 UI longer, so that its bits leave demux2to8 before the run ends at 20.0 ns. Code 0 is measured from 4.7 ns, and code 63 over its first 3.5 UI like the other codes.
 
 At code 63 an edge takes more than three clock periods to pass the line, so a window long enough for one edge to pass it whole would double the run. The line is therefore read at the output of every stage (``line0`` to ``line26``), after the pair that follows the last stage (``tail``) and at clkout. A stage counts for a code when the edge left the output of the stage before it at least 30 ps after the change, and reached its own output before the next change. The loads that the stage drives and the edge that it receives then saw that code alone. The delay at a code is the sum of its stage delays, each the mean over the edges that qualify. Two stages take at most 50 ps (ss with wire = 2, code 63), so every window holds such an edge whatever the clock's phase.
 
@@ -24,7 +24,7 @@ The rising edges at line0 give the delay figures. The falling edges give a secon
 Data check
 ----------
 
-The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data node and the ladder's output, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 2.2 ns on, and the eight samples before that only fill the first word.
+The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data node and the ladder's output, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 4.6 ns on, and the eight samples before that only fill the first word.
 
 Figures
 -------
@@ -41,7 +41,7 @@ demux_bits                     judged bits compared at demux2to8's outputs
 demux_latency_bits             samples between the last sample of a word and its clk2 edge
 clock_duty_pct           %     duty cycle at clkout, the code farthest from 50%
 delay_code0_ps           ps    line0 to clkout at code 0
-reference_mv             mV    receiving rail less the ladder's output, mean from 2.2 ns on
+reference_mv             mV    receiving rail less the ladder's output, mean from 4.6 ns on
 line_power_code63_mw     mW    deskew_line supply power at code 63
 cpu_s                    s     CPU time of the ngspice run
 ======================== ===== ===============================================================
