@@ -318,6 +318,14 @@ def test_read_clock_path_of_known_edges(tmp_path):
     assert set(clock_timing.read_clock_path(tmp_path / "old.txt", count=7)[2]) == {"even"}
 
 
+def write_garbled(path, t, vectors, line):
+    """A run whose given line holds an unreadable number."""
+    write_wrdata(path, t, vectors)
+    text = path.read_text().splitlines()
+    text[line] = text[line].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+
+
 def test_read_clock_path_refuses_bad_runs(tmp_path):
     t, vectors = clock_path_vectors(30e-12, 60e-12, 12e-12)
     with pytest.raises(FileNotFoundError):
@@ -329,10 +337,7 @@ def test_read_clock_path_refuses_bad_runs(tmp_path):
     write_wrdata(tmp_path / "short.txt", t[keep], [vector[keep] for vector in vectors])
     with pytest.raises(SystemExit):
         clock_timing.read_clock_path(tmp_path / "short.txt")
-    write_wrdata(tmp_path / "garbled.txt", t, vectors)
-    text = (tmp_path / "garbled.txt").read_text().splitlines()
-    text[100] = text[100].replace("e", "x", 1)
-    (tmp_path / "garbled.txt").write_text("\n".join(text) + "\n")
+    write_garbled(tmp_path / "garbled.txt", t, vectors, 100)
     with pytest.raises(ValueError):
         clock_timing.read_clock_path(tmp_path / "garbled.txt")
     write_wrdata(tmp_path / "seven.txt", t, vectors[:7])
@@ -504,10 +509,7 @@ def test_read_clock_duty_refuses_bad_runs(tmp_path):
     write_wrdata(tmp_path / "seven.txt", t, vectors[:7])
     with pytest.raises(ValueError):
         clock_timing.read_clock_duty(tmp_path / "seven.txt")
-    write_wrdata(tmp_path / "garbled.txt", t, vectors)
-    text = (tmp_path / "garbled.txt").read_text().splitlines()
-    text[4200] = text[4200].replace("e", "x", 1)
-    (tmp_path / "garbled.txt").write_text("\n".join(text) + "\n")
+    write_garbled(tmp_path / "garbled.txt", t, vectors, 4200)
     with pytest.raises(ValueError):
         clock_timing.read_clock_duty(tmp_path / "garbled.txt")
     keep = t < 4.2e-9
