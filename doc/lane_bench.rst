@@ -167,7 +167,7 @@ The receiving die's spread is the parameter ``rx_res_spread``, which the target 
 
 When the two spreads differ, every deck that the lane bench and the model's characterisation write includes a copy of the cells' netlist, written in the run folder as ``cells_split.spice``. In it the subcircuits of the receiving die's cells (``rx_termination``, ``reference_ladder``, ``clock_receiver``, ``clock_spine``, ``deskew_line``, ``strongarm`` and ``demux2to8``, with every subcircuit that they place) read ``rx_res_spread``, and ``decap_rx``, a copy of ``decap`` on ``rx_res_spread``, is placed on the receiving die's supply. The sending die's cells (``mux8to2``, ``cml_mux``, ``cml_driver``) and its decap keep ``res_spread``, and ``pad`` holds no resistor. Each bias current is its nominal value over the spread of its own die. The aggressors' far-end terminations in the lane deck and the far-end terminations of the model's passive channel runs take the receiving spread. The copy is refused when a subcircuit that reads ``res_spread`` serves cells of both dies or of neither, or when a cell of both dies other than ``decap`` reads it. With equal spreads no copy is written and every deck is the same, byte for byte, as without the parameter.
 
-The record ``runs/opposite_spreads.txt`` (``make sweep-opposite-spreads``, run on 2026-12-22) holds every point, and every point passed the lane rows with 0 errors. The eye's centre is the middle of the lowest one and the highest zero over the eye's 0.5 UI window at the receiving pad, and the tap is the model's ladder figure at the trim code that training chose.
+The record ``runs/opposite_spreads.txt`` holds every point, and every point passed the lane rows with 0 errors. The ss points were run by ``make sweep-opposite-spreads`` on commit dc92bea on 2026-12-22. Its ff points stopped, because a change that put the lane deck on KLU had been made while the target ran (design notes), and they were run again with the target's own commands on commit 8bc442d, which took KLU out again; the lane deck of all four points is the same, and the record was written by ``benches/opposite_spreads.py`` from the four run folders. The eye's centre is the middle of the lowest one and the highest zero over the eye's 0.5 UI window at the receiving pad, the tap is the model's ladder figure at the trim code that training chose, and the reference in the lane is the mean of the rail less ``vref`` over the same window.
 
 .. list-table::
    :header-rows: 1
@@ -180,47 +180,50 @@ The record ``runs/opposite_spreads.txt`` (``make sweep-opposite-spreads``, run o
      - deskew code
      - trim code
      - tap below the rail (mV)
+     - reference in the lane below the rail (mV)
      - eye centre below the rail (mV)
    * - ss
      - 1.15
      - 0.85
      - 0 in 272
-     - 46.50
+     - 47.21
      - 28
      - 15
      - 74.1
-     - 80.7
+     - 74.6
+     - 80.8
    * - ss
      - 0.85
      - 1.15
      - 0 in 288
-     - 52.89
+     - 55.00
      - 28
      - 18
      - 89.4
+     - 89.8
      - 94.9
    * - ff
      - 1.15
      - 0.85
      - 0 in 280
-     - 51.86
+     - 51.97
      - 22
      - 16
      - 80.5
-     - 87.3
+     - 80.4
+     - 87.0
    * - ff
      - 0.85
      - 1.15
      - 0 in 280
-     - 65.67
+     - 67.30
      - 21
      - 20
      - 101.1
-     - 111.7
+     - 100.6
+     - 112.2
 
-Training follows the centre across the spreads, from tap 15 to tap 20. The chosen tap lies within 1.5 mV of the model's own centre, which is its level after a run of zeros less half its swing (75.1, 87.9, 79.8 and 101.6 mV below the rail in the four rows), but 5.5 to 10.6 mV nearer the rail than the centre of the transistor eye. After a run of four equal bits the lane's ones sit 4.3 to 7.5 mV and its zeros 1.4 to 6.8 mV further below the rail than the model's, and the cause of that difference has not been found. By the eye's own levels the chosen tap still lies at least 16 mV inside each eye.
-
-The lane deck starts ``vref`` at 100 mV below the rail, the nominal tap, whatever the trim code, and the ladder's decoupling settles in about 90 ns at ss, so within the 22 ns deck the reference moves towards the chosen tap and does not reach it. At tap 15 (ss, sending die high) it moves from 94.7 mV below the rail at 4 ns to 83.7 mV at the end, against a tap of 74.1 mV. The figures above are therefore measured against a reference between the nominal and the chosen tap.
+Training follows the centre across the spreads, from tap 15 to tap 20, and the lane's reference sits within 0.5 mV of the chosen tap now that the deck starts it there (design review, D1). The chosen tap lies within about 1.5 mV of the model's own centre, its level after a run of zeros less half its swing, but 5.1 to 11.7 mV nearer the rail than the centre of the transistor eye. In the first run of the sweep, with the reference still started at the nominal tap, the lane's ones sat 4.3 to 7.5 mV and its zeros 1.4 to 6.8 mV further below the rail than the model's after a run of four equal bits, and the cause of that difference has not been found (``model_vertical_centre`` in ``signoff/pending``). By the eye's own levels the chosen tap still lies well inside each eye, whose half height is 23.6 to 33.7 mV.
 
 Cost
 ----
