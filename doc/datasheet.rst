@@ -279,14 +279,14 @@ Resistor spread between the dies
 
 The locked corners spread both dies' resistors alike. With the sending die's resistors 15 % high and the receiving die's 15 % low, and the reverse, at ss and ff (``wire`` = 1), the transistor lane carried its PRBS7 bits with 0 errors at the codes that training chose on the model at the same spreads. The figures are from schematic netlists, in the record ``runs/opposite_spreads.txt`` of ``make sweep-opposite-spreads`` on 2026-12-22 (manual Lane bench, Opposite resistor spreads), not from the CI run that the tables name. The bits simulated prove no low error rate.
 
-=====  ========  =========  ==============  =======  ===========  =========
-corner sending   receiving  errors in bits  eye      deskew code  trim code
-=====  ========  =========  ==============  =======  ===========  =========
-ss     1.15      0.85       0 in 272        47.2 mV  28           15
-ss     0.85      1.15       0 in 288        55.0 mV  28           18
-ff     1.15      0.85       0 in 280        52.0 mV  22           16
-ff     0.85      1.15       0 in 280        67.3 mV  21           20
-=====  ========  =========  ==============  =======  ===========  =========
+======  =======  =========  ==============  =======  ===========  =========
+corner  sending  receiving  errors in bits  eye      deskew code  trim code
+======  =======  =========  ==============  =======  ===========  =========
+ss      1.15     0.85       0 in 272        47.2 mV  28           15
+ss      0.85     1.15       0 in 288        55.0 mV  28           18
+ff      1.15     0.85       0 in 280        52.0 mV  22           16
+ff      0.85     1.15       0 in 280        67.3 mV  21           20
+======  =======  =========  ==============  =======  ===========  =========
 
 Plots
 -----
