@@ -115,17 +115,17 @@ In a case that stops the forwarded clock, every valid payload word from the stop
 Figures
 -------
 
-====================== ===== ================================================================================
-figure                 unit  meaning
-====================== ===== ================================================================================
+====================== ====== ================================================================================
+figure                 unit   meaning
+====================== ====== ================================================================================
 failures               checks failed checks over all cases; a case whose simulation fails counts every check
-cases                        cases run
-reset_unknown_outputs  bits  output bits that are x or z while reset is held or in the 200 cycles after its
-                             release, the lanes' inputs unknown: both tops with the lane clocks running, and a
-                             second rx_logic whose lane clocks never toggle
-train_repair_us        µs    repair_one_dead_lane: reset release to active, simulated time
+cases                         cases run
+reset_unknown_outputs  bits   output bits that are x or z while reset is held or in the 200 cycles after its
+                              release, the lanes' inputs unknown: both tops with the lane clocks running, and a
+                              second rx_logic whose lane clocks never toggle
+train_repair_us        µs     repair_one_dead_lane: reset release to active, simulated time
 case_NAME_failures     checks failed checks of one case
-====================== ===== ================================================================================
+====================== ====== ================================================================================
 
 The bench also prints each missed check with what was seen, and each case's run time. It exits with an error when a build or a simulation fails, a case or a parameter file cannot be read, a log has no complete results, or the reset test or the repair case gave no figure. The training trace of repair_one_dead_lane (state, trim code, lane 4's deskew code and the PRBS7 errors that the bench counts in that lane's sampled bits each 50 ns while training) is written to ``training_trace.png`` in the run folder.
 
