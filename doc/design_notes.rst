@@ -144,7 +144,7 @@ Clock receiver hysteresis
    The 16-fin cross pair on the first stage never latched, because its loop gain was well below one, and the window of ±1.5 to ±4.5 mV came from the CMOS keepers and the leak. A cross pair on the first stage's own outputs cannot latch with a window of about 10 mV, and feedback at clock speed widened the duty-cycle spread over mismatch seeds at ss by about 30 % (53.4 % and 46.8 to 53.6 % at wire = 2, against the 47 to 53 % rows). A feedback pair on 30 µA, steered by the output phases averaged over 1 ns, now gives a window of 9 to 15 mV with the clock stopped and leaves the running clock almost untouched. The output inverters' p devices went from 38 to 36 fins to centre the duty cycle at ss again.
 
 Clock duty cycle at the crossed corners
-   Outside the locked corners the deskew line's duty cycle at its worst code fell to 44.2 % at ff with resistors and capacitors +15 % and to 46.5 % at ss and 0 °C, both with wire = 1, against 47 to 53 % (``runs/crossed/``). The receiver's output inverters centre the duty cycle at ss, and a corner that moves their p to n balance the other way, together with the line's shift of about 2 % over its codes, leaves the window. A duty-cycle corrector after the receiver is the mend and is not built, so the case is open (``crossed_clock_duty``).
+   Outside the locked corners the deskew line's duty cycle at its worst code fell to 44.2 % at ff with resistors and capacitors +15 % and to 46.5 % at ss and 0 °C, both with wire = 1, against 47 to 53 % (``runs/crossed/``). Those figures were the first codes only, read while the clock lane's duty cycle was still settling from the bench's flat start, and with the sweep started later every code gives 48.2 % or more at both crossings (Deskew bench reading the clock before its duty cycle settled, below).
 
 Clock receiver window at the crossed corners
    The window with the clock stopped is the feedback pair's current against the input pair's transconductance, and both move with the passives and the temperature. At the crossings it is 5 mV at ff with passives +15 %, under the 7 mV row, and 29.5 mV at ss with passives −15 %, and at ss and 0 °C a 0.7 ns step of about 5 mV flipped ``clk8``, which then fell back, probably because the feedback, averaged over 1 ns, had not yet switched within the step (``runs/crossed/clock_receiver_*.log``). A window set by a ratio that does not move with the passives is the mend and is not built, so the case is open (``crossed_clock_hysteresis``).

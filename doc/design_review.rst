@@ -139,7 +139,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - In short mode the pad's levels follow the sending rail and the reference the receiving rail, so the rail offset of ±10 mV puts the threshold 10 mV off the centre. With opposite resistor spreads the long-mode error reaches 15 to 21 mV.
      - serious
      - ``reference_ladder`` gets a trim port and training sets it (superseded by R18).
-     - ``reference_ladder`` has a 6-bit trim (own rows ``ladder_*`` on the bench ``reference_ladder``), training sets it, and the lane prints ``trim_code`` from training on the model at its corner. Logic bench cases ``threshold_plus_24p5_eye_40`` and the three like it. The opposite-spread sweep is open (``sweep_opposite_spreads``).
+     - ``reference_ladder`` has a 6-bit trim (own rows ``ladder_*`` on the bench ``reference_ladder``), training sets it, and the lane prints ``trim_code`` from training on the model at its corner. Logic bench cases ``threshold_plus_24p5_eye_40`` and the three like it. The transistor lane at opposite spreads at ss and ff (``runs/opposite_spreads.txt``).
    * - R17
      - The link budget by peak distortion gave a short-mode eye of 49.2 mV at ss with the aggressors in step, against the 80 mV row, and the driver-and-channel bench was not built.
      - moderate
