@@ -58,13 +58,13 @@ No operating point for the lane
    The lane deck, the clock-path deck and the receiver bench have no DC operating point: gmin stepping, source stepping and the transient operating point all fail once demux2to8 is present, because its dividers and latches have no single stable state with the clocks stopped. The decks start the transient from initial conditions (uic) with the rails, the pads, the reference and the clock receiver's averaging node set to their working levels. The dividers start from whatever state they power up in, as they will on silicon.
 
 Second Icarus instance refused
-   libvvp runs one simulation per process, so a second d_cosim instance of Icarus in one deck stops with an error. Both dies' logic runs in one instance, ``lane_cosim``.
+   libvvp runs one simulation per process, so a second d_cosim instance of Icarus in one deck stops with an error. Both dies' logic ran in one instance, ``lane_cosim``, while the lane deck held d_cosim.
 
 Missing vvp file hangs ngspice
-   d_cosim waits forever when its vvp file cannot be loaded. The co-simulation smoke test runs under a time-out, and the lane script builds the file in its own run folder before ngspice starts.
+   d_cosim waits forever when its vvp file cannot be loaded. The co-simulation smoke test ran under a time-out, and the lane script built the file in its own run folder before ngspice started. No bench holds d_cosim now, and the smoke test and its wrappers are removed.
 
 ``=`` in a d_cosim argument
-   ngspice evaluates an ``=`` inside a ``sim_args`` string as a parameter expression. The word-file plusargs use ``:`` instead.
+   ngspice evaluates an ``=`` inside a ``sim_args`` string as a parameter expression. The word-file plusargs used ``:`` instead.
 
 Progress line on the figures
    In batch mode ngspice's progress line has no newline, so a figure printed after it ran onto it. Decks set ``norefvalue``.

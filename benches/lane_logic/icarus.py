@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-# the bits leave d_cosim 1 ps after the clock edge, then ramp as the dac bridges did
+# the bits leave the logic 1 ps after its clock edge and ramp in 15 ps
 LOGIC_DELAY = 1e-12
 BIT_EDGE = 15e-12
 VVP_TIMEOUT = 300
