@@ -21,32 +21,33 @@ Every figure below is from schematic netlists of the blocks (no analog block is 
 | figure | from | tt w=1 | tt w=2 | ss w=1 | ss w=2 | ff w=1 | ff w=2 | limit |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (lane) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared (lane) | schematic | 280 | 280 | 272 | 272 | 280 | 280 | at least 254 |
-| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 56.0 mV | 56.1 mV | 49.3 mV | 49.1 mV | 58.3 mV | 58.3 mV | at least 40 mV |
-| energy per data bit, long mode (lane) | schematic | 0.599 pJ | 0.608 pJ | | | | | at most 2.0 pJ at tt |
-| model eye against the lane's | model | 0.25 % | 0.40 % | 5.4 % | 5.8 % | 6.2 % | 6.3 % | at most 20 % |
-| sampling instant, lane against the model's prediction | schematic and model | 0.009 UI | 0.011 UI | 0.067 UI | 0.028 UI | 0.009 UI | 0.011 UI | at most 0.1 UI (own row) |
-| deskew and trim codes that the logic found on the model (lane) | logic on the model | 22, 18 | 29, 18 | 28, 17 | 25, 17 | 22, 18 | 37, 18 | reported |
-| sending rail against the receiving rail, long mode (lane) | schematic | 63.3 mV | 63.5 mV | 49.1 mV | 49.9 mV | 76.8 mV | 75.4 mV | reported |
-| worst rail ripple of either die (lane) | schematic | 20.3 mV | 20.3 mV | 18.5 mV | 18.5 mV | 20.1 mV | 20.1 mV | reported |
-| lane deck CPU seconds a simulated bit | | **1.80** | **1.84** | **1.59** | **1.61** | **1.87** | **1.82** | budget 1.5 |
-| deskew range (deskew) | schematic | 140.8 ps | 142.2 ps | 155.4 ps | 154.2 ps | 140.7 ps | 140.1 ps | at least 62.5 ps, 2.08 UI at ff |
-| largest deskew step (deskew) | schematic | 2.98 ps | 2.90 ps | 3.11 ps | 3.09 ps | 2.79 ps | 2.74 ps | at most 4 ps |
-| smallest deskew step (deskew) | schematic | 1.78 ps | 1.78 ps | 2.11 ps | 2.00 ps | 1.63 ps | 1.87 ps | at least 0 |
+| bits compared (lane) | schematic | 288 | 288 | 272 | 272 | 280 | 280 | at least 254 |
+| long-mode eye at the slicer input, 0.5 UI (lane) | schematic | 57.1 mV | 57.1 mV | 51.4 mV | 51.1 mV | 59.2 mV | 59.3 mV | at least 40 mV |
+| energy per data bit, long mode (lane) | schematic | 0.600 pJ | 0.609 pJ | | | | | at most 2.0 pJ at tt |
+| model eye against the lane's | model | 0.07 % | 0.06 % | 1.9 % | 2.4 % | 6.7 % | 6.8 % | at most 20 % |
+| sampling instant, lane against the model's prediction | schematic and model | 0.012 UI | 0.003 UI | 0.071 UI | 0.033 UI | 0.013 UI | 0.024 UI | at most 0.1 UI (own row) |
+| deskew and trim codes that the logic found on the model (lane) | logic on the model | 22, 18 | 29, 17 | 28, 17 | 25, 17 | 22, 18 | 37, 18 | reported |
+| sending rail against the receiving rail, long mode (lane) | schematic | 37.8 mV | 38.0 mV | 36.1 mV | 35.8 mV | 42.2 mV | 42.7 mV | reported |
+| worst rail ripple of either die (lane) | schematic | 11.8 mV | 11.8 mV | 11.4 mV | 11.4 mV | 11.2 mV | 11.2 mV | reported |
+| lane deck CPU seconds a simulated bit | | **1.71** | **1.74** | **1.58** | **1.56** | **1.71** | **1.68** | budget 1.5 |
+| deskew range (deskew) | schematic | 140.3 ps | 141.9 ps | 155.2 ps | 154.7 ps | 140.1 ps | 140.0 ps | at least 62.5 ps, 2.08 UI at ff |
+| largest deskew step (deskew) | schematic | 3.09 ps | 2.94 ps | 3.21 ps | 2.94 ps | 2.85 ps | 2.76 ps | at most 4 ps |
+| smallest deskew step (deskew) | schematic | 1.77 ps | 1.79 ps | 1.98 ps | 1.74 ps | 1.76 ps | 1.81 ps | at least 0 |
 | demux2to8 errors over 64 codes (deskew) | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| duty cycle at the deskew line's output, worst code (deskew) | schematic | 47.8 % | 48.8 % | 47.8 % | 48.9 % | 47.7 % | 51.2 % | 47 to 53 % (own row) |
-| duty cycle, worst of 32 mismatch seeds (clock_mismatch) | schematic | | | 48.9 to 51.4 % | 48.7 to 52.0 % | | | 47 to 53 % (own row) |
+| duty cycle at the deskew line's output, worst code (deskew) | schematic | 48.9 % | 50.6 % | 49.1 % | 48.6 % | 48.7 % | 50.9 % | 47 to 53 % (own row) |
+| duty cycle, worst of 32 mismatch seeds (clock_mismatch) | schematic | | | 49.0 to 51.5 % | 48.2 to 51.4 % | | | 47 to 53 % (own row) |
 | clock receiver window with the clock stopped (clock_receiver) | schematic | 10 mV | 10 mV | 15 mV | 15 mV | 9 mV | 9 mV | at least 7 mV (own row) |
-| long-mode eye (model) | model | 56.2 mV | 56.2 mV | 52.4 mV | 52.4 mV | 53.7 mV | 53.7 mV | at least 40 mV |
-| short-mode eye (model) | model | 92.9 mV | 92.9 mV | **65.3 mV** | **65.3 mV** | 115.7 mV | 115.7 mV | at least 80 mV |
-| energy per data bit, short mode (model, from block runs) | model | 0.375 pJ | 0.383 pJ | | | | | at most 1.6 pJ at tt |
-| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.357 UI | 0.357 UI | **0.287 UI** | **0.287 UI** | 0.334 UI | 0.334 UI | stretch, 0.3 UI |
+| long-mode eye (model) | model | 55.5 mV | 55.5 mV | 52.7 mV | 52.7 mV | 53.1 mV | 53.1 mV | at least 40 mV |
+| short-mode eye (model) | model | 100.9 mV | 100.9 mV | **73.0 mV** | **73.0 mV** | 121.1 mV | 121.1 mV | at least 80 mV |
+| energy per data bit, short mode (model, from block runs) | model | 0.376 pJ | 0.384 pJ | | | | | at most 1.6 pJ at tt |
+| timing margin at 1e-12, 17 lanes (model estimate) | model | 0.388 UI | 0.408 UI | 0.314 UI | **0.285 UI** | 0.382 UI | 0.399 UI | stretch, 0.3 UI |
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| short-mode eye at the slicer input, 0.5 UI (channel) | schematic | 94.0 mV | **67.2 mV** | 120.2 mV | at least 80 mV |
+| short-mode eye at the slicer input, 0.5 UI (channel) | schematic | 99.7 mV | **73.6 mV** | 126.2 mV | at least 80 mV |
+| sending rail ripple, short mode (channel) | schematic | 3.9 mV | 3.8 mV | 4.0 mV | at most 5 mV (review R7's budget) |
 | driver return loss to 8 GHz, long / short (driver) | schematic | 14.3 / 14.3 dB | 12.2 / 12.3 dB | 15.2 / 15.3 dB | at least 10 dB |
-| supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.28 % | 0.60 / 0.31 % | 0.88 / 0.25 % | at most 15 % |
+| supply current, worst 1 ns word, long / short (driver) | schematic | 0.76 / 0.89 % | 0.60 / 1.17 % | 0.88 / 0.64 % | at most 15 % |
 | slicer offset, worst / sigma of 32 seeds (slicer) | schematic | 10.9 / 4.7 mV | 11.1 / 4.9 mV | 12.3 / 5.1 mV | reported |
 | reference ladder: worst tap error / one-tap settling (reference_ladder) | schematic | 0.04 mV / 66 ns | 1.52 mV / 91 ns | 1.30 mV / 46 ns | at most 2.5 mV / 128 ns (own rows) |
 | logic bench: failed checks / cases / unknown outputs after reset | logic on the model | 0 / 30 / 0 | | | at most 0 / at least 12 / 0 |
@@ -57,17 +58,19 @@ The logic's flow (bench `flow`, both tops through the kit's stock OpenROAD flow,
 | figure | from | tx_logic | rx_logic | limit |
 |---|---|---|---|---|
 | route violations after the detailed route | extracted layout (flow) | 0 | 0 | 0 |
-| worst setup slack, slow / fast | extracted layout (flow) | 15.3 / 185.5 ps | 53.8 / 165.8 ps | at least 0 |
-| worst hold slack, slow / fast | extracted layout (flow) | 44.2 / 18.6 ps | 44.7 / 18.0 ps | at least 0 |
+| worst setup slack, slow / fast | extracted layout (flow) | 15.3 / 185.5 ps | 51.6 / 159.2 ps | at least 0 |
+| worst hold slack, slow / fast | extracted layout (flow) | 44.2 / 18.6 ps | 46.1 / 19.9 ps | at least 0 |
 | derate | constraints | 5.0 % | 5.0 % | at least 5 % |
-| cells in the final database (after the flow's synthesis) | extracted layout (flow) | 4,356 (2,625) | 29,742 (27,761) | budget 8,000 for both, after synthesis |
-| area of those cells | extracted layout (flow) | 576 µm² | 5,368 µm² | reported |
-| power at tt, vectorless (0.1 transitions a cycle on every input) | extracted layout (flow) | 2.90 mW | 30.3 mW | reported |
-| flow and measurement, wall / CPU | | 5.7 / 13.6 min | 40.4 / 129.9 min | reported |
+| cells in the final database (after the flow's synthesis) | extracted layout (flow) | 4,356 (2,625) | 29,769 (27,826) | budget 8,000 for both, after synthesis |
+| area of those cells | extracted layout (flow) | 576 µm² | 5,370 µm² | reported |
+| power at tt, vectorless (0.1 transitions a cycle on every input) | extracted layout (flow) | 2.90 mW | 30.6 mW | reported |
+| flow and measurement, wall / CPU | | 5.3 / 12.8 min | 39.0 / 124.4 min | reported |
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner and wire load with its source, and `doc/margins.rst` each row's margin against its limit; both tables and the datasheet's plots are generated from this CI run by `make datasheet-tables` and `make datasheet-plots`.
 
-Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture), the model's timing margin at ss, a stretch row that gates nothing, and the lane deck's CPU time a simulated bit against its budget. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), and assumes 0.5 ps rms of random jitter, 3.75 ps of duty-cycle error and a 4 ps deskew step. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+Bold figures miss their limit and are listed in `signoff/pending` with their analysis: the short-mode eye at ss (on transistors and in the model, after three recorded attempts each on the driver; a receive CTLE is the next change to the architecture), the model's timing margin at ss with wire = 2, a stretch row that gates nothing, and the lane deck's CPU time a simulated bit against its budget. The timing margin is an estimate: it takes the slicer's offset sigma, aperture and noise from the model's own runs of strongarm at the corner (the noise estimated from the input pair's transconductance, 1.12 mV rms at tt and 1.40 mV at ss), the clock's duty-cycle error at the slicers and the largest deskew step from the model's own clock-path and deskew-table runs at the corner (1.4 to 4.2 % and 2.28 to 2.57 ps), and assumes 0.5 ps rms of random jitter. The bit counts are the bits simulated and compared and prove no low error rate, because ngspice's devices are noiseless in a transient run.
+
+With the sending die's resistors 15 % high and the receiving die's 15 % low, and the reverse, at ss and ff (wire = 1), the transistor lane carried its bits with 0 errors in 272 to 288 bits and eyes of 47.2 to 67.3 mV at the codes that training chose on the model at the same spreads (schematic, `make sweep-opposite-spreads`, `runs/opposite_spreads.txt`, 22 December 2026, not part of CI); the bits simulated prove no low error rate.
 
 The eye plot is written by the lane bench (``eye.png`` in its run folder) and copied from the CI run's tt run with wire = 1. The channel plot is written by `make channel-check`.
 
@@ -111,18 +114,18 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 
 | bench | one run |
 |---|---|
-| flow | 46 minutes and 143 CPU minutes on its 4 cores: tx_logic 5.7 minutes (13.6 CPU), rx_logic 40.4 (129.9 CPU), of which its detailed route 26.5 (102 CPU, up to 10.4 GB); the planted fault's rerun stops after tx_logic, 4.6 minutes (11.4 CPU) |
-| lane | 13.2 to 15.1 CPU minutes, of which the 22 ns lane deck takes 1.59 to 1.87 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table, long-mode, slicer and ladder characterisation and the logic's training in Icarus the rest |
-| deskew | 241 to 268 CPU seconds |
+| flow | 44 minutes and 137 CPU minutes on its 4 cores: tx_logic 5.3 minutes (12.8 CPU), rx_logic 39.0 (124.4 CPU), of which its route step 30.4 (113 CPU); the planted fault's rerun stops after tx_logic, 4.7 minutes (11.4 CPU) |
+| lane | 12.7 to 13.9 CPU minutes, of which the 22 ns lane deck takes 1.56 to 1.74 CPU seconds a simulated bit (budget 1.5), and the model's clock path run, deskew table, long-mode, slicer and ladder characterisation and the logic's training in Icarus the rest |
+| deskew | 272 to 328 CPU seconds; the planted fault's rerun (deskew_load_bits_transposed, six runs) took 273 to 327 CPU seconds a run and 18.5 minutes of wall time |
 | clock_mismatch | about 10 minutes a wire load, at ss only (wall time of the single-threaded run) |
-| model | 118 to 135 CPU seconds of characterisation (budget 240), 2 to 5 minutes a run (wall time) |
+| model | 188 to 220 CPU seconds of characterisation (budget 240), 79 to 104 of them the clock-path and deskew-table runs; the planted fault's rerun (driver_post_polarity, six runs) took 198 to 215 CPU seconds of characterisation a run and 13.9 minutes of wall time |
 | channel | about 3 minutes (wall time) |
 | slicer | about 1.7 minutes (wall time) |
 | driver | about 1.2 minutes (wall time) |
 | clock_receiver | about 0.5 minutes (wall time) |
 | reference_ladder | 2.2 to 2.6 minutes (wall time) |
-| logic | 630 s of wall time with eight Icarus runs at once, the 30 cases' own run times adding up to 4,105 s; the planted fault's rerun took 436 s (2,612 s over its cases) |
+| logic | 598 s of wall time with eight Icarus runs at once, the 30 cases' own run times adding up to 3,942 s; the planted fault's rerun (deskew_centre_half_codes) took 549 s (3,504 s over its cases) |
 | `make channel-check` | 15 s |
 | `make budget` | 35 s |
 
-The benches and faults add up to about 450 CPU minutes, a third of them the logic flow, over the 240 that CI is budgeted, and `.ci/run` took 72 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending`. Every run in CI shares the machine with others; the flow bench started 18 minutes in and ran alone for its last half hour. The lane deck and the model's characterisation took about half the CPU time that the CI run before this one recorded (3.0 to 3.5 CPU seconds a bit and 241 to 255 CPU seconds); between the two runs the lane deck's bits moved away from mux8to2's latch edge and the load on the machine changed, and the cause of the difference was not measured. The pending row for the model's characterisation time is closed by this run's figure.
+The benches and faults add up to about 510 CPU minutes, over a quarter of them the logic flow, against the 240 that CI is budgeted, and `.ci/run` took 86 minutes in its last clean-clone run against the 30 it aims at; both are listed in `signoff/pending` (`ci_time`). Every run in CI shares the machine with others; the flow bench started 24 minutes in and ran alone for most of its rx_logic route. The four planted faults took 1,109 s together after the rows. Against the run before (72 minutes), the model's characterisation now runs the clock path and the deskew table (about 90 CPU seconds a run), the deskew bench's sweep starts 2.4 ns later, and the two circuit faults rerun the deskew and model benches at every corner and wire load.
