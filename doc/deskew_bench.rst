@@ -51,19 +51,19 @@ The bench exits with an error, and prints no figure, when ngspice fails or stops
 Results
 -------
 
-Schematic netlists, from the runs ``signoff sim signoff/slice.toml deskew -j 1 --corner CORNER --at wire=WIRE`` of 2026-12-22 on the bench of commit acab143, the first with reference_ladder (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt). The clean-clone CI run that ``runs/ci.txt`` records is older and used the bench reference.
+Schematic netlists, from the clean-clone CI run of 8bc442d that ``runs/ci.txt`` records (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt), with reference_ladder as the slicers' reference and the codes swept from 5.0 ns.
 
-====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
-corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty %    reference mV CPU s line mW at 63
-====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
-tt     1    140.75   2.252    2.978       1.796       0 of 214     47.83     100.02       299   0.469
-tt     2    142.17   2.275    2.919       1.786       0 of 215     48.75     100.02       294   0.486
-ss     1    155.42   2.487    3.114       2.106       0 of 211     47.83     99.82        259   0.358
-ss     2    154.18   2.467    3.092       2.005       0 of 212     48.94     99.82        259   0.381
-ff     1    140.72   2.251    2.788       1.644       0 of 209     47.69     100.35       320   0.639
-ff     2    140.13   2.242    2.739       1.863       0 of 214     51.16     100.35       325   0.661
-====== ==== ======== ======== =========== =========== ============ ========= ============ ===== ============
+====== ==== ======== ======== =========== =========== ============ ====== ============ ===== =============
+corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty % reference mV CPU s line mW at 63
+====== ==== ======== ======== =========== =========== ============ ====== ============ ===== =============
+tt     1    140.28   2.244    3.094       1.773       0 of 209     48.85  100.02       328   0.470
+tt     2    141.86   2.270    2.935       1.790       0 of 213     50.63  100.02       322   0.487
+ss     1    155.24   2.484    3.206       1.983       0 of 212     49.12  99.78        272   0.359
+ss     2    154.65   2.474    2.935       1.742       0 of 215     48.60  99.78        272   0.383
+ff     1    140.10   2.242    2.846       1.760       0 of 211     48.65  100.40       324   0.641
+ff     2    140.04   2.241    2.764       1.806       0 of 208     50.93  100.40       314   0.660
+====== ==== ======== ======== =========== =========== ============ ====== ============ ===== =============
 
-Every deskew row is met at every corner and wire load. The ladder's output sits 99.82 mV (ss) to 100.35 mV (ff) below the receiving rail and moves with it, and against the bench reference of the earlier runs the range and duty cycle are unchanged to 0.01 ps and 0.01 %, each step moves by 0.03 ps at most, and demux2to8 still makes no error. The reference enters only the data check, so the line's figures are not expected to move with it.
+Every deskew row is met at every corner and wire load. The ladder's output sits 99.78 mV (ss) to 100.40 mV (ff) below the receiving rail and moves with it. In runs of the bench with the sweep from 2.6 ns on 2026-12-22 (commit acab143), the ladder in place of the bench reference left the range and duty cycle unchanged to 0.01 ps and 0.01 %, moved each step by 0.03 ps at most, and demux2to8 still made no error, because the reference enters only the data check. The later sweep raised the worst code's duty cycle at tt and ss with wire = 1 from 47.8 % to 48.9 and 49.1 %, because the first codes are no longer read while the clock lane settles (design notes).
 
-The line's stages are slvt, which keeps each stage's rising and falling edges alike and short at ss, so the duty cycle at clkout stays within 47.7 to 51.2 % over every code. Before that change the duty cycle rose to 62.9 % at the top codes at ss with wire = 2 (doc/design_notes.rst). The worst code is now on the low side, 0.7 % from the 47 % floor at ff with wire = 1. Each code is read over 3.5 UI after a change, so the figures are those of a code change: with code 63 held at ss with wire = 2, the earlier line reached 61.8 % against the 59.6 % that the sweep read. A run cost 259 to 325 CPU seconds on a machine shared with other benches, within the 8 minutes that a CI bench is budgeted. The bench has not run in CI with the ladder yet.
+The line's stages are slvt, which keeps each stage's rising and falling edges alike and short at ss, so the code farthest from 50 % lies between 48.6 and 50.9 % in every run. Before that change the duty cycle rose to 62.9 % at the top codes at ss with wire = 2 (design notes). The worst code is on the low side, 1.6 % from the 47 % floor at ss with wire = 2. Each code is read over 3.5 UI after a change, so the figures are those of a code change: with code 63 held at ss with wire = 2, the earlier line reached 61.8 % against the 59.6 % that the sweep read. A run cost 272 to 328 CPU seconds in CI.

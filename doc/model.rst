@@ -80,13 +80,13 @@ The timing margin is the eye width at a bit error rate of 1e-12 in the worse mod
      - 0.5 ps rms
      - assumed, the part that the forwarded clock does not track
    * - duty-cycle error
-     - 1.84 % of the 125 ps clock period at tt, 2.96 at ss, 2.38 at ff and 2.68 at ss with wire = 2 (2.30, 3.71, 2.98 and 3.35 ps)
+     - 2.40 % of the 125 ps clock period at tt, 2.85 at ss, 1.58 at ff and 4.22 at ss with wire = 2 (3.00, 3.56, 1.98 and 5.27 ps)
      - characterised, the slicer clocks' duty cycle in the clock path run at code 0 moved by the deskew table's change over its codes
    * - deskew quantisation
-     - 2.33 ps at tt, 2.52 at ss, 2.26 at ff and 2.57 at ss with wire = 2
+     - 2.32 ps at tt, 2.52 at ss, 2.28 at ff and 2.57 at ss with wire = 2
      - characterised, the largest step of the deskew table
 
-With the characterised slicer and clock the timing margin is 0.407 UI at tt, 0.311 UI at ss and 0.374 UI at ff with wire = 1, and 0.316 UI at ss with wire = 2, against the 0.3 UI stretch row (``signoff sim signoff/slice.toml model --corner CORNER --at wire=N``, 2026-12-22). Runs of the bench on the same day with the clock terms assumed (3 % and 4 ps) gave 0.357, 0.287, 0.334 and 0.287 UI. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
+With the characterised slicer and clock the timing margin in the CI run of 8bc442d (``runs/ci.txt``) is 0.388 and 0.408 UI at tt, 0.314 and 0.285 UI at ss and 0.382 and 0.399 UI at ff with wire = 1 and 2, against the 0.3 UI stretch row, and the duty-cycle errors and steps in the table above are of that run. The clock-path run stops 4.5 ns after its flat start, while the clock's duty cycle settles over about 7 ns (design notes, Deskew bench reading the clock before its duty cycle settled), so the error it reads is pessimistic: at ss with wire = 2 the deskew bench's worst code gives 48.6 % where the model reads 4.22 %. Runs of the bench on 2026-12-22, before the clock lane was drawn at its share of the bumps, gave 0.357, 0.287, 0.334 and 0.287 UI at tt, ss and ff with wire = 1 and at ss with wire = 2 with the clock terms assumed (3 % and 4 ps), and 0.407, 0.311, 0.374 and 0.316 UI with them characterised. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did.
 
 Energy
 ------
