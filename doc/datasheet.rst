@@ -243,23 +243,23 @@ Both logic tops are placed and routed by the kit's stock OpenROAD flow and timed
      - 0
    * - worst setup slack at ss / ff
      - 15.3 / 185.5 ps
-     - 53.8 / 165.8 ps
+     - 51.6 / 159.2 ps
      - at least 0
    * - worst hold slack at ss / ff
      - 44.2 / 18.6 ps
-     - 44.7 / 18.0 ps
+     - 46.1 / 19.9 ps
      - at least 0
    * - cells after the flow's synthesis (in the final database)
      - 2,625 (4,356)
-     - 27,761 (29,742)
+     - 27,826 (29,769)
      - 8,000 for both, after synthesis (missed)
    * - area after synthesis (in the final database)
      - 462 µm² (576 µm²)
-     - 5,006 µm² (5,368 µm²)
+     - 5,008 µm² (5,370 µm²)
      - reported
    * - power at tt, vectorless
      - 2.90 mW
-     - 30.3 mW
+     - 30.6 mW
      - reported
 
 The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to it and to each other. The cell count misses its budget by a factor of 3.8, mostly in the seventeen lanes' FIFOs (manual Slice logic, Cell count).
@@ -267,7 +267,7 @@ The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to i
 Energy per bit
 --------------
 
-The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.3 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
+The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.6 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
 
 Supply
 ------

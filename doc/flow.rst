@@ -146,35 +146,35 @@ The bench is ``flow`` in ``signoff/slice.toml``, a command bench with no corners
 Results
 -------
 
-The bench ran in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 5236152, 21 December 2026), where it started 18 minutes in, beside the other benches for its first quarter of an hour and nearly alone after that. Its printed lines are in ``runs/flow.txt``. Both tops meet every row.
+The bench ran in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 8bc442d, 22 December 2026), where it started 24 minutes in, beside the other benches for its first part and nearly alone during rx_logic's route. Its printed lines are in ``runs/flow.txt``. Both tops meet every row.
 
 ================================= =============== ===============
 figure                            tx_logic        rx_logic
 ================================= =============== ===============
 route_violations                  0               0
-setup_slack_slow_ns               0.0153          0.0538
-hold_slack_slow_ns                0.0442          0.0447
-setup_slack_fast_ns               0.1855          0.1658
-hold_slack_fast_ns                0.0186          0.0180
+setup_slack_slow_ns               0.0153          0.0516
+hold_slack_slow_ns                0.0442          0.0461
+setup_slack_fast_ns               0.1855          0.1592
+hold_slack_fast_ns                0.0186          0.0199
 derate_pct                        5.0             5.0
-cells (after synthesis)           4,356 (2,625)   29,742 (27,761)
-area_um2 (after synthesis)        575.8 (462.2)   5,367.5 (5,006.0)
-power_tt_mw                       2.90            30.3
-minutes, cpu_minutes              5.7, 13.6       40.4, 129.9
+cells (after synthesis)           4,356 (2,625)   29,769 (27,826)
+area_um2 (after synthesis)        575.8 (462.2)   5,369.8 (5,007.5)
+power_tt_mw                       2.90            30.6
+minutes, cpu_minutes              5.3, 12.8       39.0, 124.4
 ================================= =============== ===============
 
 ============================ ============== ===============
 step, wall s (CPU s)         tx_logic       rx_logic
 ============================ ============== ===============
-synth                        10 (9)         52 (53)
-floorplan                    22 (22)        51 (53)
-place                        43 (52)        202 (307)
-cts                          15 (17)        72 (114)
-route                        219 (682)      1,893 (7,089)
-finish                       22 (23)        112 (136)
+synth                        10 (9)         49 (50)
+floorplan                    21 (21)        47 (50)
+place                        37 (45)        190 (286)
+cts                          13 (14)        66 (98)
+route                        206 (648)      1,825 (6,792)
+finish                       22 (23)        118 (143)
 ============================ ============== ===============
 
-Of rx_logic's route, the global route with its repair took 299 s (984 CPU s) and the detailed route 1,587 s (6,098 CPU s, up to 10.4 GB), of which pin access took about 3.5 minutes; the detailed route started at 8,918 violations and reached 0 in its seventh iteration. tx_logic's detailed route took 176 s (568 CPU s, up to 2.6 GB). The whole bench took 46 minutes and 143 CPU minutes, of which rx_logic's detailed route was about 70 %. The timing paths behind the slacks are described in the slice logic manual (Timing).
+Of rx_logic's route, the global route with its repair took 292 s (937 CPU s) and the detailed route 1,524 s (5,848 CPU s, up to 10.6 GB); the detailed route started at 8,850 violations and reached 0 in its seventh iteration. tx_logic's detailed route took 170 s (555 CPU s, up to 2.6 GB). The whole bench took 44 minutes and 137 CPU minutes, of which rx_logic's detailed route was about 70 %. The timing paths behind the slacks are described in the slice logic manual (Timing).
 
 Earlier runs on 21 December 2026, each noted with its cause and fix in the design notes:
 
@@ -186,6 +186,6 @@ Earlier runs on 21 December 2026, each noted with its cause and fix in the desig
 Layout fault
 ------------
 
-``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with violations left, the bench stops after tx_logic, and row flow_route fails. In the CI run of ``runs/ci.txt`` signoff's fault check caught it through flow_route with 51 violations; the planted run took 4.6 minutes (11.4 CPU minutes) against the clean bench's 46 minutes (143 CPU minutes), and the fault check with both planted faults side by side took 438 s. Two earlier planted runs on 21 December 2026, on the sending logic before ``ser16to8``'s falling-edge launch, gave 61 violations each in 9.7 and 10.7 minutes on a machine with a load average of 7 to 9.
+``tests/faults/flow_tx_route_cut_short.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in ``flow/tx_logic.mk``, as a debugging setting left behind would. The detailed route of tx_logic then stops after its second iteration with violations left, the bench stops after tx_logic, and row flow_route fails. In the CI run of ``runs/ci.txt`` signoff's fault check caught it through flow_route with 51 violations; the planted run took 4.7 minutes (11.4 CPU minutes) against the clean bench's 44 minutes (137 CPU minutes), and the fault check with all four planted faults took 1,109 s. Two earlier planted runs on 21 December 2026, on the sending logic before ``ser16to8``'s falling-edge launch, gave 61 violations each in 9.7 and 10.7 minutes on a machine with a load average of 7 to 9.
 
 The fast libraries left out of CORNERS for tx_logic were tried first and are not caught: with hold repaired at the slow corner alone, the fast corner's worst hold slack was still 0.0172 ns (0.0189 ns with both corners), because in the clean run the flow's hold repair of tx_logic found a worst hold slack of 14 ps before it inserted any buffer.

@@ -258,11 +258,11 @@ Both tops are counted with the flow's own synthesis (the flow manual's configura
 top        before the restructure       now
 ========== ============================ ============================
 tx_logic   2,363 cells, 404 µm²         2,625 cells, 462 µm²
-rx_logic   42,000 cells, 5,940 µm²      27,761 cells, 5,006 µm²
-total      44,363 cells                 30,386 cells
+rx_logic   42,000 cells, 5,940 µm²      27,826 cells, 5,008 µm²
+total      44,363 cells                 30,451 cells
 ========== ============================ ============================
 
-The figures before are of commit 78bc3bc and those now of the flow bench in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 5236152), both on 21 December 2026. tx_logic grew by the falling-edge output stage of ``ser16to8`` (eight flip-flops a lane) and the registered lane choice of ``lane_repair``.
+The figures before are of commit 78bc3bc (21 December 2026) and those now of the flow bench in the clean-clone CI run recorded in ``runs/ci.txt`` (commit 8bc442d, 22 December 2026); the one-UI sum of the deskew search added 65 cells to rx_logic against the CI run of 5236152. tx_logic grew by the falling-edge output stage of ``ser16to8`` (eight flip-flops a lane) and the registered lane choice of ``lane_repair``.
 
 Each module was also counted alone with Yosys on the kit's slow (SS, RVT) Liberty files from ``$FLOW_HOME/platforms/asap7/lib/NLDM``, the compressed ones unpacked first:
 
@@ -307,10 +307,10 @@ tx_logic   ss setup 15.3 ps      ``ser16to8``'s falling-edge register to ``lane_
 tx_logic   ss hold  44.2 ps      ``ser16to8``'s word register to its group register, on clk2
 tx_logic   ff setup 185.5 ps     ``ser16to8``'s group register to its falling-edge output register, half a clk2 cycle
 tx_logic   ff hold  18.6 ps      ``ser16to8``'s word register to its group register, on clk2
-rx_logic   ss setup 53.8 ps      ``reg_address`` from the core to the read data register of ``slice_regs``; the lane clocks' worst is 143.2 ps, from ``lane_bits`` into a FIFO word
-rx_logic   ss hold  44.7 ps      removal at a lane's write pointer, from its reset synchroniser
-rx_logic   ff setup 165.8 ps     ``lane_bits`` into a FIFO word
-rx_logic   ff hold  18.0 ps      removal at a lane's write pointer, from its reset synchroniser
+rx_logic   ss setup 51.6 ps      ``reg_address`` from the core to the read data register of ``slice_regs``; the lane clocks' worst is 138.7 ps, from ``lane_bits`` into a FIFO word
+rx_logic   ss hold  46.1 ps      removal at a lane's write pointer, from its reset synchroniser
+rx_logic   ff setup 159.2 ps     ``lane_bits`` into a FIFO word
+rx_logic   ff hold  19.9 ps      removal at a lane's write pointer, from its reset synchroniser
 ========== ======== ============ ====================================================================================
 
 While it was restructured, ``deskew_search`` was timed alone at ss in development runs of the flow's steps: its worst path had +245 ps after synthesis and +140.6 ps after placement, with the flow's parasitic estimate. Before the restructure the worst setup slack of rx_logic after the clock tree was −1,603 ps (review R27).
