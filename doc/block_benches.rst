@@ -223,7 +223,7 @@ The bench was also run once at the four crossings outside CI (``runs/reference_l
 Results
 -------
 
-Schematic, from the clean-clone CI run recorded in ``runs/ci.txt``. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, and 67.2 mV with the cells and the resized slicer.
+Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, 67.2 mV with the cells and the resized slicer, and is 73.6 mV with ``cml_driver``'s short-mode replica of its pad load and the aggressors' current returned to the planes (design review, D2), which also brought the sending rail's short-mode ripple from 9.9 to 12.0 mV down to 3.8 to 4.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +249,9 @@ Schematic, from the clean-clone CI run recorded in ``runs/ci.txt``. The short-mo
      - 0.88
      - at most 15
    * - ``driver.supply_deviation_short_pct``
-     - 0.28
-     - 0.31
-     - 0.25
+     - 0.89
+     - 1.17
+     - 0.64
      - at most 15
    * - ``driver.near_bump_deviation_long_pct``
      - 7.01
@@ -259,29 +259,29 @@ Schematic, from the clean-clone CI run recorded in ``runs/ci.txt``. The short-mo
      - 7.24
      - reported
    * - ``driver.rail_ripple_mv`` (long, short)
-     - 14.3, 11.3
-     - 14.0, 11.0
-     - 13.3, 10.6
+     - 14.3, 6.3
+     - 13.9, 6.5
+     - 13.3, 6.0
      - reported
    * - ``channel.eye_height_mv``
-     - 94.0
-     - 67.2
-     - 120.2
+     - 99.7
+     - 73.6
+     - 126.2
      - at least 80
    * - ``channel.rail_ripple_tx_mv``
-     - 11.2
-     - 9.9
-     - 12.0
+     - 3.9
+     - 3.8
+     - 4.0
      - reported
    * - ``slicer.offset_worst_mv``
-     - 11.0
+     - 10.9
      - 11.1
-     - 12.1
+     - 12.3
      - reported
    * - ``slicer.offset_sigma_mv``
-     - 4.78
-     - 4.92
-     - 5.14
+     - 4.73
+     - 4.88
+     - 5.07
      - reported
    * - ``slicer.aperture_ps``
      - 5.0

@@ -8,7 +8,7 @@ The design is pre-layout. Every circuit figure in this datasheet comes from sche
 Design
 ------
 
-Each lane is driven by a single-ended CML stage. The data side of its pair pulls the pad down through a 50 Ω pull-up, which is also the source termination. The complementary side dumps the same current into an on-chip dummy resistor sized to the pad's load, so the tail current stays the same whichever side conducts. Seventeen lanes switching together therefore draw a constant current from the sending die's bumps in short mode, and a constant sum from the two dies in long mode, where half of the signal current comes from the far die's termination.
+Each lane is driven by a single-ended CML stage. The data side of its pair pulls the pad down through a 50 Ω pull-up, which is also the source termination. The complementary side dumps the same current into an on-chip dummy resistor sized to the pad's load, so the tail current stays the same whichever side conducts. Seventeen lanes switching together therefore draw a constant current from the sending die's bumps in short mode, and a constant sum from the two dies in long mode, where half of the signal current comes from the far die's termination. In short mode a replica of the pad's load, switched onto the dummy side, draws the same charging current as the pad and its open line, so the sending rail stays flat through each edge as well.
 
 The sending die serialises each 16-bit word of the 1 GHz word clock in three steps: an RTL 16:8 stage at 2 GHz (``ser16to8``), a CMOS 8:2 mux tree (``mux8to2``) and a CML 2:1 mux on the 8 GHz clock (``cml_mux``), which also makes a copy one UI later for the post-cursor tap of ``cml_driver``. The forwarded clock leaves through its own ``cml_mux`` and ``cml_driver`` with the inputs tied high and low, so it crosses the same kind of driver and channel as the data.
 
