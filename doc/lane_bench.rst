@@ -73,14 +73,14 @@ The bits are those simulated and compared, and prove no low error rate, because 
 Results
 -------
 
-The figures below are from the clean-clone CI run recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. Every run gave 0 errors.
+The figures below are from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. Every run gave 0 errors. The codes are the deskew and trim codes that the logic found on the model.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - wire
-     - code
+     - codes
      - errors in bits
      - eye (mV)
      - energy (pJ)
@@ -91,70 +91,70 @@ The figures below are from the clean-clone CI run recorded in ``runs/ci.txt`` (`
      - bench CPU min
    * - tt
      - 1
-     - 50
-     - 0 in 280
-     - 57.25
-     - 0.603
-     - 17.28
-     - 5.15
-     - 0.0007
-     - 4.10
-     - 31.6
+     - 22, 18
+     - 0 in 288
+     - 57.14
+     - 0.600
+     - 11.82
+     - 0.07
+     - 0.0116
+     - 1.708
+     - 13.73
    * - tt
      - 2
-     - 58
-     - 0 in 280
-     - 57.50
-     - 0.612
-     - 17.18
-     - 5.56
-     - 0.0013
-     - 4.06
-     - 31.2
-   * - ss
-     - 1
-     - 54
-     - 0 in 280
-     - 47.90
-     - 0.480
-     - 15.71
-     - 8.65
-     - 0.0251
-     - 3.68
-     - 28.5
-   * - ss
-     - 2
-     - 26
-     - 0 in 280
-     - 47.87
-     - 0.484
-     - 15.74
-     - 8.73
-     - 0.0128
-     - 3.75
-     - 28.6
-   * - ff
-     - 1
-     - 50
-     - 0 in 280
-     - 59.31
-     - 0.763
-     - 17.40
+     - 29, 17
+     - 0 in 288
+     - 57.07
+     - 0.609
      - 11.82
-     - 0.0254
-     - 4.17
-     - 32.1
+     - 0.06
+     - 0.0030
+     - 1.741
+     - 13.92
+   * - ss
+     - 1
+     - 28, 17
+     - 0 in 272
+     - 51.36
+     - 0.479
+     - 11.38
+     - 1.88
+     - 0.0708
+     - 1.577
+     - 12.78
+   * - ss
+     - 2
+     - 25, 17
+     - 0 in 272
+     - 51.11
+     - 0.486
+     - 11.38
+     - 2.38
+     - 0.0331
+     - 1.559
+     - 12.65
+   * - ff
+     - 1
+     - 22, 18
+     - 0 in 280
+     - 59.24
+     - 0.758
+     - 11.18
+     - 6.74
+     - 0.0130
+     - 1.714
+     - 13.93
    * - ff
      - 2
-     - 9
+     - 37, 18
      - 0 in 280
-     - 58.44
-     - 0.759
-     - 16.36
-     - 10.52
-     - 0.0167
-     - 4.12
-     - 31.8
+     - 59.28
+     - 0.770
+     - 11.18
+     - 6.81
+     - 0.0243
+     - 1.680
+     - 13.74
 
 An earlier ff run with the first reworked clock receiver stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``decks/slice_netlist.py`` makes. With the receiver's spine feeds modelled (design notes) the clock-path deck passes with gear at every corner.
 
