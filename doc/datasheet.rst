@@ -304,7 +304,7 @@ The plots below are copied or drawn from the build folder of the CI run that the
 Bench times
 -----------
 
-CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 5236152 (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
+CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 8bc442d (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
 
 .. list-table::
    :header-rows: 1
@@ -312,18 +312,18 @@ CPU time of one run of each bench on the 8-core CI machine, from the clean-clone
    * - bench
      - one run
    * - flow
-     - 46 minutes and 143 CPU minutes on 4 cores, both logic tops
+     - 44 minutes and 137 CPU minutes on 4 cores, both logic tops
    * - lane
-     - 13.2 to 15.1 CPU minutes, of which the lane deck takes 1.59 to 1.87 CPU seconds a simulated bit
+     - 12.7 to 13.9 CPU minutes, of which the lane deck takes 1.56 to 1.74 CPU seconds a simulated bit
    * - deskew
-     - 241 to 268 CPU seconds
+     - 272 to 328 CPU seconds
    * - clock_mismatch
      - about 10 minutes a wire load at ss (wall time, single-threaded)
    * - model
-     - 118 to 135 CPU seconds of characterisation
+     - 188 to 220 CPU seconds of characterisation, the clock-path and deskew-table runs included
    * - logic
-     - 630 s of wall time with eight Icarus runs at once
+     - 598 s of wall time with eight Icarus runs at once
    * - channel, slicer, driver, clock_receiver, reference_ladder
      - 0.5 to 3 minutes each (wall time)
 
-The benches and faults of one CI run add up to about 450 CPU minutes, and the run took 72 minutes.
+The benches and the four planted faults of one CI run add up to about 510 CPU minutes, and the run took 86 minutes.
