@@ -4,7 +4,6 @@ import datetime
 import pathlib
 import re
 import sys
-import tomllib
 
 import numpy as np
 
@@ -14,12 +13,12 @@ sys.path.insert(0, str(ROOT))
 from decks.slice_netlist import UI, read_run  # noqa: E402
 from model import ladder, measure  # noqa: E402
 
-LIMITS = ROOT / "signoff/slice.limits.toml"
-# the lane rows that judge a point, and the lane's figure for each
+# the lane rows whose verdict, as signoff sim prints it, passes or fails a point
 ROWS = ("prbs", "prbs_bits", "eye_long")
 SHOWN = ("errors", "bits", "eye_height_mv", "deskew_code", "deskew_codes_spread", "trim_code")
 CENTRE_COLUMNS = 4
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
+VERDICT = re.compile(r"^row (\w+), (.+?) on the \w+: (.*)$")
 
 
 class Point:
@@ -43,21 +42,6 @@ class Point:
         return f"{self.corner}_tx{self.sending:g}_rx{self.receiving:g}"
 
 
-def lane_rows(path=LIMITS):
-    """(figure, min, max) of each judging row, from the locked limits."""
-    rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
-    found = {}
-    for name in ROWS:
-        if name not in rows:
-            raise ValueError(f"{path} has no row {name}")
-        row = rows[name]
-        bench, _, figure = row["figure"].partition(".")
-        if bench != "lane" or not figure:
-            raise ValueError(f"row {name} judges {row['figure']}, not a lane figure")
-        found[name] = (figure, row.get("min"), row.get("max"))
-    return found
-
-
 def read_values(text):
     """The lane's `name = number` lines; a name printed twice or a value that is not a number fails."""
     values = {}
@@ -75,16 +59,19 @@ def read_values(text):
     return values
 
 
-def judge(values, rows):
-    """Each row's figure against its limits; a missing figure is a failure."""
+def verdicts(text, rows=ROWS):
+    """Failures among signoff's own verdicts on the rows; a row with no verdict is a failure."""
+    found = {}
+    for line in text.splitlines():
+        match = VERDICT.match(line)
+        if match and match.group(1) in rows:
+            found[match.group(1)] = (match.group(2), match.group(3))
     failures = []
-    for name, (figure, low, high) in rows.items():
-        if figure not in values:
-            failures.append(f"{figure} not printed (row {name})")
-        elif low is not None and values[figure] < low:
-            failures.append(f"{figure} = {values[figure]:g} under {low:g} (row {name})")
-        elif high is not None and values[figure] > high:
-            failures.append(f"{figure} = {values[figure]:g} over {high:g} (row {name})")
+    for name in rows:
+        if name not in found:
+            failures.append(f"row {name}: no verdict printed")
+        elif found[name][0] != "met":
+            failures.append(f"row {name} {found[name][0]}: {found[name][1]}")
     return failures
 
 
@@ -141,7 +128,7 @@ def lane_centre(run):
     return eye_centre(t[keep], vectors[1][keep], vectors[2][keep], vectors[7][keep], sent)
 
 
-def outcome(folder, point, rows):
+def outcome(folder, point):
     """(values, centre figures, failures) of one point; a point that did not run is a failure.
 
     The centre figures are the chosen tap and the three of eye_centre, all in mV.
@@ -151,12 +138,12 @@ def outcome(folder, point, rows):
         log = run / "command.log"
         text = log.read_text(errors="replace")
         values = read_values(text)
+        failures = verdicts((folder / f"{point.run}.log").read_text(errors="replace"))
     except (OSError, ValueError) as error:
         return {}, (), [f"no lane figures: {error}"]
     if not values:
         lines = [line for line in text.splitlines() if line.strip()]
-        return {}, (), [f"the lane stopped: {lines[-1] if lines else 'empty log'} ({log})"]
-    failures = judge(values, rows)
+        return {}, (), failures + [f"the lane stopped: {lines[-1] if lines else 'empty log'} ({log})"]
     try:
         centre = (tap_below_rail_mv(run, values["trim_code"]),) + lane_centre(run)
     except (OSError, KeyError, ValueError, SystemExit) as error:
@@ -164,7 +151,7 @@ def outcome(folder, point, rows):
     return values, centre, failures
 
 
-def record(folder, points, rows, date):
+def record(folder, points, date):
     lines = [
         "Transistor lane with the two dies' resistors spread apart (reviews R10 and R18)",
         "",
@@ -179,9 +166,8 @@ def record(folder, points, rows, date):
         "the eye's 0.5 UI window: below the receiving rail, and above the lane's reference (rx_pad - vref sample by "
         "sample). The tap is the model's ladder run at the chosen trim code, the reference in the lane the time mean "
         "of vdd_rx - vref over the same window.",
-        "Limits from the lane rows: " + ", ".join(
-            f"{name} ({figure}{' >= %g' % low if low is not None else ''}{' <= %g' % high if high is not None else ''})"
-            for name, (figure, low, high) in rows.items()) + ".",
+        "A point passes when signoff's own verdict on rows " + ", ".join(ROWS) + " is met, as signoff sim "
+        "printed it in build/spreads/CORNER_txSENDING_rxRECEIVING.log.",
         "The bits simulated at each point prove no low error rate; they show only that the lane "
         "closes with these codes.",
         "",
@@ -192,7 +178,7 @@ def record(folder, points, rows, date):
     ]
     failed = []
     for point in points:
-        values, centre, failures = outcome(folder, point, rows)
+        values, centre, failures = outcome(folder, point)
         cells = [point.corner, f"{point.sending:g}", f"{point.receiving:g}"]
         cells += [f"{values[name]:g}" if name in values else "-" for name in SHOWN]
         cells += [f"{figure:.1f}" for figure in centre] or ["-"] * CENTRE_COLUMNS
@@ -210,7 +196,7 @@ def main(argv):
         raise SystemExit("usage: opposite_spreads.py FOLDER RECORD POINT...")
     folder, target = pathlib.Path(argv[0]), pathlib.Path(argv[1])
     points = [Point.parse(text) for text in argv[2:]]
-    text, failed = record(folder, points, lane_rows(), datetime.datetime.now(datetime.timezone.utc).date())
+    text, failed = record(folder, points, datetime.datetime.now(datetime.timezone.utc).date())
     target.write_text(text)
     print(text, end="")
     return 1 if failed else 0

@@ -229,20 +229,27 @@ def test_values_are_read_once_each_and_must_be_numbers():
         opposite_spreads.read_values("eye_height_mv = nan-ish\n")
 
 
-def test_points_are_judged_by_the_locked_lane_rows():
-    rows = opposite_spreads.lane_rows()
-    assert rows == {"prbs": ("errors", None, 0), "prbs_bits": ("bits", 254, None), "eye_long": ("eye_height_mv", 40, None)}
-    good = {"errors": 0, "bits": 280, "eye_height_mv": 49.3}
-    assert opposite_spreads.judge(good, rows) == []
-    assert opposite_spreads.judge({**good, "errors": 1}, rows) == ["errors = 1 over 0 (row prbs)"]
-    assert opposite_spreads.judge({**good, "bits": 253}, rows) == ["bits = 253 under 254 (row prbs_bits)"]
-    assert opposite_spreads.judge({**good, "eye_height_mv": 39.9}, rows) == ["eye_height_mv = 39.9 under 40 (row eye_long)"]
-    assert opposite_spreads.judge({"errors": 0, "bits": 280}, rows) == ["eye_height_mv not printed (row eye_long)"]
+def verdict_lines(errors="met", bits="met", eye="met"):
+    where = "at ss res_spread=1.15 rx_res_spread=0.85 wire=1.0"
+    return (f"row prbs_typical, met on the schematic: 0 bits (at most 0) {where}\n"
+            f"row prbs, {errors} on the schematic: 0 bits (at most 0) {where}\n"
+            f"row prbs_bits, {bits} on the schematic: 272 bits (at least 254) {where}\n"
+            f"row eye_long, {eye} on the schematic: 31.5 mV (at least 40) {where}\n")
 
 
-def write_point(folder, point, log, taps=True):
+def test_points_take_signoffs_own_verdicts():
+    assert opposite_spreads.verdicts(verdict_lines()) == []
+    assert opposite_spreads.verdicts(verdict_lines(errors="missed")) == [
+        "row prbs missed: 0 bits (at most 0) at ss res_spread=1.15 rx_res_spread=0.85 wire=1.0"]
+    missing = verdict_lines().replace("row eye_long,", "row other,")
+    assert opposite_spreads.verdicts(missing) == ["row eye_long: no verdict printed"]
+    assert opposite_spreads.verdicts("") == [f"row {name}: no verdict printed" for name in opposite_spreads.ROWS]
+
+
+def write_point(folder, point, log, taps=True, verdicts=verdict_lines()):
     run = folder / point.run / "spec/lane" / f"{point.corner}_res_spread_{point.sending}_wire_1.0"
     run.mkdir(parents=True)
+    (folder / f"{point.run}.log").write_text(verdicts)
     (run / "command.log").write_text(log)
     if taps:
         (run / "ladder").mkdir()
@@ -255,16 +262,18 @@ def test_the_record_lists_every_failing_point(tmp_path, monkeypatch):
                                                                    "ff:0.85:1.15")]
     figures = "deskew_code = 28\ntrim_code = 17\ndeskew_codes_spread = 1\nerrors = {}\nbits = 272\neye_height_mv = {}\n"
     write_point(tmp_path, points[0], figures.format(0, 49.26))
-    write_point(tmp_path, points[1], figures.format(3, 31.5))
-    write_point(tmp_path, points[2], "lane: the logic ended training failed with status 4\n", taps=False)
-    text, failed = opposite_spreads.record(tmp_path, points, opposite_spreads.lane_rows(), "2026-12-22")
+    write_point(tmp_path, points[1], figures.format(3, 31.5), verdicts=verdict_lines(errors="missed", eye="missed"))
+    write_point(tmp_path, points[2], "lane: the logic ended training failed with status 4\n", taps=False,
+                verdicts="row prbs, not measured on the schematic: 1 of 1 runs gave no value\n")
+    text, failed = opposite_spreads.record(tmp_path, points, "2026-12-22")
     rows = [line for line in text.splitlines() if line.startswith("| ss") or line.startswith("| ff")]
     assert rows[0] == "| ss | 1.15 | 0.85 | 0 | 272 | 49.26 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | pass |"
     assert rows[1].endswith("| 31.5 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | fail |")
     assert rows[2].endswith("| - | - | - | - | fail |") and rows[3].endswith("| - | - | - | - | fail |")
     assert len(failed) == 3
-    assert failed[0].startswith("ss_tx0.85_rx1.15: errors = 3 over 0") and "eye_height_mv = 31.5 under 40" in failed[0]
-    assert "training failed with status 4" in failed[1]
+    assert failed[0].startswith("ss_tx0.85_rx1.15: row prbs missed") and "row eye_long missed: 31.5 mV" in failed[0]
+    assert "training failed with status 4" in failed[1] and "row prbs not measured: 1 of 1 runs gave no value" in failed[1]
+    assert "row eye_long: no verdict printed" in failed[1]
     assert failed[2].startswith("ff_tx0.85_rx1.15: no lane figures")
     assert "make sweep-opposite-spreads on 2026-12-22" in text and "prove no low error rate" in text
     assert text.count("\n- ") == 3
@@ -273,7 +282,7 @@ def test_the_record_lists_every_failing_point(tmp_path, monkeypatch):
 def test_a_point_whose_centre_cannot_be_measured_fails(tmp_path):
     point = opposite_spreads.Point.parse("ss:1.15:0.85")
     write_point(tmp_path, point, "deskew_code = 28\ntrim_code = 17\nerrors = 0\nbits = 272\neye_height_mv = 49\n")
-    values, centre, failures = opposite_spreads.outcome(tmp_path, point, opposite_spreads.lane_rows())
+    values, centre, failures = opposite_spreads.outcome(tmp_path, point)
     assert values["errors"] == 0 and centre == ()
     assert len(failures) == 1 and failures[0].startswith("eye centre or tap not measured")
 
