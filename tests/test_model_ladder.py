@@ -112,7 +112,7 @@ def test_read_taps_refuses_missing_extra_or_garbled_lines(log):
 @pytest.mark.parametrize("count", [40, 42, 0])
 def test_parameters_refuse_a_ladder_of_another_length(count):
     with pytest.raises(SystemExit):
-        bench.parameters({}, {}, {}, {}, {}, {}, [0.005] * count)
+        bench.parameters({}, {}, {}, {}, {}, {}, [0.005] * count, None)
 
 
 # deck bench on an ideal stand-in for the cells

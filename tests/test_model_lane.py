@@ -72,7 +72,7 @@ def test_pulse_taps_of_a_staircase():
 
 
 def test_assumptions_state_every_noise_and_jitter_term():
-    assumed = bench.assumptions()
+    assumed = bench.assumptions(None, {"duty_cycle_error": 0.03, "deskew_step_s": 4e-12})
     for name in ("noise_rms_v", "rj_rms_s", "offset_v", "aperture_s", "dj_pp_s"):
         assert assumed[name] > 0
     assert assumed["dj_pp_s"] == pytest.approx(0.03 * 125e-12 + 4e-12)
@@ -92,10 +92,10 @@ def test_bathtub_clock_terms_come_from_the_clock_timing():
     # the slicer clocks at code 0 with the lane's loads, 1.3 % lower at code 63 as on the table's line
     assert clock["duty_cycle_error"] == pytest.approx(0.018)
     assert clock["deskew_step_s"] == pytest.approx(3e-12)
-    assumed = bench.assumptions(clock=clock)
+    assumed = bench.assumptions(None, clock)
     assert assumed["dj_duty_s"] == pytest.approx(0.016 * 125e-12)
     assert assumed["dj_pp_s"] == pytest.approx(0.016 * 125e-12 + 3e-12)
-    doubled = bench.assumptions(clock={"duty_cycle_error": 0.032, "deskew_step_s": 3e-12})
+    doubled = bench.assumptions(None, {"duty_cycle_error": 0.032, "deskew_step_s": 3e-12})
     assert doubled["dj_duty_s"] == pytest.approx(2 * assumed["dj_duty_s"])
 
 
@@ -106,7 +106,7 @@ def test_bathtub_clock_terms_come_from_the_clock_timing():
                                    {"duty_cycle_error": math.nan, "deskew_step_s": 3e-12}])
 def test_bathtub_clock_terms_refuse_what_is_out_of_range(clock):
     with pytest.raises(ValueError):
-        bench.assumptions(clock=clock)
+        bench.assumptions(None, clock)
 
 
 def test_clock_terms_refuse_a_timing_without_duty_cycles():
@@ -119,7 +119,7 @@ def test_clock_terms_refuse_a_timing_without_duty_cycles():
     with pytest.raises(ValueError):
         bench.clock_terms(timing_of(duties, np.arange(64)[::-1] * 2e-12))
     with pytest.raises(KeyError):
-        bench.assumptions(clock={"duty_cycle_error": 0.016})
+        bench.assumptions(None, {"duty_cycle_error": 0.016})
 
 
 def leaning_characterisation(delay):

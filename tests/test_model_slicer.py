@@ -267,26 +267,29 @@ def test_characterisation_without_the_cell_fails(tmp_path):
 
 # the slicer in the bathtub
 
+CLOCK = {"duty_cycle_error": 0.03, "deskew_step_s": 4e-12}
+
+
 def characterised(sigma=4e-3, width=6e-12, centre=2e-12, noise=1.2e-3):
     return {"offset_sigma_v": sigma, "aperture_width_s": width, "aperture_centre_s": centre, "noise_rms_v": noise}
 
 
 def test_bathtub_terms_come_from_the_characterised_slicer():
-    assumed = bench.assumptions(characterised())
+    assumed = bench.assumptions(characterised(), CLOCK)
     assert assumed["offset_v"] == pytest.approx(3 * 4e-3 + 2.5e-3)
     assert assumed["slicer_offset_sigma_v"] == pytest.approx(4e-3)
     assert assumed["aperture_s"] == pytest.approx(7.5e-12)
     assert assumed["aperture_centre_s"] == pytest.approx(2e-12)
     assert assumed["noise_rms_v"] == pytest.approx(1.2e-3)
-    doubled = bench.assumptions(characterised(sigma=8e-3))
+    doubled = bench.assumptions(characterised(sigma=8e-3), CLOCK)
     assert doubled["offset_v"] - assumed["offset_v"] == pytest.approx(12e-3)
 
 
 def test_bathtub_terms_refuse_a_slicer_without_a_window():
     with pytest.raises(ValueError):
-        bench.assumptions(characterised(width=0.0))
+        bench.assumptions(characterised(width=0.0), CLOCK)
     with pytest.raises(KeyError):
-        bench.assumptions({"offset_sigma_v": 4e-3})
+        bench.assumptions({"offset_sigma_v": 4e-3}, CLOCK)
 
 
 def step_stream(edge_at):
@@ -389,10 +392,10 @@ def test_parameters_carry_the_characterised_slicer():
                         "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {}}
     figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
                    offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3, "NM3": 2e-3}, pair_gm_s=2.1e-3)
-    assumed = bench.assumptions(figures)
+    assumed = bench.assumptions(figures, CLOCK)
     taps = [0.005 * code for code in range(41)]
     result = bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
-                              {"long": 0.05, "short": 0.03}, taps)
+                              {"long": 0.05, "short": 0.03}, taps, clock_timing_of())
     assert result["ladder"]["taps_below_rail_v"] == pytest.approx(taps)
     assert "operating point" in result["ladder"]["source"]
     result = result["slicer"]
@@ -403,10 +406,20 @@ def test_parameters_carry_the_characterised_slicer():
     assert result["noise_rms_v"] == pytest.approx(1.1e-3)
     assert result["device_offset_v"] == {"NM2": -2e-3, "NM3": 2e-3}
     assert "Measured" in result["source"] and "Estimated" in result["source"]
-    assert parameters_of(figures, bench.assumptions(figures))["clock"]["source"] == "assumed"
+    with pytest.raises(TypeError):
+        bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
+                         {"long": 0.05, "short": 0.03}, taps)
 
 
-def parameters_of(figures, assumed, timing=None):
+def clock_timing_of(duties=None):
+    from model.clock_timing import ClockTiming
+
+    duties = duties or {"path_clkout": 0.495, "path_slicer_clocks": 0.493, "table_code0": 0.49,
+                        "table_code16": 0.49, "table_code32": 0.49, "table_code48": 0.49, "table_code63": 0.481}
+    return ClockTiming(0.0, 0.0, {}, np.arange(64) * 2.5e-12, 0.0, duties)
+
+
+def parameters_of(figures, assumed, timing):
     link = FakeLink()
     mode = {"responses": {"slicer": {"rise": link.rise, "low": -0.2}}, "tau": link.tau, "tx_low": 0.2,
             "tx_high": 0.0, "delay": 20e-12}
@@ -417,13 +430,10 @@ def parameters_of(figures, assumed, timing=None):
 
 
 def test_parameters_say_where_the_clock_terms_came_from():
-    from model.clock_timing import ClockTiming
-
     figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
                    offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3}, pair_gm_s=2.1e-3)
-    duties = {"path_clkout": 0.495, "path_slicer_clocks": 0.493, "table_code0": 0.49, "table_code16": 0.49,
-              "table_code32": 0.49, "table_code48": 0.49, "table_code63": 0.481}
-    timing = ClockTiming(0.0, 0.0, {}, np.arange(64) * 2.5e-12, 0.0, duties)
+    timing = clock_timing_of()
+    duties = timing.duties
     assumed = bench.assumptions(figures, bench.clock_terms(timing))
     result = parameters_of(figures, assumed, timing)
     assert result["clock"]["duty_cycle_error"] == pytest.approx(0.016)
