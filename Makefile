@@ -74,6 +74,22 @@ sweep-opposite-spreads:
 	    --at rx_res_spread=$$receiving --out build/spreads/$$run > build/spreads/$$run.log 2>&1 || true'
 	$(PYTHON) benches/opposite_spreads.py build/spreads runs/opposite_spreads.txt $(SPREAD_POINTS)
 
+# the short-mode channel bench at each peaking code of the equaliser, outside CI; each run in build/ctle_codes/,
+# at most CTLE_CODE_JOBS at once, record in runs/ctle_codes.txt
+CTLE_CODE_CORNERS ?= ss tt ff
+CTLE_CODE_JOBS ?= 3
+
+.PHONY: sweep-ctle-codes
+sweep-ctle-codes:
+	rm -rf build/ctle_codes
+	mkdir -p build/ctle_codes runs
+	for corner in $(CTLE_CODE_CORNERS); do for code in 0 1 2 3; do echo $$corner $$code; done; done \
+	  | xargs -P $(CTLE_CODE_JOBS) -L 1 sh -c 'corner=$$0 code=$$1; run=build/ctle_codes/$${corner}_code$$code; \
+	    CTLE_CODE=$$code /usr/bin/time -f "%U %S" -o $$run.time $(SIGNOFF) sim $(CONFIG) channel -j 1 \
+	      --corner $$corner --at wire=1 --out $$run > $$run.log 2>&1 || true'
+	$(PYTHON) benches/channel.py record build/ctle_codes runs/ctle_codes.txt $$(git rev-parse --short HEAD) \
+	  $(CTLE_CODE_CORNERS)
+
 include channel/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc

@@ -10,11 +10,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.lane import CTLE_BIAS_LEVEL, CTLE_OUTPUT_DROP  # noqa: E402
 from decks import clock_path  # noqa: E402
 from decks import slice_netlist  # noqa: E402
+from decks.peaking import reset_code  # noqa: E402
 from decks.slice_netlist import (  # noqa: E402
     EDGE, TRIM_NOMINAL, TRIM_STEP, UI, Corner, bias_sources, channel_initial_conditions, clock_source, crossings,
-    includes, initial_conditions, ladder_line, nrz_points, prbs7, pwl, rail_levels, read_run, supplies)
+    ctle_line, includes, initial_conditions, ladder_line, nrz_points, prbs7, pwl, rail_levels, read_run, supplies)
 
 PERIOD = 2 * UI
 CODES = 64
@@ -133,9 +135,10 @@ def worst_duty(duties):
     return float(duties[np.argmax(np.abs(duties - 50))])
 
 
-def expected_bits(samples, t, data, vref, guard=DATA_GUARD):
-    """Bit that a slicer should take at each sampling time, or -1 where data crosses vref within guard."""
-    difference = np.asarray(data) - np.asarray(vref)
+def expected_bits(samples, t, positive, negative, guard=DATA_GUARD):
+    """Bit that a slicer should take at each sampling time from its two inputs, or -1 where they
+    cross within guard."""
+    difference = np.asarray(positive) - np.asarray(negative)
     transitions = crossings(t, difference, 0.0)
     bits = []
     for sample in samples:
@@ -262,18 +265,23 @@ def lane_receive():
 
 
 SAVES = (["v(clock_rx_pad)", "v(rclk8)", "v(spine_east_tap9)"] + [f"v({tap})" for tap in TAPS]
-         + ["v(clkoutb)", "v(data)", "v(vref)", "v(rclk2)"] + [f"v(d{bit})" for bit in range(8)]
+         + ["v(clkoutb)", "v(data)", "v(vref)", "v(outp)", "v(outn)", "v(rclk2)"]
+         + [f"v(d{bit})" for bit in range(8)]
          + ["v(vdd_rx_line)", "v(vss_rx)", "i(vsense_rx_line)"])
 
 
-BIASES = clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data")]
+BIASES = clock_path.BIASES + [("ladder", "reference_ladder", "vdd_rx_data"), ("ctle", "ctle", "vdd_rx_data")]
 
 
-def deck(corner, changes, stop):
+def deck(corner, changes, stop, peak=None):
+    """The bench's deck; the ctle's peaking code is the long mode's reset value unless `peak` is given."""
+    peak = reset_code("long") if peak is None else peak
     rx = corner.rx_vdd
     levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vdd_rx_line": rx,
-              "vref": rx - DATA_CENTRE, "data": rx - DATA_CENTRE - DATA_SWING}
+              "vref": rx - DATA_CENTRE, "data": rx - DATA_CENTRE - DATA_SWING, "outp": rx - CTLE_OUTPUT_DROP,
+              "outn": rx - CTLE_OUTPUT_DROP, "ibias_ctle": CTLE_BIAS_LEVEL}
     words = " ".join(f"d{bit}" for bit in range(8))
+    ctle = ctle_line(peak, "data", "vref", "outp", "outn", "ibias_ctle", "vdd_rx_data", "vss_rx")
     saves = " ".join(SAVES)
     return (f"deskew bench at {corner.name}\n" + includes(corner, clock_path.CHANNEL_FILE) + supplies(corner)
             + "vsense_rx_line vdd_rx vdd_rx_line 0\n"
@@ -290,9 +298,9 @@ vdata data_source data_centre pwl({data_pattern(stop)})
 rdata data_source data 50
 xdata_pad data vdd_rx vss_rx pad
 
-* the lane's slicers and demux on the deskewed clocks
-xslicer_even data vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
-xslicer_odd data vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
+* the lane's ctle, slicers and demux on the deskewed clocks
+{ctle}xslicer_even outp outn clkout q_even qb_even vdd_rx_data vss_rx strongarm
+xslicer_odd outp outn clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb {words} rclk2 vdd_rx_data vss_rx demux2to8
 """ + "".join(f"cd{bit} d{bit} vss_rx 1f\n" for bit in range(8)) + "crclk2 rclk2 vss_rx 4f\ncphase phase vss_rx 1f\n"
             + initial_conditions(levels)
@@ -359,12 +367,12 @@ def main():
                           crossings(t, waves["v(xdeskew.line0)"], level, rising=False))
         duty = worst_duty(output_duty(high, rise, fall))
 
-        # slicer samples on both clocks, judged against the data at the slicer input from CHECK_START on;
+        # slicer samples on both clocks, judged against the ctle's outputs from CHECK_START on;
         # the word before it holds unjudged samples, so that the first samples of code 0 fill a word
         even = crossings(t, waves["v(clkout)"], level, rising=True, after=CHECK_START - 8 * UI)
         odd = crossings(t, waves["v(clkoutb)"], level, rising=True, after=CHECK_START - 8 * UI)
         samples = np.sort(np.concatenate([even, odd]))
-        expected = expected_bits(samples, t, waves["v(data)"], waves["v(vref)"])
+        expected = expected_bits(samples, t, waves["v(outp)"], waves["v(outn)"])
         expected[samples < CHECK_START] = -1
         word_edges = crossings(t, waves["v(rclk2)"], level, rising=True, after=CHECK_START)
         word_edges = word_edges[word_edges < t[-1] - WORD_STABLE]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Transistor lane of the slice at one corner, run by signoff as the command bench `lane`."""
+import inspect
 import pathlib
 import resource
 import sys
@@ -10,9 +11,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from decks import clock_path  # noqa: E402
+from decks.peaking import reset_code  # noqa: E402
 from decks.slice_netlist import (  # noqa: E402
     DATA_LANES, DATA_SOURCE_OHM, EDGE, UI, Corner, bias_sources, channel_initial_conditions, includes,
-    initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, receiving_parameter, supplies, transmit_clocks)
+    ctle_line, initial_conditions, nrz_points, prbs7, pwl, rail_levels, read_run, receiving_parameter, supplies,
+    transmit_clocks)
 from decks import slice_netlist  # noqa: E402
 from benches.lane_logic import icarus  # noqa: E402
 from model import bench, clock_timing, lane_model, measure, tb_params  # noqa: E402
@@ -28,6 +31,11 @@ DRAIN = 5e-9
 SIM_END = 22e-9
 MIN_CLOCK_EDGES = int((SIM_END - MEASURE_START) / (2 * UI)) - 2
 NGSPICE_TIMEOUT = 35 * 60   # one ngspice run; the lane deck takes about 20 CPU minutes, and signoff gives the bench 45
+
+# ctle's outputs and bias node start at their working levels: with the pad at vref its outputs sit
+# 0.191 to 0.201 V below the receiving rail and its bias node at 0.431 to 0.435 V at ss, tt and ff
+CTLE_OUTPUT_DROP = 0.20
+CTLE_BIAS_LEVEL = 0.43
 
 AGGRESSOR_SEEDS = (0x35, 0x5a)
 AGGRESSOR_BITS = int(SIM_END / UI) + 2
@@ -49,16 +57,17 @@ xtx_pad tx_pad vdd_tx vss_tx pad
 """
 
 
-def data_lane_receive(trim):
+def data_lane_receive(trim, peak):
     data = " ".join(f"rxd{bit}" for bit in range(8))
     trim_bits = " ".join(slice_netlist.trim_nodes(trim, "vdd_rx_data", "vss_rx"))
+    ctle = ctle_line(peak, "rx_pad", "vref", "outp", "outn", "ibias_ctle", "vdd_rx_data", "vss_rx")
     return f"""
 * data lane, receiving die
 xrx_pad rx_pad vdd_rx vss_rx pad
 xterm rx_pad vdd_rx_data vdd_rx_data vss_rx rx_termination
 xladder ibias_ladder {trim_bits} vref vdd_rx_data vss_rx reference_ladder
-xslicer_even rx_pad vref clkout q_even qb_even vdd_rx_data vss_rx strongarm
-xslicer_odd rx_pad vref clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
+{ctle}xslicer_even outp outn clkout q_even qb_even vdd_rx_data vss_rx strongarm
+xslicer_odd outp outn clkoutb q_odd qb_odd vdd_rx_data vss_rx strongarm
 xdemux q_even q_odd clkout clkoutb {data} rclk2 vdd_rx_data vss_rx demux2to8
 """
 
@@ -101,7 +110,8 @@ def transmit_logic(folder, vvp):
 
 LANE_SAVES = ("v(tx_pad) v(rx_pad) v(vref) v(clkout) v(clock_rx_pad) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) "
               "i(vsense_tx_data) i(vsense_tx_clock) i(vsense_rx_data) i(vsense_rx_clock) v(rclk2) "
-              + " ".join(f"v(rxd{bit})" for bit in range(8)) + " v(clkoutb)")
+              + " ".join(f"v(rxd{bit})" for bit in range(8)) + " v(clkoutb) v(outp) v(outn)")
+LANE_VECTORS = 25
 
 
 def trim_tap(code):
@@ -111,24 +121,29 @@ def trim_tap(code):
     return slice_netlist.TRIM_STEP * min(code, slice_netlist.TRIM_TAPS - 1)
 
 
-def lane_deck(corner, code, trim, launch, transmit_times, transmit_groups):
+def lane_deck(corner, code, trim, launch, transmit_times, transmit_groups, peak=None):
+    """The lane's deck at deskew code `code` and trim code `trim`; the ctle's peaking code is the
+    long mode's reset value unless `peak` is given."""
+    peak = reset_code("long") if peak is None else peak
     saves = LANE_SAVES
     tx, rx = corner.vdd, corner.rx_vdd
     # vref starts at the trained tap: the ladder's 10 pF decoupling settles over about 90 ns, longer than the deck
     levels = {**rail_levels(corner), **clock_path.initial_levels(corner), "vref": rx - trim_tap(trim),
               "tx_pad": tx - 0.1, "rx_pad": rx - 0.1, "aggressor1_tx": tx - 0.1, "aggressor1_rx": rx - 0.1,
-              "aggressor2_tx": tx - 0.1, "aggressor2_rx": rx - 0.1}
+              "aggressor2_tx": tx - 0.1, "aggressor2_rx": rx - 0.1, "outp": rx - CTLE_OUTPUT_DROP,
+              "outn": rx - CTLE_OUTPUT_DROP, "ibias_ctle": CTLE_BIAS_LEVEL}
     return (f"lane at {corner.name}\n" + includes(corner, *DECK_FILES) + supplies(corner)
             + bias_sources(corner, [("data_mux", "cml_mux", "vdd_tx_data"),
                                     ("data_driver", "cml_driver", "vdd_tx_data"),
-                                    ("ladder", "reference_ladder", "vdd_rx_data")] + clock_path.BIASES)
+                                    ("ladder", "reference_ladder", "vdd_rx_data"),
+                                    ("ctle", "ctle", "vdd_rx_data")] + clock_path.BIASES)
             + transmit_clocks(corner)
             + icarus.source_lines(transmit_times, transmit_groups, corner.vdd, DATA_SOURCE_OHM)
             + data_lane_transmit() + clock_path.TRANSMIT
             + "xchannel tx_pad aggressor1_tx aggressor2_tx rx_pad aggressor1_rx aggressor2_rx 0 channel_long\n"
             + clock_path.CHANNEL
             + aggressors(corner, launch, AGGRESSOR_BITS)
-            + data_lane_receive(trim) + clock_path.demux_loads() + clock_path.receive(code)
+            + data_lane_receive(trim, peak) + clock_path.demux_loads() + clock_path.receive(code)
             + initial_conditions(levels)
             + channel_initial_conditions(ROOT / "channel/channel_long.sp", "xchannel", corner.vdd - 0.1)
             + channel_initial_conditions(ROOT / clock_path.CHANNEL_FILE, "xclock_channel", corner.vdd - 0.1)
@@ -146,16 +161,28 @@ echo lane done
 """)
 
 
-def train(corner, folder):
+def long_model(corner, folder, peak):
+    """Long-mode characterisation and its link at the ctle's differential output at peaking code `peak`.
+
+    A model that takes no peaking code would give the link at the pad, which is not what the
+    slicers see, so the lane stops there.
+    """
+    if "code" not in inspect.signature(lane_model.long_model).parameters:
+        raise SystemExit("lane: the model's long_model takes no peaking code, so it has no link at the ctle's output")
+    return lane_model.long_model(corner, folder, code=peak)
+
+
+def train(corner, folder, peak):
     """Deskew and trim codes that the logic finds when trained on the model of this corner.
 
-    The model characterises the long mode, the slicer and the clock timing at the corner and writes
-    the real-number models' parameters; the logic then trains in Icarus with all lanes alike.
-    Lane 0's deskew code and the slice's trim code go into the transistor deck.
+    The model characterises the long mode with the ctle at peaking code `peak`, the slicer and the
+    clock timing at the corner and writes the real-number models' parameters; the logic then trains
+    in Icarus with all lanes alike. Lane 0's deskew code and the slice's trim code go into the
+    transistor deck.
     """
     try:
         timing = clock_timing.characterise_clock(corner, folder)
-        characterisation, link = lane_model.long_model(corner, folder / "model")
+        characterisation, link = long_model(corner, folder / "model", peak)
         slicer = characterise_slicer(corner, folder / "slicer")
         victim, _ = bench.patterns()
         params = tb_params.write(folder / "tb_params.txt", corner, characterisation, timing, slicer,
@@ -184,10 +211,15 @@ def main():
     folder = corner.folder
     transmit_vvp, receive_vvp = icarus.build(folder)
 
-    training, timing, characterisation, link = train(corner, folder)
+    try:
+        peak = reset_code("long")
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: peaking code: {error}") from None
+    training, timing, characterisation, link = train(corner, folder, peak)
     code, trim = training["codes"][0], training["trim"]
     launch = timing.launch
     phase = float(np.mod(timing.pad_phase + timing.delays[code], UI))
+    print(f"peak_code = {peak}")
     print(f"deskew_code = {code}")
     print(f"trim_code = {trim}")
     print(f"deskew_codes_spread = {max(training['codes']) - min(training['codes'])}")
@@ -200,14 +232,15 @@ def main():
     lane_folder.mkdir(exist_ok=True)
     sent_lines, transmit_times, transmit_groups = transmit_logic(lane_folder, transmit_vvp)
     deck = lane_folder / "lane.sp"
-    deck.write_text(lane_deck(corner, code, trim, launch, transmit_times, transmit_groups))
+    deck.write_text(lane_deck(corner, code, trim, launch, transmit_times, transmit_groups, peak))
     before = cpu_seconds()
     run_ngspice(deck, lane_folder / "lane.log", "lane done")
     deck_cpu = cpu_seconds() - before
-    t, vectors = read_run(lane_folder / "lane.txt", 23, SIM_END)
+    t, vectors = read_run(lane_folder / "lane.txt", LANE_VECTORS, SIM_END)
     (tx_pad, rx_pad, vref, clkout, clock_rx_pad, vdd_tx, vss_tx, vdd_rx, vss_rx,
      i_tx_data, i_tx_clock, i_rx_data, i_rx_clock, rclk2) = vectors[:14]
-    clkoutb = vectors[22]
+    clkoutb, outp, outn = vectors[22:25]
+    slicer_input = outp - outn
 
     # demux outputs at the lane's own clk2, then des8to16 on the bits read
     try:
@@ -225,11 +258,13 @@ def main():
     except ValueError as error:
         raise SystemExit(f"lane: bit comparison: {error}") from None
 
-    # waveforms
+    # eyes at the slicer input and at the pad
     keep = t >= MEASURE_START
-    origin, latencies = coarse_alignment(t[keep], rx_pad[keep], sent)
-    eye = measure.search_eye(t[keep], rx_pad[keep], UI, sent, origin, latencies)
-    plot_eye(folder / "eye.png", t[keep], rx_pad[keep], origin, eye, corner)
+    origin, latencies = coarse_alignment(t[keep], slicer_input[keep], sent)
+    eye = measure.search_eye(t[keep], slicer_input[keep], UI, sent, origin, latencies)
+    plot_eye(folder / "eye.png", t[keep], slicer_input[keep], origin, eye, corner, peak)
+    pad_origin, pad_latencies = coarse_alignment(t[keep], rx_pad[keep], sent)
+    pad_eye = measure.search_eye(t[keep], rx_pad[keep], UI, sent, pad_origin, pad_latencies)
 
     supplies = [
         measure.Supply("tx_data", t, vdd_tx - vss_tx, i_tx_data),
@@ -252,6 +287,7 @@ def main():
     print(f"errors = {comparison.errors}")
     print(f"bits = {comparison.bits}")
     print(f"eye_height_mv = {eye.height_mv:.2f}")
+    print(f"eye_pad_mv = {pad_eye.height_mv:.2f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"rail_ripple_mv = {ripple.mv:.2f}")
     for rail in rails:
@@ -303,7 +339,8 @@ def transistor_sampling_offsets(t, clocks, rail, eye_centre, aperture_centre):
 
 
 def model_eye_height(link, t, tx_pad, sent, launch, start):
-    """Model eye of the bits and aggressors that the transistor deck carried.
+    """Model eye of the bits and aggressors that the transistor deck carried, on the link that
+    long_model gives at the ctle's differential output, where the transistor eye is measured.
 
     Aggressor bit k left its pad at launch + k UI, so the aggressors' lead is read from the time at which
     the victim's bit 0 starts at the sending pad, which the eye alignment there gives. The
@@ -325,7 +362,7 @@ def model_eye_height(link, t, tx_pad, sent, launch, start):
         raise SystemExit(f"lane: model eye: {error}") from None
 
 
-def plot_eye(path, t, v, origin, eye, corner):
+def plot_eye(path, t, v, origin, eye, corner, peak):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -335,13 +372,12 @@ def plot_eye(path, t, v, origin, eye, corner):
     phase = np.mod(t - origin - eye.centre_ps * 1e-12 + UI, span)
     breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(v, breaks)):
-        axes.plot(piece_t * 1e12, (piece_v - corner.vdd - corner.rx_rail_offset) * 1e3,
-                  color="tab:blue", linewidth=0.4, alpha=0.35)
+        axes.plot(piece_t * 1e12, piece_v * 1e3, color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.axvspan(UI * 0.75e12, UI * 1.25e12, color="tab:orange", alpha=0.15)
     axes.set_xlabel("time in two UI (ps)")
-    axes.set_ylabel("slicer input below the rail (mV)")
-    axes.set_title(f"long mode, {corner.name}, wire = {corner.wire:g}: eye {eye.height_mv:.1f} mV over 0.5 UI",
-                   fontsize=9)
+    axes.set_ylabel("slicer input, outp - outn (mV)")
+    axes.set_title(f"long mode, {corner.name}, wire = {corner.wire:g}, peaking code {peak}: "
+                   f"eye {eye.height_mv:.1f} mV over 0.5 UI", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)

@@ -15,8 +15,9 @@ from model import ladder, measure  # noqa: E402
 
 # the lane rows whose verdict, as signoff sim prints it, passes or fails a point
 ROWS = ("prbs", "prbs_bits", "eye_long")
-SHOWN = ("errors", "bits", "eye_height_mv", "deskew_code", "deskew_codes_spread", "trim_code")
-CENTRE_COLUMNS = 4
+SHOWN = ("peak_code", "errors", "bits", "eye_height_mv", "eye_pad_mv", "deskew_code", "deskew_codes_spread",
+         "trim_code")
+CENTRE_COLUMNS = 5
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
 VERDICT = re.compile(r"^row (\w+), (.+?) on the \w+: (.*)$")
 
@@ -104,34 +105,59 @@ def eye_levels(t, v, bits, start, centre, width=0.5, points=33):
     return float(samples[own == 1].min()), float(samples[own == 0].max())
 
 
-def eye_centre(t, rx_pad, vref, vdd_rx, sent):
-    """(eye centre below the receiving rail, eye centre above the reference, time mean of the
-    reference below the rail), in mV, at the alignment and centre phase that the lane's eye takes."""
+def window_levels(t, aligned, sent, *signals):
+    """Lowest one and highest zero of each signal over the 0.5 UI window of the eye of `aligned`,
+    at the alignment and centre phase that the lane's eye search takes on it."""
     from benches import lane
 
-    origin, latencies = lane.coarse_alignment(t, rx_pad, sent)
-    eye = measure.search_eye(t, rx_pad, UI, sent, origin, latencies)
+    origin, latencies = lane.coarse_alignment(t, aligned, sent)
+    eye = measure.search_eye(t, aligned, UI, sent, origin, latencies)
     centre = eye.start + np.mod(origin + eye.centre_ps * 1e-12 - eye.start, UI)
-    one, zero = eye_levels(t, rx_pad - vdd_rx, sent, eye.start, centre)
-    above_one, above_zero = eye_levels(t, rx_pad - vref, sent, eye.start, centre)
-    reference = np.trapezoid(vdd_rx - vref, t) / (t[-1] - t[0])
-    return -1e3 * (one + zero) / 2, 1e3 * (above_one + above_zero) / 2, 1e3 * reference
+    return [eye_levels(t, signal, sent, eye.start, centre) for signal in signals]
+
+
+def eye_centre(t, waves, sent):
+    """(pad's eye centre below the receiving rail, pad's eye centre above the reference, slicer
+    input's eye centre, time mean of the reference below the rail), in mV.
+
+    waves maps the lane's saved names to their vectors. The pad's figures are taken at the pad eye's
+    own alignment and centre phase, and the slicer input's (outp - outn) at its own, as the lane
+    measures eye_pad_mv and eye_height_mv.
+    """
+    pad, vref, rail = waves["v(rx_pad)"], waves["v(vref)"], waves["v(vdd_rx)"]
+    slicer = waves["v(outp)"] - waves["v(outn)"]
+    (one, zero), (above_one, above_zero) = window_levels(t, pad, sent, pad - rail, pad - vref)
+    [(slicer_one, slicer_zero)] = window_levels(t, slicer, sent, slicer)
+    reference = np.trapezoid(rail - vref, t) / (t[-1] - t[0])
+    return (-1e3 * (one + zero) / 2, 1e3 * (above_one + above_zero) / 2, 1e3 * (slicer_one + slicer_zero) / 2,
+            1e3 * reference)
+
+
+def lane_waves(run):
+    """Time and the lane's saved vectors by name, read with the lane's own list of saves."""
+    from benches import lane
+
+    names = lane.LANE_SAVES.split()
+    if len(names) != lane.LANE_VECTORS:
+        raise ValueError(f"the lane saves {len(names)} vectors but reads {lane.LANE_VECTORS}")
+    t, vectors = read_run(run / "lane/lane.txt", len(names), lane.SIM_END)
+    return t, dict(zip(names, vectors))
 
 
 def lane_centre(run):
     """eye_centre of a lane run's own waveforms from the start of its measurement."""
     from benches import lane
 
-    t, vectors = read_run(run / "lane/lane.txt", 23, lane.SIM_END)
+    t, waves = lane_waves(run)
     sent = measure.read_words((run / "lane/tx_words.txt").read_text().splitlines())
     keep = t >= lane.MEASURE_START
-    return eye_centre(t[keep], vectors[1][keep], vectors[2][keep], vectors[7][keep], sent)
+    return eye_centre(t[keep], {name: vector[keep] for name, vector in waves.items()}, sent)
 
 
 def outcome(folder, point):
     """(values, centre figures, failures) of one point; a point that did not run is a failure.
 
-    The centre figures are the chosen tap and the three of eye_centre, all in mV.
+    The centre figures are the chosen tap and the four of eye_centre, all in mV.
     """
     try:
         run = run_folder(folder, point)
@@ -161,20 +187,22 @@ def record(folder, points, date):
         "at the corner's own rails and temperature, in build/spreads/CORNER_txSENDING_rxRECEIVING.",
         "The logic trained on the model characterised at the same spreads; the deskew and trim codes are "
         "the ones training chose.",
-        "The lane prints no vertical eye centre. The record takes it from each run's lane/lane.txt from 4 ns on, at "
-        "the alignment and centre phase of the lane's eye, as the middle of the lowest one and the highest zero over "
-        "the eye's 0.5 UI window: below the receiving rail, and above the lane's reference (rx_pad - vref sample by "
-        "sample). The tap is the model's ladder run at the chosen trim code, the reference in the lane the time mean "
-        "of vdd_rx - vref over the same window.",
+        "The lane measures its eye on the slicer input (outp - outn, behind the equaliser at the peaking code "
+        "shown) and prints the eye at the pad beside it.",
+        "The lane prints no vertical eye centre. The record takes it from each run's lane/lane.txt from 4 ns on, as "
+        "the middle of the lowest one and the highest zero over the eye's 0.5 UI window: on the pad below the "
+        "receiving rail and above the lane's reference (rx_pad - vref sample by sample), at the alignment and centre "
+        "phase of the pad's eye, and on the slicer input at those of the lane's eye. The tap is the model's ladder "
+        "run at the chosen trim code, the reference in the lane the time mean of vdd_rx - vref over the same window.",
         "A point passes when signoff's own verdict on rows " + ", ".join(ROWS) + " is met, as signoff sim "
         "printed it in build/spreads/CORNER_txSENDING_rxRECEIVING.log.",
         "The bits simulated at each point prove no low error rate; they show only that the lane "
         "closes with these codes.",
         "",
-        "| corner | sending | receiving | errors | bits | eye mV | deskew code | code spread | trim code "
-        "| tap below rail mV | eye centre below rail mV | eye centre above reference mV "
-        "| reference in lane below rail mV | result |",
-        "|---" * 14 + "|",
+        "| corner | sending | receiving | peaking code | errors | bits | eye mV | eye at pad mV | deskew code "
+        "| code spread | trim code | tap below rail mV | pad centre below rail mV | pad centre above reference mV "
+        "| slicer input centre mV | reference in lane below rail mV | result |",
+        "|---" * 17 + "|",
     ]
     failed = []
     for point in points:

@@ -1,4 +1,4 @@
-receiver data path: two strongarm slicers, reference ladder and demux2to8
+receiver data path: equaliser, two strongarm slicers, reference ladder and demux2to8
 
 * receiving rail, one current sense a block
 vrail vdd_rx 0 {vdd+rx_rail_offset}
@@ -6,6 +6,7 @@ vsense_ladder vdd_rx vdd_ladder 0
 vsense_even vdd_rx vdd_even 0
 vsense_odd vdd_rx vdd_odd 0
 vsense_demux vdd_rx vdd_demux 0
+vsense_ctle vdd_rx vdd_ctle 0
 vsense_test vdd_rx vdd_test 0
 
 * reference ladder, 20 uA nominal bias, trim code 20 (010100) for the nominal tap
@@ -46,9 +47,13 @@ vdata data_source centre pwl(
 rdata data_source data 50
 cdata data 0 4f
 
-* slicers
-xeven data vref clk8 even even_b vdd_even 0 strongarm
-xodd data vref clk8b odd odd_b vdd_odd 0 strongarm
+* equaliser at the short mode's reset peaking code
+ibias_ctle vdd_ctle ibias_ctle {25u/res_spread}
+xctle data vref vdd_ctle 0 ibias_ctle outp outn vdd_ctle 0 ctle
+
+* slicers on the equaliser's outputs
+xeven outp outn clk8 even even_b vdd_even 0 strongarm
+xodd outp outn clk8b odd odd_b vdd_odd 0 strongarm
 
 * deserialiser and its des8to16 load
 xdemux even odd clk8 clk8b d0 d1 d2 d3 d4 d5 d6 d7 clk2 vdd_demux 0 demux2to8
@@ -63,27 +68,34 @@ cload_d7 d7 0 1f
 cload_clk2 clk2 0 4f
 
 * overdrive slicers, input alternating sign every clk8 cycle
-* Each reference pin has the same 50 ohm and 4 fF as its input, so kickback cancels and only the slicer is measured.
+* Each slicer sits behind its own equaliser at the same code, so the overdrive is referred to the pad, and the
+* kickback on its input is what reaches a pad. Each reference pin has the same 50 ohm and 4 fF as its input.
 vod10 od10_source centre pulse(-0.01 0.01 117.5p 15p 15p 110p 250p)
 rod10 od10_source od10 50
 cod10 od10 0 4f
 rod10_ref centre od10_ref 50
 cod10_ref od10_ref 0 4f
-xod10 od10 od10_ref clk8 od10_q od10_qb vdd_test 0 strongarm
+ibias_ctle_od10 vdd_test ibias_ctle_od10 {25u/res_spread}
+xctle_od10 od10 od10_ref vdd_test 0 ibias_ctle_od10 od10_outp od10_outn vdd_test 0 ctle
+xod10 od10_outp od10_outn clk8 od10_q od10_qb vdd_test 0 strongarm
 cod10_q od10_q 0 0.5f
 vod5 od5_source centre pulse(-0.005 0.005 117.5p 15p 15p 110p 250p)
 rod5 od5_source od5 50
 cod5 od5 0 4f
 rod5_ref centre od5_ref 50
 cod5_ref od5_ref 0 4f
-xod5 od5 od5_ref clk8 od5_q od5_qb vdd_test 0 strongarm
+ibias_ctle_od5 vdd_test ibias_ctle_od5 {25u/res_spread}
+xctle_od5 od5 od5_ref vdd_test 0 ibias_ctle_od5 od5_outp od5_outn vdd_test 0 ctle
+xod5 od5_outp od5_outn clk8 od5_q od5_qb vdd_test 0 strongarm
 cod5_q od5_q 0 0.5f
 vod2 od2_source centre pulse(-0.002 0.002 117.5p 15p 15p 110p 250p)
 rod2 od2_source od2 50
 cod2 od2 0 4f
 rod2_ref centre od2_ref 50
 cod2_ref od2_ref 0 4f
-xod2 od2 od2_ref clk8 od2_q od2_qb vdd_test 0 strongarm
+ibias_ctle_od2 vdd_test ibias_ctle_od2 {25u/res_spread}
+xctle_od2 od2 od2_ref vdd_test 0 ibias_ctle_od2 od2_outp od2_outn vdd_test 0 ctle
+xod2 od2_outp od2_outn clk8 od2_q od2_qb vdd_test 0 strongarm
 cod2_q od2_q 0 0.5f
 
 .control
@@ -114,8 +126,10 @@ end
 let ieven = i(vsense_even)
 let iodd = i(vsense_odd)
 let idemux = i(vsense_demux)
+let ictle = i(vsense_ctle)
 let power_uw_strongarm = 1e6*rail[0]*(mean(ieven[first,last]) + mean(iodd[first,last]))/2
 let power_uw_demux = 1e6*rail[0]*mean(idemux[first,last])
+let power_uw_ctle = 1e6*rail[0]*mean(ictle[first,last])
 let kick = abs(v(od10) - v(od10_source))
 let kickback_in_mv = 1000*vecmax(kick[first,last])
 
@@ -294,6 +308,7 @@ echo "clk_to_q_2mv_ps = $&clk_to_q_2mv_ps"
 echo "overdrive_min_mv = $&overdrive_min_mv"
 echo "power_uw_strongarm = $&power_uw_strongarm"
 echo "power_uw_demux = $&power_uw_demux"
+echo "power_uw_ctle = $&power_uw_ctle"
 .endc
 
 .end

@@ -19,6 +19,7 @@ BIAS = {
     "cml_driver": 100e-6,
     "clock_receiver": 100e-6,
     "reference_ladder": 20e-6,
+    "ctle": 25e-6,
 }
 
 # reference_ladder trim, 5 mV a code below the rail; codes above the last tap hold it
@@ -30,7 +31,7 @@ TRIM_TAPS = 41
 # each die's cells; with the dies' resistors spread apart the receiving die's cells read rx_res_spread
 SENDING_CELLS = ("mux8to2", "cml_mux", "cml_driver")
 RECEIVING_CELLS = ("rx_termination", "reference_ladder", "clock_receiver", "clock_spine", "deskew_line",
-                   "strongarm", "demux2to8")
+                   "strongarm", "demux2to8", "ctle")
 BOTH_DIES = ("pad", "decap")
 SPLIT_NETLIST = "cells_split.spice"
 
@@ -208,6 +209,18 @@ def trim_nodes(code, high, low):
 def ladder_line(code, ibias, vref, vdd, vss, name="xladder"):
     """reference_ladder instance at a trim code, its trim pins tied to its own rails."""
     return f"{name} {ibias} {' '.join(trim_nodes(code, vdd, vss))} {vref} {vdd} {vss} reference_ladder\n"
+
+
+PEAK_BITS = 2
+
+
+def ctle_line(code, inp, vref, outp, outn, ibias, vdd, vss, name="xctle"):
+    """ctle instance at a peaking code (2*peak1 + peak0), its peak pins tied to its own rails."""
+    if not 0 <= code < 1 << PEAK_BITS or int(code) != code:
+        raise ValueError(f"ctle has no peaking code {code}")
+    peak1 = vdd if code & 2 else vss
+    peak0 = vdd if code & 1 else vss
+    return f"{name} {inp} {vref} {peak1} {peak0} {ibias} {outp} {outn} {vdd} {vss} ctle\n"
 
 
 def trim_port_bit(port):

@@ -1,7 +1,7 @@
-Driver, channel, slicer and reference ladder benches
-====================================================
+Driver, channel, equaliser, slicer, receiver and reference ladder benches
+=========================================================================
 
-Four block benches sit beside the lane bench. The driver bench holds the driver's return loss and supply current, the channel bench gives the short-mode eye, the slicer bench gives the slicer's offset, aperture and noise, and the reference ladder bench gives the trim taps, their settling and the slicers' kickback on them. All four are run by signoff at each locked corner, and every figure that they print is from schematic simulation.
+Six block benches sit beside the lane bench. The driver bench holds the driver's return loss and supply current, the channel bench gives the short-mode eye, the ctle bench gives the equaliser's gain, peaking, input capacitance, offset and noise, the slicer bench gives the offset of the equaliser and slicer in series with the slicer's aperture and noise, the receiver deck carries data from the equaliser through the slicers into ``demux2to8``, and the reference ladder bench gives the trim taps, their settling and the kickback on them. All six are run by signoff at each locked corner, and every figure that they print is from schematic simulation.
 
 Driver bench
 ------------
@@ -39,11 +39,11 @@ Note that the clock lane in this bench is a whole lane on one lane's share of th
 Channel bench
 -------------
 
-``benches/channel.py`` (bench ``channel``) is the short-mode data lane from the serialiser to the slicers: ``mux8to2``, ``cml_mux``, ``cml_driver`` with ``long`` low, ``pad``, the 6 mm coupled channel (``channel/channel_short.sp``), ``pad``, ``rx_termination`` switched off, and two ``strongarm`` slicers on the unterminated receiving pad, referenced to ``reference_ladder``. Each slicer output carries 1 fF of ``demux2to8`` input. The slicer clocks are 8 GHz pulses with 15 ps edges behind 200 Ω, on opposite edges.
+``benches/channel.py`` (bench ``channel``) is the short-mode data lane from the serialiser to the slicers: ``mux8to2``, ``cml_mux``, ``cml_driver`` with ``long`` low, ``pad``, the 6 mm coupled channel (``channel/channel_short.sp``), ``pad``, ``rx_termination`` switched off, the equaliser ``ctle`` with the unterminated receiving pad on its ``in`` and ``reference_ladder``'s output on its ``vref``, and two ``strongarm`` slicers on the equaliser's outputs (``outp`` on ``in``, ``outn`` on ``vref``). Each slicer output carries 1 fF of ``demux2to8`` input. The equaliser runs at the short mode's peaking code after reset (``PEAK_SHORT_RESET`` in ``rtl/slice_regs.sv``, read by ``decks/peaking.py``), or at the code in the environment variable ``CTLE_CODE`` when it is set, and the bench prints it as ``peak_code``. The slicer clocks are 8 GHz pulses with 15 ps edges behind 200 Ω, on opposite edges.
 
 Both dies are fed as in the lane bench (a seventeenth of the bumps and decap each). PRBS7 from all ones enters ``mux8to2`` as eight PWL sources with 15 ps edges behind 1 kΩ, ``d0`` first on the line, each word changing 25 to 40 ps after a ``clk2`` rising edge. The two aggressors are PRBS7 with seeds 0x35 and 0x5a behind 50 Ω at the short-mode pad levels (0 and 200 mV below the sending rail), with 15 ps edges launched on the victim's own bit boundaries, and their far ends are open with 150 fF of pad each.
 
-The bench runs twice. A 3.5 ns run with the aggressors held at their mean gives the phase of the data transitions at both pads (the circular mean of their crossings of their own mean from 1.5 ns on). The launch phase sets the aggressors' edges and the arrival phase plus half a UI sets the slicers' clock edges. The second run lasts 18.75 ns with the aggressors switching. Both start from initial conditions with the rails, bump nodes, decap plates, pads, reference and every capacitor node of the channel at their working levels, and integrate with gear.
+The bench runs twice. A 3.5 ns run with the aggressors held at their mean gives the phase of the data transitions at the sending pad and at the slicer input (the circular mean of their crossings of their own mean from 1.5 ns on). The launch phase sets the aggressors' edges and the arrival phase at the slicer input plus half a UI sets the slicers' clock edges. The second run lasts 18.75 ns with the aggressors switching. Both start from initial conditions with the rails, bump nodes, decap plates, pads, reference, the equaliser's outputs and bias node and every capacitor node of the channel near their working levels, and integrate with gear.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,9 @@ The bench runs twice. A 3.5 ns run with the aggressors held at their mean gives 
    * - figure
      - how it is measured
    * - ``eye_height_mv``
-     - Eye at the receiving pad (the slicer input) from 2.5 ns to the end, 0.5 UI wide, at the bit alignment that opens it most, measured by ``model.measure.search_eye`` as in the lane bench. At least 254 bits must be covered.
+     - Eye at the slicer input, the equaliser's ``outp`` − ``outn``, from 2.5 ns to the end, 0.5 UI wide, at the bit alignment that opens it most, measured by ``model.measure.search_eye`` as in the lane bench. At least 254 bits must be covered.
+   * - ``eye_pad_mv``
+     - Eye at the receiving pad less ``vref`` over the same window, measured the same way (reported).
    * - ``bits``
      - Whole UIs in the eye window (260).
    * - ``slicer_errors``, ``slicer_decisions``
@@ -59,17 +61,56 @@ The bench runs twice. A 3.5 ns run with the aggressors held at their mean gives 
    * - ``rail_ripple_tx_mv``
      - Peak-to-peak of the sending die's vdd less vss over the eye window (reported).
 
+Peaking codes on the channel bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-ctle-codes`` runs the channel bench at every peaking code from 0 to 3 at ss, tt and ff with ``wire`` at 1, outside CI, each run as ``CTLE_CODE=CODE signoff sim signoff/slice.toml channel -j 1 --corner CORNER --at wire=1`` in ``build/ctle_codes/CORNER_codeCODE``, at most ``CTLE_CODE_JOBS`` (3) at once. ``benches/channel.py record`` then writes ``runs/ctle_codes.txt`` from the runs' logs: each run's ``eye_height_mv``, ``eye_pad_mv``, ``slicer_errors``, signoff's verdict on ``eye_short`` and its CPU time, the short mode's reset code when the record was made, and the SHA-256 of each run's netlist of the cells. A run with a missing or garbled log is a failure, and so is every run when the runs did not all simulate one netlist. The code is not chosen from this sweep but once on the model at ss (``runs/ctle_code_choice.txt``), and the sweep shows the chosen code on transistors beside the others.
+
+The record of 2026-12-22 (from the working tree at commit d0d0310, schematic netlists, every run on one netlist of the cells, 2570 CPU seconds in all) gave these eyes at the slicer input, every run with no slicer decision in error and every ``eye_short`` verdict met. The eye at the pad was 73.5 to 73.6 mV at ss, 99.7 to 99.9 mV at tt and 123.3 to 123.6 mV at ff whatever the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - ss (mV)
+     - tt (mV)
+     - ff (mV)
+   * - 0
+     - 98.77
+     - 122.78
+     - 141.33
+   * - 1
+     - 101.15
+     - 121.07
+     - 136.12
+   * - 2
+     - 118.16
+     - 127.75
+     - 130.23
+   * - 3
+     - 118.17
+     - 126.84
+     - 129.13
+
+Equaliser bench
+---------------
+
+``benches/ctle.py`` (bench ``ctle``) measures the equaliser alone: its gain at DC at every peaking code, its peaking at 8 GHz over DC, its input capacitance on code 3 with the Miller charge of the pad device, its output levels and supply current with the pad at ``vref``, its noise referred to the pad, and the input-referred offset of 32 mismatch copies at code 0. The Receive equaliser manual describes its decks and gives its figures at each corner. A run of ``signoff sim signoff/slice.toml ctle`` (schematic) took 2.6 CPU seconds at tt, 2.7 at ss and 7.2 to 7.7 at ff, where the operating point of the 32 copies fails gmin and source stepping and ngspice finds it by a transient.
+
 Slicer bench
 ------------
 
-``benches/slicer.py`` (bench ``slicer``) takes ``strongarm`` from the netlist that signoff hands it and writes 32 copies, one for each seed from 1 to 32. In each copy every transistor gets a threshold shift ``delvtrand`` drawn from a normal distribution of 10 mV/√nfin sigma, by numpy's default generator on the copy's seed, in netlist order. The nominal cell is run beside them.
+``benches/slicer.py`` (bench ``slicer``) takes ``strongarm`` and ``ctle`` from the netlist that signoff hands it and writes 32 copies of each, one for each seed from 1 to 32. In each copy every transistor gets a threshold shift ``delvtrand`` drawn from a normal distribution of 10 mV/√nfin sigma, by numpy's default generator on the copy's seed, in netlist order. The equaliser's copy of seed k draws from a second stream of that seed, so that its shifts are independent of the slicer's. The nominal cells are run beside them.
 
-Every slicer has its own input (a ramp source behind 50 Ω with 150 fF of pad) and its own 200 Ω from one 8 GHz clock, and all 33 share one ``reference_ladder`` at its nominal tap. The ladder starts from its own operating point. The kickback of 33 slicers moves the shared reference by several millivolts, so every level is taken as the input less the reference just before each clock edge. The input is held for 80 ps around each edge and each output is read 110 ps after it.
+The slicer sits behind the equaliser as in the lane. Each pair of seed k (the equaliser's copy and the slicer's copy) forms one series deck entry: the equaliser's ``in`` on its own ramp source behind 50 Ω with 150 fF of pad, its ``vref`` on the shared ``reference_ladder`` at its nominal tap, its ``outp`` on the slicer's ``in`` and its ``outn`` on the slicer's ``vref``. Every slicer has its own 200 Ω from one 8 GHz clock. The equaliser's peaking code is 0, because its gain at DC is that of every code (the bench prints the spread of the nominal cell's gain over the codes as ``ctle_dc_gain_code_spread_pct``). The ladder starts from its own operating point and each equaliser from the nominal cell's. The kickback of 33 slicers moves the shared reference, so every level at the pad is taken as the pad less the reference just before each clock edge, and every level at a slicer's input as ``outp`` − ``outn`` at the same instant. The input is held for 80 ps around each edge and each output is read 110 ps after it.
 
-#. A coarse ramp from 40 mV below to 40 mV above the nominal tap in 2 mV steps gives each slicer's threshold to within 1 mV.
-#. A fine ramp of ±2.5 mV about each slicer's coarse threshold, riding on the reference's drift from the coarse run, goes up and back down in 0.25 mV steps. The threshold is the midpoint between the rising and falling flips, and their difference is the hysteresis.
-#. Nominal slicers, with input and reference each behind its own 50 Ω and no pad so that the window is the slicer's own, see a step with 5 ps edges at a time swept over ±15 ps about the clock edge in 0.5 ps steps. One set steps from 18 mV below to 2 mV above the reference and the other from 2 mV below to 18 mV above. The first wins only when it arrives within the first 10% of the slicer's sampling window and the second unless it arrives after 90% of it, so the difference of the two flip times is the 10 to 90% width of the window.
-#. An operating point of the input pair and clocked tail, with the drains at the rail and the gates at the reference, gives the input devices' gm.
+#. An operating point of the nominal equaliser at every code and of the 33 equaliser masters at code 0, all with the pad swept from 5 mV below ``vref`` to 5 mV above, gives each one's gain at DC, its offset referred to the pad (the pad level at which the line fitted to ``outp`` − ``outn`` crosses zero) and its output common mode.
+#. A coarse ramp at the pads from 40 mV below to 40 mV above the nominal tap in 2 mV steps gives each pair's threshold to within 1 mV.
+#. A fine ramp of ±2.5 mV about each pair's coarse threshold, riding on the reference's drift from the coarse run, goes up and back down in 0.25 mV steps. The threshold is the midpoint between the rising and falling flips, and their difference is the hysteresis. The same decisions give two thresholds: the combined one at the pad, and the slicer's own at its input.
+#. Nominal slicers, with input and reference each behind its own 50 Ω and no pad so that the window is the slicer's own, see a step with 5 ps edges at a time swept over ±15 ps about the clock edge in 0.5 ps steps, both about the equaliser's output common mode. One set steps from 18 mV below to 2 mV above the reference and the other from 2 mV below to 18 mV above. The first wins only when it arrives within the first 10% of the slicer's sampling window and the second unless it arrives after 90% of it, so the difference of the two flip times is the 10 to 90% width of the window.
+#. An operating point of the input pair and clocked tail, with the drains at the rail and the gates at the equaliser's output common mode, gives the input devices' gm.
+
+The combined threshold of each pair should equal the equaliser's own offset plus the slicer's own offset divided by the equaliser's gain at DC. The bench prints the largest difference from that sum over the seeds as ``ctle_series_residual_worst_mv``, which shows whether the two offsets add.
 
 A flip is the midpoint of the split between the two levels that disagrees with the fewest decisions. A slicer that does not flip in its ramp stops the bench. The decks and the reading of flips are in ``model/slicer.py``, which the model's own slicer characterisation uses as well (doc/model.rst). In this bench all 33 slicers share one ladder. With the 2 pF of the fixed-tap ladder their kickback moved every threshold by about −1.6 to −1.9 mV and gave most of the 0.16 to 0.45 mV of hysteresis that the bench printed. With the 10 pF of the trimmed ladder the nominal threshold at tt moved from −1.28 to 0.29 mV and the offset sigma from 4.78 to 4.73 mV (``runs/slicer_tt.txt``). The offset sigma is barely affected. The model gives each slicer its own copy of the reference, buffered from the one ladder and behind the ladder's output resistance and decoupling, because a whole ladder for each slicer would carry the trim decoder and switches 33 times.
 
@@ -79,9 +120,15 @@ A flip is the midpoint of the split between the two levels that disagrees with t
    * - figure
      - how it is measured
    * - ``offset_worst_mv``
-     - Largest magnitude of the 32 seeds' thresholds, untrimmed. A threshold is the input less the reference at which the decision flips, positive when the input must stand above the reference.
+     - Largest magnitude of the 32 seeds' own thresholds at the slicer input, untrimmed. A threshold is ``outp`` − ``outn`` at which the decision flips, positive when ``outp`` must stand above ``outn``.
    * - ``offset_sigma_mv``
-     - Sample standard deviation of the 32 thresholds.
+     - Sample standard deviation of the 32 own thresholds.
+   * - ``ctle_offset_worst_mv``, ``ctle_offset_sigma_mv``
+     - Largest magnitude and sample standard deviation of the 32 combined thresholds of the equaliser and slicer in series, at the pad against ``vref``, untrimmed (reported).
+   * - ``ctle_own_offset_sigma_mv``, ``ctle_own_offset_worst_mv``
+     - Sample standard deviation and largest magnitude of the 32 equaliser copies' own offsets referred to the pad, from the operating point sweep. The sigma is held at 3 mV or less.
+   * - ``ctle_dc_gain``, ``ctle_common_mode_v``
+     - Gain at DC and output common mode of the nominal equaliser at code 0 (reported).
    * - ``aperture_ps``
      - 10 to 90% width of the sampling window, to the 0.5 ps step of the sweep.
    * - ``aperture_centre_ps``
@@ -89,7 +136,14 @@ A flip is the midpoint of the split between the two levels that disagrees with t
    * - ``noise_mv_rms``
      - An estimate, not a simulation: the integration-phase noise √(4kTγ/(gm·T)) with γ = 1, gm from the operating point and T the boxcar width of the measured window (aperture / 0.8). ngspice's devices are noiseless in a transient run, and a StrongARM has no operating point for a ``.noise`` run.
 
-The bench also prints the nominal cell's threshold, the mean of the seeds and the worst hysteresis.
+The bench also prints the nominal cells' thresholds, the means of the seeds and the worst hysteresis.
+
+Receiver deck
+-------------
+
+``benches/receiver.sp`` (bench ``receiver``) is a plain deck of the receiving data path on an ideal receiving rail, with one current sense a block. The bench's 128-bit training pattern, 50 mV either side of a level 100 mV below the rail, drives the equaliser's ``in`` through 50 Ω and 4 fF. ``reference_ladder`` at its nominal code drives the equaliser's ``vref``. The equaliser runs at peaking code 2, the short mode's reset value, with its pins tied in the deck, and its 25 µA bias over ``res_spread`` comes from the rail. Two ``strongarm`` slicers on ``outp`` and ``outn``, clocked by 8 GHz pulses on opposite edges, feed ``demux2to8``. Three more slicers, each behind its own equaliser at the same code, see 10, 5 and 2 mV either side of the centre at their pads, alternating every clock cycle, with the same 50 Ω and 4 fF on each reference pin, so their overdrive is referred to the pad and the kickback on their inputs is the kickback that reaches a pad. The transient runs 8.25 ns from power-up with the rails and ``vref`` preset, and every figure is taken from 2 to 8 ns.
+
+The deck prints the bit errors of ``demux2to8``'s outputs against the pattern at the best latency (``rx_errors``, ``rx_bits``, ``rx_latency_ui``), the setup and hold of the outputs about each ``clk2`` edge, ``vref`` below the rail and its kickback ripple, the kickback at the 10 mV pad, the slicers' clock-to-q on the data and at each overdrive, the smallest overdrive at the pad that every decision follows within a UI (``overdrive_min_mv``), and the power of a slicer, of ``demux2to8`` and of the equaliser (``power_uw_ctle``). Every figure is reported, and no row holds it.
 
 Reference ladder and its bench
 ------------------------------
@@ -223,7 +277,7 @@ The bench was also run once at the four crossings outside CI (``runs/reference_l
 Results
 -------
 
-Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, 67.2 mV with the cells and the resized slicer, and is 73.6 mV with ``cml_driver``'s short-mode replica of its pad load and the aggressors' current returned to the planes (design review, D2), which also brought the sending rail's short-mode ripple from 9.9 to 12.0 mV down to 3.8 to 4.0 mV.
+Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``, before the equaliser was placed: the channel bench's eye is the one at the receiving pad, and the slicer's offset is its own behind the ladder. The figures behind the equaliser (the channel bench's eye at the slicer input beside ``eye_pad_mv``, the slicer bench's combined and own offsets and the equaliser's own offset, and the receiver deck's) will come from the CI run that follows it. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, 67.2 mV with the cells and the resized slicer, and is 73.6 mV with ``cml_driver``'s short-mode replica of its pad load and the aggressors' current returned to the planes (design review, D2), which also brought the sending rail's short-mode ripple from 9.9 to 12.0 mV down to 3.8 to 4.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +353,10 @@ Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``. T
      - 0.92
      - reported
 
+Single runs behind the equaliser at tt on 2026-12-22 (schematic, the equaliser cell of the sweep of codes above) give a first view ahead of that CI run. ``signoff sim signoff/slice.toml slicer --corner tt`` gave the slicer's own offset sigma at its input as 4.24 mV (worst 8.83 mV), that of the equaliser and slicer in series at the pad as 4.41 mV (worst 9.25 mV), the equaliser's own as 2.03 mV (worst 3.95 mV), a series residual of 0.17 mV at most and an aperture of 5.5 ps, in 181 CPU seconds. ``signoff sim signoff/slice.toml receiver --corner tt`` gave 0 errors in 96 bits, a smallest overdrive of 2 mV at the pad, 0.45 mV of kickback at the 10 mV pad and 389 µW in the equaliser.
+
 The channel bench covers 260 bits at each corner with no slicer decision in error. These bits prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
-The short-mode eye misses its 80 mV row at ss. Runs of the first version of the bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). A receive CTLE ahead of the slicers is the next change to the architecture.
+The short-mode eye misses its 80 mV row at ss. Runs of the first version of the bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). The equaliser ahead of the slicers is the change that followed (the Receive equaliser manual), and with it the short-mode eye at the slicer input was 118.2 mV at ss on code 2 in the sweep of codes above.
 
 The slicer's offset was first set mostly by the latch's 6-fin lvt NMOS pair. A run at tt with one device at a time shifted by its own sigma gave 3.7 mV at the input for each of them, against 2.0 mV for each 24-fin input device, and the 32 seeds gave 7.1 mV of sigma at tt and 10.0 mV at ff. The share of a lvt latch device's mismatch that reaches the input grows about as the square root of its fins, so more lvt fins barely help (3.0 mV a device at 24 fins). The latch pair is now 24 slvt fins with an slvt tail, which gives 1.5 to 1.6 mV a device, and the 32 seeds give 4.8, 4.9 and 5.1 mV at tt, ss and ff (``runs/slicer_tt.txt`` and the others, schematic). The input pair sets most of what is left: these 32 seeds give it alone 3.6 mV, against 2.9 mV for the population.

@@ -12,7 +12,7 @@ Each lane is driven by a single-ended CML stage. The data side of its pair pulls
 
 The sending die serialises each 16-bit word of the 1 GHz word clock in three steps: an RTL 16:8 stage at 2 GHz (``ser16to8``), a CMOS 8:2 mux tree (``mux8to2``) and a CML 2:1 mux on the 8 GHz clock (``cml_mux``), which also makes a copy one UI later for the post-cursor tap of ``cml_driver``. The forwarded clock leaves through its own ``cml_mux`` and ``cml_driver`` with the inputs tied high and low, so it crosses the same kind of driver and channel as the data.
 
-On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV) so that a silent pad cannot toggle it. Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. Two ``strongarm`` slicers sample the pad on opposite clock edges against the reference of ``reference_ladder``, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
+On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV) so that a silent pad cannot toggle it. Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. A continuous-time linear equaliser (``ctle``) compares the pad with the reference of ``reference_ladder`` and boosts its edges by one of four peaking codes, and two ``strongarm`` slicers sample its differential output on opposite clock edges, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
 
 The logic trains the slice on the receiving die's own word clock. After reset it detects the forwarded clock, sweeps the reference taps coarsely, searches each lane's deskew code for the eye centre nearest the middle of the line, trims the reference finely, aligns the words on a 128-bit training pattern, repairs one dead data lane onto the spare and goes active. Two dead lanes, a dead lane with a closed spare, a missing forwarded clock or a time-out end in a failed state with a status code. The dies exchange the mode, the pattern and the repair through a handful of synchronised sideband levels.
 
@@ -48,6 +48,9 @@ The mode is one register bit, which the logic sets on both dies through the side
    * - centre and slicer reference
      - VDD − 100 mV
      - VDD − 100 mV
+   * - receive equaliser's peaking code at reset
+     - 3 (6.2 to 7.1 dB at 8 GHz over the corners, bench ``ctle``, schematic)
+     - 2 (6.0 to 6.7 dB, the same bench)
 
 The post-cursor pair is driven by the previous bit, inverted, and subtracts 2 mA on repeated bits. Two dies in different modes cannot train and end in the failed state.
 
@@ -89,9 +92,12 @@ The slice is made of the blocks below, one hand-written SPICE subcircuit each, w
    * - ``deskew_line``
      - ``clk code[5:0] clkout clkoutb phase``
      - CMOS inverter line with switched loads, 64 codes, phase output for the training logic
+   * - ``ctle``
+     - ``in vref peak[1:0] ibias outp outn``
+     - pseudo-differential equaliser, pad against vref, gain at DC under 0 dB, peaking at 8 GHz of about 2 to 7 dB in four codes, drives both slicers of its lane
    * - ``strongarm``
      - ``in vref clk q qb``
-     - StrongARM latch with an SR latch
+     - StrongARM latch with an SR latch, on the equaliser's outp (in) and outn (vref)
    * - ``demux2to8``
      - ``even odd clk8 clk8b d[7:0] clk2``
      - 2:8 on the lane's own deskewed clock and its own ÷2 and ÷4
@@ -214,7 +220,7 @@ The logic has one top for each die, in SystemVerilog on the die's own word clock
 Registers
 ---------
 
-The register block (``slice_regs`` in ``rx_logic``) holds the mode, control, status, the deskew and trim codes, the repair map and the error counts. A write outside a field's range is refused and flagged on ``reg_refused``. The register map is given in the manual Slice logic, section Registers.
+The register block (``slice_regs`` in ``rx_logic``) holds the mode, control, status, the deskew and trim codes, the equaliser's peaking code for each mode, the repair map and the error counts. The peaking codes reset to the codes chosen on the model at ss with the aggressors at their worst phase (long 3, short 2, record ``runs/ctle_code_choice.txt``), and the sequencer applies the code of the mode that it requests. A write outside a field's range is refused and flagged on ``reg_refused``. The register map is given in the manual Slice logic, section Registers.
 
 Figures
 -------
@@ -267,7 +273,7 @@ The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to i
 Energy per bit
 --------------
 
-The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.6 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
+The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination, the equaliser and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, the equaliser's supply current included, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.6 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
 
 Supply
 ------

@@ -39,6 +39,24 @@ demux2to8 errors at ss
 Reference mirror error
    The ladder's mirror ran 1.5% high because its drain sits 0.14 V above the diode. The top resistor is 1970 Ω to compensate, which leaves ±1 mV over corners.
 
+Receive equaliser
+-----------------
+
+Gain at DC under 0 dB by too much
+   The first cut of ctle (32-fin pair, 800 Ω loads, 1200 Ω of degeneration, 20-fin tails) gave a gain at DC of -1.8, -2.3 and -1.6 dB at tt, ss and ff (scratch runs of the cell on its own, schematic), so every eye lost about a fifth before it was equalised. The gain at DC tends to twice the load over the degeneration as the pair's gm rises, so the pair went to 64 fins, the loads to 745 Ω and the degeneration to 1040 Ω, which gives -0.49, -0.82 and -0.38 dB (bench ``ctle``).
+
+Offset of the undegenerated tails
+   With 20-fin tails straight on ground the tails' threshold mismatch reached the output as a current difference, and the equaliser's own offset at the pad was 3.66 mV σ at tt over the 32 seeds of the slicer bench, over its 3 mV row. The tails are now 66 fins on 400 Ω each, copied from a 6-fin diode on 4.4 kΩ, which gives 2.0 mV σ at tt.
+
+Compression with an slvt pad device
+   With the pad near the rail and outn low, an slvt input device enters triode, and a step 100 mV above vref came out 25 % short of the small-signal gain at ss. The pair is lvt (13 % short at the same step), and the model characterises the equaliser with each mode's own pad step rather than a small-signal step.
+
+Operating point of the seed deck
+   The 32 mismatch copies of the equaliser in one deck failed gmin and source stepping with the sparse solver and fell back to a transient operating point (about 45 s). The ctle bench's seed deck uses KLU, which gives the same offsets within 0.1 µV.
+
+Noise over the plan's figure
+   The equaliser's noise referred to its input is 1.9 to 2.3 mV rms over the corners (1 MHz to 80 GHz, the noise bandwidth of the slicer's 6.25 ps window) against the 1 mV that the slice architecture (Receive equaliser) sets. It is set by the output capacitance (about 4.5 fF a side) and by gm × RL, which the 0.2 V load drop fixes, so more current does not lower it; only a lower output bandwidth would, and that costs peaking. It is listed in ``signoff/pending``.
+
 Channels
 --------
 
@@ -165,7 +183,7 @@ Aperture inflated by the pad
    With 150 fF on the slicer input the step measurement gave 18 to 21 ps, most of it the pad's RC. The aperture run drives the input and reference behind 50 Ω with no pad, which gives 4.5 to 6 ps.
 
 Short-mode eye at ss
-   The channel bench gives 68.5 mV at ss against the 80 mV row. Taking one impairment away at a time gives 86.7 mV with the aggressors quiet (crosstalk takes 18 mV), 72.2 mV on ideal rails (rail bounce takes 4 mV) and 68.6 mV without the slicers on the pad. A fit of the quiet run gives a main cursor of 154 mV of the 200 mV swing and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps. Three changes to ``cml_driver`` gave 66.5 to 69.2 mV and were not taken (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). This is open; a receive CTLE is the next change to the architecture.
+   The channel bench gives 68.5 mV at ss against the 80 mV row. Taking one impairment away at a time gives 86.7 mV with the aggressors quiet (crosstalk takes 18 mV), 72.2 mV on ideal rails (rail bounce takes 4 mV) and 68.6 mV without the slicers on the pad. A fit of the quiet run gives a main cursor of 154 mV of the 200 mV swing and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps. Three changes to ``cml_driver`` gave 66.5 to 69.2 mV and were not taken (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). The fix was a change to the architecture: the equaliser ``ctle`` between the pad and the slicers (slice architecture, Receive equaliser). At its short-mode code 2 the same bench gives 118.2 mV at ss on the equaliser's output, with 73.5 mV at the pad (``signoff sim signoff/slice.toml channel --corner ss``, schematic, and ``runs/ctle_codes.txt``).
 
 Model
 -----

@@ -144,7 +144,7 @@ The first transistor lane was read as at a design review: its netlists, its benc
      - The link budget by peak distortion gave a short-mode eye of 49.2 mV at ss with the aggressors in step, against the 80 mV row, and the driver-and-channel bench was not built.
      - moderate
      - The driver-and-channel bench (``channel``) is built: short mode from ``mux8to2`` through the 6 mm coupled channel into the two slicers, with both aggressors. It gives 94 mV at tt and 121 mV at ff but 68.5 mV at ss. Three changes to ``cml_driver`` moved it by −2 to +0.6 mV, and the analysis puts the loss in the line, its open end, the source impedance at ss, the pads and the crosstalk.
-     - Row ``eye_short``, open at ss with three recorded attempts (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). A receive CTLE is the next change to the architecture and has not been reviewed. The model reports both eyes at the aggressors' worst phase.
+     - Row ``eye_short``, which missed at ss after three recorded attempts on the driver (``runs/attempts/eye_short_1.txt`` to ``_3.txt``), is met with the equaliser ``ctle`` ahead of the slicers (R29, R32), on the transistor bench and in the model. The model reports both eyes at the aggressors' worst phase at every peaking code.
    * - R18
      - A trim of ±20 mV passes every eye over 40 mV at every tap, so its middle is the untrimmed tap. With opposite spreads at ss the long-mode centre sits 24.5 mV off, and a 40 mV eye run before the trim passes at no code.
      - serious
@@ -234,7 +234,7 @@ A reviewer who had no part in the plan read the specification and the revised pl
      - Running every peaking code of the equaliser on the transistor benches would pass the CI budget, and choosing the code at each corner would give each corner its own value.
      - serious
      - The code of each mode is chosen once on the model at ss and held as the register's reset value.
-     - Open: the equaliser is not built.
+     - The model bench prints the eye at every code of both modes, on the victim's clock and at the aggressors' worst phase; the choice (long 3, short 2) is recorded with its run in ``runs/ctle_code_choice.txt`` and held as ``PEAK_LONG_RESET`` and ``PEAK_SHORT_RESET`` of ``slice_regs``. The channel bench and the lane run that code only and print it as ``peak_code`` (rows ``eye_short``, ``eye_long``), and ``make sweep-ctle-codes`` records every code on transistors outside CI (``runs/ctle_codes.txt``).
    * - R30
      - A whole-word delay taken from the FIFO's read pointer needs 10 words of depth, so 16 with Gray pointers, against the FIFO's 8.
      - serious
@@ -249,7 +249,7 @@ A reviewer who had no part in the plan read the specification and the revised pl
      - A 2 mV offset sigma for the equaliser needs about 50 fins a side, over the 3 fF input row.
      - moderate
      - The input capacitance binds at 3 fF, and the offset sigma follows at 3 mV.
-     - Open: the equaliser is not built.
+     - Row ``ctle_input_capacitance`` (bench ``ctle``, AC at 8 GHz on code 3 with the pad device's Miller charge) and row ``ctle_offset_sigma`` (slicer bench, the equaliser's own offset at the pad over the 32 seeds). The 64-fin pair that the gain at DC needed gives about 2.5 fF and 2.0 mV σ (figures in the CI run of ``runs/ci.txt``).
 
 Findings while closing the logic
 --------------------------------
@@ -315,3 +315,38 @@ The opposite-spread sweep, the deskew test of the gather's last lanes and the ru
      - moderate
      - The sweep starts 2.4 ns later.
      - Row ``deskew_clock_duty`` in CI; ``runs/attempts/crossed_clock_duty_1.txt`` for the crossings.
+
+Findings while building the equaliser
+-------------------------------------
+
+Placing ``ctle`` between the pad and the slicers, and running the model, the channel bench, the lane and the logic bench behind it, found the following. They are not from a reviewer's reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The slicers now kick back onto the equaliser's outputs, about 4.5 fF a side behind 745 Ω, where they kicked back onto the 172 fF pad before. Inside the 0.5 UI window the kickback takes 9.6 mV of the short-mode eye at ss (127.8 mV with both slicer clocks held low, 118.2 mV with them running; channel bench at code 2, schematic), and the model, which leaves kickback out, reads about 10 mV (8 %) high.
+     - moderate
+     - None: the eye rows count the kickback as the slicers see it, and the short-mode row holds with 38 mV to spare at ss. The model's excess is stated in the model manual (Against transistors).
+     - Rows ``eye_short`` and ``model_eye_short``; ``runs/ctle_codes.txt``.
+   * - E2
+     - At the long mode's code 3 the equalised eye is flat within a few millivolts over nearly 0.5 UI, so its centre is set by a few millivolts at the window's ends. The model's superposed pad eye is 3 to 5 mV low in the second half of the bit, which leaves the pad eye's centre in place but moves the equalised centre 5.7 ps early, and the lane's sampling instant against the model's prediction reads 0.106 UI at tt against the 0.1 UI row.
+     - serious
+     - Open. The model's equaliser response gives the transistor eye's centre within 1 ps from the transistor pad waveform, so the error is in the model's pad superposition.
+     - Row ``sampling_instant``, listed in ``signoff/pending``; ``tests/test_model_lane.py`` (a pure-delay equaliser moves the model's centre by exactly its delay).
+   * - E3
+     - The equaliser's own noise, 1.8 to 2.0 mV rms over the slicer's window with the slicers on its outputs, doubles the noise at the slicer's input, and the model's timing margin at 1e-12 falls below its stretch row of 0.3 UI at every corner.
+     - serious
+     - Open. The noise is set by the output capacitance and by gm × RL, which the 0.2 V load drop fixes (``runs/attempts/ctle_noise_1.txt`` to ``_3.txt``).
+     - Rows ``ctle_noise`` and ``timing_margin`` (both reported), listed in ``signoff/pending``.
+   * - E4
+     - Filtering the logic bench's responses through the equaliser's step at the mode's reset code made 13 checks in nine cases miss, among them payload errors in both drift cases at long code 3.
+     - serious
+     - Open: the logic bench's slicer model stays on the pad against vref until the causes are found.
+     - ``logic_bench_ctle`` in ``signoff/pending``.

@@ -1,14 +1,14 @@
 Deskew bench
 ============
 
-The deskew bench (``benches/deskew.py``, bench ``deskew`` in ``signoff/slice.toml``) measures the lane's deskew line on the forwarded clock as the lane receives it, and sends data through both slicers and demux2to8 at every code. It is a command bench and runs one ngspice deck at each corner and wire load.
+The deskew bench (``benches/deskew.py``, bench ``deskew`` in ``signoff/slice.toml``) measures the lane's deskew line on the forwarded clock as the lane receives it, and sends data through the equaliser, both slicers and demux2to8 at every code. It is a command bench and runs one ngspice deck at each corner and wire load.
 
 Circuit
 -------
 
 The deck holds the whole forwarded clock lane of ``decks/clock_path.py``: the sending die's cml_mux and cml_driver on the bench's 8 GHz clock, its pad, the 20 mm clock channel, the receiving pad with rx_termination, clock_receiver and the four clock_spine halves with an input stage of a deskew line at every tap. The lane under test is the deskew_line at tap9 of spine east. Supplies, bumps and decap are the lane's, and the line runs from its own sensed branch of the receiving rail. The transient starts from the working levels of the rails, pads, receiver and channel (uic), as the lane deck does.
 
-Each clkout phase drives a strongarm slicer and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The slicers' reference is reference_ladder at its nominal trim code (20, 100 mV below the receiving rail), instanced as in the lane deck, with its trim pins tied to its own rails and its bias from a 20 µA source that scales with the resistors as the lane's does. Nothing but the ladder drives ``vref``, which feeds only the two slicers' reference inputs and starts the transient at the nominal level. The ladder's output therefore carries the kickback of both slicers, as it does in the lane.
+The data pad drives the equaliser ctle, as in the lane, at the long mode's peaking code after reset (``PEAK_LONG_RESET``, read by ``decks/peaking.py``), with its bias from a 25 µA source that scales with the resistors and its supply from the data lane's branch of the receiving rail. Each clkout phase drives a strongarm slicer on the equaliser's outputs (``outp`` on ``in``, ``outn`` on ``vref``) and demux2to8, whose eight outputs carry 1 fF and whose clk2 carries 4 fF. The equaliser's reference is reference_ladder at its nominal trim code (20, 100 mV below the receiving rail), instanced as in the lane deck, with its trim pins tied to its own rails and its bias from a 20 µA source that scales with the resistors as the lane's does. Nothing but the ladder drives ``vref``, which feeds only the equaliser's reference gate and starts the transient at the nominal level. The slicers' kickback therefore lands on the equaliser's outputs and not on the ladder, as in the lane. The equaliser's outputs start 0.2 V below the receiving rail and its bias node at 0.43 V, their working levels (the lane bench's manual, Circuit).
 
 The data is a bench pattern, PRBS7 with 15 ps edges, behind 50 Ω into a pad. It is 50 mV either side of a level 100 mV below the receiving rail, which its own source sets, so the data does not follow the ladder's tap error. It holds until the first code change and then changes with the codes, one bit for each code.
 
@@ -24,7 +24,7 @@ The rising edges at line0 give the delay figures. The falling edges give a secon
 Data check
 ----------
 
-The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the pattern at the slicer input, read from the simulated data node and the ladder's output, and a sample within 20 ps of a data crossing is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 4.6 ns on, and the eight samples before that only fill the first word.
+The slicers sample at the rising crossings of clkout and clkoutb at half the rail. A sample is judged against the sign of the slicer input, the equaliser's ``outp`` − ``outn`` as simulated, and a sample within 20 ps of a zero crossing of it is not judged. Because the data changes only at the start of a code window, at least two consecutive samples of every code, one from each slicer, are judged. demux2to8's outputs are read at every rising edge of its clk2, and a bit that moves within 10 ps of that edge counts as wrong. The word at an edge holds eight consecutive samples, d0 the earliest, at one latency for the whole run, which is the latency with the fewest errors. A missing clk2 edge counts as eight errors, and every code must have a judged bit from each slicer in a word that was compared. Samples are judged from 4.6 ns on, and the eight samples before that only fill the first word.
 
 Figures
 -------
@@ -51,7 +51,7 @@ The bench exits with an error, and prints no figure, when ngspice fails or stops
 Results
 -------
 
-Schematic netlists, from the clean-clone CI run of 8bc442d that ``runs/ci.txt`` records (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt), with reference_ladder as the slicers' reference and the codes swept from 5.0 ns.
+Schematic netlists, from the clean-clone CI run of 8bc442d that ``runs/ci.txt`` records (printed figures in runs/deskew_tt.txt, runs/deskew_ss.txt and runs/deskew_ff.txt), with reference_ladder as the slicers' reference and the codes swept from 5.0 ns. That run had no equaliser, so its slicers sat on the data node and the ladder's output. The figures with the slicers behind the equaliser will come from the CI run that follows it.
 
 ====== ==== ======== ======== =========== =========== ============ ====== ============ ===== =============
 corner wire range_ps range_ui max_step_ps min_step_ps demux_errors duty % reference mV CPU s line mW at 63

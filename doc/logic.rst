@@ -195,7 +195,7 @@ A final measurement leaves its error counts in the ``ERRORS`` registers, then pa
 Mode change and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-An accepted write to ``MODE`` and a write of 1 to ``CONTROL`` bit 0 send the sequencer to the reset state. It holds the forwarded domain, requests the new mode on both dies, and after the echo waits out the guard before it looks for the clock, which stops for a while after the sending driver changes mode. The lost-clock check applies from coarse trim on, and a clock that stops after detection ends in cause 8.
+An accepted write to ``MODE`` or ``PEAK`` and a write of 1 to ``CONTROL`` bit 0 send the sequencer to the reset state. It holds the forwarded domain, requests the new mode on both dies, and after the echo waits out the guard before it looks for the clock, which stops for a while after the sending driver changes mode. The lost-clock check applies from coarse trim on, and a clock that stops after detection ends in cause 8.
 
 Status
 ------
@@ -235,6 +235,7 @@ address name         access fields
 0x0A    CODES1       r      lanes 5 to 9
 0x0B    CODES2       r      lanes 10 to 14
 0x0C    CODES3       r      lanes 15 and 16
+0x0D    PEAK         rw     [1:0] short-mode peaking code, reset PEAK_SHORT_RESET; [3:2] long-mode peaking code, reset PEAK_LONG_RESET; a write with any of bits 31:4 set is refused, and any accepted write retrains
 0x10    ERRORS0      r      error counts of lanes 0 to 3, lane 4k + i at [8i+7:8i]
 0x11    ERRORS1      r      lanes 4 to 7
 0x12    ERRORS2      r      lanes 8 to 11
@@ -244,10 +245,12 @@ address name         access fields
 
 At reset the mode is short (0), so a slice that must run long is trained once after reset and again after the write to ``MODE``.
 
+rx_logic's output ``peak`` sets the peaking code of every lane's equaliser. It is the ``PEAK`` field of the mode that the sequencer requests, so a write to ``MODE`` changes the code together with the mode, in the reset state, and the code is known as soon as reset is asserted. A write to ``PEAK`` retrains because the trim and the deskew codes found under the old code no longer hold. The reset values are the codes chosen for each mode on the model at the slow corner (the model manual), and the chip runs them at every corner. The benches read them from ``rtl/slice_regs.sv`` through ``decks/peaking.py``, so they must stay plain decimal or sized literals there.
+
 Parameters
 ----------
 
-rx_logic takes the time-outs of the table above as parameters, and also ``FIFO_DEPTH`` (8), ``SETTLE_CYCLES`` (8), ``DWELL_CYCLES`` (8), ``TRIM_SETTLE`` (128), ``INTERVAL_DEFAULT`` (4096) and ``CLOCK_LANE`` (8). train_seq also takes ``RETRIES`` (12), the trials of a hop's landing search. SETTLE_CYCLES and DWELL_CYCLES together must cover the 17 cycles that deskew_search takes to record a step, or a step is lost. train_seq sizes its state timer from the largest time-out and its wait counter from the largest of its waits (twice TRIM_SETTLE with the defaults), so a larger parameter widens them. FIFO_DEPTH must stay 8 for the depth budget given under the receiving die.
+rx_logic takes the time-outs of the table above as parameters, and also ``FIFO_DEPTH`` (8), ``SETTLE_CYCLES`` (8), ``DWELL_CYCLES`` (8), ``TRIM_SETTLE`` (128), ``INTERVAL_DEFAULT`` (4096) and ``CLOCK_LANE`` (8). slice_regs takes the peaking codes' reset values, ``PEAK_LONG_RESET`` and ``PEAK_SHORT_RESET``, which rx_logic leaves at their defaults. train_seq also takes ``RETRIES`` (12), the trials of a hop's landing search. SETTLE_CYCLES and DWELL_CYCLES together must cover the 17 cycles that deskew_search takes to record a step, or a step is lost. train_seq sizes its state timer from the largest time-out and its wait counter from the largest of its waits (twice TRIM_SETTLE with the defaults), so a larger parameter widens them. FIFO_DEPTH must stay 8 for the depth budget given under the receiving die.
 
 Cell count
 ----------
@@ -336,7 +339,7 @@ test_rtl_icarus.py           the shared runner: figures are read strictly, a ben
 test_rtl_prbs.py             prbs_check against prbs_gen: zero errors and lock on a clean stream, a flipped bit counted once at the fixed phase and once or twice (bit 2, bit 12) when self-synchronising, a word of slip passing only the self-synchronising check, five unknown words marked invalid leaving the count at zero and the lock set, a flip in the first word after them still counted, a silent lane never locking, lock after four words, saturation at 255
 test_rtl_deskew.py           deskew_search against a table model of 1.0 to 4.0 UI with the eye phase swept over a UI: the chosen code within 0.1 UI of the centre nearest the middle; a hop of 31 to 32 codes on a 4 UI table and 42 on a 3 UI table, with slip_two upward, advance_two downward, the undo reversing both, and the codes walking there in steps of 8; on 1, 2 and 4 UI tables the probes and retries at the lane's reach either side of its code, the reach taken from the lane's own run on tables of 2 UI or more, and the landing of a hop, the second hop and the undo after giving up; sixteen lanes at one phase and one lane half a UI away with a 0.93 UI eye on 1.0 to 1.2 UI tables, the odd lane in each of the 17 places of the ring in turn, so that in one run it is the gather's last lane and alone changes the slice's codes a UI, each lane's chosen code within 0.1 UI of the centre nearest the middle
 test_rtl_des8to16.py         des8to16 on a PRBS7 stream: one slip moves the words one bit later, slip_two two, advance_two two earlier, eight slips of two cross a word boundary (1 to 17 bits), each word of delay adds sixteen up to the largest (49 bits); a stopped lane clock: the words left in the FIFO and the delayed ones leave valid and match the stream, then no word is valid and the FIFO flags its underflow; reading restarts when the clock returns
-test_rtl_regs.py             slice_regs: reset values, accepted writes, six refused writes with their pulses and sticky bit, the sticky bit cleared, every field's packing
+test_rtl_regs.py             slice_regs: reset values, accepted writes, six refused writes with their pulses and sticky bit, the sticky bit cleared, every field's packing; the peaking codes' reset values as ``decks/peaking.py`` reads them and, in a second block, unequal ones, a write of both fields with its retrain and a refused write with bit 4 set
 test_rtl_reset.py            both tops: no unknown output bit while reset is held or in 200 cycles after it, with the lanes' inputs unknown, and the receiving die again with no forwarded clock (no lane clock toggles); the bench is the logic bench's reset test
 test_rtl_repair.py           lane_repair: every received word zero while not enabled, each lane's own word, the repaired lane's word from the spare a cycle after the repair, and the sending die's spare carrying the repaired lane or its idle word
 test_rtl_synth.py            both tops read by Yosys with read_slang, processed and checked, and a missing module failing

@@ -6,10 +6,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from decks import slice_netlist
+from decks.peaking import CODES, reset_code
 from decks.slice_netlist import (
-    DATA_SOURCE_OHM, EDGE, ROOT, UI, bias_sources, channel_initial_conditions, clock_source,
+    DATA_SOURCE_OHM, EDGE, ROOT, UI, bias_sources, channel_initial_conditions, clock_source, ctle_line,
     includes, initial_conditions, prbs7, pwl, rail_levels, read_run, receiving_parameter, receiving_spread, supplies,
     transmit_clocks)
+from model.eye import STEP
 
 MODES = ("long", "short")
 CHANNEL = {"long": "channel_long", "short": "channel_short"}
@@ -45,13 +47,29 @@ CLOCK_ENERGY_START = 1.0e-9
 DESKEW_CODE = 32
 PASSIVE_END = 6e-9
 
+# equaliser deck: the pad's source steps against vref at the ladder's nominal tap, by 20 mV about vref for
+# the small-signal response and between each mode's own pad levels after zeros and after ones, 1 ps edges
+VREF_BELOW_RAIL = 0.1
+CTLE_SMALL = 0.02
+CTLE_EDGE = 1e-12
+CTLE_RISE = 0.1e-9
+CTLE_FALL = 1.2e-9
+CTLE_LENGTH = 1.0e-9
+CTLE_END = 2.3e-9
+# a step that still moves by this share of its swing over its record's last 0.2 ns has not settled
+CTLE_SETTLED = 2e-3
+
+# levels of the lane's equaliser outputs and bias node at the start of a transient
+CTLE_DROP = 0.18
+CTLE_BIAS_LEVEL = 0.42
+
 TRIM_CODE = slice_netlist.TRIM_NOMINAL
 TIMEOUT = 20 * 60
 
 DATA_BLOCKS = {
     "mux8to2": "vsense_mux", "cml_mux": "vsense_cml_mux", "cml_driver": "vsense_driver",
     "rx_termination": "vsense_termination", "reference_ladder": "vsense_ladder",
-    "strongarm": "vsense_slicers", "demux2to8": "vsense_demux",
+    "strongarm": "vsense_slicers", "demux2to8": "vsense_demux", "ctle": "vsense_ctle",
 }
 SENDING_BLOCKS = ("mux8to2", "cml_mux", "cml_driver")
 CLOCK_BLOCKS = {"clock_transmit": "vsense_clock_tx", "clock_receive": "vsense_clock_rx",
@@ -146,6 +164,7 @@ vsense_termination vdd_rx vdd_termination 0
 vsense_ladder vdd_rx vdd_ladder 0
 vsense_slicers vdd_rx vdd_slicers 0
 vsense_demux vdd_rx vdd_demux 0
+vsense_ctle vdd_rx vdd_ctle 0
 """
 
 
@@ -167,8 +186,9 @@ def zero_level(mode):
     return TAIL["short"] * PULL_UP_OHM
 
 
-def lane_text(corner, mode, with_mux):
-    """Data lane from cml_mux (and mux8to2 if asked) to the slicers, on one sensed rail a block."""
+def lane_text(corner, mode, with_mux, code):
+    """Data lane from cml_mux (and mux8to2 if asked) through the equaliser at a peaking code to the
+    slicers, on one sensed rail a block."""
     netlist = corner.netlist
     long_tx = "vdd_driver" if mode == "long" else "vss_tx"
     long_rx = "vdd_termination" if mode == "long" else "vss_rx"
@@ -197,10 +217,11 @@ def lane_text(corner, mode, with_mux):
                                                              "vdd": "vdd_termination", "vss": "vss_rx"})
              + instance(netlist, "xladder", "reference_ladder", {"ibias": "ibias_ladder", "vref": "vref",
                                                                  "vdd": "vdd_ladder", "vss": "vss_rx"})
-             + instance(netlist, "xslicer_even", "strongarm", {"in": "rx_pad", "vref": "vref", "clk": "rclk8",
+             + ctle_line(code, "rx_pad", "vref", "outp", "outn", "ibias_ctle", "vdd_ctle", "vss_rx")
+             + instance(netlist, "xslicer_even", "strongarm", {"in": "outp", "vref": "outn", "clk": "rclk8",
                                                                "q": "q_even", "qb": "qb_even",
                                                                "vdd": "vdd_slicers", "vss": "vss_rx"})
-             + instance(netlist, "xslicer_odd", "strongarm", {"in": "rx_pad", "vref": "vref", "clk": "rclk8b",
+             + instance(netlist, "xslicer_odd", "strongarm", {"in": "outp", "vref": "outn", "clk": "rclk8b",
                                                               "q": "q_odd", "qb": "qb_odd",
                                                               "vdd": "vdd_slicers", "vss": "vss_rx"}))
     if with_mux:
@@ -218,14 +239,16 @@ def block_rail_levels(corner, clock=False):
     if clock:
         return {"vdd_clock_tx": tx, "vdd_clock_rx": rx, "vdd_deskew": rx}
     sending = ("vdd_mux", "vdd_cml_mux", "vdd_driver")
-    receiving = ("vdd_termination", "vdd_ladder", "vdd_slicers", "vdd_demux")
+    receiving = ("vdd_termination", "vdd_ladder", "vdd_slicers", "vdd_demux", "vdd_ctle")
     return {**{node: tx for node in sending}, **{node: rx for node in receiving}}
 
 
 def deck_levels(corner, mode, below):
     tx, rx = corner.vdd, corner.rx_vdd
     levels = {**rail_levels(corner), **block_rail_levels(corner), "tx_pad": tx - below, "rx_pad": rx - below,
-              "vref": rx - 0.1, "aggressor1_tx": tx, "aggressor2_tx": tx, "aggressor1_rx": rx, "aggressor2_rx": rx}
+              "vref": rx - VREF_BELOW_RAIL, "outp": rx - CTLE_DROP, "outn": rx - CTLE_DROP,
+              "ibias_ctle": CTLE_BIAS_LEVEL,
+              "aggressor1_tx": tx, "aggressor2_tx": tx, "aggressor1_rx": rx, "aggressor2_rx": rx}
     return (initial_conditions(levels)
             + channel_initial_conditions(ROOT / f"channel/{CHANNEL[mode]}.sp", "xchannel", tx - below))
 
@@ -257,17 +280,18 @@ def clock_lane_load(corner, mode):
                                                                   "vdd": "vdd_rx_clock", "vss": "vss_rx_clock"}))
 
 
-def step_deck(corner, mode, bias_level):
-    saves = "v(tx_pad) v(rx_pad) v(vdd_tx) v(vdd_rx)"
+def step_deck(corner, mode, bias_level, code):
+    saves = "v(tx_pad) v(rx_pad) v(vdd_tx) v(vdd_rx) v(outp) v(outn)"
     return (f"model driver steps, {mode} mode, at {corner.name}\n"
             + includes(corner, f"channel/{CHANNEL[mode]}.sp", f"channel/{CLOCK_CHANNEL[mode]}.sp")
             + supplies(corner) + block_rails()
             + bias_sources(corner, [("cml_mux", "cml_mux", "vdd_cml_mux"),
                                     ("driver", "cml_driver", "vdd_driver"),
                                     ("ladder", "reference_ladder", "vdd_ladder"),
+                                    ("ctle", "ctle", "vdd_ctle"),
                                     ("clock_mux", "cml_mux", "vdd_tx_clock"),
                                     ("clock_driver", "cml_driver", "vdd_tx_clock")])
-            + transmit_clocks(corner) + step_sources(corner) + lane_text(corner, mode, with_mux=False)
+            + transmit_clocks(corner) + step_sources(corner) + lane_text(corner, mode, with_mux=False, code=code)
             + clock_lane_load(corner, mode)
             + deck_levels(corner, mode, zero_level(mode)) + driver_bias(bias_level, mode)
             + driver_bias(bias_level, mode, "xclock_driver", "ibias_clock_driver")
@@ -319,14 +343,15 @@ def driver_bias(level, mode, driver="xdriver", node="ibias_driver"):
     return f".ic v({node})={level:.4f} v({driver}.bias_long)={post:.4f}\n"
 
 
-def energy_deck(corner, bias_level):
+def energy_deck(corner, bias_level, code):
     saves = "v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) " + " ".join(f"i({source})" for source in DATA_BLOCKS.values())
     return (f"model data lane supply current, short mode, at {corner.name}\n"
             + includes(corner, "channel/channel_short.sp") + supplies(corner) + block_rails()
             + bias_sources(corner, [("cml_mux", "cml_mux", "vdd_cml_mux"),
                                     ("driver", "cml_driver", "vdd_driver"),
-                                    ("ladder", "reference_ladder", "vdd_ladder")])
-            + transmit_clocks(corner) + energy_sources(corner) + lane_text(corner, "short", with_mux=True)
+                                    ("ladder", "reference_ladder", "vdd_ladder"),
+                                    ("ctle", "ctle", "vdd_ctle")])
+            + transmit_clocks(corner) + energy_sources(corner) + lane_text(corner, "short", with_mux=True, code=code)
             + deck_levels(corner, "short", 0.1) + driver_bias(bias_level, "short")
             + control(ENERGY_END, "energy", saves, "energy deck done"))
 
@@ -436,6 +461,100 @@ echo passive deck done
     return text
 
 
+# equaliser deck: every code at each step from one ideal pad source a step
+
+def ctle_deck(corner, levels):
+    """The equaliser alone on ideal rails, one instance a code and step, each on its own sensed rail
+    and bias source; levels maps each step's name to the pad's low and high level against vref, and
+    each pad source steps from low to high and back."""
+    rx = corner.rx_vdd
+    vref = rx - VREF_BELOW_RAIL
+    text = (f"model equaliser steps at {corner.name}\n" + includes(corner)
+            + f"vrail vdd_rx 0 {rx}\nvref vref 0 {vref:.4f}\n")
+    saves = []
+    instances = []
+    for step, (low, high) in levels.items():
+        points = [(0.0, vref + low), (CTLE_RISE - CTLE_EDGE / 2, vref + low), (CTLE_RISE + CTLE_EDGE / 2, vref + high),
+                  (CTLE_FALL - CTLE_EDGE / 2, vref + high), (CTLE_FALL + CTLE_EDGE / 2, vref + low)]
+        text += f"vpad_{step} pad_{step} 0 pwl({pwl(points)})\n"
+        for code in CODES:
+            name = f"{step}{code}"
+            instances.append((f"ctle_{name}", "ctle", f"vdd_{name}"))
+            text += (f"vsense_{name} vdd_rx vdd_{name} 0\n"
+                     + ctle_line(code, f"pad_{step}", "vref", f"outp_{name}", f"outn_{name}", f"ibias_ctle_{name}",
+                                 f"vdd_{name}", "0", name=f"xctle_{name}"))
+            saves += [f"v(outp_{name})", f"v(outn_{name})", f"i(vsense_{name})"]
+    text += bias_sources(corner, instances)
+    return text + f"""
+.control
+set norefvalue
+save {' '.join(saves)}
+tran {STEP * 1e12:g}p {CTLE_END:.4e} 0 {STEP * 1e12:g}p
+wrdata ctle.txt {' '.join(saves)}
+echo ctle deck done
+.endc
+.end
+"""
+
+
+def ctle_levels(modes):
+    """The small step about vref, then each characterised mode's pad levels after zeros and after
+    ones against vref, from its step run."""
+    levels = {"small": (-CTLE_SMALL / 2, CTLE_SMALL / 2)}
+    for mode, data in modes.items():
+        slicer = data["responses"]["slicer"]
+        levels[mode] = (slicer["low"] + VREF_BELOW_RAIL, slicer["high"] + VREF_BELOW_RAIL)
+        if not levels[mode][1] - levels[mode][0] > 0.01:
+            raise SystemExit(f"model: the {mode} pad moves {1e3 * (slicer['high'] - slicer['low']):.1f} mV")
+    return levels
+
+
+def ctle_steps(t, outp, outn, swing):
+    """Rising and falling steps of outp - outn per volt of the pad's step, from each edge's middle."""
+    tau = np.arange(int(round(CTLE_LENGTH / STEP))) * STEP
+    difference = outp - outn
+    before = [float(np.interp(edge - CTLE_EDGE, t, difference)) for edge in (CTLE_RISE, CTLE_FALL)]
+    rise = (np.interp(CTLE_RISE + tau, t, difference) - before[0]) / swing
+    fall = (before[1] - np.interp(CTLE_FALL + tau, t, difference)) / swing
+    for step in (rise, fall):
+        late = step[tau > tau[-1] - 0.2e-9]
+        if not np.ptp(late) <= CTLE_SETTLED * max(np.max(np.abs(step)), 1e-3):
+            raise SystemExit("model: the equaliser's step has not settled within its record")
+        if not step[-1] > 0:
+            raise SystemExit("model: outp - outn of the equaliser does not follow the pad less vref")
+    return tau, rise, fall
+
+
+def read_ctle(folder, levels):
+    """The small-signal step of every code, and each mode's step between its own pad levels."""
+    if list(levels)[:1] != ["small"]:
+        raise ValueError("the equaliser's steps must begin with the small one")
+    t, vectors = read_run(folder / "ctle.txt", 3 * len(levels) * len(CODES), CTLE_END)
+    result = {"step_vv": {}, "dc_gain": {}, "rise_fall_vv": {}, "mode_step_vv": {}, "mode_levels_v": {}}
+    levels_cm, currents = [], []
+    index = 0
+    for step, (low, high) in levels.items():
+        for code in CODES:
+            outp, outn, current = vectors[index:index + 3]
+            index += 3
+            tau, rise, fall = ctle_steps(t, outp, outn, high - low)
+            if step == "small":
+                result["step_vv"][code] = (rise + fall) / 2
+                result["dc_gain"][code] = float(result["step_vv"][code][-1])
+                result["rise_fall_vv"][code] = float(np.max(np.abs(rise - fall)))
+                for edge in (CTLE_RISE, CTLE_FALL):
+                    levels_cm.append(float(np.interp(edge - CTLE_EDGE, t, (outp + outn) / 2)))
+                    currents.append(float(np.interp(edge - CTLE_EDGE, t, current)))
+            else:
+                result["mode_step_vv"].setdefault(step, {})[code] = (rise + fall) / 2
+                result["mode_levels_v"][step] = (low, high)
+    result.update(tau=tau, output_cm_v=float(np.mean(levels_cm)), current_a=float(np.mean(currents)))
+    if not (0.3 < result["output_cm_v"] < 0.7 and 1e-4 < result["current_a"] < 2e-3):
+        raise SystemExit(f"model: equaliser at {result['output_cm_v']:.3f} V common mode, "
+                         f"{result['current_a'] * 1e3:.3f} mA")
+    return result
+
+
 # reading the runs
 
 def first_crossing(t, v, level, after, rising):
@@ -506,8 +625,8 @@ def step_responses(t, tx_pad, signals, rising_after, falling_after):
 
 
 def read_step(corner, folder, mode):
-    t, (tx_pad, rx_pad, vdd_tx, vdd_rx) = read_run(folder / f"step_{mode}.txt", 4, STEP_END)
-    signals = {"pad": rx_pad, "slicer": rx_pad - vdd_rx, "rails": vdd_tx - vdd_rx}
+    t, (tx_pad, rx_pad, vdd_tx, vdd_rx, outp, outn) = read_run(folder / f"step_{mode}.txt", 6, STEP_END)
+    signals = {"pad": rx_pad, "slicer": rx_pad - vdd_rx, "rails": vdd_tx - vdd_rx, "ctle": outp - outn}
     tau, responses, rise, fall = step_responses(t, tx_pad, signals, RISE_INPUT, FALL_INPUT)
     if fall - rise < 1.2e-9 or fall - rise > 1.3e-9 or fall + STEP_LENGTH > STEP_END:
         raise SystemExit(f"model: {mode} step deck edges at {rise:.3e} and {fall:.3e} s, not 20 bits apart")
@@ -560,23 +679,32 @@ def read_passive(folder, mode):
             "crosstalk": [np.interp(grid, t, aggressor1), np.interp(grid, t, aggressor2)]}
 
 
-def characterise(corner, folder, modes=MODES, energy=True):
-    """Run every deck of the corner in folder; returns the characterisation and the CPU it took."""
+def characterise(corner, folder, modes=MODES, energy=True, codes=None):
+    """Run every deck of the corner in folder; returns the characterisation and the CPU it took.
+
+    codes maps each mode to the equaliser's peaking code in its lane decks, by default the
+    register's reset value.
+    """
+    codes = {mode: reset_code(mode) for mode in MODES} if codes is None else dict(codes)
     cpu = Cpu()
     result = {"corner": corner.name, "vdd": corner.vdd, "rx_vdd": corner.rx_vdd,
               "res_spread": corner.res_spread, "rx_res_spread": receiving_spread(corner),
-              "cap_spread": corner.cap_spread, "wire": corner.wire, "modes": {}}
+              "cap_spread": corner.cap_spread, "wire": corner.wire, "modes": {}, "lane_codes": codes}
     run_deck(folder / "bias", "bias", bias_deck(corner), "bias deck done", cpu)
     bias = read_bias(folder / "bias")
     for mode in modes:
-        run_deck(folder / f"step_{mode}", f"step_{mode}", step_deck(corner, mode, bias), "step deck done", cpu)
+        run_deck(folder / f"step_{mode}", f"step_{mode}", step_deck(corner, mode, bias, codes[mode]),
+                 "step deck done", cpu)
         run_deck(folder / f"passive_{mode}", f"passive_{mode}", passive_deck(corner, mode),
                  "passive deck done", cpu)
         data = read_step(corner, folder / f"step_{mode}", mode)
         data["passive"] = read_passive(folder / f"passive_{mode}", mode)
         result["modes"][mode] = data
+    levels = ctle_levels(result["modes"])
+    run_deck(folder / "ctle", "ctle", ctle_deck(corner, levels), "ctle deck done", cpu)
+    result["ctle"] = read_ctle(folder / "ctle", levels)
     if energy:
-        run_deck(folder / "energy", "energy", energy_deck(corner, bias), "energy deck done", cpu)
+        run_deck(folder / "energy", "energy", energy_deck(corner, bias, codes["short"]), "energy deck done", cpu)
         result["data_energy_pj"] = read_energy(folder / "energy")
         run_deck(folder / "clock", "clock", clock_deck(corner, bias), "clock deck done", cpu)
         result["clock_energy_pj"] = read_clock(folder / "clock")

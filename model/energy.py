@@ -2,7 +2,8 @@
 import math
 
 # one of each a data lane; the deskew line is the lane's own
-DATA_LANE = ("mux8to2", "cml_mux", "cml_driver", "reference_ladder", "strongarm", "demux2to8", "deskew_line")
+DATA_LANE = ("mux8to2", "cml_mux", "cml_driver", "reference_ladder", "ctle", "strongarm", "demux2to8",
+             "deskew_line")
 
 # the forwarded clock lane, shared by sixteen data lanes
 CLOCK_LANE = ("clock_transmit", "clock_receive")

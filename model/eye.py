@@ -96,6 +96,38 @@ def balance(tau, rise, fall):
     return rise + (swing - rise[-1]) * ramp, fall + (swing - fall[-1]) * ramp
 
 
+def uniform(tau, response):
+    """A response resampled on the STEP grid from its first sample to its last."""
+    tau, response, _ = _responses(tau, response, response)
+    grid = tau[0] + np.arange(int(np.floor((tau[-1] - tau[0]) / STEP + 1e-6)) + 1) * STEP
+    return grid, np.interp(grid, tau, response)
+
+
+def equaliser_impulse(tau, step_vv):
+    """Impulse response of the equaliser on the STEP grid, one sample a STEP, from its step per volt.
+
+    The step must start at its input edge (tau = 0) and be on the STEP grid.
+    """
+    tau, step_vv, _ = _responses(tau, step_vv, step_vv)
+    if abs(tau[0]) > 1e-3 * STEP or np.any(np.abs(np.diff(tau) - STEP) > 1e-3 * STEP):
+        raise ValueError("the equaliser's step must start at its edge and be sampled every STEP")
+    return np.diff(np.concatenate(([0.0], step_vv)))
+
+
+def equalised(impulse, response):
+    """A response on the STEP grid through the equaliser, zero before the response's record."""
+    response = np.asarray(response, dtype=float)
+    return np.convolve(impulse, response)[:response.size]
+
+
+def equalised_periodic(impulse, ripple):
+    """One clk8 period of ripple through the equaliser, the ripple repeating before and after."""
+    ripple = periodic(ripple)
+    folded = np.zeros(ripple.size)
+    np.add.at(folded, np.arange(impulse.size) % ripple.size, impulse)
+    return np.real(np.fft.ifft(np.fft.fft(folded) * np.fft.fft(ripple)))
+
+
 def periodic(ripple):
     """One clk8 period (2 UI) of ripple at the sampling step, from a launch edge."""
     ripple = np.asarray(ripple, dtype=float)

@@ -7,9 +7,30 @@ from model.characterise import characterise
 UI = eye.UI
 
 
-def link_of(characterisation, mode, signal="slicer"):
+# the ladder's nominal tap below the receiving rail, where the equaliser's input balances
+VREF_BELOW_RAIL = 0.1
+
+
+def equaliser_step(characterisation, mode, code):
+    """Time axis and step per volt of the characterised equaliser at a peaking code, between the
+    mode's own pad levels."""
+    ctle = characterisation.get("ctle")
+    if not ctle or mode not in ctle.get("mode_step_vv", {}):
+        raise ValueError(f"the characterisation holds no equaliser step for {mode} mode")
+    if code not in ctle["mode_step_vv"][mode]:
+        raise ValueError(f"the characterisation holds no equaliser step at code {code!r}")
+    return ctle["tau"], ctle["mode_step_vv"][mode][code]
+
+
+def link_of(characterisation, mode, signal="slicer", code=None):
     """Link of one mode; signal is `slicer` (pad against the receiving rail, which vref follows)
-    or `pad` (pad against ground, as the lane bench measures it)."""
+    or `pad` (pad against ground, as the lane bench measured it before the equaliser).
+
+    With a peaking code the link is the equaliser's differential output, decided at 0 V: every
+    response (victim steps with their passive tails, crosstalk and the clock lane's ripple) is
+    the signal less vref, passed through the equaliser's impulse response at that code, taken
+    from its step between the mode's own pad levels.
+    """
     data = characterisation["modes"][mode]
     if signal not in data["responses"]:
         raise ValueError(f"no {signal!r} responses in the {mode} characterisation")
@@ -18,8 +39,19 @@ def link_of(characterisation, mode, signal="slicer"):
     rise, fall = eye.balance(data["tau"], responses["rise"], responses["fall"])
     tau, rise = eye.extend_step(data["tau"], rise, passive["victim_tau"], passive["victim"])
     _, fall = eye.extend_step(data["tau"], fall, passive["victim_tau"], passive["victim"])
-    return eye.Link(mode, tau, rise, fall, responses["low"], passive["crosstalk_tau"], passive["crosstalk"],
-                    responses["ripple"])
+    if code is None:
+        return eye.Link(mode, tau, rise, fall, responses["low"], passive["crosstalk_tau"], passive["crosstalk"],
+                        responses["ripple"])
+
+    impulse = eye.equaliser_impulse(*equaliser_step(characterisation, mode, code))
+    vref = -VREF_BELOW_RAIL if signal == "slicer" else characterisation["rx_vdd"] - VREF_BELOW_RAIL
+    grid, rise = eye.uniform(tau, rise)
+    _, fall = eye.uniform(tau, fall)
+    crosstalk = [eye.uniform(passive["crosstalk_tau"], response) for response in passive["crosstalk"]]
+    return eye.Link(mode, grid, eye.equalised(impulse, rise), eye.equalised(impulse, fall),
+                    np.sum(impulse) * (responses["low"] - vref), crosstalk[0][0],
+                    [eye.equalised(impulse, response) for _, response in crosstalk],
+                    eye.equalised_periodic(impulse, responses["ripple"]))
 
 
 def rail_difference(characterisation, mode, victim):
@@ -35,11 +67,14 @@ def rail_difference(characterisation, mode, victim):
     return t, v
 
 
-def long_model(corner, folder):
-    """Long-mode characterisation of the corner, run in folder, and its link on the pad against ground."""
+def long_model(corner, folder, code=None):
+    """Long-mode characterisation of the corner, run in folder, and its link: the pad against
+    ground without a code, the equaliser's differential output (pad less vref through it) with one."""
     folder.mkdir(parents=True, exist_ok=True)
     characterisation = characterise(corner, folder, modes=("long",), energy=False)
-    return characterisation, link_of(characterisation, "long", signal="pad")
+    if code is None:
+        return characterisation, link_of(characterisation, "long", signal="pad")
+    return characterisation, link_of(characterisation, "long", code=code)
 
 
 def victim_and_streams(victim_bits, aggressor_bits, aggressor_lead):

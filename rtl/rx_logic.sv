@@ -25,6 +25,7 @@ module rx_logic #(
     output logic [LANES*6-1:0]   deskew_code,
     output logic [5:0]           trim_code,
     output logic                 long_mode,
+    output logic [1:0]           peak,
     output logic [7:0]           sideband_out,
     input  logic [3:0]           sideband_in,
     output logic [16*16-1:0]     payload,
@@ -51,6 +52,8 @@ module rx_logic #(
     logic               retrain;
     logic               recentre_enable;
     logic [15:0]        recentre_interval;
+    logic [1:0]         peak_long;
+    logic [1:0]         peak_short;
 
     logic               clock_ok;
     logic               clock_restart;
@@ -211,6 +214,7 @@ module rx_logic #(
         .clk(clk1), .reset(die_reset),
         .long_mode_request(long_mode_request), .retrain(retrain),
         .recentre_enable(recentre_enable), .recentre_interval(recentre_interval),
+        .peak_long(peak_long), .peak_short(peak_short), .peak(peak),
         .echo(sideband_sync[1]), .sideband(sideband_out), .long_mode(long_mode),
         .clock_ok(clock_ok), .clock_restart(clock_restart), .forwarded_hold(forwarded_hold),
         .lane_valid(lane_valid), .lane_pass(lane_pass), .lane_marker(lane_marker),
@@ -278,6 +282,7 @@ module rx_logic #(
         .reg_write_data(reg_write_data), .reg_read_data(reg_read_data), .reg_refused(reg_refused),
         .long_mode_request(long_mode_request), .retrain(retrain),
         .recentre_enable(recentre_enable), .recentre_interval(recentre_interval),
+        .peak_long(peak_long), .peak_short(peak_short),
         .state_code(state_code), .failed_cause(failed_cause), .failed_state(failed_state),
         .active(active), .failed(failed), .payload_valid(payload_valid),
         .repair_valid(repair_valid), .repair_lane(repair_lane), .no_spare(no_spare),

@@ -3,7 +3,9 @@
 module slice_regs #(
     parameter int LANES            = 17,
     parameter int INTERVAL_DEFAULT = 4096,
-    parameter int INTERVAL_MINIMUM = 64
+    parameter int INTERVAL_MINIMUM = 64,
+    parameter int PEAK_LONG_RESET  = 3,
+    parameter int PEAK_SHORT_RESET = 2
 ) (
     input  logic               clk,
     input  logic               reset,
@@ -19,6 +21,8 @@ module slice_regs #(
     output logic               retrain,
     output logic               recentre_enable,
     output logic [15:0]        recentre_interval,
+    output logic [1:0]         peak_long,
+    output logic [1:0]         peak_short,
 
     input  logic [3:0]         state_code,
     input  logic [3:0]         failed_cause,
@@ -48,6 +52,7 @@ module slice_regs #(
         TRIM_FLAG  = 5'h07,
         HOP_FLAG   = 5'h08,
         CODES      = 5'h09,
+        PEAK       = 5'h0d,
         ERRORS     = 5'h10
     } address_t;
 
@@ -61,6 +66,7 @@ module slice_regs #(
     logic        mode_fits;
     logic        control_fits;
     logic        interval_fits;
+    logic        peak_fits;
     logic        accepted;
     logic [31:0] read_value;
 
@@ -82,12 +88,14 @@ module slice_regs #(
     assign mode_fits     = (write_data[31:1] == '0);
     assign control_fits  = (write_data[31:3] == '0);
     assign interval_fits = (write_data[31:16] == '0) && (write_data[15:0] >= 16'(INTERVAL_MINIMUM));
+    assign peak_fits     = (write_data[31:4] == '0);
 
     always_comb begin
         case (write_address)
             MODE:     accepted = mode_fits;
             CONTROL:  accepted = control_fits;
             INTERVAL: accepted = interval_fits;
+            PEAK:     accepted = peak_fits;
             default:  accepted = 1'b0;
         endcase
     end
@@ -98,6 +106,8 @@ module slice_regs #(
             retrain           <= 1'b0;
             recentre_enable   <= 1'b1;
             recentre_interval <= 16'(INTERVAL_DEFAULT);
+            peak_long         <= 2'(PEAK_LONG_RESET);
+            peak_short        <= 2'(PEAK_SHORT_RESET);
             reg_refused       <= 1'b0;
             refused_sticky    <= 1'b0;
         end else begin
@@ -119,6 +129,12 @@ module slice_regs #(
                             if (write_data[2])
                                 refused_sticky <= 1'b0;
                         end
+                        // a new code retrains, because the trim and deskew found under the old one no longer hold
+                        PEAK: begin
+                            peak_short <= write_data[1:0];
+                            peak_long  <= write_data[3:2];
+                            retrain    <= 1'b1;
+                        end
                         default: recentre_interval <= write_data[15:0];
                     endcase
                 end
@@ -137,6 +153,7 @@ module slice_regs #(
         read_value = ({32{reg_address == MODE}}      & 32'(long_mode_request))
                    | ({32{reg_address == CONTROL}}   & 32'({recentre_enable, 1'b0}))
                    | ({32{reg_address == INTERVAL}}  & 32'(recentre_interval))
+                   | ({32{reg_address == PEAK}}      & 32'({peak_long, peak_short}))
                    | ({32{reg_address == STATUS}}    & 32'({refused_sticky, payload_valid, failed, active,
                                                            failed_state, failed_cause, state_code}))
                    | ({32{reg_address == REPAIR}}    & 32'({no_spare, repair_lane, repair_valid}))

@@ -29,10 +29,13 @@ module train_seq #(
     input  logic               retrain,
     input  logic               recentre_enable,
     input  logic [15:0]        recentre_interval,
+    input  logic [1:0]         peak_long,
+    input  logic [1:0]         peak_short,
 
     input  logic [3:0]         echo,
     output logic [7:0]         sideband,
     output logic               long_mode,
+    output logic [1:0]         peak,
 
     input  logic               clock_ok,
     output logic               clock_restart,
@@ -214,6 +217,10 @@ module train_seq #(
     // sideband request and its echo
     assign sideband  = {long_mode, pattern, repair_valid, repair_lane};
     assign long_mode = long_request;
+
+    // The equaliser takes the code of the mode held in long_request, so a new mode and its code are applied
+    // together in the reset state. The fields reset with the mode, which keeps peak known from reset on.
+    assign peak = long_request ? peak_long : peak_short;
 
     // The echo is judged only against a request that has not changed since
     // the last cycle, so a stale match is never taken for a new one.

@@ -17,6 +17,7 @@ module reset_bench;
     logic [LANES*6-1:0] deskew_code;
     logic [5:0]         trim_code;
     logic               rx_long_mode;
+    logic [1:0]         peak;
     logic [7:0]         rx_sideband_out;
     logic [16*16-1:0]   rx_payload;
     logic               payload_valid;
@@ -35,7 +36,7 @@ module reset_bench;
     rx_logic receiver (
         .clk1(rx_clk1), .reset(reset), .lane_clk2(lane_clk2), .lane_bits({LANES*8{1'bx}}),
         .lane_phase({LANES{1'bx}}), .deskew_code(deskew_code), .trim_code(trim_code),
-        .long_mode(rx_long_mode), .sideband_out(rx_sideband_out), .sideband_in(4'bxxxx),
+        .long_mode(rx_long_mode), .peak(peak), .sideband_out(rx_sideband_out), .sideband_in(4'bxxxx),
         .payload(rx_payload), .payload_valid(payload_valid), .active(active), .failed(failed),
         .reg_write(1'b0), .reg_read(1'b1), .reg_address(5'h03), .reg_write_data(32'h0),
         .reg_read_data(reg_read_data), .reg_refused(reg_refused)
@@ -45,6 +46,7 @@ module reset_bench;
     logic [LANES*6-1:0] still_deskew_code;
     logic [5:0]         still_trim_code;
     logic               still_long_mode;
+    logic [1:0]         still_peak;
     logic [7:0]         still_sideband_out;
     logic [16*16-1:0]   still_payload;
     logic               still_payload_valid;
@@ -56,7 +58,7 @@ module reset_bench;
     rx_logic receiver_still (
         .clk1(rx_clk1), .reset(reset), .lane_clk2('0), .lane_bits({LANES*8{1'bx}}),
         .lane_phase({LANES{1'bx}}), .deskew_code(still_deskew_code), .trim_code(still_trim_code),
-        .long_mode(still_long_mode), .sideband_out(still_sideband_out), .sideband_in(4'bxxxx),
+        .long_mode(still_long_mode), .peak(still_peak), .sideband_out(still_sideband_out), .sideband_in(4'bxxxx),
         .payload(still_payload), .payload_valid(still_payload_valid), .active(still_active),
         .failed(still_failed), .reg_write(1'b0), .reg_read(1'b1), .reg_address(5'h03), .reg_write_data(32'h0),
         .reg_read_data(still_reg_read_data), .reg_refused(still_reg_refused)
@@ -71,7 +73,7 @@ module reset_bench;
     always #250 lane_clk2 = ~lane_clk2;
 
     localparam int TX_BITS     = 4 + LANES * 8 + 1;
-    localparam int RX_BITS     = LANES * 6 + 6 + 1 + 8 + 256 + 1 + 1 + 1 + 32 + 1;
+    localparam int RX_BITS     = LANES * 6 + 6 + 1 + 2 + 8 + 256 + 1 + 1 + 1 + 32 + 1;
     localparam int OUTPUT_BITS = TX_BITS + RX_BITS;
 
     logic [OUTPUT_BITS-1:0] outputs;
@@ -80,8 +82,8 @@ module reset_bench;
     logic [RX_BITS-1:0]     still_unknown_bits = '0;
 
     assign outputs = {tx_sideband_out, tx_lane_bits, tx_long_mode, deskew_code, trim_code, rx_long_mode,
-                      rx_sideband_out, rx_payload, payload_valid, active, failed, reg_read_data, reg_refused};
-    assign still_outputs = {still_deskew_code, still_trim_code, still_long_mode, still_sideband_out, still_payload,
+                      peak, rx_sideband_out, rx_payload, payload_valid, active, failed, reg_read_data, reg_refused};
+    assign still_outputs = {still_deskew_code, still_trim_code, still_long_mode, still_peak, still_sideband_out, still_payload,
                             still_payload_valid, still_active, still_failed, still_reg_read_data, still_reg_refused};
 
     // a bit counts once, unknown in reset or after its release

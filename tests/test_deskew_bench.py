@@ -340,14 +340,14 @@ class DeckCorner:
     wire = 1.0
 
 
-def deck_elements(tmp_path):
+def deck_elements(tmp_path, peak=None):
     corner = DeckCorner()
     corner.header = tmp_path / "header.spice"
     corner.netlist = tmp_path / "cells.spice"
     corner.header.write_text("")
     corner.netlist.write_text("")
     changes = [0.0] + [deskew.FIRST_CHANGE + (code - 1) * deskew.CODE_WINDOW for code in range(1, 64)]
-    text = deskew.deck(corner, changes, changes[-1] + deskew.CODE_WINDOW + deskew.TAIL)
+    text = deskew.deck(corner, changes, changes[-1] + deskew.CODE_WINDOW + deskew.TAIL, peak)
     elements = {}
     for line in text.splitlines():
         fields = line.split()
@@ -369,10 +369,10 @@ def test_deck_takes_the_reference_from_the_ladder_at_its_nominal_code(tmp_path):
     assert nodes[1:7] == ["vss_rx", "vdd_rx_data", "vss_rx", "vdd_rx_data", "vss_rx", "vss_rx"]  # code 20
     assert nodes[0] == "ibias_ladder" and nodes[7:] == ["vref", "vdd_rx_data", "vss_rx"]
 
-    # the ladder's output alone drives vref, into the two slicers' reference pins
+    # the ladder's output alone drives vref, into the ctle's reference gate
     touching = sorted(name for name, (nodes, fields) in elements.items() if "vref" in nodes)
-    assert touching == ["xladder", "xslicer_even", "xslicer_odd"]
-    assert all(elements[name][0][1] == "vref" for name in ("xslicer_even", "xslicer_odd"))
+    assert touching == ["xctle", "xladder"]
+    assert elements["xctle"][0][1] == "vref"
     assert not any(name.lower().startswith(("vreference", "rreference", "creference")) for name in elements)
 
     # its bias as in the lane, and vref starting at the nominal tap
@@ -385,5 +385,29 @@ def test_deck_centres_the_data_on_its_own_source(tmp_path):
     assert elements["vcentre"][1][1:4] == ["vdd_rx_data", "data_centre", "0.1000"]
     assert elements["vdata"][0] == ["data_source", "data_centre"]
     assert elements["rdata"][0] == ["data_source", "data"]
-    assert elements["xslicer_even"][0][0] == elements["xslicer_odd"][0][0] == "data"
     assert "vref" not in elements["vdata"][0] + elements["vcentre"][0]
+
+
+@pytest.mark.parametrize("peak, pins", [(0, ["vss_rx", "vss_rx"]), (1, ["vss_rx", "vdd_rx_data"]),
+                                        (2, ["vdd_rx_data", "vss_rx"]), (3, ["vdd_rx_data", "vdd_rx_data"])])
+def test_deck_puts_the_ctle_between_the_data_and_both_slicers(tmp_path, peak, pins):
+    text, elements = deck_elements(tmp_path, peak)
+    assert elements["xctle"][0] == ["data", "vref"] + pins + ["ibias_ctle", "outp", "outn", "vdd_rx_data", "vss_rx"]
+    assert elements["xctle"][1][-1] == "ctle"
+    assert elements["xslicer_even"][0][:3] == ["outp", "outn", "clkout"]
+    assert elements["xslicer_odd"][0][:3] == ["outp", "outn", "clkoutb"]
+    touching = sorted(name for name, (nodes, fields) in elements.items() if "data" in nodes)
+    assert touching == ["rdata", "xctle", "xdata_pad"]
+
+    # its bias as in the lane, and its outputs saved for the expected bits
+    assert elements["ibias_ctle"][1][1:4] == ["vdd_rx_data", "ibias_ctle", f"{25e-6 / 1.15:.4e}"]
+    assert "v(outp)=0.5100" in text and "v(outn)=0.5100" in text
+    assert "v(ibias_ctle)=0.4300" in text
+    saved = text.split("\nsave ")[1].split("\n")[0].split()
+    assert saved == deskew.SAVES and {"v(outp)", "v(outn)"} <= set(saved)
+
+
+def test_deck_takes_the_long_modes_reset_code_by_default(tmp_path, monkeypatch):
+    monkeypatch.setattr(deskew, "reset_code", lambda mode: {"long": 2, "short": 1}[mode])
+    _, elements = deck_elements(tmp_path)
+    assert elements["xctle"][0][2:4] == ["vdd_rx_data", "vss_rx"]

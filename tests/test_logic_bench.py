@@ -353,7 +353,7 @@ endmodule
 module rx_logic #(parameter int LANES = 17) (
     input logic clk1, input logic reset, input logic [LANES-1:0] lane_clk2, input logic [LANES*8-1:0] lane_bits,
     input logic [LANES-1:0] lane_phase, output logic [LANES*6-1:0] deskew_code, output logic [5:0] trim_code,
-    output logic long_mode, output logic [7:0] sideband_out, input logic [3:0] sideband_in,
+    output logic long_mode, output logic [1:0] peak, output logic [7:0] sideband_out, input logic [3:0] sideband_in,
     output logic [255:0] payload, output logic payload_valid, output logic active, output logic failed,
     input logic reg_write, input logic reg_read, input logic [4:0] reg_address, input logic [31:0] reg_write_data,
     output logic [31:0] reg_read_data, output logic reg_refused);
@@ -364,6 +364,7 @@ module rx_logic #(parameter int LANES = 17) (
     assign deskew_code = '0;
     assign trim_code = {3'b000, 1'bz, 2'b00};
     assign long_mode = 1'b0;
+    assign peak = '0;
     assign sideband_out = '0;
     assign payload = '0;
     assign payload_valid = 1'b0;

@@ -17,15 +17,18 @@ def blocks(data=0.1, clock=1.6):
 
 
 def test_short_energy_counts_the_lane_and_a_sixteenth_of_the_clock_lane():
-    # seven data-lane blocks at 0.1 pJ, and two clock-lane parts at 1.6 pJ shared by sixteen lanes
-    assert energy.short_energy_pj(blocks()) == pytest.approx(0.7 + 0.2)
+    # eight data-lane blocks at 0.1 pJ, and two clock-lane parts at 1.6 pJ shared by sixteen lanes
+    assert energy.short_energy_pj(blocks()) == pytest.approx(0.8 + 0.2)
+    # the equaliser counts once, as a data-lane block
+    assert energy.short_energy_pj({**blocks(), "ctle": 0.3}) == pytest.approx(1.2)
 
 
 def test_short_energy_fails_on_a_missing_or_garbled_block():
-    missing = blocks()
-    del missing["demux2to8"]
-    with pytest.raises(ValueError):
-        energy.short_energy_pj(missing)
+    for name in ("demux2to8", "ctle"):
+        missing = blocks()
+        del missing[name]
+        with pytest.raises(ValueError):
+            energy.short_energy_pj(missing)
     for bad in (-0.1, float("nan"), "0.1", None):
         garbled = blocks()
         garbled["cml_driver"] = bad

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -70,3 +72,64 @@ def test_instance_lines_follow_the_cells_ports(tmp_path):
 def test_zero_levels_of_each_mode():
     assert characterise.zero_level("long") == pytest.approx(0.15)
     assert characterise.zero_level("short") == pytest.approx(0.2)
+
+
+# equaliser steps
+
+CASES = pathlib.Path(__file__).parent / "cases" / "model_ctle"
+
+
+def equaliser_outputs(gain, time_constant, swing, sign=1.0):
+    """outp and outn of a first-order equaliser, 0.52 V common mode, to the deck's pad steps."""
+    t = np.arange(0.0, characterise.CTLE_END, 0.25e-12)
+    pad = np.full_like(t, -swing / 2)
+    for edge, change in ((characterise.CTLE_RISE, swing), (characterise.CTLE_FALL, -swing)):
+        after = t >= edge
+        pad[after] += change * (1 - np.exp(-(t[after] - edge) / time_constant))
+    difference = sign * gain * pad
+    return t, 0.52 + difference / 2, 0.52 - difference / 2
+
+
+def test_equaliser_steps_of_a_known_first_order_response():
+    t, outp, outn = equaliser_outputs(0.8, 30e-12, 0.02)
+    tau, rise, fall = characterise.ctle_steps(t, outp, outn, 0.02)
+    assert tau[0] == 0.0 and np.allclose(np.diff(tau), characterise.STEP)
+    expected = 0.8 * (1 - np.exp(-tau / 30e-12))
+    assert rise == pytest.approx(expected, abs=2e-3)
+    assert fall == pytest.approx(expected, abs=2e-3)
+    # per volt of the step: a swing stated twice as large halves it
+    _, half, _ = characterise.ctle_steps(t, outp, outn, 0.04)
+    assert half[-1] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_equaliser_steps_fail_on_a_swapped_output_or_an_unsettled_step():
+    t, outp, outn = equaliser_outputs(0.8, 30e-12, 0.02, sign=-1.0)
+    with pytest.raises(SystemExit):
+        characterise.ctle_steps(t, outp, outn, 0.02)
+    t, outp, outn = equaliser_outputs(0.8, 300e-12, 0.02)
+    with pytest.raises(SystemExit):
+        characterise.ctle_steps(t, outp, outn, 0.02)
+
+
+LEVELS = {"small": (-0.01, 0.01), "long": (-0.05, 0.035)}
+
+
+@pytest.mark.parametrize("case", ["truncated", "garbled", "missing"])
+def test_a_missing_or_garbled_equaliser_run_fails(case):
+    with pytest.raises((SystemExit, ValueError, FileNotFoundError)):
+        characterise.read_ctle(CASES / case, LEVELS)
+
+
+def test_equaliser_levels_are_the_pads_own_against_vref():
+    modes = {"long": {"responses": {"slicer": {"low": -0.15, "high": -0.065}}},
+             "short": {"responses": {"slicer": {"low": -0.19, "high": -0.005}}}}
+    levels = characterise.ctle_levels(modes)
+    assert list(levels) == ["small", "long", "short"]
+    assert levels["small"] == pytest.approx((-0.01, 0.01))
+    assert levels["long"] == pytest.approx((-0.05, 0.035))
+    assert levels["short"] == pytest.approx((-0.09, 0.095))
+    modes["long"]["responses"]["slicer"]["high"] = -0.15
+    with pytest.raises(SystemExit):
+        characterise.ctle_levels(modes)
+    with pytest.raises(ValueError):
+        characterise.read_ctle(CASES / "truncated", {"long": (-0.05, 0.035), "small": (-0.01, 0.01)})

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -265,19 +266,35 @@ def test_characterisation_without_the_cell_fails(tmp_path):
         slicer.characterise_slicer(corner, tmp_path / "run")
 
 
+def test_characterisation_without_the_ctle_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt reference_ladder ibias vref vdd vss\n.ends reference_ladder\n"
+                       ".subckt strongarm in vref clk q qb vdd vss\nN1 q in vss vss nmos_slvt l=20n nfin=8\n"
+                       ".ends strongarm\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    corner = type("Corner", (), {"netlist": netlist, "header": header})()
+    with pytest.raises(SystemExit, match="no subcircuit ctle"):
+        slicer.characterise_slicer(corner, tmp_path / "run")
+
+
 # the slicer in the bathtub
 
 CLOCK = {"duty_cycle_error": 0.03, "deskew_step_s": 4e-12}
 
 
-def characterised(sigma=4e-3, width=6e-12, centre=2e-12, noise=1.2e-3):
-    return {"offset_sigma_v": sigma, "aperture_width_s": width, "aperture_centre_s": centre, "noise_rms_v": noise}
+def characterised(sigma=4e-3, width=6e-12, centre=2e-12, noise=1.2e-3, ctle_sigma=0.0, ctle_gain=0.9,
+                  ctle_noise=(0.0, 0.0, 0.0, 0.0)):
+    return {"offset_sigma_v": sigma, "aperture_width_s": width, "aperture_centre_s": centre, "noise_rms_v": noise,
+            "ctle_offset_sigma_v": ctle_sigma, "ctle_gain": ctle_gain, "common_mode_v": 0.52,
+            "ctle_device_offset_v": {"NM4": ctle_sigma}, "ctle_noise_rms_v": dict(enumerate(ctle_noise))}
 
 
 def test_bathtub_terms_come_from_the_characterised_slicer():
     assumed = bench.assumptions(characterised(), CLOCK)
     assert assumed["offset_v"] == pytest.approx(3 * 4e-3 + 2.5e-3)
     assert assumed["slicer_offset_sigma_v"] == pytest.approx(4e-3)
+    assert assumed["offset_sigma_v"] == pytest.approx(4e-3)
     assert assumed["aperture_s"] == pytest.approx(7.5e-12)
     assert assumed["aperture_centre_s"] == pytest.approx(2e-12)
     assert assumed["noise_rms_v"] == pytest.approx(1.2e-3)
@@ -290,6 +307,99 @@ def test_bathtub_terms_refuse_a_slicer_without_a_window():
         bench.assumptions(characterised(width=0.0), CLOCK)
     with pytest.raises(KeyError):
         bench.assumptions({"offset_sigma_v": 4e-3}, CLOCK)
+    without_ctle = characterised()
+    without_ctle.pop("ctle_offset_sigma_v")
+    with pytest.raises(KeyError):
+        bench.assumptions(without_ctle, CLOCK)
+    with pytest.raises(ValueError):
+        bench.assumptions(characterised(ctle_sigma=math.nan), CLOCK)
+
+
+def test_bathtub_adds_the_ctles_noise_at_the_modes_codes():
+    figures = characterised(noise=1.2e-3, ctle_noise=(0.5e-3, 0.9e-3, 1.6e-3, 1.1e-3))
+    # 1.2 and 1.6 mV: 2 mV, at code 2 whichever order the codes come in
+    assert bench.assumptions(figures, CLOCK, [2, 0])["noise_rms_v"] == pytest.approx(2e-3)
+    assert bench.assumptions(figures, CLOCK, [0, 2])["noise_rms_v"] == pytest.approx(2e-3)
+    assert bench.assumptions(figures, CLOCK, [2, 0])["ctle_noise_rms_v"] == pytest.approx(1.6e-3)
+    assert bench.assumptions(figures, CLOCK, [0])["noise_rms_v"] == pytest.approx(1.3e-3)
+    assert bench.assumptions(figures, CLOCK, [3, 3])["noise_rms_v"] == pytest.approx(math.hypot(1.2e-3, 1.1e-3))
+    # without codes the largest of all
+    assert bench.assumptions(figures, CLOCK)["noise_rms_v"] == pytest.approx(2e-3)
+    assert bench.assumptions(figures, CLOCK)["slicer_noise_rms_v"] == pytest.approx(1.2e-3)
+    with pytest.raises(ValueError):
+        bench.assumptions(figures, CLOCK, [4])
+    with pytest.raises(ValueError):
+        bench.assumptions(figures, CLOCK, [])
+    with pytest.raises(ValueError):
+        bench.assumptions(characterised(ctle_noise=(math.nan,) * 4), CLOCK, [1])
+
+
+def test_windowed_noise_of_a_white_density():
+    frequency = np.logspace(6, 12, 601)
+    # white density averaged over T: density / sqrt(2 T)
+    window = 7.5e-12
+    assert slicer.windowed_noise(frequency, np.full_like(frequency, 1e-9), window) == pytest.approx(
+        1e-9 / math.sqrt(2 * window), rel=0.02)
+    # twice the window, the power halves; twice the density, the rms doubles
+    assert slicer.windowed_noise(frequency, np.full_like(frequency, 1e-9), 2 * window) == pytest.approx(
+        1e-9 / math.sqrt(4 * window), rel=0.02)
+    assert slicer.windowed_noise(frequency, np.full_like(frequency, 2e-9), window) == pytest.approx(
+        2e-9 / math.sqrt(2 * window), rel=0.02)
+    with pytest.raises(ValueError):
+        slicer.windowed_noise(frequency[:300], np.full(300, 1e-9), window)
+    with pytest.raises(ValueError):
+        slicer.windowed_noise(frequency[::-1], np.full_like(frequency, 1e-9), window)
+    with pytest.raises(ValueError):
+        slicer.windowed_noise(frequency, np.full_like(frequency, math.nan), window)
+    with pytest.raises(ValueError):
+        slicer.windowed_noise(frequency, np.full_like(frequency, 1e-9), 0.0)
+
+
+def test_the_ctle_noise_deck_runs_every_code_with_the_sparse_solver():
+    corner = type("Corner", (), {"name": "tt", "rx_vdd": 0.7, "res_spread": 1.0, "rx_res_spread": 1.0,
+                                 "header": pathlib.Path("header.spice"), "netlist": pathlib.Path("cells.spice")})()
+    text = slicer.ctle_noise_deck(corner, 0.6)
+    assert "option sparse" in text
+    for code in slicer.CTLE_CODES:
+        assert f"noise v(outp_code{code},outn_code{code}) vdifference" in text
+        assert f"wrdata noise{code}.txt onoise_spectrum" in text
+    assert text.index("setplot noise7") > text.index("noise v(outp_code3")
+    # two slicers on each code's outputs, their clocks low
+    for code in slicer.CTLE_CODES:
+        assert text.count(f"outp_code{code} outn_code{code} 0 ") == 2
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_a_missing_or_garbled_ctle_noise_run_fails(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(slicer, "run_spice", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(slicer, "ctle_noise_deck", lambda *arguments: "")
+    folder = tmp_path / "ctle_noise"
+    folder.mkdir()
+    frequency = np.logspace(6, 12, 121)
+    for code in slicer.CTLE_CODES:
+        if case == "garbled" and code == 2:
+            (folder / f"noise{code}.txt").write_text("1e6 x\n")
+        elif case == "missing" and code == 3:
+            continue
+        else:
+            (folder / f"noise{code}.txt").write_text("".join(f"{f:.6e} 1e-9\n" for f in frequency))
+    with pytest.raises(SystemExit):
+        slicer.ctle_noise(None, tmp_path, 0.6, 7.5e-12)
+
+
+def test_bathtub_adds_the_ctles_offset_through_its_gain():
+    # 3 mV at the pad through a gain of 1 beside the slicer's 4 mV: 5 mV
+    assumed = bench.assumptions(characterised(ctle_sigma=3e-3, ctle_gain=1.0), CLOCK)
+    assert assumed["offset_sigma_v"] == pytest.approx(5e-3)
+    assert assumed["ctle_offset_sigma_at_slicer_v"] == pytest.approx(3e-3)
+    assert assumed["offset_v"] == pytest.approx(3 * 5e-3 + 2.5e-3)
+    # through a gain of 0.5 it reaches the slicer as 1.5 mV, and slicer and ctle swapped give the same
+    half = bench.assumptions(characterised(ctle_sigma=3e-3, ctle_gain=0.5), CLOCK)
+    assert half["offset_sigma_v"] == pytest.approx(math.hypot(4e-3, 1.5e-3))
+    swapped = bench.assumptions(characterised(sigma=1.5e-3, ctle_sigma=4e-3, ctle_gain=1.0), CLOCK)
+    assert swapped["offset_sigma_v"] == pytest.approx(half["offset_sigma_v"] * math.hypot(1.5e-3, 4e-3)
+                                                      / math.hypot(4e-3, 1.5e-3))
+    assert bench.assumptions(None, CLOCK)["offset_sigma_v"] > bench.SLICER_TARGET["offset_sigma_v"]
 
 
 def step_stream(edge_at):
@@ -384,12 +494,19 @@ class FakeLink:
         return 50e-12
 
 
+# a characterised ctle, its step the same at every code
+STEP_VV = np.clip(FakeLink.tau / 20e-12, 0, 1) * 0.81
+CTLE = {"output_cm_v": 0.52, "current_a": 0.5e-3, "dc_gain": [0.81] * 4, "tau": FakeLink.tau,
+        "step_vv": [STEP_VV] * 4, "mode_step_vv": {"long": [STEP_VV] * 4, "short": [STEP_VV] * 4}}
+
+
 def test_parameters_carry_the_characterised_slicer():
     link = FakeLink()
     mode = {"responses": {"slicer": {"rise": link.rise, "low": -0.2}}, "tau": link.tau, "tx_low": 0.2,
             "tx_high": 0.0, "delay": 20e-12}
     characterisation = {"corner": "tt", "vdd": 0.7, "rx_vdd": 0.7, "res_spread": 1.0, "cap_spread": 1.0, "wire": 1.0,
-                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {}}
+                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {},
+                        "ctle": CTLE, "lane_codes": {"long": 0, "short": 2}}
     figures = dict(characterised(sigma=3.8e-3, width=5e-12, centre=1.4e-12, noise=1.1e-3),
                    offset_nominal_v=0.5e-3, device_offset_v={"NM2": -2e-3, "NM3": 2e-3}, pair_gm_s=2.1e-3)
     assumed = bench.assumptions(figures, CLOCK)
@@ -424,7 +541,8 @@ def parameters_of(figures, assumed, timing):
     mode = {"responses": {"slicer": {"rise": link.rise, "low": -0.2}}, "tau": link.tau, "tx_low": 0.2,
             "tx_high": 0.0, "delay": 20e-12}
     characterisation = {"corner": "tt", "vdd": 0.7, "rx_vdd": 0.7, "res_spread": 1.0, "cap_spread": 1.0, "wire": 1.0,
-                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {}}
+                        "modes": {"long": mode, "short": mode}, "data_energy_pj": {}, "clock_energy_pj": {},
+                        "ctle": CTLE, "lane_codes": {"long": 0, "short": 2}}
     return bench.parameters(characterisation, {"long": link, "short": link}, assumed, figures, {},
                             {"long": 0.05, "short": 0.03}, [0.005 * code for code in range(41)], timing)
 

@@ -1,9 +1,12 @@
+from decks import peaking
 from test_rtl_icarus import CASES, figures, rtl, run_bench
 
 NAMES = ["mode_reset", "interval_reset", "control_reset", "mode_request", "mode_read", "interval_64",
          "refused_after_good", "mode_after_refused", "interval_after_refused", "refused_pulses", "status",
          "status_cleared", "retrain_pulses", "recentre_enable", "repair", "trim", "dead", "trim_flags",
-         "hop_flags", "codes0", "codes1", "codes3", "errors1", "errors4", "unused", "held"]
+         "hop_flags", "codes0", "codes1", "codes3", "errors1", "errors4", "unused", "held",
+         "peak_reset", "peak_reset_fields", "other_peak_reset", "other_peak_reset_fields", "peak_written",
+         "peak_fields", "peak_after_refused", "peak_refused_pulses", "peak_retrain_pulses"]
 
 
 def packed(values, width):
@@ -45,3 +48,14 @@ def test_register_map_and_refused_writes(tmp_path):
     assert values["errors4"] == 116
     assert values["unused"] == 0
     assert values["held"] == 0
+
+    # reset codes as the register block declares them, and a second block with unequal ones
+    reset = peaking.reset_code("short") | peaking.reset_code("long") << 2
+    assert values["peak_reset"] == reset and values["peak_reset_fields"] == reset
+    assert values["other_peak_reset"] == 3 | 1 << 2 and values["other_peak_reset_fields"] == 3 | 1 << 2
+
+    # short 1 and long 2, then a write with bit 4 set is refused and retrains nothing
+    assert values["peak_written"] == 1 | 2 << 2 and values["peak_fields"] == 1 | 2 << 2
+    assert values["peak_after_refused"] == 1 | 2 << 2
+    assert values["peak_refused_pulses"] == 7
+    assert values["peak_retrain_pulses"] == 3

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 import benches.lane as lane
-from benches import opposite_spreads
+from benches import channel, deskew, opposite_spreads
+from benches import ctle as ctle_bench
 from decks import clock_path, slice_netlist
 from decks.slice_netlist import BIAS, UI, bias_sources, includes, prbs7, split_netlist
 from model import characterise, clock_timing, ladder
@@ -14,7 +15,9 @@ from model import slicer as slicer_model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LANE_CELLS = ["mux8to2", "cml_mux", "cml_driver", "pad", "rx_termination", "reference_ladder", "clock_receiver",
-              "clock_spine", "deskew_line", "strongarm", "demux2to8", "decap"]
+              "clock_spine", "deskew_line", "strongarm", "demux2to8", "decap", "ctle"]
+CODE = 2
+CTLE_START = {"ibias": 0.43, "outp": 0.5, "outn": 0.5, "source_p": 0.23}
 
 
 def cells_text(cells=LANE_CELLS):
@@ -44,16 +47,28 @@ class Captured(Exception):
 
 
 def every_deck(corner, monkeypatch):
-    """The text of every deck that the lane bench and the model's characterisation write."""
+    """The text of every deck that the lane, deskew, channel, ctle and slicer benches and the model's
+    characterisation write."""
     def capture(folder, name, text, marker, cpu=None):
         raise Captured(text)
 
     monkeypatch.setattr(slicer_model, "run_spice", capture)
     masters = corner.folder / "masters.spice"
+    changes = [0.0] + [deskew.FIRST_CHANGE + (code - 1) * deskew.CODE_WINDOW for code in range(1, 64)]
     decks = {
-        "lane": lane.lane_deck(corner, 22, 18, 1e-11, [1e-9, 1.5e-9, 2e-9], [[0, 1] * 4, [1, 0] * 4, [1, 1] * 4]),
+        "lane": lane.lane_deck(corner, 22, 18, 1e-11, [1e-9, 1.5e-9, 2e-9], [[0, 1] * 4, [1, 0] * 4, [1, 1] * 4],
+                               CODE),
+        "deskew": deskew.deck(corner, changes, changes[-1] + deskew.CODE_WINDOW + deskew.TAIL, CODE),
+        "channel": channel.deck(corner, prbs7(0x7f, 64), 1e-11, 2e-11, 5e-9, False, CODE),
         "bias": characterise.bias_deck(corner),
-        "energy": characterise.energy_deck(corner, 0.3),
+        "energy": characterise.energy_deck(corner, 0.3, CODE),
+        "ctle_model": characterise.ctle_deck(corner, {"small": (-0.01, 0.01), "long": (-0.06, 0.05)}),
+        "ctle_codes": ctle_bench.codes_deck(corner),
+        "ctle_seeds": ctle_bench.seeds_deck(corner, masters),
+        "slicer_ctle": slicer_model.ctle_op_deck(corner, masters, ["ctle", "ctle_seed1"], 0.555),
+        "slicer_chain": slicer_model.chain_deck(corner, masters, [(("ctle_seed1", "strongarm_seed1"),
+                                                                   [(0, 0.0), (1e-9, 0.01)])], 1e-9,
+                                                {"vref": 0.555}, CTLE_START, CODE),
         "clock": characterise.clock_deck(corner, 0.3),
         "clock_path": clock_timing.clock_path_deck(corner),
         "deskew_table": clock_timing.deskew_table_deck(corner, clock_timing.Replay("0.3", 1e-9)),
@@ -64,7 +79,7 @@ def every_deck(corner, monkeypatch):
         "slicer_step": slicer_model.step_deck(corner, masters, [[(0, 0.0), (1e-9, 0.01)]], 1e-9),
     }
     for mode in characterise.MODES:
-        decks[f"step_{mode}"] = characterise.step_deck(corner, mode, 0.3)
+        decks[f"step_{mode}"] = characterise.step_deck(corner, mode, 0.3, CODE)
         decks[f"passive_{mode}"] = characterise.passive_deck(corner, mode)
     with pytest.raises(Captured) as captured:
         slicer_model.ladder_operating_point(corner, corner.folder)
@@ -83,13 +98,14 @@ def subcircuit(text, name):
 def test_equal_spreads_write_the_decks_of_a_corner_without_a_receiving_spread(tmp_path, monkeypatch):
     alike = every_deck(make_corner(tmp_path, receiving=1.15), monkeypatch)
     plain = every_deck(make_corner(tmp_path), monkeypatch)
-    assert alike.keys() == plain.keys() and len(alike) == 15
+    assert alike.keys() == plain.keys() and len(alike) == 22
     for name in alike:
         assert alike[name] == plain[name], name
         assert "rx_res_spread" not in alike[name] and " decap_rx " not in alike[name], name
     assert not (tmp_path / slice_netlist.SPLIT_NETLIST).exists()
     assert f".include {tmp_path / 'cells.spice'}\n" in alike["lane"]
     assert f"ibias_ladder vdd_rx_data ibias_ladder {BIAS['reference_ladder'] / 1.15:.4e}\n" in alike["lane"]
+    assert f"ibias_ctle vdd_rx_data ibias_ctle {BIAS['ctle'] / 1.15:.4e}\n" in alike["lane"]
 
 
 def test_corner_reads_the_receiving_spread_or_takes_the_sending_one(monkeypatch, tmp_path):
@@ -111,7 +127,7 @@ def test_corner_reads_the_receiving_spread_or_takes_the_sending_one(monkeypatch,
 def test_receiving_cells_read_the_receiving_spread_and_sending_cells_do_not():
     text = split_netlist(cells_text())
     for name in ("reference_ladder", "rx_termination", "clock_receiver", "deskew_line_input",
-                 "clock_spine_section", "clock_spine_feed", "decap_rx"):
+                 "clock_spine_section", "clock_spine_feed", "decap_rx", "ctle"):
         block = subcircuit(text, name)
         assert "rx_res_spread" in block, name
         assert not re.search(r"(?<!rx_)res_spread", block), name
@@ -119,6 +135,7 @@ def test_receiving_cells_read_the_receiving_spread_and_sending_cells_do_not():
         block = subcircuit(text, name)
         assert re.search(r"(?<!rx_)res_spread", block) and "rx_res_spread" not in block, name
     assert subcircuit(text, "reference_ladder").count("rx_res_spread") == 40
+    assert subcircuit(text, "ctle").count("rx_res_spread") == 6
     # nothing else moves
     original = cells_text()
     body = text.split("* decap on the receiving die")[0].split("\n", 1)[1]
@@ -189,6 +206,43 @@ def test_split_decks_place_the_receiving_die_on_its_spread(tmp_path, monkeypatch
         assert f"ibias_ladder {BIAS['reference_ladder'] / 0.85:.4e}\n" in decks[name], name
 
 
+def ctle_instances(text):
+    """Fields of every ctle instance line (its ten nodes and its subcircuit)."""
+    return [fields for fields in map(str.split, text.splitlines())
+            if fields[:1] and fields[0].lower().startswith(("xctle", "xcode", "xseed")) and len(fields) == 11]
+
+
+def ctle_biases(text):
+    """Node and current of every bias source in a deck that feeds a ctle instance's ibias."""
+    fed = {fields[5] for fields in ctle_instances(text)}
+    return {node: float(value) for node, value in re.findall(r"^ibias_\S+ \S+ (\S+) (\S+)$", text, re.MULTILINE)
+            if node in fed}
+
+
+@pytest.mark.parametrize("sending, receiving", [(1.15, 0.85), (0.85, 1.15)])
+def test_every_ctle_reads_the_receiving_spread(tmp_path, monkeypatch, sending, receiving):
+    decks = every_deck(make_corner(tmp_path, receiving=receiving, sending=sending), monkeypatch)
+    split = (tmp_path / slice_netlist.SPLIT_NETLIST).read_text()
+    assert "rx_res_spread" in subcircuit(split, "ctle") and not re.search(r"(?<!rx_)res_spread",
+                                                                          subcircuit(split, "ctle"))
+    expected = {"lane": 1, "deskew": 1, "channel": 1, "step_long": 1, "step_short": 1, "energy": 1,
+                "ctle_model": 8, "ctle_codes": 4, "ctle_seeds": 32, "slicer_ctle": 6, "slicer_chain": 1}
+    for name, count in expected.items():
+        text = decks[name]
+        assert len(ctle_instances(text)) == count, name
+        biases = ctle_biases(text)
+        assert len(biases) == count, name
+        for node, value in biases.items():
+            assert float(value) == pytest.approx(BIAS["ctle"] / receiving, rel=1e-4), (name, node)
+            assert float(value) != pytest.approx(BIAS["ctle"] / sending, rel=1e-3), (name, node)
+    for name in expected.keys() - {"ctle_seeds", "slicer_chain", "slicer_ctle"}:
+        assert all(fields[-1] == "ctle" for fields in ctle_instances(decks[name])), name
+    # pad on in, the ladder on vref, and code 2 on the data lane's receiving rails
+    for name, pad in (("lane", "rx_pad"), ("deskew", "data"), ("channel", "rx_pad")):
+        assert ctle_instances(decks[name])[0][1:3] == [pad, "vref"], name
+        assert ctle_instances(decks[name])[0][3:5] == ["vdd_rx_data", "vss_rx"], name
+
+
 @pytest.mark.parametrize("sending, receiving", [(1.15, 0.85), (0.85, 1.15)])
 def test_bias_currents_follow_their_own_die(sending, receiving):
     corner = type("Corner", (), {"res_spread": sending, "rx_res_spread": receiving})()
@@ -257,19 +311,24 @@ def write_point(folder, point, log, taps=True, verdicts=verdict_lines()):
 
 
 def test_the_record_lists_every_failing_point(tmp_path, monkeypatch):
-    monkeypatch.setattr(opposite_spreads, "lane_centre", lambda run: (80.72, 8.57, 88.61))
+    monkeypatch.setattr(opposite_spreads, "lane_centre", lambda run: (80.72, 8.57, -3.21, 88.61))
     points = [opposite_spreads.Point.parse(text) for text in ("ss:1.15:0.85", "ss:0.85:1.15", "ff:1.15:0.85",
                                                                    "ff:0.85:1.15")]
-    figures = "deskew_code = 28\ntrim_code = 17\ndeskew_codes_spread = 1\nerrors = {}\nbits = 272\neye_height_mv = {}\n"
-    write_point(tmp_path, points[0], figures.format(0, 49.26))
-    write_point(tmp_path, points[1], figures.format(3, 31.5), verdicts=verdict_lines(errors="missed", eye="missed"))
+    figures = ("peak_code = 0\ndeskew_code = 28\ntrim_code = 17\ndeskew_codes_spread = 1\nerrors = {}\nbits = 272\n"
+               "eye_height_mv = {}\neye_pad_mv = {}\n")
+    write_point(tmp_path, points[0], figures.format(0, 49.26, 35.1))
+    write_point(tmp_path, points[1], figures.format(3, 31.5, 30.2),
+                verdicts=verdict_lines(errors="missed", eye="missed"))
     write_point(tmp_path, points[2], "lane: the logic ended training failed with status 4\n", taps=False,
                 verdicts="row prbs, not measured on the schematic: 1 of 1 runs gave no value\n")
     text, failed = opposite_spreads.record(tmp_path, points, "2026-12-22")
     rows = [line for line in text.splitlines() if line.startswith("| ss") or line.startswith("| ff")]
-    assert rows[0] == "| ss | 1.15 | 0.85 | 0 | 272 | 49.26 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | pass |"
-    assert rows[1].endswith("| 31.5 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | 88.6 | fail |")
-    assert rows[2].endswith("| - | - | - | - | fail |") and rows[3].endswith("| - | - | - | - | fail |")
+    assert rows[0] == ("| ss | 1.15 | 0.85 | 0 | 0 | 272 | 49.26 | 35.1 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | -3.2 "
+                       "| 88.6 | pass |")
+    assert rows[1].endswith("| 3 | 272 | 31.5 | 30.2 | 28 | 1 | 17 | 85.0 | 80.7 | 8.6 | -3.2 | 88.6 | fail |")
+    assert rows[2].endswith("| - | - | - | - | - | fail |") and rows[3].endswith("| - | - | - | - | - | fail |")
+    header = next(line for line in text.splitlines() if line.startswith("| corner"))
+    assert header.count("|") - 1 == len(rows[0].split("|")) - 2 == 17
     assert len(failed) == 3
     assert failed[0].startswith("ss_tx0.85_rx1.15: row prbs missed") and "row eye_long missed: 31.5 mV" in failed[0]
     assert "training failed with status 4" in failed[1] and "row prbs not measured: 1 of 1 runs gave no value" in failed[1]
@@ -287,26 +346,74 @@ def test_a_point_whose_centre_cannot_be_measured_fails(tmp_path):
     assert len(failures) == 1 and failures[0].startswith("eye centre or tap not measured")
 
 
-def nrz(bits, one, zero, edge=15e-12, step=1e-12):
+def nrz(bits, one, zero, edge=15e-12, step=1e-12, delay=0.0):
     t = np.arange(0.0, len(bits) * UI, step)
     levels = np.where(np.asarray(bits) == 1, one, zero).astype(float)
-    edges = np.arange(len(bits)) * UI
+    edges = np.arange(len(bits)) * UI + delay
     v = np.interp(t, np.ravel(np.column_stack((edges + edge / 2, edges + UI - edge / 2))), np.repeat(levels, 2))
     return t, v
 
 
-@pytest.mark.parametrize("one, zero, reference, centre, above", [
-    (0.050, 0.130, 0.095, 90.0, 5.0),
-    (0.040, 0.100, 0.060, 70.0, -10.0),
+# the slicer input lags the pad by the equaliser's delay
+@pytest.mark.parametrize("one, zero, reference, centre, above, high, low, middle", [
+    (0.050, 0.130, 0.095, 90.0, 5.0, 0.080, -0.060, 10.0),
+    (0.040, 0.100, 0.060, 70.0, -10.0, 0.050, -0.090, -20.0),
 ])
-def test_eye_centre_of_a_known_eye(one, zero, reference, centre, above):
+def test_eye_centre_of_a_known_eye(one, zero, reference, centre, above, high, low, middle):
     rail = 0.655
     bits = prbs7(0x35, 180)
     t, below = nrz(bits, one, zero)
-    pad = rail - below
-    figures = opposite_spreads.eye_centre(t, pad, np.full(t.shape, rail - reference), np.full(t.shape, rail),
-                                          bits + prbs7(0x5a, 20))
-    assert figures == pytest.approx((centre, above, 1e3 * reference), abs=0.3)
+    _, difference = nrz(bits, high, low, delay=20e-12)
+    waves = {"v(rx_pad)": rail - below, "v(vref)": np.full(t.shape, rail - reference),
+             "v(vdd_rx)": np.full(t.shape, rail), "v(outp)": 0.5 + difference / 2, "v(outn)": 0.5 - difference / 2}
+    figures = opposite_spreads.eye_centre(t, waves, bits + prbs7(0x5a, 20))
+    assert figures == pytest.approx((centre, above, middle, 1e3 * reference), abs=0.3)
+
+    # outp and outn swapped read a different eye
+    waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
+    swapped = opposite_spreads.eye_centre(t, waves, bits + prbs7(0x5a, 20))
+    assert abs(swapped[2] - middle) > 5
+
+
+def write_lane_run(run, names, end=lane.SIM_END):
+    """A lane.txt whose vector k holds k + 1 at every time, under wrdata's t v pairs."""
+    (run / "lane").mkdir(parents=True)
+    rows = [" ".join(f"{time:.4e} {index + 1:.4e}" for index in range(len(names))) for time in (0.0, end / 2, end)]
+    (run / "lane/lane.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_lane_waves_are_named_by_the_lanes_own_saves(tmp_path):
+    names = lane.LANE_SAVES.split()
+    write_lane_run(tmp_path, names)
+    t, waves = opposite_spreads.lane_waves(tmp_path)
+    assert list(waves) == names and t[-1] == pytest.approx(lane.SIM_END)
+    for name in ("v(rx_pad)", "v(vref)", "v(vdd_rx)", "v(outp)", "v(outn)"):
+        assert waves[name] == pytest.approx(np.full(3, names.index(name) + 1.0)), name
+    assert waves["v(outp)"][0] == len(names) - 1 and waves["v(outn)"][0] == len(names)
+
+
+@pytest.mark.parametrize("count, end", [(23, lane.SIM_END), (25, lane.SIM_END / 2)])
+def test_a_lane_run_of_the_wrong_width_or_length_fails(tmp_path, count, end):
+    write_lane_run(tmp_path, [f"v(n{index})" for index in range(count)], end)
+    with pytest.raises((ValueError, SystemExit)):
+        opposite_spreads.lane_waves(tmp_path)
+
+
+def test_lane_waves_need_the_lane_to_save_what_it_reads(tmp_path, monkeypatch):
+    write_lane_run(tmp_path, lane.LANE_SAVES.split())
+    monkeypatch.setattr(lane, "LANE_VECTORS", 23)
+    with pytest.raises(ValueError, match="saves 25 vectors but reads 23"):
+        opposite_spreads.lane_waves(tmp_path)
+
+
+def test_a_missing_or_garbled_lane_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        opposite_spreads.lane_waves(tmp_path)
+    write_lane_run(tmp_path, lane.LANE_SAVES.split())
+    path = tmp_path / "lane/lane.txt"
+    path.write_text(path.read_text().replace("1.1000e-08", "x.1000e-08", 1))
+    with pytest.raises(ValueError, match="non-numeric"):
+        opposite_spreads.lane_waves(tmp_path)
 
 
 def test_eye_levels_need_ones_and_zeros():

@@ -16,6 +16,11 @@ module slice_regs_bench;
     logic               retrain;
     logic               recentre_enable;
     logic [15:0]        recentre_interval;
+    logic [1:0]         peak_long;
+    logic [1:0]         peak_short;
+    logic [31:0]        other_read_data;
+    logic [1:0]         other_peak_long;
+    logic [1:0]         other_peak_short;
     logic [LANES*6-1:0] deskew_code;
     logic [LANES*8-1:0] lane_errors;
     int                 refused_pulses = 0;
@@ -35,10 +40,25 @@ module slice_regs_bench;
         .reg_write_data(reg_write_data), .reg_read_data(reg_read_data), .reg_refused(reg_refused),
         .long_mode_request(long_mode_request), .retrain(retrain),
         .recentre_enable(recentre_enable), .recentre_interval(recentre_interval),
+        .peak_long(peak_long), .peak_short(peak_short),
         .state_code(4'd7), .failed_cause(4'd5), .failed_state(4'd3),
         .active(1'b1), .failed(1'b0), .payload_valid(1'b1),
         .repair_valid(1'b1), .repair_lane(4'd9), .no_spare(1'b0),
         .trim_code(6'd23), .dead_lanes(17'h00200), .trim_flags(17'h10001), .hop_flags(17'h00040),
+        .deskew_code(deskew_code), .lane_errors(lane_errors)
+    );
+
+    // unequal reset codes other than the committed ones, so that swapped fields show
+    slice_regs #(.LANES(LANES), .PEAK_LONG_RESET(1), .PEAK_SHORT_RESET(3)) other (
+        .clk(clk), .reset(reset),
+        .reg_write(1'b0), .reg_read(reg_read), .reg_address(reg_address),
+        .reg_write_data(32'd0), .reg_read_data(other_read_data), .reg_refused(),
+        .long_mode_request(), .retrain(), .recentre_enable(), .recentre_interval(),
+        .peak_long(other_peak_long), .peak_short(other_peak_short),
+        .state_code(4'd0), .failed_cause(4'd0), .failed_state(4'd0),
+        .active(1'b0), .failed(1'b0), .payload_valid(1'b0),
+        .repair_valid(1'b0), .repair_lane(4'd0), .no_spare(1'b0),
+        .trim_code(6'd0), .dead_lanes('0), .trim_flags('0), .hop_flags('0),
         .deskew_code(deskew_code), .lane_errors(lane_errors)
     );
 
@@ -83,6 +103,10 @@ module slice_regs_bench;
         show("mode_reset", 5'h00);
         show("interval_reset", 5'h02);
         show("control_reset", 5'h01);
+        show("peak_reset", 5'h0d);
+        $display("peak_reset_fields = %0d", {peak_long, peak_short});
+        $display("other_peak_reset = %0d", other_read_data);
+        $display("other_peak_reset_fields = %0d", {other_peak_long, other_peak_short});
 
         // accepted writes
         write(5'h00, 32'd1);
@@ -121,7 +145,18 @@ module slice_regs_bench;
         show("codes3", 5'h0c);
         show("errors1", 5'h11);
         show("errors4", 5'h14);
-        show("unused", 5'h0d);
+
+        // peaking codes, short in bits 1:0 and long in 3:2, and a refused bit above them
+        write(5'h0d, 32'd9);
+        show("peak_written", 5'h0d);
+        $display("peak_fields = %0d", {peak_long, peak_short});
+        write(5'h0d, 32'h16);
+        show("peak_after_refused", 5'h0d);
+        $display("peak_refused_pulses = %0d", refused_pulses);
+        $display("peak_retrain_pulses = %0d", retrain_pulses);
+
+        show("unused", 5'h0e);
+
 
         // data holds until the next read
         @(negedge clk) reg_address = 5'h05;

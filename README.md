@@ -89,7 +89,7 @@ make lane    # the transistor lane at tt (signoff sim signoff/slice.toml lane --
 make test    # unit tests, signoff run signoff/slice.toml, then the pending list (what .ci/run calls)
 ```
 
-Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make sweep-opposite-spreads` (the lane at ss and ff with the two dies' resistors spread 15 % apart both ways, trained on the model at the same spreads, record in `runs/opposite_spreads.txt`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder), `make flow` (both logic tops through the kit's stock OpenROAD flow and their figures, as bench `flow` runs them, into build/flow), `make flow-place` (one top through placement only) and `make flow-test` (the unit tests of the flow bench's readers).
+Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supply impedance of the channel and package models, and the channel-loss plot), `make budget` (the peak-distortion link budget), `make model` (the model bench at tt), `make model-params` (regenerates the committed typical parameter set), `make corners-lane` (the lane at every corner, logs in `runs/`), `make corners-crossed` (each block's shortest bench at the crossings of the ranges, logs in `runs/crossed/`), `make sweep-opposite-spreads` (the lane at ss and ff with the two dies' resistors spread 15 % apart both ways, trained on the model at the same spreads, record in `runs/opposite_spreads.txt`), `make sweep-ctle-codes` (the short-mode channel bench at every peaking code of the equaliser at ss, tt and ff, about 43 CPU minutes, record in `runs/ctle_codes.txt`), `make rtl-loop` (the closed-loop RTL tests, about 15 CPU minutes, recorded in `runs/rtl_loop.txt`), `make tb-params` (regenerates the logic testbench's parameter sets at tt, ss and ff), `make datasheet-tables REPORT=...` and `make datasheet-plots BUILD=...` (the datasheet's tables and plots from a CI run's report and build folder), `make flow` (both logic tops through the kit's stock OpenROAD flow and their figures, as bench `flow` runs them, into build/flow), `make flow-place` (one top through placement only) and `make flow-test` (the unit tests of the flow bench's readers).
 
 ## Layout of the repository
 
@@ -100,7 +100,7 @@ Other targets: `make channel-check` (loss, crosstalk, pulse against S21 and supp
 | flow/ | the logic's flow through the kit's stock OpenROAD flow: its configuration and constraints for each top, the bench's script and its timer session |
 | tb/ | the self-checking logic testbench and its real-number models |
 | channel/ | channel and package models, their generator and check |
-| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, slicer, reference_ladder, model, logic, tb_params) and the lane's Icarus wrappers |
+| benches/ | ngspice benches and command benches (lane, deskew, clock_mismatch, channel, ctle, slicer, reference_ladder, model, logic, tb_params) and the lane's Icarus wrappers |
 | decks/ | the deck pieces that the benches and the model share: corners, supplies, bias sources, reference_ladder instances, run control and readers (`slice_netlist.py`), and the forwarded clock lane from the sending die's clock to the deskew line (`clock_path.py`) |
 | model/ | the model (characterisation, eyes, bathtub, energy, clock timing, ladder taps), its committed parameter sets (the typical set and the logic testbench's sets at tt, ss and ff), the link budget and the lane's measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
@@ -120,7 +120,8 @@ CPU time of one run on this 8-core machine, from the clean-clone CI run (`runs/c
 | clock_mismatch | about 10 minutes a wire load, at ss only (wall time of the single-threaded run) |
 | model | 188 to 220 CPU seconds of characterisation (budget 240), 79 to 104 of them the clock-path and deskew-table runs; the planted fault's rerun (driver_post_polarity, six runs) took 198 to 215 CPU seconds of characterisation a run and 13.9 minutes of wall time |
 | channel | about 3 minutes (wall time) |
-| slicer | about 1.7 minutes (wall time) |
+| ctle | 2.6 CPU seconds at tt, 2.7 at ss and 7.2 to 7.7 at ff, where the operating point of its 32 mismatch copies falls back to a transient (`signoff sim` of the bench alone at each corner) |
+| slicer | 181 CPU seconds at tt with the equaliser in series (`signoff sim` of the bench alone); about 1.7 minutes of wall time in CI before the equaliser |
 | driver | about 1.2 minutes (wall time) |
 | clock_receiver | about 0.5 minutes (wall time) |
 | reference_ladder | 2.2 to 2.6 minutes (wall time) |
