@@ -57,6 +57,9 @@ Operating point of the seed deck
 Noise over the plan's figure
    The equaliser's noise referred to its input is 1.9 to 2.3 mV rms over the corners (1 MHz to 80 GHz, the noise bandwidth of the slicer's 6.25 ps window) against the 1 mV that the slice architecture (Receive equaliser) sets. It is set by the output capacitance (about 4.5 fF a side) and by gm × RL, which the 0.2 V load drop fixes, so more current does not lower it; only a lower output bandwidth would, and that costs peaking. It is listed in ``signoff/pending``.
 
+Flow stopped on the peaking port
+   The first clean-clone CI run with the equaliser stopped the flow bench before placement, because rx_logic's new output ``peak`` had neither an output delay nor a false path in its constraints, and the bench refuses such a port. ``peak`` now has the 500 ps output delay on clk1_core of the other analog controls.
+
 Channels
 --------
 

@@ -91,9 +91,9 @@ The constraints are in ps, as the asap7 libraries are. Both tops carry a derate 
    * - ``payload``, ``payload_valid``, ``active``, ``failed``, ``reg_read_data``, ``reg_refused``
      - output delay 500 ps on clk1_core
      - core side; the payload and payload_valid leave from registers at the port
-   * - ``deskew_code``, ``trim_code``, ``long_mode``, ``sideband_out``
+   * - ``deskew_code``, ``trim_code``, ``long_mode``, ``peak``, ``sideband_out``
      - output delay 500 ps on clk1_core
-     - registered on clk1 and held to the same budget
+     - registered on clk1 (``peak`` through the select of the requested mode) and held to the same budget
    * - ``sideband_in``, ``lane_phase``
      - false path
      - from the other die and from each deskew_line, taken through two flops

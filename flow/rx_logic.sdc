@@ -33,8 +33,8 @@ for {set bit 0} {$bit < 136} {incr bit} {
 set_input_delay 500 -clock clk1_core [get_ports {reg_write reg_read reg_address* reg_write_data*}]
 set_output_delay 500 -clock clk1_core [get_ports {payload* active failed reg_read_data* reg_refused}]
 
-# The analog controls and the sideband are registered on clk1; they are held to the same budget.
-set_output_delay 500 -clock clk1_core [get_ports {deskew_code* trim_code* long_mode sideband_out*}]
+# The analog controls and the sideband are registered on clk1, peak through the mode's select; they are held to the same budget.
+set_output_delay 500 -clock clk1_core [get_ports {deskew_code* trim_code* long_mode peak* sideband_out*}]
 
 # sideband_in comes from the other die and lane_phase from each deskew_line, both taken through two flops
 set_false_path -from [get_ports {sideband_in* lane_phase*}]
