@@ -411,7 +411,9 @@ def test_rows_of_the_slice_configuration_load():
     corners, rows = tables.load_config(ROOT / "signoff" / "slice.toml")
     assert corners == ["tt", "ss", "ff"]
     names = [row.name for row in rows]
-    assert names[0] == "prbs_typical" and "clock_hysteresis" in names
+    assert "prbs_typical" in names and "clock_hysteresis" in names
+    own = [row.own for row in rows]
+    assert own == sorted(own) and own[0] is False and own[-1] is True
     assert not next(row for row in rows if row.name == "eye_long").own
     assert next(row for row in rows if row.name == "clock_hysteresis").own
 
