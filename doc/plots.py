@@ -75,21 +75,27 @@ def copy_plot(source, target):
 # margin scan of the model
 
 def scan_levels(folder):
-    """Lowest one and highest zero by phase for each mode, from a model run's step and passive runs."""
+    """Lowest one and highest zero by phase for each mode at the equaliser's output, at the run's own
+    peaking codes, from a model run's step, passive and equaliser runs."""
     from model import bathtub
     from model.bench import PERIOD, assumptions, patterns
-    from model.characterise import MODES, read_passive, read_step
+    from model.characterise import MODES, ctle_levels, read_ctle, read_passive, read_step
     from model.lane_model import UI, link_of
 
     parameters = read_json(folder / "model_params.json")
     try:
         corner = SimpleNamespace(vdd=float(parameters["corner"]["vdd"]))
-        slicer = parameters["slicer"]
+        slicer = dict(parameters["slicer"])
+        slicer["ctle_noise_rms_v"] = {int(code): float(noise) for code, noise in slicer["ctle_noise_rms_v"].items()}
         clock = {"duty_cycle_error": float(parameters["clock"]["duty_cycle_error"]),
                  "deskew_step_s": float(parameters["deskew"]["step_s"])}
-    except (KeyError, TypeError, ValueError):
-        raise PlotError(f"{folder / 'model_params.json'}: no corner, slicer, clock or deskew entry") from None
-    assumed = assumptions(slicer, clock)
+        codes = {mode: int(parameters["ctle"][mode]["code"]) for mode in MODES}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise PlotError(f"{folder / 'model_params.json'}: no corner, slicer, equaliser, clock or deskew entry") from None
+    try:
+        assumed = assumptions(slicer, clock, codes.values())
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{folder / 'model_params.json'}: {error}") from None
     characterisation = {"modes": {}}
     for mode in MODES:
         for name in (f"step_{mode}/step_{mode}.txt", f"passive_{mode}/passive_{mode}.txt"):
@@ -98,10 +104,13 @@ def scan_levels(folder):
         data = read_step(corner, folder / f"step_{mode}", mode)
         data["passive"] = read_passive(folder / f"passive_{mode}", mode)
         characterisation["modes"][mode] = data
+    if not (folder / "ctle" / "ctle.txt").is_file():
+        raise PlotError(f"{folder / 'ctle' / 'ctle.txt'}: no such run output")
+    characterisation["ctle"] = read_ctle(folder / "ctle", ctle_levels(characterisation["modes"]))
     victim, aggressors = patterns()
     levels = {}
     for mode in MODES:
-        link = link_of(characterisation, mode)
+        link = link_of(characterisation, mode, code=codes[mode])
         found = link.eye(victim, aggressors, (0.0, 0.0), skip=PERIOD)
         t, v = link.waveform(victim, aggressors, (0.0, 0.0))
         levels[mode] = bathtub.levels_by_phase(t, v, victim, found.start, UI, skip=PERIOD,
@@ -294,8 +303,9 @@ def make(build, out=ROOT, figures_table=None, config=tables.CONFIG):
         found = margin_scan(run_folder(build, "model", point), images / "margin_scan_ss.png",
                             f"model at {tables.heading(point.label)}, {run}")
         return (f"Margin scan at a bit error rate of 1e-12 (model estimate) at {tables.heading(point.label)}, drawn "
-                f"by doc/plots.py from the model run's step and crosstalk outputs, {run}. It assumes "
-                f"{found['noise_mv_rms']:.2f} mV rms of slicer noise, {found['offset_mv']:.1f} mV of offset and trim "
+                f"by doc/plots.py from the model run's step, crosstalk and equaliser outputs at the equaliser's output, "
+                f"each mode at its peaking code after reset, {run}. It assumes {found['noise_mv_rms']:.2f} mV rms of "
+                f"noise of the slicer and equaliser, {found['offset_mv']:.1f} mV of offset and trim "
                 f"error, {found['rj_ps_rms']:.2f} ps rms of random jitter and {found['dj_ps']:.2f} ps of "
                 f"deterministic jitter. The eye width after jitter is {found['width_ui']:.3f} UI.")
 

@@ -539,6 +539,45 @@ def test_margin_scan_fails_without_the_run_log(tmp_path):
         plots.margin_scan(tmp_path, tmp_path / "scan.png", "model")
 
 
+def scan_parameters(**changes):
+    parameters = {"corner": {"vdd": 0.7},
+                  "slicer": {"offset_sigma_v": 0.004, "noise_rms_v": 0.0011, "aperture_s": 6.9e-12, "aperture_width_s": 5.5e-12,
+                             "aperture_centre_s": 2.1e-12, "ctle_gain": 0.95, "ctle_offset_sigma_v": 0.002,
+                             "ctle_noise_rms_v": {"0": 0.0018, "1": 0.0018, "2": 0.0019, "3": 0.0019}},
+                  "clock": {"duty_cycle_error": 0.024}, "deskew": {"step_s": 2.3e-12},
+                  "ctle": {"long": {"code": 3}, "short": {"code": 2}}}
+    parameters.update(changes)
+    return parameters
+
+
+def test_margin_scan_fails_without_the_equaliser_codes(tmp_path):
+    (tmp_path / "model_params.json").write_text(json.dumps(scan_parameters(ctle={"long": {"code": 3}})))
+    with pytest.raises(PlotError, match="equaliser"):
+        plots.scan_levels(tmp_path)
+
+
+def test_margin_scan_fails_on_a_garbled_equaliser_noise(tmp_path):
+    parameters = scan_parameters()
+    parameters["slicer"]["ctle_noise_rms_v"] = {"three": 0.0019}
+    (tmp_path / "model_params.json").write_text(json.dumps(parameters))
+    with pytest.raises(PlotError, match="equaliser"):
+        plots.scan_levels(tmp_path)
+
+
+def test_margin_scan_fails_without_the_equaliser_run(tmp_path, monkeypatch):
+    from model import characterise
+
+    (tmp_path / "model_params.json").write_text(json.dumps(scan_parameters()))
+    for mode in characterise.MODES:
+        for name in (f"step_{mode}", f"passive_{mode}"):
+            (tmp_path / name).mkdir()
+            (tmp_path / name / f"{name}.txt").write_text("")
+    monkeypatch.setattr(characterise, "read_step", lambda corner, folder, mode: {})
+    monkeypatch.setattr(characterise, "read_passive", lambda folder, mode: {})
+    with pytest.raises(PlotError, match="ctle.txt: no such run output"):
+        plots.scan_levels(tmp_path)
+
+
 def test_bench_log_is_the_command_log_or_the_deck_log(tmp_path):
     assert tables.bench_log(tmp_path) is None
     (tmp_path / "run.log").write_text("hysteresis_mv = 10\n")
