@@ -32,7 +32,7 @@ The post script averages each current over sixteen words of 1 ns from 1.02 ns on
    * - ``rail_ripple_mv``
      - Peak-to-peak of the sending die's vdd less vss over the sixteen words, worst mode. The per-mode figures are printed beside it.
    * - ``return_loss_long_db``, ``return_loss_short_db``
-     - Worst return loss from 0.1 to 8 GHz in 80 points.
+     - Worst return loss from 0.1 to 8 GHz in 80 points, at the operating point of the pattern's first bit (``mainp`` and ``postp`` high), a static state with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff.
 
 Note that the clock lane in this bench is a whole lane on one lane's share of the bumps, where the slice has a seventeenth of one, so the ripple is an upper bound.
 
@@ -277,7 +277,7 @@ The bench was also run once at the four crossings outside CI (``runs/reference_l
 Results
 -------
 
-Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``, before the equaliser was placed: the channel bench's eye is the one at the receiving pad, and the slicer's offset is its own behind the ladder. The figures behind the equaliser (the channel bench's eye at the slicer input beside ``eye_pad_mv``, the slicer bench's combined and own offsets and the equaliser's own offset, and the receiver deck's) will come from the CI run that follows it. The short-mode eye at ss was 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, 67.2 mV with the cells and the resized slicer, and is 73.6 mV with ``cml_driver``'s short-mode replica of its pad load and the aggressors' current returned to the planes (design review, D2), which also brought the sending rail's short-mode ripple from 9.9 to 12.0 mV down to 3.8 to 4.0 mV.
+Schematic, from the clean-clone CI run of 3e76541 recorded in ``runs/ci.txt``, with the equaliser in place: the channel bench's eye is the one at the slicer input at the short mode's code 2, with the pad's beside it, and the slicer bench's offsets are those of the slicer alone, of the equaliser and slicer in series at the pad and of the equaliser alone. The driver's return loss is that of one static state, the operating point of its pattern's first bit, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff. The supply-current rows are taken with the far termination on the pad in place of the channel in long mode and with the pad alone, without its line, in short mode.
 
 .. list-table::
    :header-rows: 1
@@ -318,45 +318,68 @@ Schematic, from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt``, b
      - 13.3, 6.0
      - reported
    * - ``channel.eye_height_mv``
-     - 99.7
-     - 73.6
-     - 126.2
+     - 127.8
+     - 118.2
+     - 130.2
      - at least 80
+   * - ``channel.eye_pad_mv``
+     - 99.7
+     - 73.5
+     - 123.4
+     - reported
    * - ``channel.rail_ripple_tx_mv``
      - 3.9
      - 3.8
      - 4.0
      - reported
    * - ``slicer.offset_worst_mv``
-     - 10.9
-     - 11.1
-     - 12.3
+     - 8.83
+     - 8.77
+     - 8.87
      - reported
    * - ``slicer.offset_sigma_mv``
-     - 4.73
-     - 4.88
-     - 5.07
+     - 4.24
+     - 4.26
+     - 4.24
      - reported
+   * - ``slicer.ctle_offset_worst_mv``
+     - 9.25
+     - 9.30
+     - 9.74
+     - reported
+   * - ``slicer.ctle_offset_sigma_mv``
+     - 4.41
+     - 4.64
+     - 4.33
+     - reported
+   * - ``slicer.ctle_own_offset_sigma_mv``
+     - 2.03
+     - 1.90
+     - 2.09
+     - at most 3
    * - ``slicer.aperture_ps``
-     - 5.0
-     - 6.0
+     - 5.5
+     - 6.5
      - 5.0
      - reported
    * - ``slicer.aperture_centre_ps``
-     - 1.4
-     - 2.5
-     - 0.8
+     - 2.15
+     - 3.21
+     - 1.30
      - reported
    * - ``slicer.noise_mv_rms`` (estimate)
-     - 1.12
-     - 1.40
-     - 0.92
+     - 1.11
+     - 1.43
+     - 0.95
      - reported
 
-Single runs behind the equaliser at tt on 2026-12-22 (schematic, the equaliser cell of the sweep of codes above) give a first view ahead of that CI run. ``signoff sim signoff/slice.toml slicer --corner tt`` gave the slicer's own offset sigma at its input as 4.24 mV (worst 8.83 mV), that of the equaliser and slicer in series at the pad as 4.41 mV (worst 9.25 mV), the equaliser's own as 2.03 mV (worst 3.95 mV), a series residual of 0.17 mV at most and an aperture of 5.5 ps, in 181 CPU seconds. ``signoff sim signoff/slice.toml receiver --corner tt`` gave 0 errors in 96 bits, a smallest overdrive of 2 mV at the pad, 0.45 mV of kickback at the 10 mV pad and 389 µW in the equaliser.
+Before the equaliser (the CI run of 8bc442d) the slicer's own offset sigma behind the ladder was 4.73, 4.88 and 5.07 mV and its worst 10.9, 11.1 and 12.3 mV at tt, ss and ff.
+
+
+The receiver deck is not run in CI, because no row holds its figures. A single run of it at tt on 2026-12-22 (``signoff sim signoff/slice.toml receiver --corner tt``, schematic) gave 0 errors in 96 bits, a smallest overdrive of 2 mV at the pad, 0.45 mV of kickback at the 10 mV pad and 389 µW in the equaliser.
 
 The channel bench covers 260 bits at each corner with no slicer decision in error. These bits prove no low error rate, because ngspice's devices are noiseless in a transient run.
 
-The short-mode eye misses its 80 mV row at ss. Runs of the first version of the bench at ss with one impairment taken away at a time give 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). The equaliser ahead of the slicers is the change that followed (the Receive equaliser manual), and with it the short-mode eye at the slicer input was 118.2 mV at ss on code 2 in the sweep of codes above.
+Before the equaliser the slicers sat on the pad, and the short-mode eye missed its 80 mV row at ss: 68.5 mV in the bench's first runs, with a bench reference and a capacitor in place of ``reference_ladder`` and ``rx_termination``, 67.2 mV with the cells and the resized slicer, and 73.6 mV with ``cml_driver``'s short-mode replica of its pad load and the aggressors' current returned to the planes (design review, D2), which also brought the sending rail's short-mode ripple from 9.9 to 12.0 mV down to 3.8 to 4.0 mV. Runs of the first version of the bench at ss with one impairment taken away at a time gave 86.7 mV with the aggressors held at their mean, 72.2 mV with both dies on ideal rails and 68.6 mV with the slicers off the pad, so crosstalk takes 18 mV, rail bounce 4 mV and kickback nothing measurable. A least-squares fit of the quiet run at the eye centre gives a main cursor of 154 mV of the 200 mV swing (174 mV at tt, fitted with the aggressors switching) and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps (20 to 80%). The sending pad rises in 11 ps, so the line, its open end, the 57.5 Ω source at ss and the 172 fF pads set the eye, and three changes to ``cml_driver`` moved it by −2 to +0.6 mV (``runs/attempts/eye_short_1.txt`` to ``eye_short_3.txt``). The equaliser ahead of the slicers is the change that followed (the Receive equaliser manual), and with it the short-mode eye at the slicer input is 118.2 mV at ss on code 2 (the table above), with 73.5 mV at the pad.
 
 The slicer's offset was first set mostly by the latch's 6-fin lvt NMOS pair. A run at tt with one device at a time shifted by its own sigma gave 3.7 mV at the input for each of them, against 2.0 mV for each 24-fin input device, and the 32 seeds gave 7.1 mV of sigma at tt and 10.0 mV at ff. The share of a lvt latch device's mismatch that reaches the input grows about as the square root of its fins, so more lvt fins barely help (3.0 mV a device at 24 fins). The latch pair is now 24 slvt fins with an slvt tail, which gives 1.5 to 1.6 mV a device, and the 32 seeds give 4.8, 4.9 and 5.1 mV at tt, ss and ff (``runs/slicer_tt.txt`` and the others, schematic). The input pair sets most of what is left: these 32 seeds give it alone 3.6 mV, against 2.9 mV for the population.

@@ -12,7 +12,7 @@ Each lane is driven by a single-ended CML stage. The data side of its pair pulls
 
 The sending die serialises each 16-bit word of the 1 GHz word clock in three steps: an RTL 16:8 stage at 2 GHz (``ser16to8``), a CMOS 8:2 mux tree (``mux8to2``) and a CML 2:1 mux on the 8 GHz clock (``cml_mux``), which also makes a copy one UI later for the post-cursor tap of ``cml_driver``. The forwarded clock leaves through its own ``cml_mux`` and ``cml_driver`` with the inputs tied high and low, so it crosses the same kind of driver and channel as the data.
 
-On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV) so that a silent pad cannot toggle it. Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. A continuous-time linear equaliser (``ctle``) compares the pad with the reference of ``reference_ladder`` and boosts its edges by one of four peaking codes, and two ``strongarm`` slicers sample its differential output on opposite clock edges, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
+On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV), so that a silent pad cannot toggle it once the window has built, about 1 ns (1.3 ns at ss) after the clock stops. In that time the receiver can make one more edge as it settles. Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. A continuous-time linear equaliser (``ctle``) compares the pad with the reference of ``reference_ladder`` and boosts its edges by one of four peaking codes, and two ``strongarm`` slicers sample its differential output on opposite clock edges, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
 
 The logic trains the slice on the receiving die's own word clock. After reset it detects the forwarded clock, sweeps the reference taps coarsely, searches each lane's deskew code for the eye centre nearest the middle of the line, trims the reference finely, aligns the words on a 128-bit training pattern, repairs one dead data lane onto the spare and goes active. Two dead lanes, a dead lane with a closed spare, a missing forwarded clock or a time-out end in a failed state with a status code. The dies exchange the mode, the pattern and the repair through a handful of synchronised sideband levels.
 
@@ -231,6 +231,10 @@ The PRBS7 bit counts are the bits simulated and compared in the transistor lane.
 
 .. include:: datasheet_figures.rst
 
+The long-mode eye (``eye_long``) is that of the lane bench, whose two aggressors carry PRBS7 from seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits.
+
+The driver's return loss (``return_loss_long``, ``return_loss_short``) is taken in one static state, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff. The supply-current rows (``supply_long``, ``supply_short``) come from the driver bench, whose load in long mode is the far termination on the pad in place of the channel, and in short mode the pad without its line.
+
 Logic
 -----
 
@@ -249,23 +253,23 @@ Both logic tops are placed and routed by the kit's stock OpenROAD flow and timed
      - 0
    * - worst setup slack at ss / ff
      - 15.3 / 185.5 ps
-     - 51.6 / 159.2 ps
+     - 34.5 / 165.3 ps
      - at least 0
    * - worst hold slack at ss / ff
      - 44.2 / 18.6 ps
-     - 46.1 / 19.9 ps
+     - 43.8 / 19.8 ps
      - at least 0
    * - cells after the flow's synthesis (in the final database)
      - 2,625 (4,356)
-     - 27,826 (29,769)
+     - 27,965 (30,020)
      - 8,000 for both, after synthesis (missed)
    * - area after synthesis (in the final database)
      - 462 µm² (576 µm²)
-     - 5,008 µm² (5,370 µm²)
+     - 5,017 µm² (5,389 µm²)
      - reported
    * - power at tt, vectorless
      - 2.90 mW
-     - 30.6 mW
+     - 32.0 mW
      - reported
 
 The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to it and to each other. The cell count misses its budget by a factor of 3.8, mostly in the seventeen lanes' FIFOs (manual Slice logic, Cell count).
@@ -273,7 +277,7 @@ The word clock is 1 GHz on each die and the lane clocks 2 GHz, asynchronous to i
 Energy per bit
 --------------
 
-The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination, the equaliser and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, the equaliser's supply current included, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 30.6 mW for rx_logic, about 0.13 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
+The energy per data bit is held at the typical corner. The long-mode figure (``energy_long``) is measured in the transistor lane and counts both ends, the termination, the equaliser and a sixteenth of the forwarded clock lane. The short-mode figure (``energy_short``) is summed by the model from block simulations at the same corner, the equaliser's supply current included, with the same share of the clock lane. Neither counts the RTL logic. Both figures and their limits are in the tables above. The logic's own power at tt, vectorless from the flow (every data input making 0.1 transitions a word clock cycle), is 2.90 mW for tx_logic and 32.0 mW for rx_logic, about 0.14 pJ a data bit over the slice's 256 Gb/s; it is an estimate from the flow's activity assumption and is counted in neither row.
 
 Supply
 ------
@@ -283,10 +287,10 @@ In long mode the signal current leaves the sending die through its VSS bumps and
 Resistor spread between the dies
 --------------------------------
 
-The locked corners spread both dies' resistors alike. With the sending die's resistors 15 % high and the receiving die's 15 % low, and the reverse, at ss and ff (``wire`` = 1), the transistor lane carried its PRBS7 bits with 0 errors at the codes that training chose on the model at the same spreads. The figures are from schematic netlists, in the record ``runs/opposite_spreads.txt`` of ``make sweep-opposite-spreads`` on 2026-12-22 (manual Lane bench, Opposite resistor spreads), not from the CI run that the tables name. The bits simulated prove no low error rate.
+The locked corners spread both dies' resistors alike. With the sending die's resistors 15 % high and the receiving die's 15 % low, and the reverse, at ss and ff (``wire`` = 1), the transistor lane carried its PRBS7 bits with 0 errors at the codes that training chose on the model at the same spreads. The figures are from schematic netlists, in the record ``runs/opposite_spreads.txt`` of ``make sweep-opposite-spreads`` on 2026-12-22 (manual Lane bench, Opposite resistor spreads), not from the CI run that the tables name. The sweep was run before the equaliser was placed, so its eye is the one at the receiving pad. The bits simulated prove no low error rate.
 
 ======  =======  =========  ==============  =======  ===========  =========
-corner  sending  receiving  errors in bits  eye      deskew code  trim code
+corner  sending  receiving  errors in bits  pad eye  deskew code  trim code
 ======  =======  =========  ==============  =======  ===========  =========
 ss      1.15     0.85       0 in 272        47.2 mV  28           15
 ss      0.85     1.15       0 in 288        55.0 mV  28           18
@@ -310,7 +314,7 @@ The plots below are copied or drawn from the build folder of the CI run that the
 Bench times
 -----------
 
-CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 8bc442d (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
+CPU time of one run of each bench on the 8-core CI machine, from the clean-clone CI run of commit 3e76541 (project README, section Bench times), at tt unless stated. In CI every run shares the machine with the others, so wall time is longer.
 
 .. list-table::
    :header-rows: 1
@@ -318,18 +322,18 @@ CPU time of one run of each bench on the 8-core CI machine, from the clean-clone
    * - bench
      - one run
    * - flow
-     - 44 minutes and 137 CPU minutes on 4 cores, both logic tops
+     - 50.6 minutes and 153.6 CPU minutes on 4 cores, both logic tops
    * - lane
-     - 12.7 to 13.9 CPU minutes, of which the lane deck takes 1.56 to 1.74 CPU seconds a simulated bit
+     - 16.3 to 18.2 CPU minutes, of which the lane deck takes 2.02 to 2.26 CPU seconds a simulated bit
    * - deskew
-     - 272 to 328 CPU seconds
+     - 385 to 466 CPU seconds
    * - clock_mismatch
-     - about 10 minutes a wire load at ss (wall time, single-threaded)
+     - 6.2 to 6.7 minutes a wire load at ss (wall time, single-threaded)
    * - model
-     - 188 to 220 CPU seconds of characterisation, the clock-path and deskew-table runs included
+     - 240.5 to 271 CPU seconds of characterisation, the clock-path and deskew-table runs included
    * - logic
-     - 598 s of wall time with eight Icarus runs at once
-   * - channel, slicer, driver, clock_receiver, reference_ladder
-     - 0.5 to 3 minutes each (wall time)
+     - 779 s of wall time with eight Icarus runs at once
+   * - channel, slicer, driver, clock_receiver, reference_ladder, ctle
+     - under a minute to 7 minutes each (wall time)
 
-The benches and the four planted faults of one CI run add up to about 510 CPU minutes, and the run took 86 minutes.
+The benches and the four planted faults of one CI run add up to about 630 CPU minutes, and the run took 77 minutes.

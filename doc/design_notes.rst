@@ -186,7 +186,7 @@ Aperture inflated by the pad
    With 150 fF on the slicer input the step measurement gave 18 to 21 ps, most of it the pad's RC. The aperture run drives the input and reference behind 50 Ω with no pad, which gives 4.5 to 6 ps.
 
 Short-mode eye at ss
-   The channel bench gives 68.5 mV at ss against the 80 mV row. Taking one impairment away at a time gives 86.7 mV with the aggressors quiet (crosstalk takes 18 mV), 72.2 mV on ideal rails (rail bounce takes 4 mV) and 68.6 mV without the slicers on the pad. A fit of the quiet run gives a main cursor of 154 mV of the 200 mV swing and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps. Three changes to ``cml_driver`` gave 66.5 to 69.2 mV and were not taken (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). The fix was a change to the architecture: the equaliser ``ctle`` between the pad and the slicers (slice architecture, Receive equaliser). At its short-mode code 2 the same bench gives 118.2 mV at ss on the equaliser's output, with 73.5 mV at the pad (``signoff sim signoff/slice.toml channel --corner ss``, schematic, and ``runs/ctle_codes.txt``).
+   Before the equaliser the channel bench gave 68.5 mV at ss against the 80 mV row. Taking one impairment away at a time gave 86.7 mV with the aggressors quiet (crosstalk takes 18 mV), 72.2 mV on ideal rails (rail bounce takes 4 mV) and 68.6 mV without the slicers on the pad. A fit of the quiet run gives a main cursor of 154 mV of the 200 mV swing and post-cursors of 17 and 13 mV, and the 0.5 UI window takes a further 34 mV because the receiving pad rises in 23 ps. Three changes to ``cml_driver`` gave 66.5 to 69.2 mV and were not taken (``runs/attempts/eye_short_1.txt`` to ``_3.txt``). The fix was a change to the architecture: the equaliser ``ctle`` between the pad and the slicers (slice architecture, Receive equaliser). At its short-mode code 2 the same bench gives 118.2 mV at ss on the equaliser's output, with 73.5 mV at the pad (``signoff sim signoff/slice.toml channel --corner ss``, schematic, and ``runs/ctle_codes.txt``).
 
 Model
 -----

@@ -350,3 +350,8 @@ Placing ``ctle`` between the pad and the slicers, and running the model, the cha
      - serious
      - Open: the logic bench's slicer model stays on the pad against vref until the causes are found.
      - ``logic_bench_ctle`` in ``signoff/pending``.
+   * - E5
+     - Aggressor data other than the lane bench's seeds (0x35, 0x5a) lower the long-mode eye at tt and ff, below 40 mV at ff, where code 3 peaks more.
+     - moderate
+     - None, as the row binds at ss. The documents name the seeds.
+     - Row ``eye_long``.

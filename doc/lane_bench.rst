@@ -82,7 +82,9 @@ The bits are those simulated and compared, and prove no low error rate, because 
 Results
 -------
 
-The figures below are from the clean-clone CI run of 8bc442d recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. That lane had no equaliser, so its eye is the one at the receiving pad and its model error is against the model's link at the pad. The figures of the lane behind the equaliser (the eye at the slicer input, ``eye_pad_mv`` and the model's link at the equaliser's output) will come from the CI run that follows it. Every run gave 0 errors. The codes are the deskew and trim codes that the logic found on the model.
+The figures below are from the clean-clone CI run of 3e76541 recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), with the equaliser at the long mode's code 3, and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. The eye is the one at the slicer input (``outp`` − ``outn``) and the pad eye is reported beside it. Every run gave 0 errors. The codes are the deskew and trim codes that the logic found on the model. The sampling instant misses its 0.1 UI row at tt with wire = 2 and at ff with wire = 1 (``signoff/pending``), and the lane deck's CPU time misses its budget at every point.
+
+The eyes hold for the bench's aggressor seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,7 @@ The figures below are from the clean-clone CI run of 8bc442d recorded in ``runs/
      - codes
      - errors in bits
      - eye (mV)
+     - pad eye (mV)
      - energy (pJ)
      - ripple (mV)
      - model error (%)
@@ -100,70 +103,78 @@ The figures below are from the clean-clone CI run of 8bc442d recorded in ``runs/
      - bench CPU min
    * - tt
      - 1
-     - 22, 18
+     - 22, 17
      - 0 in 288
-     - 57.14
-     - 0.600
+     - 61.80
+     - 57.08
+     - 0.624
      - 11.82
-     - 0.07
-     - 0.0116
-     - 1.708
-     - 13.73
+     - 1.27
+     - 0.0990
+     - 2.236
+     - 17.92
    * - tt
      - 2
      - 29, 17
      - 0 in 288
-     - 57.07
-     - 0.609
+     - 62.11
+     - 57.04
+     - 0.633
      - 11.82
-     - 0.06
-     - 0.0030
-     - 1.741
-     - 13.92
+     - 1.75
+     - 0.1061
+     - 2.195
+     - 17.66
    * - ss
      - 1
      - 28, 17
      - 0 in 272
-     - 51.36
-     - 0.479
+     - 56.71
+     - 51.35
+     - 0.498
      - 11.38
-     - 1.88
-     - 0.0708
-     - 1.577
-     - 12.78
+     - 9.92
+     - 0.0948
+     - 2.045
+     - 16.60
    * - ss
      - 2
-     - 25, 17
+     - 24, 17
      - 0 in 272
-     - 51.11
-     - 0.486
+     - 57.58
+     - 51.18
+     - 0.505
      - 11.38
-     - 2.38
-     - 0.0331
-     - 1.559
-     - 12.65
+     - 8.28
+     - 0.0596
+     - 2.017
+     - 16.28
    * - ff
      - 1
      - 22, 18
      - 0 in 280
-     - 59.24
-     - 0.758
+     - 55.94
+     - 59.26
+     - 0.789
      - 11.18
-     - 6.74
-     - 0.0130
-     - 1.714
-     - 13.93
+     - 2.82
+     - 0.1028
+     - 2.232
+     - 18.06
    * - ff
      - 2
      - 37, 18
      - 0 in 280
-     - 59.28
-     - 0.770
+     - 56.04
+     - 59.31
+     - 0.801
      - 11.18
-     - 6.81
-     - 0.0243
-     - 1.680
-     - 13.74
+     - 2.64
+     - 0.0873
+     - 2.258
+     - 18.16
+
+Before the equaliser (the CI run of 8bc442d, same seeds) the eye at the pad was 57.1, 57.1, 51.4, 51.1, 59.2 and 59.3 mV at the six points in the order above, and the sampling instant error 0.003 to 0.071 UI. The lane deck's CPU time a bit was 1.56 to 1.74 s in that run, where the flow bench started 24 minutes in. In this run the flow, the logic bench and the six lanes started together, and the machine's load average stood at 11 to 13 on its 8 cores while the lanes ran, so they shared it with more work.
 
 An earlier ff run with the first reworked clock receiver stopped with gear at 0.97 ns on a too small time step (``trouble with node xbumps_rx.vdd_bump``) and passed on the trapezoidal retry that ``decks/slice_netlist.py`` makes. With the receiver's spine feeds modelled (design notes) the clock-path deck passes with gear at every corner.
 

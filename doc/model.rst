@@ -129,7 +129,7 @@ The timing margin is the eye width at a bit error rate of 1e-12 in the worse mod
      - 2.32 ps at tt, 2.52 at ss, 2.28 at ff and 2.57 at ss with wire = 2
      - characterised, the largest step of the deskew table
 
-With the characterised slicer and clock the timing margin in the CI run of 8bc442d (``runs/ci.txt``) is 0.388 and 0.408 UI at tt, 0.314 and 0.285 UI at ss and 0.382 and 0.399 UI at ff with wire = 1 and 2, against the 0.3 UI stretch row, and the duty-cycle errors and steps in the table above are of that run. The clock-path run stops 4.5 ns after its flat start, while the clock's duty cycle settles over about 7 ns (design notes, Deskew bench reading the clock before its duty cycle settled), so the error it reads is pessimistic: at ss with wire = 2 the deskew bench's worst code gives 48.6 % where the model reads 4.22 %. Runs of the bench on 2026-12-22, before the clock lane was drawn at its share of the bumps, gave 0.357, 0.287, 0.334 and 0.287 UI at tt, ss and ff with wire = 1 and at ss with wire = 2 with the clock terms assumed (3 % and 4 ps), and 0.407, 0.311, 0.374 and 0.316 UI with them characterised. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did. The bathtub is taken at the equaliser's output at each mode's reset code, where the slicer's offset and noise act. It carries the equaliser's own offset sigma (Slicer), times its gain at DC, in root sum of squares with the slicer's, and the equaliser's noise at the larger of the two modes' reset codes in root sum of squares with the slicer's noise. With the slicer's figures taken about the equaliser's common mode and the equaliser's offset added, the margin was 0.302 UI at tt and 0.384 UI at ss with wire = 1. The equaliser's noise then takes the noise at the slicer input from 1.11 to 2.18 mV rms at tt and from 1.49 to 2.51 mV rms at ss, and the margin falls to 0.130 UI at tt and 0.150 UI at ss, both in long mode (0.328 and 0.359 UI of opening before the clock's jitter), so the timing margin row is missed on the schematic at both. The margin is steep in the noise there: without the slicers' load in the noise run (2.62 mV rms at ss) it read −0.030 UI at ss. The offset, noise and aperture figures in the table above are of these runs (``signoff sim signoff/slice.toml model --corner tt --at wire=1`` and the same at ss, schematic netlists, 22 December 2026).
+With the equaliser at each mode's reset code, the timing margin in the CI run of 3e76541 (``runs/ci.txt``) is 0.130 and 0.150 UI at tt, 0.150 and 0.121 UI at ss and −0.040 and −0.023 UI at ff with wire = 1 and 2, against the 0.3 UI stretch row, and the duty-cycle errors and steps in the table above are of that run. Before the equaliser, in the CI run of 8bc442d, it was 0.388 and 0.408 UI at tt, 0.314 and 0.285 UI at ss and 0.382 and 0.399 UI at ff. The clock-path run stops 4.5 ns after its flat start, while the clock's duty cycle settles over about 7 ns (design notes, Deskew bench reading the clock before its duty cycle settled), so the error it reads is pessimistic: at ss with wire = 2 the deskew bench's worst code gives 48.6 % where the model reads 4.22 %. Runs of the bench on 2026-12-22, before the clock lane was drawn at its share of the bumps, gave 0.357, 0.287, 0.334 and 0.287 UI at tt, ss and ff with wire = 1 and at ss with wire = 2 with the clock terms assumed (3 % and 4 ps), and 0.407, 0.311, 0.374 and 0.316 UI with them characterised. At ss the offset takes about 0.055 UI and the noise about 0.047 UI more than the earlier assumed figures did. The bathtub is taken at the equaliser's output at each mode's reset code, where the slicer's offset and noise act. It carries the equaliser's own offset sigma (Slicer), times its gain at DC, in root sum of squares with the slicer's, and the equaliser's noise at the larger of the two modes' reset codes in root sum of squares with the slicer's noise. With the slicer's figures taken about the equaliser's common mode and the equaliser's offset added, the margin was 0.302 UI at tt and 0.384 UI at ss with wire = 1. The equaliser's noise then takes the noise at the slicer input from 1.11 to 2.18 mV rms at tt and from 1.49 to 2.51 mV rms at ss, and the margin falls to 0.130 UI at tt and 0.150 UI at ss, both in long mode (0.328 and 0.359 UI of opening before the clock's jitter), so the timing margin row is missed on the schematic at both. The margin is steep in the noise there: without the slicers' load in the noise run (2.62 mV rms at ss) it read −0.030 UI at ss. The offset, noise and aperture figures in the table above are of these runs (``signoff sim signoff/slice.toml model --corner tt --at wire=1`` and the same at ss, schematic netlists, 22 December 2026).
 
 Energy
 ------
