@@ -32,7 +32,7 @@ The post script averages each current over sixteen words of 1 ns from 1.02 ns on
    * - ``rail_ripple_mv``
      - Peak-to-peak of the sending die's vdd less vss over the sixteen words, worst mode. The per-mode figures are printed beside it.
    * - ``return_loss_long_db``, ``return_loss_short_db``
-     - Worst return loss from 0.1 to 8 GHz in 80 points, at the operating point of the pattern's first bit (``mainp`` and ``postp`` high), a static state with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff.
+     - Worst return loss from 0.1 to 8 GHz in 80 points, at the operating point of the pattern's first bit (``mainp`` and ``postp`` high), a static state with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff (schematic runs outside CI, not recorded in ``runs/``).
 
 Note that the clock lane in this bench is a whole lane on one lane's share of the bumps, where the slice has a seventeenth of one, so the ripple is an upper bound.
 
@@ -277,7 +277,7 @@ The bench was also run once at the four crossings outside CI (``runs/reference_l
 Results
 -------
 
-Schematic, from the clean-clone CI run of 3e76541 recorded in ``runs/ci.txt``, with the equaliser in place: the channel bench's eye is the one at the slicer input at the short mode's code 2, with the pad's beside it, and the slicer bench's offsets are those of the slicer alone, of the equaliser and slicer in series at the pad and of the equaliser alone. The driver's return loss is that of one static state, the operating point of its pattern's first bit, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff. The supply-current rows are taken with the far termination on the pad in place of the channel in long mode and with the pad alone, without its line, in short mode.
+Schematic, from the clean-clone CI run of 3e76541 recorded in ``runs/ci.txt``, with the equaliser in place: the channel bench's eye is the one at the slicer input at the short mode's code 2, with the pad's beside it, and the slicer bench's offsets are those of the slicer alone, of the equaliser and slicer in series at the pad and of the equaliser alone. The driver's return loss is that of one static state, the operating point of its pattern's first bit, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff (schematic runs outside CI, not recorded in ``runs/``). The supply-current rows are taken with the far termination on the pad in place of the channel in long mode and with the pad alone, without its line, in short mode.
 
 .. list-table::
    :header-rows: 1

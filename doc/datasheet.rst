@@ -12,7 +12,7 @@ Each lane is driven by a single-ended CML stage. The data side of its pair pulls
 
 The sending die serialises each 16-bit word of the 1 GHz word clock in three steps: an RTL 16:8 stage at 2 GHz (``ser16to8``), a CMOS 8:2 mux tree (``mux8to2``) and a CML 2:1 mux on the 8 GHz clock (``cml_mux``), which also makes a copy one UI later for the post-cursor tap of ``cml_driver``. The forwarded clock leaves through its own ``cml_mux`` and ``cml_driver`` with the inputs tied high and low, so it crosses the same kind of driver and channel as the data.
 
-On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV), so that a silent pad cannot toggle it once the window has built, about 1 ns (1.3 ns at ss) after the clock stops. In that time the receiver can make one more edge as it settles. Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. A continuous-time linear equaliser (``ctle``) compares the pad with the reference of ``reference_ladder`` and boosts its edges by one of four peaking codes, and two ``strongarm`` slicers sample its differential output on opposite clock edges, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
+On the receiving die, ``clock_receiver`` turns the attenuated forwarded clock into CMOS levels against its own averaged input, with hysteresis (designed for about 10 mV), so that a silent pad cannot toggle it once the window has built, about 1 ns (1.3 ns at ss) after the clock stops. In that time the receiver can make one more edge as it settles (schematic runs outside CI, not recorded in ``runs/``). Four repeated half-spines (``clock_spine``) carry its two phases across the slice, and each lane delays its tap through its own 6-bit ``deskew_line``. A continuous-time linear equaliser (``ctle``) compares the pad with the reference of ``reference_ladder`` and boosts its edges by one of four peaking codes, and two ``strongarm`` slicers sample its differential output on opposite clock edges, ``demux2to8`` deserialises on the lane's own deskewed clock and its own ÷2 and ÷4, and the RTL 8:16 stage (``des8to16``) crosses each lane's words into the receiving die's word clock through a FIFO.
 
 The logic trains the slice on the receiving die's own word clock. After reset it detects the forwarded clock, sweeps the reference taps coarsely, searches each lane's deskew code for the eye centre nearest the middle of the line, trims the reference finely, aligns the words on a 128-bit training pattern, repairs one dead data lane onto the spare and goes active. Two dead lanes, a dead lane with a closed spare, a missing forwarded clock or a time-out end in a failed state with a status code. The dies exchange the mode, the pattern and the repair through a handful of synchronised sideband levels.
 
@@ -231,9 +231,9 @@ The PRBS7 bit counts are the bits simulated and compared in the transistor lane.
 
 .. include:: datasheet_figures.rst
 
-The long-mode eye (``eye_long``) is that of the lane bench, whose two aggressors carry PRBS7 from seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits.
+The long-mode eye (``eye_long``) is that of the lane bench, whose two aggressors carry PRBS7 from seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits (schematic runs outside CI, not recorded in ``runs/``).
 
-The driver's return loss (``return_loss_long``, ``return_loss_short``) is taken in one static state, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff. The supply-current rows (``supply_long``, ``supply_short``) come from the driver bench, whose load in long mode is the far termination on the pad in place of the channel, and in short mode the pad without its line.
+The driver's return loss (``return_loss_long``, ``return_loss_short``) is taken in one static state, with the main pair's pad side off. The states with it conducting give a lower return loss at tt and ff (schematic runs outside CI, not recorded in ``runs/``). The supply-current rows (``supply_long``, ``supply_short``) come from the driver bench, whose load in long mode is the far termination on the pad in place of the channel, and in short mode the pad without its line.
 
 Logic
 -----

@@ -212,6 +212,9 @@ Deskew table slowed by its replay
 Eye centre at the first of tied phases
    On an eye whose opening is flat over several phases, the eye measurement returned the first of the tied phases, so a synthetic eye with sharp edges came out with its centre 0.16 UI early. The measurement now returns the middle of the tied run. The lane's and the model's eyes are rounded and did not tie, so their figures did not move.
 
+Margin scan drawn without the equaliser
+   After the equaliser was placed, ``doc/plots.py`` still rebuilt the datasheet's margin scan from the pad link and the slicer's terms alone, and gave 0.012 UI at ss with wire = 2 where the model bench printed 0.121 UI; its check against the printed figure refused to draw. The scan now reads the equaliser's run and the run's peaking codes from the model's run folder and takes the bathtub's terms from ``model.bench.assumptions``, and it gives the printed figure (CI run of 3e76541).
+
 Reference ladder
 ----------------
 

@@ -84,7 +84,7 @@ Results
 
 The figures below are from the clean-clone CI run of 3e76541 recorded in ``runs/ci.txt`` (``signoff run signoff/slice.toml``, schematic netlists), with the equaliser at the long mode's code 3, and the printed figures of each run are kept in ``runs/lane_tt.txt``, ``runs/lane_ss.txt`` and ``runs/lane_ff.txt``. The eye is the one at the slicer input (``outp`` − ``outn``) and the pad eye is reported beside it. Every run gave 0 errors. The codes are the deskew and trim codes that the logic found on the model. The sampling instant misses its 0.1 UI row at tt with wire = 2 and at ff with wire = 1 (``signoff/pending``), and the lane deck's CPU time misses its budget at every point.
 
-The eyes hold for the bench's aggressor seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits.
+The eyes hold for the bench's aggressor seeds 0x35 and 0x5a. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits (schematic runs outside CI, not recorded in ``runs/``).
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ Every figure below is from schematic netlists of the blocks (no analog block is 
 | energy per data bit, short mode, equaliser included (model, from block runs) | model | 0.400 pJ | 0.407 pJ | | | | | at most 1.6 pJ at tt |
 | timing margin at 1e-12, 17 lanes (model estimate) | model | **0.130 UI** | **0.150 UI** | **0.150 UI** | **0.121 UI** | **−0.040 UI** | **−0.023 UI** | stretch, 0.3 UI |
 
-The lane bench's two aggressors carry PRBS7 from seeds 0x35 and 0x5a, and its long-mode eye holds for that pair. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits.
+The lane bench's two aggressors carry PRBS7 from seeds 0x35 and 0x5a, and its long-mode eye holds for that pair. Other aggressor data give a lower eye at tt and ff, below 40 mV at ff, because code 3 peaks more there than at ss and lifts the far-end crosstalk that lands on the victim's worst bits (schematic runs outside CI, not recorded in `runs/`).
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The lane bench's two aggressors carry PRBS7 from seeds 0x35 and 0x5a, and its lo
 | logic bench: failed checks / cases / unknown outputs after reset | logic on the model | 0 / 30 / 0 | | | at most 0 / at least 12 / 0 |
 | training with one lane repaired (logic bench) | logic on the model | 7.75 us | | | stretch, at most 10 us |
 
-The driver's return loss is taken in one static state, the operating point of its pattern's first bit, with the main pair's pad side off. The states with that side conducting give a lower return loss at tt and ff.
+The driver's return loss is taken in one static state, the operating point of its pattern's first bit, with the main pair's pad side off. The states with that side conducting give a lower return loss at tt and ff (schematic runs outside CI, not recorded in `runs/`).
 
 The logic's flow (bench `flow`, both tops through the kit's stock OpenROAD flow, timed on the flow's extracted parasitics with the kit's SS and FF libraries one corner a session and a derate of 5 %; the rows take the worst over both tops):
 
